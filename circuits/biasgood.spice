@@ -1,0 +1,37 @@
+* Bias-good comparator
+.subckt biasgood vdd vss refa knee hdrm sense bg
+
+* Knee part
+* The M1 unit sinks I_IN/16; the knee copy (a fifth of the sum) falls below it once the humps flatten the sum
+XKs knee refa vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
+
+* Knee hysteresis
+* While bg is high a further I_IN/64 holds the knee against rail ripple
+XKh knee_h refa vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=16 ad=0.5 as=0.5 pd=3 ps=3
+XKsw knee bg knee_h vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+
+* Headroom part
+* A copy of the replica diode against two thirds of its I_IN/16 share
+XHp room hdrm vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 m=5 ad=0.5 as=0.5 pd=3 ps=3
+XHs room refa vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=6 ad=0.5 as=0.5 pd=3 ps=3
+
+* Presence part
+* A weak I_IN/160 pull-down, so the sense leg must carry current for bg
+XPs sense refa vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.25 as=0.25 pd=2 ps=2
+
+* Knee inverter
+XIkp past knee vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XIkn past knee vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+
+* Three-input NAND
+XNp1 bgn room vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XNp2 bgn sense vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XNp3 bgn past vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XNn1 bgn room stack1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
+XNn2 stack1 sense stack2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
+XNn3 stack2 past vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
+
+* Output inverter
+XOp bg bgn vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XOn bg bgn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+.ends biasgood

@@ -1,0 +1,275 @@
+"""Measurement tests."""
+
+import math
+
+import numpy as np
+import pytest
+
+from toprailbias.measure import (
+    MeasureError, box_drift_ppm, first_rise, least_share_while_high,
+    settle_time, spread_pct, t90, worst)
+
+NAN = float("nan")
+
+
+# Settling
+
+def test_settle_time_ramp():
+    time = np.linspace(0.0, 10.0, 11)
+    assert settle_time(time, time, 3.5) == pytest.approx(3.5, abs=1e-12)
+
+
+def test_settle_time_last_rise():
+    # The first rise at 0.5 does not hold, the second at 2.5 does
+    time = np.arange(6.0)
+    signal = np.array([0.0, 2.0, 0.5, 1.5, 2.0, 2.0])
+    assert settle_time(time, signal, 1.0) == pytest.approx(2.5, abs=1e-12)
+
+
+def test_settle_time_high_from_start():
+    time = np.array([1.0, 2.0, 3.0])
+    assert settle_time(time, [2.0, 3.0, 2.0], 2.0) == 1.0
+
+
+def test_settle_time_never_reaches():
+    with pytest.raises(MeasureError, match="never reaches"):
+        settle_time([0.0, 1.0, 2.0], [0.0, 0.5, 0.9], 1.0)
+
+
+@pytest.mark.parametrize("signal", [[0.0, 2.0, 2.0, 0.5], [2.0, 1.5, 0.0, 0.0]])
+def test_settle_time_falls_at_end(signal):
+    with pytest.raises(MeasureError, match="never settles"):
+        settle_time([0.0, 1.0, 2.0, 3.0], signal, 1.0)
+
+
+def exponential(final=5e-6, tau=1e-6):
+    time = np.linspace(0.0, 20e-6, 2001)
+    return time, final * (1.0 - np.exp(-time / tau))
+
+
+def test_t90_exponential():
+    time, signal = exponential()
+    assert t90(time, signal, 5e-6) == pytest.approx(1e-6 * math.log(10.0), rel=1e-3)
+
+
+def test_t90_fraction():
+    time, signal = exponential()
+    assert t90(time, signal, 5e-6, fraction=0.5) == pytest.approx(1e-6 * math.log(2.0), rel=1e-3)
+
+
+def test_t90_final_from_separate_run():
+    # An output that settles at half its normal value never reaches 90 %
+    time, signal = exponential(final=2.5e-6)
+    with pytest.raises(MeasureError):
+        t90(time, signal, 5e-6)
+
+
+@pytest.mark.parametrize("level", [0.0, 1e-9])
+def test_t90_stuck_output(level):
+    time = np.linspace(0.0, 20e-6, 201)
+    with pytest.raises(MeasureError):
+        t90(time, np.full_like(time, level), 5e-6)
+
+
+def test_t90_sign_error():
+    time, signal = exponential()
+    with pytest.raises(MeasureError):
+        t90(time, -signal, 5e-6)
+
+
+@pytest.mark.parametrize("final", [0.0, -5e-6, NAN, math.inf, None, "high"])
+def test_t90_bad_final(final):
+    time, signal = exponential()
+    with pytest.raises(MeasureError):
+        t90(time, signal, final)
+
+
+@pytest.mark.parametrize("fraction", [0.0, -0.9, 1.5, NAN])
+def test_t90_bad_fraction(fraction):
+    time, signal = exponential()
+    with pytest.raises(MeasureError):
+        t90(time, signal, 5e-6, fraction=fraction)
+
+
+# First rise
+
+def test_first_rise_skips_falling_edge():
+    # Starts high, falls at 0..1, rises at 2..3 and again at 5..6
+    time = np.arange(7.0)
+    signal = np.array([2.0, 0.0, 0.0, 1.0, 2.0, 0.0, 2.0])
+    assert first_rise(time, signal, 0.5) == pytest.approx(2.5, abs=1e-12)
+
+
+def test_first_rise_interpolates():
+    time = np.array([0.0, 1e-6, 3e-6, 4e-6])
+    signal = np.array([0.0, 0.0, 1.8, 1.8])
+    assert first_rise(time, signal, 0.9) == pytest.approx(2e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("signal", [
+    [2.0, 2.0, 2.0, 2.0],
+    [2.0, 1.0, 0.0, 0.0],
+    [0.0, 0.2, 0.4, 0.4],
+])
+def test_first_rise_missing(signal):
+    with pytest.raises(MeasureError, match="never rises"):
+        first_rise([0.0, 1.0, 2.0, 3.0], signal, 0.5)
+
+
+# Least share while bias-good is high
+
+TIME = np.arange(11.0)
+BG = np.array([0.0, 0.0, 0.0, 0.0, 1.8, 1.8, 1.8, 0.0, 0.0, 1.8, 1.8])
+# Share 0.6 at the interpolated edge (t = 3.5), 0.4 before it
+RAMP = np.array([0.0, 0.0, 0.0, 2.0, 4.0, 5.0, 5.0, 5.0, 5.0, 5.0, 5.0])
+# Share 0.85 at the edge, 0 while bg is low again
+GLITCH = np.array([0.0, 0.0, 0.0, 4.0, 4.5, 5.0, 5.0, 0.0, 0.0, 5.0, 5.0])
+# Share 0.5 at t = 5 while bg is high
+DIP = np.array([0.0, 0.0, 0.0, 4.0, 5.0, 2.5, 5.0, 5.0, 5.0, 5.0, 5.0])
+
+
+@pytest.mark.parametrize("outputs, expected", [
+    ([RAMP, GLITCH], 0.6),
+    ([GLITCH, RAMP], 0.6),
+    ([RAMP, DIP], 0.5),
+    ([DIP, RAMP], 0.5),
+    ([GLITCH], 0.85),
+])
+def test_least_share(outputs, expected):
+    finals = [5.0] * len(outputs)
+    assert least_share_while_high(TIME, outputs, finals, BG, 0.9) == pytest.approx(expected, abs=1e-12)
+
+
+def test_least_share_own_final():
+    # Same waveform, but the second output's final value is twice as large
+    share = least_share_while_high(TIME, [RAMP, RAMP * 2.0], [5.0, 20.0], BG, 0.9)
+    assert share == pytest.approx(0.3, abs=1e-12)
+
+
+@pytest.mark.parametrize("bg", [np.zeros(11), np.full(11, 1.8), np.where(TIME < 5.0, 1.8, 0.0)])
+def test_least_share_bg_never_rises(bg):
+    with pytest.raises(MeasureError):
+        least_share_while_high(TIME, [RAMP], [5.0], bg, 0.9)
+
+
+@pytest.mark.parametrize("outputs, finals", [
+    ([RAMP, RAMP], [5.0]),
+    ([], []),
+    (None, [5.0]),
+    ([RAMP], None),
+    ([RAMP], [0.0]),
+    ([RAMP], [NAN]),
+    ([RAMP[:-1]], [5.0]),
+    ([np.where(TIME == 6.0, NAN, RAMP)], [5.0]),
+    ([None], [5.0]),
+])
+def test_least_share_bad_outputs(outputs, finals):
+    with pytest.raises(MeasureError):
+        least_share_while_high(TIME, outputs, finals, BG, 0.9)
+
+
+# Drift and spread
+
+TEMPS = [-40.0, 27.0, 125.0]
+
+
+@pytest.mark.parametrize("temps, values", [
+    (TEMPS, [5.0, 5.01, 5.03]),
+    (TEMPS, [5.03, 5.01, 5.0]),
+    (TEMPS, [5.01, 5.03, 5.0]),
+    ([125.0, -40.0, 27.0], [5.0, 5.03, 5.01]),
+])
+def test_box_drift(temps, values):
+    expected = 0.03 / (np.mean(values) * 165.0) * 1e6
+    assert box_drift_ppm(temps, values) == pytest.approx(expected, rel=1e-9)
+    assert box_drift_ppm(temps, values, nominal=5.0) == pytest.approx(36.363636, rel=1e-6)
+
+
+@pytest.mark.parametrize("temps, values, nominal", [
+    ([27.0, 27.0], [5.0, 5.1], None),
+    (TEMPS, [5.0, 5.1], None),
+    ([], [], None),
+    (None, [5.0], None),
+    (TEMPS, [5.0, NAN, 5.1], None),
+    (TEMPS, [5.0, 5.01, 5.03], 0.0),
+    (TEMPS, [5.0, 5.01, 5.03], -5.0),
+    (TEMPS, [-5.0, -5.01, -5.03], None),
+])
+def test_box_drift_bad_input(temps, values, nominal):
+    with pytest.raises(MeasureError):
+        box_drift_ppm(temps, values, nominal)
+
+
+@pytest.mark.parametrize("values", [[4.9, 5.1, 5.0], [5.1, 4.9, 5.0], [5.0, 5.1, 4.9]])
+def test_spread(values):
+    assert spread_pct(values) == pytest.approx(4.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("values", [[], None, [5.0, NAN], [-1.0, -2.0], [0.0, 0.0], ["a"]])
+def test_spread_bad_input(values):
+    with pytest.raises(MeasureError):
+        spread_pct(values)
+
+
+# Worst figure
+
+@pytest.mark.parametrize("figures, expected", [
+    ([2.0, -3.0], -3.0),
+    ([-3.0, 2.0], -3.0),
+    ([1.0, 4.0, -3.0], 4.0),
+    ([3.0, -3.0], 3.0),
+    ([-3.0, 3.0], -3.0),
+])
+def test_worst(figures, expected):
+    assert worst(figures) == expected
+
+
+def test_worst_key():
+    assert worst([4.7, 5.3, 5.1], key=lambda value: abs(value - 5.0)) == 4.7
+    assert worst([5.3, 4.7, 5.1], key=lambda value: abs(value - 5.0)) == 5.3
+
+
+@pytest.mark.parametrize("figures", [[], None, [1.0, NAN]])
+def test_worst_bad_input(figures):
+    with pytest.raises(MeasureError):
+        worst(figures)
+
+
+# Bad waveforms for every time-based measurement
+
+GOOD_TIME = [0.0, 1.0, 2.0, 3.0]
+GOOD_SIGNAL = [0.0, 1.0, 2.0, 2.0]
+BAD_WAVEFORMS = [
+    pytest.param(None, GOOD_SIGNAL, id="time-none"),
+    pytest.param(GOOD_TIME, None, id="signal-none"),
+    pytest.param([], [], id="empty"),
+    pytest.param(GOOD_TIME, [0.0, 1.0, 2.0], id="length"),
+    pytest.param(GOOD_TIME, [0.0, NAN, 2.0, 2.0], id="nan-signal"),
+    pytest.param([0.0, NAN, 2.0, 3.0], GOOD_SIGNAL, id="nan-time"),
+    pytest.param([0.0, 2.0, 1.0, 3.0], GOOD_SIGNAL, id="time-order"),
+    pytest.param(GOOD_TIME, ["0", "x", "2", "2"], id="text"),
+    pytest.param(np.zeros((2, 2)), np.zeros((2, 2)), id="two-dimensional"),
+]
+MEASUREMENTS = [
+    pytest.param(lambda time, signal: settle_time(time, signal, 1.5), id="settle_time"),
+    pytest.param(lambda time, signal: t90(time, signal, 2.0), id="t90"),
+    pytest.param(lambda time, signal: first_rise(time, signal, 1.5), id="first_rise"),
+    pytest.param(lambda time, signal: least_share_while_high(
+        time, [GOOD_SIGNAL], [2.0], signal, 1.5), id="least_share_bg"),
+    pytest.param(lambda time, signal: least_share_while_high(
+        time, [signal], [2.0], GOOD_SIGNAL, 1.5),
+        id="least_share_output"),
+]
+
+
+@pytest.mark.parametrize("measurement", MEASUREMENTS)
+@pytest.mark.parametrize("time, signal", BAD_WAVEFORMS)
+def test_bad_waveform(measurement, time, signal):
+    with pytest.raises(MeasureError):
+        measurement(time, signal)
+
+
+@pytest.mark.parametrize("measurement", MEASUREMENTS)
+def test_good_waveform(measurement):
+    # The same call on good data must pass, or the bad-input cases prove nothing
+    assert math.isfinite(measurement(GOOD_TIME, GOOD_SIGNAL))

@@ -1,0 +1,1 @@
+"""Bias reference bench helpers."""

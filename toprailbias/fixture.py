@@ -1,0 +1,227 @@
+"""Testbench harness around the top cell."""
+
+import os
+from pathlib import Path
+import re
+import sys
+
+from toprailbias import ngspice
+from toprailbias.trim import bits, search
+
+OUTPUTS = ("out0", "out1", "out2", "out3")
+CURRENTS = tuple(f"{output}_ua" for output in OUTPUTS)
+TRIM_PINS = ("trim4", "trim3", "trim2", "trim1", "trim0")
+TEMPERATURES = (-40, 125, 5)
+RAMP_US = 10
+STOP_US = 60
+
+SPICEINIT = """\
+set num_threads=1
+set ng_nomodcheck
+set ngbehavior=hsa
+set numdgt=10
+"""
+
+TRANSIENT_OP = re.compile(r"transient op", re.IGNORECASE)
+TOP_SUBCIRCUIT = re.compile(r"^\s*\.subckt\s+toprailbias\s", re.IGNORECASE | re.MULTILINE)
+TOP_NETLIST = Path(__file__).resolve().parent.parent / "circuits" / "toprailbias.spice"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# Deck text
+
+def _number(value):
+    return f"{float(value):.6g}"
+
+
+def rail_source(vdd=None, ramp_us=None):
+    """Source value of the rail, the header's {vdd} when vdd is None."""
+    level = "{vdd}" if vdd is None else _number(vdd)
+    if ramp_us is None:
+        return level
+    if float(ramp_us) <= 0:
+        raise ValueError(f"rail ramp of {ramp_us} us must be positive")
+    return f"PWL(0 0 {_number(ramp_us)}u {level})"
+
+
+def harness(code, vdd=None, ramp_us=None):
+    """Supply, trim drive, loads and bias-good inverter around xdut."""
+    rail = rail_source(vdd, ramp_us)
+    lines = [
+        "* Rail through its source resistance",
+        f"Vrail vin 0 {rail}",
+        "Rrail vin vdd 10",
+        "",
+        f"xdut vdd 0 {' '.join(TRIM_PINS)} {' '.join(OUTPUTS)} bg toprailbias",
+        "",
+        f"* Trim code {code}",
+    ]
+    for pin, level in zip(TRIM_PINS, bits(code)):
+        index = pin[-1]
+        lines.append(f"Vtrim{index} pin{index} 0 {rail if level else '0'}")
+        lines.append(f"Rtrim{index} pin{index} {pin} 1k")
+
+    lines += ["", "* Output loads"]
+    for index, output in enumerate(OUTPUTS):
+        lines.append(f"Vmeas{index} {output} load{index} 0")
+        lines.append(f"Xload{index} load{index} load{index} 0 0 sky130_fd_pr__nfet_01v8 "
+                     "w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58")
+
+    lines += [
+        "",
+        "* Bias-good load",
+        "Xbgp bgn bg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "Xbgn bgn bg 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def _deck(title, header, netlist, temp, body, control):
+    lines = [f"* {title}", f".include {header}"]
+
+    # Place the override after the header, because the last .temp wins
+    if temp is not None:
+        lines.append(f".temp {_number(temp)}")
+    netlists = [netlist] if isinstance(netlist, (str, os.PathLike)) else list(netlist)
+    lines += [f".include {path}" for path in netlists]
+    lines += ["", body.rstrip("\n"), "", ".control"]
+    lines += control
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def _currents():
+    return [f"let {name} = i(vmeas{index})*1e6" for index, name in enumerate(CURRENTS)]
+
+
+def _saves():
+    return "save " + " ".join(f"i(vmeas{index})" for index in range(len(OUTPUTS)))
+
+
+def operating_deck(header, netlist, code, vdd, temp=None):
+    """Operating point that prints out0_ua..out3_ua and idd_ua."""
+    control = [_saves() + " i(vrail)", "op"] + _currents() + [
+        "let idd_ua = -i(vrail)*1e6",
+        f"print {' '.join(CURRENTS)} idd_ua",
+    ]
+    return _deck(f"toprailbias operating point, code {code}", header, netlist, temp,
+                 harness(code, vdd), control)
+
+
+def temperature_deck(header, netlist, code, vdd, data="temperature.txt"):
+    """Temperature sweep that writes out0_ua..out3_ua to data."""
+    start, stop, step = TEMPERATURES
+    control = [
+        "set wr_singlescale",
+        "set wr_vecnames",
+        _saves(),
+        f"dc temp {start} {stop} {step}",
+    ] + _currents() + [f"wrdata {data} {' '.join(CURRENTS)}"]
+    return _deck(f"toprailbias temperature sweep, code {code}", header, netlist, None,
+                 harness(code, vdd), control)
+
+
+def transient_deck(header, netlist, code, vdd, temp=None, ramp_us=RAMP_US, stop_us=STOP_US,
+                   data="transient.txt"):
+    """Rail ramp that writes the outputs, bg, the rail and idd_ua to data."""
+    if float(stop_us) <= float(ramp_us):
+        raise ValueError(f"transient of {stop_us} us ends before the {ramp_us} us ramp")
+
+    # Cap the step so the ramp and the bg edge are resolved
+    step = _number(float(ramp_us) / 100)
+    control = [
+        "set wr_singlescale",
+        "set wr_vecnames",
+        _saves() + " i(vrail) v(bg) v(vdd)",
+        f"tran {step}u {_number(stop_us)}u 0 {step}u",
+    ] + _currents() + [
+        "let idd_ua = -i(vrail)*1e6",
+        "let rail = v(vdd)",
+        "let bias_good = v(bg)",
+        f"wrdata {data} {' '.join(CURRENTS)} bias_good rail idd_ua",
+    ]
+    return _deck(f"toprailbias rail ramp, code {code}", header, netlist, temp,
+                 harness(code, vdd, ramp_us), control)
+
+
+# Runs
+
+def progress(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def environment():
+    """Header, netlist, run folder and corner settings of a command bench."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
+             "SIGNOFF_VDD", "SIGNOFF_TEMP")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set; run the bench through signoff")
+    settings = {name[len("SIGNOFF_"):].lower(): os.environ[name] for name in names}
+    for name in ("header", "netlist"):
+        path = Path(settings[name])
+        if not path.is_file():
+            raise BenchError(f"{name} file {path} is missing")
+        settings[name] = path.resolve()
+    settings["dir"] = Path(settings["dir"])
+
+    # Add the top netlist when signoff supplies the leaf cells alone
+    settings["netlist"] = [settings["netlist"]]
+    if not TOP_SUBCIRCUIT.search(settings["netlist"][0].read_text(errors="replace")):
+        if not TOP_NETLIST.is_file():
+            raise BenchError(f"top netlist {TOP_NETLIST} is missing")
+        settings["netlist"].append(TOP_NETLIST)
+    for name in ("vdd", "temp"):
+        try:
+            settings[name] = float(settings[name])
+        except ValueError:
+            raise BenchError(f"SIGNOFF_{name.upper()} {settings[name]!r} is not a number") from None
+    return settings
+
+
+def run(deck_text, workdir, name):
+    """Run one deck on one thread and reject a transient operating point."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text(SPICEINIT)
+    log = ngspice.run(deck_text, workdir, name)
+
+    # A failed operating point falls back to a transient one without an error
+    fallback = [line.strip() for line in log.splitlines() if TRANSIENT_OP.search(line)]
+    if fallback:
+        raise ngspice.SimulationError(
+            f"{workdir / name}.log fell back to a transient operating point: {fallback[0]}")
+    return log
+
+
+def trim(header, netlist, workdir, vdd, temp):
+    """Trim search with one operating point a code, each in its own folder."""
+    progress(f"trim search at {_number(vdd)} V and {_number(temp)} C")
+
+    def measure(code):
+        folder = Path(workdir) / f"code{code:02d}"
+        log = run(operating_deck(header, netlist, code, vdd, temp), folder, "operating")
+        values = ngspice.read_prints(log, CURRENTS)
+        currents = [values[name] for name in CURRENTS]
+        progress(f"  code {code:2d}: " + " ".join(f"{current:.4f}" for current in currents) + " uA")
+        return currents
+
+    result = search(measure)
+    progress(f"code {result.code} chosen, worst output {result.deviation:.4f} uA from target")
+    return result
+
+
+def main(bench):
+    """Run a bench body and exit non-zero with a message on any failure."""
+    try:
+        figures = bench(environment())
+    except (BenchError, ngspice.SimulationError, ValueError, OSError) as error:
+        progress(f"{Path(sys.argv[0]).stem}: {type(error).__name__}: {error}")
+        sys.exit(1)
+
+    # Print only once every figure is in hand
+    for name, value in figures:
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")

@@ -1,0 +1,170 @@
+"""Waveform and sweep measurements."""
+
+import math
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _array(values, name):
+    if values is None:
+        raise MeasureError(f"{name} is missing")
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{name} is not numeric: {error}") from None
+    if array.ndim != 1:
+        raise MeasureError(f"{name} must be one-dimensional, got shape {array.shape}")
+    if array.size == 0:
+        raise MeasureError(f"{name} is empty")
+    if not np.all(np.isfinite(array)):
+        raise MeasureError(f"{name} holds NaN or infinite values")
+    return array
+
+
+def _number(value, name):
+    if value is None:
+        raise MeasureError(f"{name} is missing")
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} {value!r} is not a number") from None
+    if not math.isfinite(number):
+        raise MeasureError(f"{name} {value!r} is not finite")
+    return number
+
+
+def _waveform(time, signal, name="signal"):
+    time = _array(time, "time")
+    signal = _array(signal, name)
+    if signal.size != time.size:
+        raise MeasureError(f"{name} has {signal.size} samples but time has {time.size}")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time is not monotonic")
+    return time, signal
+
+
+def _rising_edges(signal, level):
+    # Index i marks an edge between samples i and i + 1
+    return np.flatnonzero((signal[:-1] < level) & (signal[1:] >= level))
+
+
+def _crossing(time, signal, index, level):
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return fraction, time[index] + fraction * (time[index + 1] - time[index])
+
+
+def settle_time(time, signal, level):
+    """Time of the last rise through level after which the signal stays at or above it."""
+    time, signal = _waveform(time, signal)
+    level = _number(level, "level")
+
+    below = np.flatnonzero(signal < level)
+    if below.size == 0:
+        return float(time[0])
+    if signal.max() < level:
+        raise MeasureError(f"signal never reaches {level:.4g} (peak {signal.max():.4g})")
+    last = below[-1]
+    if last == signal.size - 1:
+        raise MeasureError(
+            f"signal ends at {signal[-1]:.4g}, below {level:.4g}, so it never settles")
+    return float(_crossing(time, signal, last, level)[1])
+
+
+def t90(time, signal, final, fraction=0.9):
+    """Settling time to a fraction of a final value taken from a separate run."""
+    final = _number(final, "final")
+    fraction = _number(fraction, "fraction")
+
+    # Reject a zero final, which would let a dead output pass
+    if final <= 0:
+        raise MeasureError(f"final value {final:.4g} must be positive")
+    if not 0 < fraction <= 1:
+        raise MeasureError(f"fraction {fraction:.4g} must lie in (0, 1]")
+    return settle_time(time, signal, fraction * final)
+
+
+def first_rise(time, signal, threshold):
+    """Time of the first rising crossing through threshold."""
+    time, signal = _waveform(time, signal)
+    threshold = _number(threshold, "threshold")
+
+    edges = _rising_edges(signal, threshold)
+    if edges.size == 0:
+        raise MeasureError(f"signal never rises through {threshold:.4g}")
+    return float(_crossing(time, signal, edges[0], threshold)[1])
+
+
+def least_share_while_high(time, outputs, finals, bg, threshold):
+    """Least output share of its final value while bias-good is high.
+
+    Samples count from the first rising edge of bg, including the
+    interpolated edge itself, and only while bg stays at or above threshold.
+    """
+    time, bg = _waveform(time, bg, "bg")
+    threshold = _number(threshold, "threshold")
+    if outputs is None or finals is None:
+        raise MeasureError("outputs and finals are required")
+    if len(outputs) == 0:
+        raise MeasureError("no outputs given")
+    if len(outputs) != len(finals):
+        raise MeasureError(f"{len(outputs)} outputs but {len(finals)} final values")
+
+    # Locate the first assertion
+    edges = _rising_edges(bg, threshold)
+    if edges.size == 0:
+        raise MeasureError(f"bias-good never rises through {threshold:.4g}")
+    edge = edges[0]
+    fraction, _ = _crossing(time, bg, edge, threshold)
+    high = np.flatnonzero(bg[edge + 1:] >= threshold) + edge + 1
+
+    # Scan every output
+    least = math.inf
+    for number, (output, final) in enumerate(zip(outputs, finals)):
+        _, output = _waveform(time, output, f"output {number}")
+        final = _number(final, f"final value of output {number}")
+        if final <= 0:
+            raise MeasureError(f"final value {final:.4g} of output {number} must be positive")
+        at_edge = output[edge] + fraction * (output[edge + 1] - output[edge])
+        share = min(at_edge, output[high].min()) / final
+        least = min(least, share)
+    return float(least)
+
+
+def box_drift_ppm(temps, values, nominal=None):
+    """Box-method drift in ppm per degree."""
+    temps = _array(temps, "temps")
+    values = _array(values, "values")
+    if temps.size != values.size:
+        raise MeasureError(f"{values.size} values but {temps.size} temperatures")
+    span = temps.max() - temps.min()
+    if span <= 0:
+        raise MeasureError("temperatures must span a nonzero range")
+    nominal = values.mean() if nominal is None else _number(nominal, "nominal")
+    if nominal <= 0:
+        raise MeasureError(f"nominal {nominal:.4g} must be positive")
+    return float((values.max() - values.min()) / (nominal * span) * 1e6)
+
+
+def spread_pct(values):
+    """Peak-to-peak spread as a percentage of the mean."""
+    values = _array(values, "values")
+    mean = values.mean()
+    if mean <= 0:
+        raise MeasureError(f"mean {mean:.4g} must be positive")
+    return float((values.max() - values.min()) / mean * 100)
+
+
+def worst(figures, key=abs):
+    """Return the figure with the largest key, the first one on a tie."""
+    if figures is None or len(figures) == 0:
+        raise MeasureError("no figures given")
+    chosen = None
+    for figure in figures:
+        score = _number(key(figure), "figure")
+        if chosen is None or score > chosen[0]:
+            chosen = (score, figure)
+    return chosen[1]
