@@ -1,3 +1,4 @@
+#!/usr/bin/env python3
 """Temperature drift bench."""
 
 from pathlib import Path

@@ -1,31 +1,18 @@
+#!/usr/bin/env python3
 """Whole-circuit function bench."""
 
 from pathlib import Path
 import sys
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from toprailbias import fixture  # noqa: E402
-from toprailbias.measure import MeasureError  # noqa: E402
+from toprailbias.measure import MeasureError, window_mean  # noqa: E402
 from toprailbias.ngspice import read_table  # noqa: E402
 
 TRIM_VDD = 3.6
 TRIM_TEMP = 27
 WINDOW_US = 5
-
-
-def window_mean(time, signal, start):
-    """Time-weighted mean of a signal from start to the last sample."""
-    if time[-1] <= start:
-        raise MeasureError(f"run ends at {time[-1]:.4g} s, before the window at {start:.4g} s")
-    inside = time > start
-    edge = np.interp(start, time, signal)
-    times = np.concatenate(([start], time[inside]))
-    values = np.concatenate(([edge], signal[inside]))
-    area = np.sum((values[1:] + values[:-1]) / 2 * np.diff(times))
-    return float(area / (times[-1] - times[0]))
 
 
 def bench(settings):

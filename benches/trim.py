@@ -1,3 +1,4 @@
+#!/usr/bin/env python3
 """Trim bench."""
 
 from pathlib import Path

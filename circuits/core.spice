@@ -14,7 +14,7 @@ Xctat vss feed is ctat
 
 * Headroom replica
 * A PMOS diode over an NMOS diode needs more rail than the summing stack, so it conducts last
-XMr hdrm hdrm vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 m=5 ad=0.5 as=0.5 pd=3 ps=3
+XMr hdrm hdrm vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 m=5 mult=5 ad=0.5 as=0.5 pd=3 ps=3
 XNr hdrm hdrm rep_b vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=6 ps=6
 XBr rep_b refa vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
 .ends core

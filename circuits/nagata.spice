@@ -52,14 +52,14 @@ XRe10 e_9 bottom vss sky130_fd_pr__res_high_po w=1.41 l=1.717
 
 * Input device
 * 16 fingers of the W=1 L=4 unit that every branch uses, so corner shifts track
-XM1 bottom refa vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 m=16 ad=0.5 as=0.5 pd=3 ps=3
+XM1 bottom refa vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 m=16 mult=16 ad=0.5 as=0.5 pd=3 ps=3
 
 * Branches
 * Counts 1, 1, 4 and 3 stagger the four humps over the rail, temperature and sheet range
-XB1 drain tap1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 m=1 ad=0.5 as=0.5 pd=3 ps=3
-XB2 drain tap2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 m=1 ad=0.5 as=0.5 pd=3 ps=3
-XB3 drain tap3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 m=4 ad=0.5 as=0.5 pd=3 ps=3
-XB4 drain bottom vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 m=3 ad=0.5 as=0.5 pd=3 ps=3
+XB1 drain tap1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 m=1 mult=1 ad=0.5 as=0.5 pd=3 ps=3
+XB2 drain tap2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 m=1 mult=1 ad=0.5 as=0.5 pd=3 ps=3
+XB3 drain tap3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 m=4 mult=4 ad=0.5 as=0.5 pd=3 ps=3
+XB4 drain bottom vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 m=3 mult=3 ad=0.5 as=0.5 pd=3 ps=3
 
 * Branch cascode
 * Wide and short so it works in weak inversion with about 0.1 V across the branches

@@ -7,21 +7,21 @@ XRb gate itrim vss sky130_fd_pr__res_high_po w=0.69 l=127
 
 * Diode
 * Unit W=4 L=4 at 1 uA; 80 um2 a leg holds leg-to-leg mismatch near 1%
-XMd mid_d gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 m=5 ad=2 as=2 pd=6 ps=6
-XCd gate itrim mid_d vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 m=5 ad=2 as=2 pd=6 ps=6
+XMd mid_d gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 m=5 mult=5 ad=4 as=4 pd=10 ps=10
+XCd gate itrim mid_d vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 m=5 mult=5 ad=2 as=2 pd=6 ps=6
 
 * Legs
-XM0 mid0 gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 m=5 ad=2 as=2 pd=6 ps=6
-XC0 out0 itrim mid0 vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 m=5 ad=2 as=2 pd=6 ps=6
-XM1 mid1 gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 m=5 ad=2 as=2 pd=6 ps=6
-XC1 out1 itrim mid1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 m=5 ad=2 as=2 pd=6 ps=6
-XM2 mid2 gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 m=5 ad=2 as=2 pd=6 ps=6
-XC2 out2 itrim mid2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 m=5 ad=2 as=2 pd=6 ps=6
-XM3 mid3 gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 m=5 ad=2 as=2 pd=6 ps=6
-XC3 out3 itrim mid3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 m=5 ad=2 as=2 pd=6 ps=6
+XM0 mid0 gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 m=5 mult=5 ad=4 as=4 pd=10 ps=10
+XC0 out0 itrim mid0 vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 m=5 mult=5 ad=2 as=2 pd=6 ps=6
+XM1 mid1 gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 m=5 mult=5 ad=4 as=4 pd=10 ps=10
+XC1 out1 itrim mid1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 m=5 mult=5 ad=2 as=2 pd=6 ps=6
+XM2 mid2 gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 m=5 mult=5 ad=4 as=4 pd=10 ps=10
+XC2 out2 itrim mid2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 m=5 mult=5 ad=2 as=2 pd=6 ps=6
+XM3 mid3 gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 m=5 mult=5 ad=4 as=4 pd=10 ps=10
+XC3 out3 itrim mid3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 m=5 mult=5 ad=2 as=2 pd=6 ps=6
 
 * Sense leg
 * One fifth of a leg, for the presence comparator
-XMs mid_s gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 m=1 ad=2 as=2 pd=6 ps=6
-XCs sense itrim mid_s vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 m=1 ad=2 as=2 pd=6 ps=6
+XMs mid_s gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 m=1 mult=1 ad=4 as=4 pd=10 ps=10
+XCs sense itrim mid_s vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 m=1 mult=1 ad=2 as=2 pd=6 ps=6
 .ends output_legs

@@ -9,23 +9,23 @@ XRb is gate vss sky130_fd_pr__res_high_po w=0.69 l=127
 * 43 units of W=2 L=2, so code c gives (28 + c)/43 of is
 XCin gate is mid_in vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=5 as=5 pd=11 ps=11
 XSin mid_in vdd low_in vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=4 ps=4
-XMin low_in gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=43 ad=1 as=1 pd=4 ps=4
+XMin low_in gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=43 mult=43 ad=1 as=1 pd=4 ps=4
 
 * Fixed segment
 * Its switch is always on to match the segments that the pins switch
-XMfix low_fix gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=28 ad=1 as=1 pd=4 ps=4
+XMfix low_fix gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=28 mult=28 ad=1 as=1 pd=4 ps=4
 XSfix low_fix vdd joint vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=4 ps=4
 
 * Binary segments
-XM0 low0 gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=1 ad=1 as=1 pd=4 ps=4
+XM0 low0 gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=1 mult=1 ad=1 as=1 pd=4 ps=4
 XS0 low0 trim0 joint vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=4 ps=4
-XM1 low1 gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=2 ad=1 as=1 pd=4 ps=4
+XM1 low1 gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=2 mult=2 ad=1 as=1 pd=4 ps=4
 XS1 low1 trim1 joint vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=4 ps=4
-XM2 low2 gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=4 ad=1 as=1 pd=4 ps=4
+XM2 low2 gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=4 mult=4 ad=1 as=1 pd=4 ps=4
 XS2 low2 trim2 joint vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=4 ps=4
-XM3 low3 gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=8 ad=1 as=1 pd=4 ps=4
+XM3 low3 gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=8 mult=8 ad=1 as=1 pd=4 ps=4
 XS3 low3 trim3 joint vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=4 ps=4
-XM4 low4 gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=16 ad=1 as=1 pd=4 ps=4
+XM4 low4 gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=16 mult=16 ad=1 as=1 pd=4 ps=4
 XS4 low4 trim4 joint vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=4 ps=4
 
 * Output cascode

@@ -7,7 +7,7 @@ import pytest
 
 from toprailbias.measure import (
     MeasureError, box_drift_ppm, first_rise, least_share_while_high,
-    settle_time, spread_pct, t90, worst)
+    settle_time, spread_pct, t90, window_mean, worst)
 
 NAN = float("nan")
 
@@ -273,3 +273,25 @@ def test_bad_waveform(measurement, time, signal):
 def test_good_waveform(measurement):
     # The same call on good data must pass, or the bad-input cases prove nothing
     assert math.isfinite(measurement(GOOD_TIME, GOOD_SIGNAL))
+
+
+# Window mean
+
+def test_window_mean_of_a_step_weights_by_time():
+    time = np.array([0.0, 1.0, 1.5, 4.0])
+    signal = np.array([0.0, 2.0, 2.0, 2.0])
+    assert window_mean(time, signal, 1.0) == pytest.approx(2.0)
+    assert window_mean(time, signal, 0.0) == pytest.approx((1.0 + 2.0 * 3.0) / 4.0)
+
+
+def test_window_mean_on_uneven_steps_is_not_a_sample_mean():
+    time = np.array([0.0, 0.1, 0.2, 10.0])
+    signal = np.array([10.0, 10.0, 1.0, 1.0])
+    assert window_mean(time, signal, 0.0) == pytest.approx((1.0 + 0.55 + 9.8) / 10.0)
+
+
+def test_window_mean_rejects_a_window_past_the_record():
+    with pytest.raises(MeasureError):
+        window_mean(np.array([0.0, 1.0]), np.array([1.0, 1.0]), 2.0)
+    with pytest.raises(MeasureError):
+        window_mean(np.array([0.0, 1.0]), np.array([1.0, np.nan]), 0.5)

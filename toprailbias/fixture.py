@@ -79,7 +79,7 @@ def harness(code, vdd=None, ramp_us=None):
     return "\n".join(lines) + "\n"
 
 
-def _deck(title, header, netlist, temp, body, control):
+def deck_text(title, header, netlist, temp, body, control):
     lines = [f"* {title}", f".include {header}"]
 
     # Place the override after the header, because the last .temp wins
@@ -107,7 +107,7 @@ def operating_deck(header, netlist, code, vdd, temp=None):
         "let idd_ua = -i(vrail)*1e6",
         f"print {' '.join(CURRENTS)} idd_ua",
     ]
-    return _deck(f"toprailbias operating point, code {code}", header, netlist, temp,
+    return deck_text(f"toprailbias operating point, code {code}", header, netlist, temp,
                  harness(code, vdd), control)
 
 
@@ -120,7 +120,7 @@ def temperature_deck(header, netlist, code, vdd, data="temperature.txt"):
         _saves(),
         f"dc temp {start} {stop} {step}",
     ] + _currents() + [f"wrdata {data} {' '.join(CURRENTS)}"]
-    return _deck(f"toprailbias temperature sweep, code {code}", header, netlist, None,
+    return deck_text(f"toprailbias temperature sweep, code {code}", header, netlist, None,
                  harness(code, vdd), control)
 
 
@@ -143,7 +143,7 @@ def transient_deck(header, netlist, code, vdd, temp=None, ramp_us=RAMP_US, stop_
         "let bias_good = v(bg)",
         f"wrdata {data} {' '.join(CURRENTS)} bias_good rail idd_ua",
     ]
-    return _deck(f"toprailbias rail ramp, code {code}", header, netlist, temp,
+    return deck_text(f"toprailbias rail ramp, code {code}", header, netlist, temp,
                  harness(code, vdd, ramp_us), control)
 
 

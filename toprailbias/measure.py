@@ -134,6 +134,20 @@ def least_share_while_high(time, outputs, finals, bg, threshold):
     return float(least)
 
 
+def window_mean(time, signal, start):
+    """Time-weighted mean of a signal from start to the last sample."""
+    time, signal = _waveform(time, signal)
+    start = _number(start, "start")
+    if time[-1] <= start:
+        raise MeasureError(f"record ends at {time[-1]:.4g} s, before the window at {start:.4g} s")
+    inside = time > start
+    edge = np.interp(start, time, signal)
+    times = np.concatenate(([start], time[inside]))
+    values = np.concatenate(([edge], signal[inside]))
+    area = np.sum((values[1:] + values[:-1]) / 2 * np.diff(times))
+    return float(area / (times[-1] - times[0]))
+
+
 def box_drift_ppm(temps, values, nominal=None):
     """Box-method drift in ppm per degree."""
     temps = _array(temps, "temps")

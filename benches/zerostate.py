@@ -1,0 +1,79 @@
+#!/usr/bin/env python3
+"""Zero-state escape bench."""
+
+from pathlib import Path
+import sys
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from toprailbias import fixture, measure  # noqa: E402
+from toprailbias.ngspice import read_table  # noqa: E402
+
+UNTRIMMED = 14
+STOP_US = 40
+WINDOW_US = 5
+NEVER_US = 999
+
+# Zero-current state
+# PMOS gates and the nodes above them sit at the rail, every other node starts at 0 V
+RAIL_NODES = (
+    "vin", "vdd", "pin3", "pin2", "pin1", "trim3", "trim2", "trim1",
+    "xdut.xcore.sum", "xdut.xcore.xsumming.gate", "xdut.xcore.xsumming.mid_d",
+    "xdut.xcore.xsumming.mid_i", "xdut.xcore.xsumming.mid_f", "xdut.xcore.xsumming.mid_c",
+    "xdut.xcore.xsumming.mid_k", "xdut.hdrm", "xdut.itrim", "xdut.xlegs.gate",
+    "xdut.xlegs.mid_d", "xdut.xlegs.mid0", "xdut.xlegs.mid1", "xdut.xlegs.mid2",
+    "xdut.xlegs.mid3", "xdut.xlegs.mid_s", "xdut.xbiasgood.bgn",
+)
+
+
+def forced_deck(header, netlist, vdd):
+    """Rail held from t = 0 with every node forced to its zero-current value."""
+    conditions = " ".join(f"v({node})={vdd:g}" for node in RAIL_NODES)
+    control = [
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save " + " ".join(f"i(vmeas{index})" for index in range(len(fixture.OUTPUTS))),
+        f"tran 20n {STOP_US}u 0 20n uic",
+    ] + [f"let {name} = i(vmeas{index})*1e6" for index, name in enumerate(fixture.CURRENTS)] + [
+        f"wrdata forced.txt {' '.join(fixture.CURRENTS)}",
+    ]
+    body = fixture.harness(UNTRIMMED, vdd) + f".ic {conditions}\n"
+    return fixture.deck_text("toprailbias forced zero state", header, netlist, None, body, control)
+
+
+def bench(settings):
+    header, netlist, folder = settings["header"], settings["netlist"], settings["dir"]
+    vdd = settings["vdd"]
+
+    # Take the settled outputs of a normal start-up
+    fixture.progress(f"reference start-up to {vdd:g} V")
+    reference = folder / "reference"
+    fixture.run(fixture.transient_deck(header, netlist, UNTRIMMED, vdd, stop_us=STOP_US),
+                reference, "transient")
+    time, *columns = read_table(reference / "transient.txt", single_scale=True)
+    start = time[-1] - WINDOW_US * 1e-6
+    finals = [measure.window_mean(time, column, start) for column in columns[:4]]
+    fixture.progress("settled outputs: " + " ".join(f"{final:.4f}" for final in finals) + " uA")
+
+    # Release the forced zero state
+    fixture.progress("forced zero state")
+    forced = folder / "forced"
+    fixture.run(forced_deck(header, netlist, vdd), forced, "forced")
+    time, *columns = read_table(forced / "forced.txt", single_scale=True)
+    if abs(time[-1] - STOP_US * 1e-6) > 1e-9:
+        raise measure.MeasureError(f"forced run ends at {time[-1]:.4g} s")
+
+    # Print each output's escape time
+    figures = []
+    for number, (column, final) in enumerate(zip(columns, finals)):
+        level = 0.9 * final
+        if column.max() < level or column[-1] < level:
+            fixture.progress(f"out{number} stays below {level:.4f} uA; reported as {NEVER_US} us")
+            figures.append(("t90_us", NEVER_US))
+            continue
+        figures.append(("t90_us", measure.t90(time, column, final) * 1e6))
+    return figures
+
+
+if __name__ == "__main__":
+    fixture.main(bench)
