@@ -1,0 +1,74 @@
+Design notes
+============
+
+These notes record each design failure met while the first cut was built,
+with its cause and the fix. Figures are from the schematic at the run named.
+
+Sizing the multi-peak core
+--------------------------
+
+The branch taps, branch counts and the ctat mix were not sized by hand. A
+development sweep placed one unit branch on every tap of a fine chain
+(400 ohm steps of body resistance) and recorded each unit's current against
+the rail (2.0 to 6.0 V) at six temperatures and five process and sheet
+combinations (tt, ss and ff with high and low sheet resistance). A
+non-negative least-squares fit then chose four taps and their counts, and a
+grid search chose the ctat feed ratio and R_V, to hold the output of every
+combination to its own value at 3.6 V and 27 C. The result is four humps at
+8, 12, 22 and 32 chain units with 1, 1, 4 and 3 units against M1's 16.
+
+M1 pushed into triode by a long chain
+   A first fit used a 16 kohm chain. At 45 uA and above, the drop across the
+   chain left M1 with less drain voltage than its overdrive, so every tap
+   current rose again at the top of the rail and the fit could not flatten
+   it. The chain now ends at the deepest tap (12.8 kohm in units), and that
+   branch takes its gate from M1's drain.
+
+Ctat feed starving when cold
+   The first fit fed the ctat diode from a fixed current. In the circuit the
+   feed is a copy of the nagata sum, which falls by a third from 27 C to
+   -40 C, and at a low feed ratio the diode current went to zero when cold.
+   The fit now models the feed as a ratio of the sum, and the ratio is 6.4.
+
+Plan's ctat port list
+   The plan gave ctat a port for the second copy. The second copy and the
+   ctat sink meet at node is instead, so the block has the ports vss, feed
+   and out, and the summing mirror's copy output is wired to is in the core.
+
+Mismatch
+--------
+
+Mismatch of 13% (one sigma over the mean of out0, 40 samples)
+   The kit scales each device's threshold mismatch by 1/sqrt(w·l·mult), and
+   ``m`` on the instance multiplies the device without changing ``mult``. Every
+   multi-finger device therefore carried the mismatch of a single finger.
+   Every instance with ``m=N`` now also carries ``mult=N``, which gives the
+   sigma of the whole area and keeps one draw for all its fingers. That gave
+   3.5%.
+
+Mismatch of 3.5%
+   The largest remaining shares were the ctat diode against its mirror, the
+   trim mirror and the output legs. Their areas were raised four times at the
+   same W/L (ctat 6.75/4 um by 8, trim unit 2/4 um, leg unit 8/8 um). The
+   untrimmed bench now gives 2.3% (``signoff run``, tt, 40 samples).
+
+Bias-good
+---------
+
+Bias-good asserted at 48% of the output (tt, 2.7 V ramp)
+   The first headroom replica was a PMOS diode over a 0.45 V resistor drop.
+   Its drop scaled with I_IN, which is small at a low rail, so the replica
+   conducted at 1.1 V while the outputs were still rising. The replica is now
+   a PMOS diode over an NMOS diode, which needs two gate voltages of rail.
+
+Bias-good asserting at 2.6 V when slow and cold
+   With an NMOS diode of the M1 unit (W 1 um, L 4 um) the replica needed 2.6
+   V at ss with high sheet resistance and -40 C, too close to 2.7 V. A wide
+   short diode (W 4 um, L 1 um) moved the assertion to 1.7 to 2.4 V over the
+   five process and sheet combinations, where every output is above 87% of
+   its final value (DC sweep of the rail from 0.8 to 2.8 V).
+
+Knee dropping bg near 1.8 V at ff with high sheet resistance, 125 C
+   The knee copy was two fifths of the sum and came within reach of the
+   I_IN/16 sink once the sum grew with heat, so bg fell for one sweep step.
+   The knee copy is now one fifth of the sum.
