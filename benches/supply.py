@@ -1,36 +1,27 @@
 #!/usr/bin/env python3
 """Output spread over the rail sweep."""
 
-import os
 from pathlib import Path
 import sys
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from toprailbias import measure, ngspice  # noqa: E402
+from toprailbias import measure, ngspice, post  # noqa: E402
 
 LOW, HIGH = 2.7, 5.5
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+def figures(folder):
     rail, *columns = ngspice.read_table(folder / "supply.txt")
     if len(columns) != 4:
         raise measure.MeasureError(f"expected four outputs, found {len(columns)}")
 
     # Check the sweep reaches both ends
     if rail.min() > LOW + 1e-6 or rail.max() < HIGH - 1e-6:
-        raise measure.MeasureError(f"sweep covers {rail.min():.3g} to {rail.max():.3g} V, not {LOW} to {HIGH} V")
+        raise measure.MeasureError(
+            f"sweep covers {rail.min():.3g} to {rail.max():.3g} V, not {LOW} to {HIGH} V")
     span = (rail >= LOW - 1e-6) & (rail <= HIGH + 1e-6)
-
-    # Print every output
-    for column in columns:
-        print(f"spread_pct = {measure.spread_pct(np.asarray(column)[span] * 1e6):.4f}")
+    return [("spread_pct", measure.spread_pct(column[span] * 1e6)) for column in columns]
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, ngspice.ReadError, OSError) as error:
-        sys.exit(f"supply: {error}")
+    post.main("supply", figures)
