@@ -35,6 +35,55 @@ Plan's ctat port list
    ctat sink meet at node is instead, so the block has the ports vss, feed
    and out, and the summing mirror's copy output is wired to is in the core.
 
+Core-only sweep
+---------------
+
+``make core-sweep`` sweeps the core alone at tt, with node is loaded by a copy
+of the trim mirror's input diode. It runs the rail from 2.4 to 6.0 V at 27 C
+and the temperature from -40 to 125 C at 2.7, 3.6 and 5.5 V. The table below
+is its result on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Current
+     - At 3.6 V (uA)
+     - Spread 2.7 to 5.5 V (%)
+     - Spread 2.4 to 6.0 V (%)
+     - Drift at 2.7 V (ppm/C)
+     - Drift at 3.6 V (ppm/C)
+     - Drift at 5.5 V (ppm/C)
+   * - core
+     - 4.993
+     - 2.17
+     - 5.81
+     - 109
+     - 58
+     - 399
+   * - nagata share
+     - 1.022
+     - 6.80
+     - 18.1
+     - 4117
+     - 4490
+     - 5254
+   * - ctat share
+     - 3.971
+     - 0.61
+     - 1.08
+     - 1276
+     - 1217
+     - 1063
+
+The temperature compensation works at 3.6 V, where the drift row is held,
+and the supply spread of the core is inside the 4.5% target. Note that the
+nagata share alone is not flat over the rail. The fit flattened the sum of
+both shares, and the ctat share moves against the nagata share because its
+feed is a copy of the sum. At 5.5 V the core drifts by 399 ppm/C, because the
+hot, high-rail end of the nagata curve rises. No row holds drift at 5.5 V,
+but the function row at fast_hot (5.5 V, 125 C) shows it as 5.52 uA against
+5.07 uA trimmed, inside its band.
+
 Mismatch
 --------
 

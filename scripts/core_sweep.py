@@ -1,0 +1,249 @@
+#!/usr/bin/env python3
+"""Core current sweeps."""
+
+import os
+from pathlib import Path
+import sys
+import time
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from toprailbias import measure, ngspice  # noqa: E402
+
+CIRCUITS = ROOT / "circuits"
+RUN_DIR = ROOT / "build" / "core_sweep"
+
+RAILS = (2.7, 3.6, 5.5)
+NOMINAL_RAIL = 3.6
+TEMPERATURES = (-40, 125, 5)
+SUPPLY = (2.4, 6.0, 0.05)
+SPREAD_RANGE = (2.7, 5.5)
+ROOM = 27
+KNEE_VOLTS = 1.5
+
+# Process, resistor and capacitor corner of each named corner
+CORNERS = {
+    "tt": ("tt", "nom", "nom"),
+    "slow_cold": ("ss", "high", "high"),
+    "fast_hot": ("ff", "low", "low"),
+}
+
+SHARES = ("core_ua", "nagata_ua", "ctat_ua")
+VECTORS = SHARES + ("impact_ua",)
+LABELS = {"core_ua": "core", "nagata_ua": "nagata share", "ctat_ua": "ctat share"}
+
+SPICEINIT = """\
+set num_threads=1
+set ng_nomodcheck
+set ngbehavior=hsa
+"""
+
+NAGATA = "@m.xcore.xsumming.xci.msky130_fd_pr__pfet_g5v0d10v5"
+COPY = "@m.xcore.xsumming.xcc.msky130_fd_pr__pfet_g5v0d10v5"
+SINK = "@m.xcore.xctat.xm.msky130_fd_pr__nfet_g5v0d10v5"
+
+# Largest gap allowed between the ammeter and the shares plus impact current
+SUM_TOLERANCE = 1e-3
+
+
+def progress(message):
+    print(message, flush=True)
+
+
+def models(corner="tt"):
+    """Model lines of a corner, as the sign-off header loads them."""
+    process, res, cap = CORNERS[corner]
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
+    rescap = "res_typical__cap_typical" if res == "nom" else f"res_{res}__cap_{cap}"
+    files = [
+        f"continuous/parameters_fet_{process}.spice",
+        f"continuous/parameters_res_{res}.spice",
+        f"continuous/parameters_cap_{cap}.spice",
+        "continuous/models_global.spice",
+        "continuous/models_fet.spice",
+        "continuous/models_bjt.spice",
+        "continuous/models_diodes.spice",
+        "continuous/models_resistors.spice",
+        "continuous/models_capacitors.spice",
+        f"corners/{process}.spice",
+        f"corners/{process}/specialized_cells.spice",
+        f"rescap/{rescap}.spice",
+        f"rescap/{rescap}__lin.spice",
+    ]
+    missing = [name for name in files if not (kit / name).is_file()]
+    if missing:
+        raise OSError(f"model files missing under {kit}: {', '.join(missing)}")
+
+    lines = [
+        ".param MC_MM_SWITCH=0",
+        ".param MC_PR_SWITCH=0",
+        ".param corner_factor=1",
+        ".param process_mc_factor=1",
+        ".param mismatch_factor=1",
+    ]
+    lines += [f".include {kit / name}" for name in files]
+    return lines
+
+
+def write_spiceinit(folder, extra=()):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT + "".join(f"{line}\n" for line in extra))
+
+
+def core_deck(title, rail, temp, analysis, data):
+    """Core bench that writes the core current, its shares and the cascode impact current to data."""
+    lines = [f"* {title}"]
+    lines += models("tt")
+    lines += [
+        "",
+        "* Tighten reltol, because device readings lag the solution by one Newton",
+        "* step and make the shares jump by 0.1% between sweep points at the default",
+        ".option reltol=1e-6",
+        f".temp {temp:g}",
+        f".include {CIRCUITS / 'core.spice'}",
+        "",
+        "* Supply",
+        f"Vrail vdd 0 {rail:g}",
+        "xcore vdd 0 isn knee refa hdrm core",
+        "",
+        "* Load is with the trim mirror input diode",
+        "Vis isn isl 0",
+        "Xload isl isl 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=43 mult=43 ad=1 as=1 pd=4 ps=4",
+        "",
+        "* Hold the knee copy output",
+        f"Vknee knee 0 {KNEE_VOLTS:g}",
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"save i(vis) {NAGATA}[id] {COPY}[id] {SINK}[id] {NAGATA}[isub] {COPY}[isub]",
+        analysis,
+        "let core_ua = i(vis)*1e6",
+        f"let nagata_ua = abs({NAGATA}[id])*1e6",
+        f"let ctat_ua = (abs({COPY}[id]) - abs({SINK}[id]))*1e6",
+        f"let impact_ua = (abs({NAGATA}[isub]) + abs({COPY}[isub]))*1e6",
+        f"wrdata {data} {' '.join(VECTORS)}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def rail_name(rail):
+    return f"{rail:g}".replace(".", "v")
+
+
+def read_shares(path):
+    """Scale and the currents of a sweep file, checked against the ammeter."""
+    scale, *columns = ngspice.read_table(path, single_scale=True)
+    if len(columns) != len(VECTORS):
+        raise ngspice.ReadError(f"{path} has {len(columns)} vectors, expected {len(VECTORS)}")
+    shares = dict(zip(VECTORS, columns))
+
+    # Check the shares and the cascode impact current add up to the ammeter
+    core = shares["core_ua"]
+    if np.any(core <= 0):
+        raise measure.MeasureError(f"{path}: core current is not positive everywhere")
+    total = shares["nagata_ua"] + shares["ctat_ua"] + shares["impact_ua"]
+    gap = float(np.max(np.abs(total - core) / core))
+    if gap > SUM_TOLERANCE:
+        raise measure.MeasureError(
+            f"{path}: shares and impact current miss the core current by {gap * 100:.3f}%")
+    return scale, shares
+
+
+def simulate(deck, folder, name):
+    started = time.monotonic()
+    ngspice.run(deck, folder, name)
+    progress(f"  {name} done in {time.monotonic() - started:.1f} s")
+
+
+def window(scale, low, high):
+    span = (scale >= low - 1e-6) & (scale <= high + 1e-6)
+    if scale.min() > low + 1e-6 or scale.max() < high - 1e-6:
+        raise measure.MeasureError(
+            f"sweep covers {scale.min():.3g} to {scale.max():.3g}, not {low:g} to {high:g}")
+    return span
+
+
+def summary(rail, rail_shares, temperature_shares):
+    """Table of supply spread and drift for the core current and each share."""
+    spread = window(rail, *SPREAD_RANGE)
+    wide = window(rail, SUPPLY[0], SUPPLY[1])
+    nominal = int(np.argmin(np.abs(rail - NOMINAL_RAIL)))
+
+    headings = ["current", f"{NOMINAL_RAIL:g} V uA",
+                f"spread {SPREAD_RANGE[0]:g}-{SPREAD_RANGE[1]:g} V %",
+                f"spread {SUPPLY[0]:g}-{SUPPLY[1]:g} V %"]
+    headings += [f"drift {value:g} V ppm/C" for value in RAILS]
+    rows = []
+    for share in SHARES:
+        values = rail_shares[share]
+        row = [LABELS[share], f"{values[nominal]:.4f}",
+               f"{measure.spread_pct(values[spread]):.3f}",
+               f"{measure.spread_pct(values[wide]):.3f}"]
+        for value in RAILS:
+            temps, shares = temperature_shares[value]
+            row.append(f"{measure.box_drift_ppm(temps, shares[share]):.1f}")
+        rows.append(row)
+
+    widths = [max(len(text) for text in column) for column in zip(headings, *rows)]
+    lines = [
+        f"Core at tt, schematic, {ROOM} C for the rail sweep, "
+        f"{TEMPERATURES[0]} to {TEMPERATURES[1]} C for drift",
+        "",
+        "  ".join(text.ljust(width) if index == 0 else text.rjust(width)
+                  for index, (text, width) in enumerate(zip(headings, widths))),
+    ]
+    for row in rows:
+        lines.append("  ".join(text.ljust(width) if index == 0 else text.rjust(width)
+                               for index, (text, width) in enumerate(zip(row, widths))))
+
+    # Note the impact current, which the shares leave out
+    impact = rail_shares["impact_ua"] / rail_shares["core_ua"] * 100
+    lines += ["", "The core current also carries the impact-ionization current of the "
+              "summing-mirror cascodes, which the shares leave out.",
+              f"It is at most {impact[window(rail, *SPREAD_RANGE)].max():.2f}% of the core current "
+              f"up to {SPREAD_RANGE[1]:g} V and {impact.max():.2f}% at {SUPPLY[1]:g} V."]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    write_spiceinit(RUN_DIR)
+    started = time.monotonic()
+
+    # Sweep temperature at each rail
+    start, stop, step = TEMPERATURES
+    temperature_shares = {}
+    for rail in RAILS:
+        name = f"temperature_{rail_name(rail)}"
+        progress(f"temperature sweep {start} to {stop} C at {rail:g} V")
+        deck = core_deck(f"core temperature sweep at {rail:g} V, tt", rail, ROOM,
+                         f"dc temp {start} {stop} {step}", f"{name}.txt")
+        simulate(deck, RUN_DIR, name)
+        temperature_shares[rail] = read_shares(RUN_DIR / f"{name}.txt")
+
+    # Sweep the rail at room temperature
+    low, high, step = SUPPLY
+    progress(f"rail sweep {low:g} to {high:g} V at {ROOM} C")
+    deck = core_deck(f"core rail sweep at {ROOM} C, tt", NOMINAL_RAIL, ROOM,
+                     f"dc vrail {low:g} {high:g} {step:g}", "rail.txt")
+    simulate(deck, RUN_DIR, "rail")
+    rail, rail_shares = read_shares(RUN_DIR / "rail.txt")
+
+    # Tabulate
+    table = summary(rail, rail_shares, temperature_shares)
+    (RUN_DIR / "summary.txt").write_text(table)
+    progress(f"all runs done in {time.monotonic() - started:.1f} s, data in {RUN_DIR}")
+    print()
+    print(table, end="")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, ngspice.ReadError, measure.MeasureError, OSError) as error:
+        sys.exit(f"core_sweep: {error}")

@@ -74,6 +74,12 @@ supply or temperature states it.
 | Supply current, 3.6 V, 27 C (uA) | 120 | 70.7 | | |
 | Mismatch of out0, 40 seeds, code 14 (sigma/mean) | 0.04 | 0.023 | | |
 
+The plots in doc/plots come from `make plots` on the schematic at tt (the
+core against the rail and temperature) and at the three corners (the outputs
+against the rail at code 14).
+
+![Outputs against the rail](doc/plots/output_rail.png)
+
 The model row (model against transistors within 2%) is not built yet. The
 supply spread at tt misses its 3% stretch goal by 0.01%. What is still open is
 listed in signoff/pending, which CI prints.
@@ -93,8 +99,8 @@ failed is on the pending list.
 | `make core-sweep` | sweeps the core alone at tt over temperature and rail |
 | `make plots` | redraws the plots in doc/plots |
 
-`make test` is what CI (`.ci/run`) calls. On 8 cores it takes about a minute,
-most of it in setting up the Python environment.
+`make test` is what CI (`.ci/run`) calls. A whole CI run took 25 s on 8 cores
+from a clean clone, setting up the Python environment included.
 
 ## Layout of the project
 
