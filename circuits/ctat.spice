@@ -3,10 +3,12 @@
 
 * Diode and R_V
 * R_V of 210 kohm takes about 4 uA of the feed; the diode keeps the rest
+* Eight fingers of W=6.75 L=4 keep the W/L of the fit at 216 um2 for matching
 XD feed feed vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6.75 l=4 m=8 mult=8 ad=3.4 as=3.4 pd=7.75 ps=7.75
 XRv feed vss vss sky130_fd_pr__res_high_po w=0.69 l=444
 
 * Diode current mirror
 * Sinks feed minus VGS/R_V from the second copy at is, so VGS/R_V is what the block adds there
+* Same size and orientation as the diode, since its error lands whole on the output
 XM out feed vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6.75 l=4 m=8 mult=8 ad=3.4 as=3.4 pd=7.75 ps=7.75
 .ends ctat

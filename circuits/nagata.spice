@@ -62,6 +62,6 @@ XB3 drain tap3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 m=4 mult=4 ad=0.5 as
 XB4 drain bottom vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 m=3 mult=3 ad=0.5 as=0.5 pd=3 ps=3
 
 * Branch cascode
-* Wide and short so it works in weak inversion with about 0.1 V across the branches
+* Wide and short so its gate-source drop stays below the R_c lift, leaving 0.1 V or more across the branches
 XMcas sum casc drain vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=5 as=5 pd=11 ps=11
 .ends nagata

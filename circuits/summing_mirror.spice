@@ -7,10 +7,12 @@ XRb gate sum vss sky130_fd_pr__res_high_po w=0.69 l=530
 
 * Diode
 * Main unit W=1 L=8 keeps 0.26 uA a unit out of deep weak inversion for matching
+* Cascode unit W=2 L=1 has 16 times the W/L, so 0.1 V across it is enough
 XMd mid_d gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 m=5 mult=5 ad=0.5 as=0.5 pd=3 ps=3
 XCd gate sum mid_d vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 m=5 mult=5 ad=1 as=1 pd=4 ps=4
 
 * Nagata share to is
+* Four units give 0.8 of the sum, the share that the mix fit chose
 XMi mid_i gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 m=4 mult=4 ad=0.5 as=0.5 pd=3 ps=3
 XCi is sum mid_i vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 m=4 mult=4 ad=1 as=1 pd=4 ps=4
 
@@ -22,6 +24,7 @@ XMc mid_c gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 m=32 mult=32 ad=0.5 
 XCc copy sum mid_c vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 m=32 mult=32 ad=1 as=1 pd=4 ps=4
 
 * Knee copy
+* One unit, a fifth of the sum, to stay well below the I_IN/16 knee sink once past the knee
 XMk mid_k gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 m=1 mult=1 ad=0.5 as=0.5 pd=3 ps=3
 XCk knee sum mid_k vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 m=1 mult=1 ad=1 as=1 pd=4 ps=4
 .ends summing_mirror

@@ -6,7 +6,8 @@
 XRb is gate vss sky130_fd_pr__res_high_po w=0.69 l=127
 
 * Diode
-* 43 units of W=2 L=2, so code c gives (28 + c)/43 of is
+* 43 units of W=2 L=4, so code c gives (28 + c)/43 of is
+* The input switch matches the segment switches, and the W=10 L=1 cascode needs about 0.1 V
 XCin gate is mid_in vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=5 as=5 pd=11 ps=11
 XSin mid_in vdd low_in vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=4 ps=4
 XMin low_in gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=43 mult=43 ad=1 as=1 pd=4 ps=4
@@ -17,6 +18,7 @@ XMfix low_fix gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=28 mult=28 ad=
 XSfix low_fix vdd joint vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=4 ps=4
 
 * Binary segments
+* Switches of W=2 L=0.5 drop millivolts at 0.1 uA a unit, far below the cascode's margin
 XM0 low0 gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=1 mult=1 ad=1 as=1 pd=4 ps=4
 XS0 low0 trim0 joint vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=4 ps=4
 XM1 low1 gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=2 mult=2 ad=1 as=1 pd=4 ps=4
@@ -29,6 +31,6 @@ XM4 low4 gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=16 mult=16 ad=1 as=
 XS4 low4 trim4 joint vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=4 ps=4
 
 * Output cascode
-* Holds the segment drains still while itrim follows the rail
+* Holds the segment drains still while itrim follows the rail; twice the input cascode for code 31
 XCout itrim is joint vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=21 ps=21
 .ends trim_mirror

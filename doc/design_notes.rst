@@ -121,3 +121,16 @@ Knee dropping bg near 1.8 V at ff with high sheet resistance, 125 C
    The knee copy was two fifths of the sum and came within reach of the
    I_IN/16 sink once the sum grew with heat, so bg fell for one sweep step.
    The knee copy is now one fifth of the sum.
+
+Supply spread
+-------------
+
+Supply spread of 3.01% at tt against the 3% stretch goal
+   The core alone spreads by 2.17% from 2.7 to 5.5 V, and the output legs and
+   the trim mirror add the rest through their cascodes' output conductance.
+   Cascodes of L=2 um (W doubled) in the output legs cut the tt spread to
+   2.76%, but at slow_cold the leg current then rose by 20% across the rail,
+   because the resistor-biased cascode no longer left the mains saturated.
+   A longer trim-mirror output cascode alone gave 3.03%. Both were taken
+   back, and the stretch row stays open in signoff/pending with this as its
+   first recorded attempt.
