@@ -7,7 +7,7 @@ XRb gate itrim vss sky130_fd_pr__res_high_po w=0.69 l=127
 
 * Diode
 * Unit W=8 L=8 at 1 uA; 320 um2 a leg holds leg-to-leg mismatch under 1%
-* Cascodes W=4 L=1 a unit; a longer cascode starves the legs at 2.7 V when slow
+* Cascodes W=4 L=1 a unit; an L=2 cascode lost the rail rejection at slow_cold
 XMd mid_d gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 m=5 mult=5 ad=4 as=4 pd=10 ps=10
 XCd gate itrim mid_d vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 m=5 mult=5 ad=2 as=2 pd=6 ps=6
 

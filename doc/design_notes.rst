@@ -129,8 +129,8 @@ Supply spread of 3.01% at tt against the 3% stretch goal
    The core alone spreads by 2.17% from 2.7 to 5.5 V, and the output legs and
    the trim mirror add the rest through their cascodes' output conductance.
    Cascodes of L=2 um (W doubled) in the output legs cut the tt spread to
-   2.76%, but at slow_cold the leg current then rose by 20% across the rail,
-   because the resistor-biased cascode no longer left the mains saturated.
+   2.76%, but at slow_cold the leg current then rose by 20% across the rail.
+   The cause was not traced further.
    A longer trim-mirror output cascode alone gave 3.03%. Both were taken
    back, and the stretch row stays open in signoff/pending with this as its
    first recorded attempt.
