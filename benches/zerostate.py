@@ -63,15 +63,13 @@ def bench(settings):
     if abs(time[-1] - STOP_US * 1e-6) > 1e-9:
         raise measure.MeasureError(f"forced run ends at {time[-1]:.4g} s")
 
-    # Print each output's escape time
+    # Report each output's escape time
     figures = []
     for number, (column, final) in enumerate(zip(columns, finals)):
-        level = 0.9 * final
-        if column.max() < level or column[-1] < level:
-            fixture.progress(f"out{number} stays below {level:.4f} uA; reported as {NEVER_US} us")
-            figures.append(("t90_us", NEVER_US))
-            continue
-        figures.append(("t90_us", measure.t90(time, column, final) * 1e6))
+        escape = measure.escape_time(time, column, final, NEVER_US * 1e-6)
+        if escape == NEVER_US * 1e-6:
+            fixture.progress(f"out{number} never holds 90% of {final:.4f} uA; reported as {NEVER_US} us")
+        figures.append(("t90_us", escape * 1e6))
     return figures
 
 

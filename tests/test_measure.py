@@ -7,7 +7,7 @@ import pytest
 
 from toprailbias.measure import (
     MeasureError, box_drift_ppm, first_rise, least_share_while_high,
-    settle_time, spread_pct, t90, window_mean, worst)
+    settle_time, spread_pct, t90, window_mean, worst, escape_time)
 
 NAN = float("nan")
 
@@ -295,3 +295,31 @@ def test_window_mean_rejects_a_window_past_the_record():
         window_mean(np.array([0.0, 1.0]), np.array([1.0, 1.0]), 2.0)
     with pytest.raises(MeasureError):
         window_mean(np.array([0.0, 1.0]), np.array([1.0, np.nan]), 0.5)
+
+
+# Escape from a forced state
+
+def test_escape_time_of_a_ramp():
+    time = np.linspace(0.0, 10e-6, 1001)
+    signal = np.clip(time / 4e-6, 0, 1) * 5e-6
+    assert escape_time(time, signal, 5e-6, 999e-6) == pytest.approx(3.6e-6, rel=1e-3)
+
+
+def test_escape_time_of_a_stuck_output_is_never():
+    time = np.linspace(0.0, 40e-6, 401)
+    stuck = np.full_like(time, 1e-9)
+    assert escape_time(time, stuck, 5e-6, 999e-6) == 999e-6
+
+
+def test_escape_time_of_an_output_that_falls_back_is_never():
+    time = np.linspace(0.0, 40e-6, 401)
+    pulse = np.where((time > 5e-6) & (time < 10e-6), 5e-6, 0.0)
+    assert escape_time(time, pulse, 5e-6, 999e-6) == 999e-6
+
+
+def test_escape_time_rejects_garbled_input():
+    time = np.linspace(0.0, 1.0, 5)
+    with pytest.raises(MeasureError):
+        escape_time(time, [0, 1, NAN, 1, 1], 1.0, 99.0)
+    with pytest.raises(MeasureError):
+        escape_time(time, np.ones(5), 0.0, 99.0)

@@ -87,6 +87,19 @@ def t90(time, signal, final, fraction=0.9):
     return settle_time(time, signal, fraction * final)
 
 
+def escape_time(time, signal, final, never, fraction=0.9):
+    """t90 against a final value from a separate run, or never when the level is not held."""
+    time, signal = _waveform(time, signal)
+    final = _number(final, "final")
+    never = _number(never, "never")
+    if final <= 0:
+        raise MeasureError(f"final value {final:.4g} must be positive")
+    level = fraction * final
+    if signal.max() < level or signal[-1] < level:
+        return never
+    return t90(time, signal, final, fraction)
+
+
 def first_rise(time, signal, threshold):
     """Time of the first rising crossing through threshold."""
     time, signal = _waveform(time, signal)
