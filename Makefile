@@ -6,7 +6,7 @@ BIN := $(abspath $(VENV))/bin
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUN := PATH=$(BIN):$$PATH
 
-.PHONY: results test pytest signoff core-sweep plots clean
+.PHONY: results test pytest signoff core-sweep crossings plots clean
 
 # Set up the Python environment
 $(VENV)/ready: requirements.txt
@@ -32,6 +32,10 @@ signoff: $(VENV)/ready
 # Sweep the core alone at tt
 core-sweep: $(VENV)/ready
 	$(RUN) python scripts/core_sweep.py
+
+# Run the crossings outside CI
+crossings: $(VENV)/ready
+	$(RUN) python scripts/crossings.py
 
 # Draw the plots in doc/plots
 plots: $(VENV)/ready core-sweep

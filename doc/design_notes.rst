@@ -134,3 +134,44 @@ Supply spread of 3.01% at tt against the 3% stretch goal
    A longer trim-mirror output cascode alone gave 3.03%. Both were taken
    back, and the stretch row stays open in signoff/pending with this as its
    first recorded attempt.
+
+Crossings
+---------
+
+``make crossings`` runs what CI leaves out, on the schematic: the sheet
+extremes against the other process (ss with low R, ff with high R) at -40,
+27 and 125 C, the whole circuit trimmed at 3.6 V and 27 C and then run fast
+and hot at 2.7 V and slow and cold at 5.5 V, a 1 ms ramp, a DC sweep of the
+rail from 0 to 2.7 V at five process and sheet combinations and three
+temperatures, 50 mV of ripple at 100 kHz and 1 MHz, and the tracking of each
+nagata branch against M1 at ss and ff. Of its 70 figures 60 are met. The
+misses and the cases nearest their limits are these.
+
+Branch tracking
+   At ss and ff the branches move against M1 by 3.4% (B1) to 31% (B4), not
+   within 1%. One W/L unit removes the geometry term of the threshold shift,
+   but the branches run 2 to 200 times deeper in weak inversion than M1, so
+   the same shift moves them by other amounts. The fit included ss and ff,
+   so the sum still holds its rows (supply spread 2.25 to 3.91% at the CI
+   corners, 1.3 to 5.0% at the crossings at 27 C). The miss stays listed in
+   signoff/pending.
+
+Supply spread when hot
+   The supply spread is held at 27 C only. At 125 C it is 6.35% at tt, 8.55%
+   at ff with low R, 9.86% at ff with high R and 5.96% at ss with low R.
+   The output climbs from about 4 V up. In the core sweep at tt and 125 C
+   the nagata share rises by 12% from 3.6 to 5.5 V while the ctat share
+   rises by 2%, which points at the first branch, still short of its peak
+   there. The fit allowed the whole rail and temperature box 12%. This is
+   listed in signoff/pending.
+
+Untrimmed output at ss with low R and 125 C
+   6.48 uA against the 6.5 uA limit of the untrimmed row. Trim codes at the
+   crossings run from 5 to 25.
+
+Bias-good
+   The rail at which bg asserts runs from 1.62 V (ff, high R, 125 C) to
+   2.36 V (ss, low R, -40 C). The least output share while bg is high is
+   0.864 (ff, low R, 125 C), on the DC sweep and on the 1 ms ramp alike.
+   Ripple of 50 mV never pulled bg low, and moved the outputs by at most 1.1%
+   peak to peak (1 MHz, ss, high R, -40 C).

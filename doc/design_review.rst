@@ -53,25 +53,30 @@ Findings on the plan
      - blocks biasgood_level
      - A headroom part holds bg low until a replica that needs more rail than
        the summing stack conducts.
-     - startup at every corner. The 1 ms ramp and the 0 to 2.7 V DC sweep are
-       listed as crossings
-     - met: least output while bg is high 0.88 (fast_hot)
+     - startup at every corner, and ``make crossings`` (1 ms ramp, 0 to 2.7 V
+       DC sweep at five process and sheet combinations, three temperatures)
+     - met: least output while bg is high 0.88 (fast_hot), 0.864 at the
+       crossings
    * - 5
      - 2.7 V at fast_hot and slow_cold. A knee placed for one extreme fails the
        other.
      - risks startup_biasgood
      - The knee compares a fifth of the sum with I_IN/16 and has hysteresis,
        and the headroom replica sets the assertion rail (1.7 to 2.4 V).
-     - startup at both corners. Ripple is listed as a crossing
-     - met: bg at 8.7 us (slow_cold) and 6.5 us (fast_hot)
+     - startup at both corners, 50 mV of ripple in ``make crossings``
+     - met: bg at 8.7 us (slow_cold) and 6.5 us (fast_hot). Ripple never
+       pulled bg low
    * - 6
      - ss, high R, -40 C, 5.5 V puts x past a plateau sized for the typical
        rail.
      - core fails at an allowed condition
      - The humps were fitted over the whole x range that the rail,
        temperature and sheet extremes give.
-     - row function_cold_high_rail at every corner
-     - met: 4.88 uA at slow_cold, -40 C, 5.5 V
+     - row function_cold_high_rail at every corner, and the crossings with
+       ss and ff against both sheet extremes
+     - met: 4.88 uA at slow_cold, -40 C, 5.5 V. At the crossings 4.84 to
+       5.07 uA. The supply spread at 125 C (up to 9.9%, no row) is listed
+       in signoff/pending
    * - 7
      - fast_hot, 5.5 V, 125 C. The three error shares multiply to more than
        function_corners allows.
@@ -83,9 +88,11 @@ Findings on the plan
      - ss and ff. Devices of another geometry move against M1 by 8%.
      - risks supply_spread
      - M1 and every branch are built from one W/L unit (W 1 um, L 4 um).
-     - supply at both corners. The per-branch operating point at ss and ff
-       is not run yet
-     - met: 2.25 and 3.91%
+     - supply at both corners, and the per-branch operating point at ss and
+       ff in ``make crossings``
+     - supply met (2.25 and 3.91%). Branch tracking missed: the branches
+       move against M1 by up to 31%, because they run deeper in weak
+       inversion. Listed in signoff/pending
 
 Cases from the second review
 ----------------------------

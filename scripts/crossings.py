@@ -1,0 +1,561 @@
+#!/usr/bin/env python3
+"""Corner crossings of the whole circuit."""
+
+from collections import namedtuple
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+import re
+import sys
+import threading
+import time
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import core_sweep  # noqa: E402
+from toprailbias import fixture, measure, ngspice  # noqa: E402
+from toprailbias.trim import TrimRangeError, bits  # noqa: E402
+
+RUN_DIR = ROOT / "build" / "crossings"
+CELLS = ("core", "trim_mirror", "output_legs", "biasgood", "toprailbias")
+NETLIST = [ROOT / "circuits" / f"{cell}.spice" for cell in CELLS]
+WORKERS = 2
+
+UNTRIMMED = 14
+NOMINAL_RAIL = 3.6
+LOW_RAIL = 2.7
+HIGH_RAIL = 5.5
+ROOM = 27
+TEMPERATURES = (-40, 27, 125)
+OUTPUT_COUNT = len(fixture.OUTPUTS)
+
+# Process, resistor and capacitor corner of each combination
+COMBINATIONS = {
+    "tt": ("tt", "nom", "nom"),
+    "ss_high": ("ss", "high", "high"),
+    "ff_low": ("ff", "low", "low"),
+    "ss_low": ("ss", "low", "low"),
+    "ff_high": ("ff", "high", "high"),
+    "ss_nom": ("ss", "nom", "nom"),
+    "ff_nom": ("ff", "nom", "nom"),
+}
+
+# Sheet crossings
+SPREAD_STEP = 0.05
+UNTRIMMED_LIMITS = (3.5, 6.5)
+SPREAD_LIMIT = 6
+
+# Trimmed crossings
+TRIMMED_LIMITS = (4.17, 5.83)
+TRIM_LIMITS = (4.8, 5.2)
+WINDOW_US = 5
+TRIMMED_POINTS = {
+    "ff_low": ((LOW_RAIL, 125),),
+    "ss_high": ((HIGH_RAIL, -40),),
+    "ss_low": ((LOW_RAIL, 125), (HIGH_RAIL, -40)),
+    "ff_high": ((LOW_RAIL, 125), (HIGH_RAIL, -40)),
+}
+
+# Slow start-up
+SLOW_RAMP_US = 1000
+SLOW_STOP_US = 2000
+SLOW_STEP_US = 1
+SHARE_LIMIT = 0.8
+
+# Rising rail
+RISE_STEP = 0.01
+
+# Ripple
+RIPPLE_RAMP_US = 10
+RIPPLE_START_US = 40
+RIPPLE_STOP_US = 90
+RIPPLE_VOLTS = 0.05
+RIPPLE_FREQUENCIES = (100e3, 1e6)
+STEPS_PER_PERIOD = 50
+BG_HIGH_SHARE = 0.5
+
+# Branch tracking
+NAGATA = "xdut.xcore.xnagata"
+BRANCH_DEVICES = ("xm1", "xb1", "xb2", "xb3", "xb4", "xmcas")
+BRANCHES = ("xb1", "xb2", "xb3", "xb4")
+TRACKING_LIMIT = 1
+
+SECTIONS = {
+    "sheet": "Sheet crossings at code 14, outputs at 3.6 V and spread from 2.7 to 5.5 V",
+    "trimmed": "Trimmed at 3.6 V and 27 C at the crossing's own process and sheet, "
+               "then a 10 us ramp to the crossing's rail, mean of the last 5 us",
+    "startup": "Start-up from a 1 ms ramp to 2.7 V at code 14",
+    "rising": "Rail swept from 0 to 2.7 V in 10 mV steps at code 14",
+    "ripple": "Ripple of 50 mV peak to peak on a 2.7 V rail, 40 to 90 us, code 14",
+    "tracking": "Nagata branch tracking at 3.6 V, 27 C and code 14, nominal sheet resistance",
+}
+
+Row = namedtuple("Row", ["case", "figure", "value", "limit", "verdict"])
+Job = namedtuple("Job", ["section", "case", "work"])
+
+PRINT_LOCK = threading.Lock()
+
+
+class RunError(RuntimeError):
+    pass
+
+
+def progress(message):
+    with PRINT_LOCK:
+        print(message, flush=True)
+
+
+# Cases and limits
+
+def label(combination):
+    process, res, _ = COMBINATIONS[combination]
+    return process if combination == "tt" else f"{process}, {res} R"
+
+
+def temp_label(temp):
+    return f"{temp:g} C"
+
+
+def temp_folder(temp):
+    return f"m{-temp:g}" if temp < 0 else f"{temp:g}"
+
+
+def frequency_label(frequency):
+    return f"{frequency / 1e3:g} kHz" if frequency < 1e6 else f"{frequency / 1e6:g} MHz"
+
+
+def limit_text(low, high, unit):
+    suffix = f" {unit}" if unit else ""
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}{suffix}"
+    if low is not None:
+        return f"at least {low:g}{suffix}"
+    if high is not None:
+        return f"at most {high:g}{suffix}"
+    return "none"
+
+
+def figure_row(case, figure, values, digits, low=None, high=None, unit=""):
+    """One table row, judged on every value against the limits."""
+    values = np.atleast_1d(np.asarray(values, dtype=float))
+    text = " ".join(f"{value:.{digits}f}" for value in values)
+    if low is None and high is None:
+        verdict = "-"
+    else:
+        inside = np.ones(values.shape, dtype=bool)
+        if low is not None:
+            inside &= values >= low
+        if high is not None:
+            inside &= values <= high
+        verdict = "met" if inside.all() else "MISSED"
+    return Row(case, figure, text, limit_text(low, high, unit), verdict)
+
+
+# Decks
+
+def write_headers():
+    """Model header of every combination, through the core sweep's model lines."""
+    folder = RUN_DIR / "headers"
+    folder.mkdir(parents=True, exist_ok=True)
+    headers = {}
+    for name, corner in COMBINATIONS.items():
+        key = f"crossing_{name}"
+        core_sweep.CORNERS.setdefault(key, corner)
+        path = folder / f"{name}.spice"
+        lines = [f"* {name}"] + core_sweep.models(key) + [".option seed=1"]
+        path.write_text("\n".join(lines) + "\n")
+        headers[name] = path
+    return headers
+
+
+def bench(code, vdd, ramp_us=None, ripple=None):
+    """The fixture harness, with the set trim pins tied to the rail and optional ripple.
+
+    The set pins follow vin through a unity VCVS, so they track a DC sweep of
+    Vrail and carry the same ripple as the rail.
+    """
+    text = fixture.harness(code, vdd, ramp_us)
+    text, count = re.subn(r"^Vtrim(\d) pin\1 0 (?!0$).*$", r"Etrim\1 pin\1 0 vin 0 1",
+                          text, flags=re.MULTILINE)
+    if count != sum(bits(code)):
+        raise RunError(f"harness for code {code} has {count} set trim pins")
+    if ripple is not None:
+        frequency, start_us = ripple
+        text, count = re.subn(r"^Vrail vin 0 ", "Vrail ramp 0 ", text, flags=re.MULTILINE)
+        if count != 1:
+            raise RunError("harness has no rail source to put the ripple on")
+        text += ("\n* Ripple in series with the rail source\n"
+                 f"Vripple vin ramp SIN(0 {RIPPLE_VOLTS / 2:g} {frequency:g} {start_us:g}u)\n")
+    return text
+
+
+def saves():
+    return "save " + " ".join(f"i(vmeas{index})" for index in range(OUTPUT_COUNT))
+
+
+def currents():
+    return [f"let {name} = i(vmeas{index})*1e6" for index, name in enumerate(fixture.CURRENTS)]
+
+
+def deck(title, header, temp, body, control):
+    return fixture.deck_text(title, header, NETLIST, temp, body, control)
+
+
+def read(path, columns):
+    scale, *vectors = ngspice.read_table(path, single_scale=True)
+    if len(vectors) != columns:
+        raise ngspice.ReadError(f"{path} has {len(vectors)} vectors, expected {columns}")
+    return scale, vectors
+
+
+def check_end(time_axis, stop_us):
+    stop = stop_us * 1e-6
+    if abs(time_axis[-1] - stop) > 1e-3 * stop:
+        raise measure.MeasureError(f"transient ends at {time_axis[-1]:.4g} s, not {stop:.4g} s")
+
+
+# Sheet crossings
+
+def sheet(header, combination, temp):
+    case = f"{label(combination)}, {temp_label(temp)}"
+    folder = RUN_DIR / "sheet" / f"{combination}_{temp_folder(temp)}"
+    control = [
+        "set wr_singlescale",
+        "set wr_vecnames",
+        saves(),
+        "op",
+    ] + currents() + [
+        f"print {' '.join(fixture.CURRENTS)}",
+        f"dc vrail {LOW_RAIL:g} {HIGH_RAIL:g} {SPREAD_STEP:g}",
+    ] + currents() + [f"wrdata supply.txt {' '.join(fixture.CURRENTS)}"]
+    log = fixture.run(deck(f"toprailbias sheet crossing {case}", header, temp,
+                           bench(UNTRIMMED, NOMINAL_RAIL), control), folder, "sheet")
+
+    # Read the untrimmed outputs at the nominal rail
+    values = ngspice.read_prints(log, fixture.CURRENTS)
+    untrimmed = [values[name] for name in fixture.CURRENTS]
+
+    # Take the worst spread over the rail
+    rail, outputs = read(folder / "supply.txt", OUTPUT_COUNT)
+    if rail.min() > LOW_RAIL + 1e-6 or rail.max() < HIGH_RAIL - 1e-6:
+        raise measure.MeasureError(f"sweep covers {rail.min():.3g} to {rail.max():.3g} V")
+    spread = max(measure.spread_pct(output) for output in outputs)
+    return [
+        figure_row(case, "untrimmed at 3.6 V, out0..out3 (uA)", untrimmed, 3,
+                   *UNTRIMMED_LIMITS, "uA"),
+        figure_row(case, "supply spread, worst output (%)", spread, 2, high=SPREAD_LIMIT,
+                   unit="%"),
+    ]
+
+
+# Trimmed crossings
+
+def trimmed(header, combination):
+    folder = RUN_DIR / "trimmed" / combination
+    result = fixture.trim(header, NETLIST, folder / "trim", NOMINAL_RAIL, ROOM)
+    rows = [figure_row(f"{label(combination)}, 3.6 V, 27 C",
+                       f"trimmed to code {result.code}, out0..out3 (uA)", result.currents, 3,
+                       *TRIM_LIMITS, "uA")]
+
+    # Ramp to each rail and temperature of the crossing
+    for vdd, temp in TRIMMED_POINTS[combination]:
+        case = f"{label(combination)}, {vdd:g} V, {temp_label(temp)}"
+        progress(f"  trimmed {case}, code {result.code}")
+        workdir = folder / f"{vdd:g}v_{temp_folder(temp)}"
+        fixture.run(fixture.transient_deck(header, NETLIST, result.code, vdd, temp),
+                    workdir, "transient")
+        time_axis, columns = read(workdir / "transient.txt", OUTPUT_COUNT + 3)
+        check_end(time_axis, fixture.STOP_US)
+        start = time_axis[-1] - WINDOW_US * 1e-6
+        settled = [measure.window_mean(time_axis, column, start)
+                   for column in columns[:OUTPUT_COUNT]]
+        rows.append(figure_row(case, f"code {result.code}, out0..out3 (uA)", settled, 3,
+                               *TRIMMED_LIMITS, "uA"))
+    return rows
+
+
+# Slow start-up
+
+def transient_control(step_us, stop_us, data):
+    return [
+        "set wr_singlescale",
+        "set wr_vecnames",
+        saves() + " v(bg) v(vdd)",
+        f"tran {step_us:g}u {stop_us:g}u 0 {step_us:g}u",
+    ] + currents() + [
+        "let bias_good = v(bg)",
+        "let rail = v(vdd)",
+        f"wrdata {data} {' '.join(fixture.CURRENTS)} bias_good rail",
+    ]
+
+
+def startup(header, combination, temp):
+    case = f"{label(combination)}, {temp_label(temp)}"
+    folder = RUN_DIR / "startup" / f"{combination}_{temp_folder(temp)}"
+    control = transient_control(SLOW_STEP_US, SLOW_STOP_US, "startup.txt")
+    fixture.run(deck(f"toprailbias 1 ms ramp {case}", header, temp,
+                     bench(UNTRIMMED, LOW_RAIL, SLOW_RAMP_US), control), folder, "startup")
+    time_axis, columns = read(folder / "startup.txt", OUTPUT_COUNT + 2)
+    check_end(time_axis, SLOW_STOP_US)
+    outputs, bg, rail = columns[:OUTPUT_COUNT], columns[OUTPUT_COUNT], columns[OUTPUT_COUNT + 1]
+
+    # Time the outputs and bg from t = 0 against the settled tail
+    start = time_axis[-1] - WINDOW_US * 1e-6
+    finals = [measure.window_mean(time_axis, output, start) for output in outputs]
+    threshold = 0.5 * measure.window_mean(time_axis, rail, start)
+    settle = [measure.t90(time_axis, output, final) * 1e6 for output, final in zip(outputs, finals)]
+    asserted = measure.first_rise(time_axis, bg, threshold) * 1e6
+    share = measure.least_share_while_high(time_axis, outputs, finals, bg, threshold)
+    return [
+        figure_row(case, "t90 from t = 0, out0..out3 (us)", settle, 1),
+        figure_row(case, "bg asserted (us)", asserted, 1),
+        figure_row(case, "least output share while bg high", share, 3, low=SHARE_LIMIT),
+    ]
+
+
+# Rising rail
+
+def rising(header, combination, temp):
+    case = f"{label(combination)}, {temp_label(temp)}"
+    folder = RUN_DIR / "rising" / f"{combination}_{temp_folder(temp)}"
+    control = [
+        "set wr_singlescale",
+        "set wr_vecnames",
+        saves() + " v(bg) v(vdd)",
+        f"dc vrail 0 {LOW_RAIL:g} {RISE_STEP:g}",
+    ] + currents() + [
+        "let bias_good = v(bg)",
+        "let rail = v(vdd)",
+        f"wrdata rising.txt {' '.join(fixture.CURRENTS)} bias_good rail",
+    ]
+    fixture.run(deck(f"toprailbias rising rail {case}", header, temp,
+                     bench(UNTRIMMED, LOW_RAIL), control), folder, "rising")
+    setting, columns = read(folder / "rising.txt", OUTPUT_COUNT + 2)
+    if setting.min() > 1e-6 or setting.max() < LOW_RAIL - 1e-6:
+        raise measure.MeasureError(f"sweep covers {setting.min():.3g} to {setting.max():.3g} V")
+    outputs = np.array(columns[:OUTPUT_COUNT])
+    bg, rail = columns[OUTPUT_COUNT], columns[OUTPUT_COUNT + 1]
+
+    # Find the rail at the first rise of bg through half the rail
+    # Count the 0 V point as low, because bg and half the rail are both zero there and
+    # their order is numerical noise.
+    margin = bg - rail / 2
+    high = margin > 0
+    high[setting < RISE_STEP / 2] = False
+    edges = np.flatnonzero(~high[:-1] & high[1:])
+    first = None
+    if edges.size:
+        index = edges[0]
+        fraction = -margin[index] / (margin[index + 1] - margin[index])
+        first = float(rail[index] + fraction * (rail[index + 1] - rail[index]))
+
+    # Take the output shares wherever bg is high
+    finals = outputs[:, -1]
+    if np.any(finals <= 0):
+        raise measure.MeasureError(f"outputs at {LOW_RAIL:g} V are not all positive: {finals}")
+    least = float((outputs[:, high] / finals[:, None]).min()) if high.any() else None
+
+    rows = [figure_row(case, "bg at 2.7 V (share of rail)", bg[-1] / rail[-1], 3,
+                       low=BG_HIGH_SHARE)]
+    if first is None:
+        rows.append(Row(case, "rail at first bg rise (V)", "never", "none", "-"))
+        rows.append(Row(case, "least output share while bg high", "bg never high",
+                        limit_text(SHARE_LIMIT, None, ""), "MISSED"))
+        return rows
+    falls = int(np.count_nonzero(high[:-1] & ~high[1:]))
+    rows.append(figure_row(case, "rail at first bg rise (V)" +
+                           (f", {falls} later falls" if falls else ""), first, 3))
+    rows.append(figure_row(case, "least output share while bg high", least, 3, low=SHARE_LIMIT))
+    return rows
+
+
+# Ripple
+
+def ripple(header, combination, temp, frequency):
+    case = f"{label(combination)}, {temp_label(temp)}, {frequency_label(frequency)}"
+    folder = RUN_DIR / "ripple" / f"{combination}_{temp_folder(temp)}_{frequency:.0f}"
+    step_us = 1e6 / frequency / STEPS_PER_PERIOD
+    control = transient_control(step_us, RIPPLE_STOP_US, "ripple.txt")
+    body = bench(UNTRIMMED, LOW_RAIL, RIPPLE_RAMP_US, (frequency, RIPPLE_START_US))
+    fixture.run(deck(f"toprailbias rail ripple {case}", header, temp, body, control),
+                folder, "ripple")
+    time_axis, columns = read(folder / "ripple.txt", OUTPUT_COUNT + 2)
+    check_end(time_axis, RIPPLE_STOP_US)
+    outputs, bg, rail = columns[:OUTPUT_COUNT], columns[OUTPUT_COUNT], columns[OUTPUT_COUNT + 1]
+
+    # Judge the ripple window alone
+    start = RIPPLE_START_US * 1e-6
+    inside = time_axis >= start
+    if np.count_nonzero(inside) < STEPS_PER_PERIOD:
+        raise measure.MeasureError(f"only {np.count_nonzero(inside)} samples in the ripple window")
+    swing = float(rail[inside].max() - rail[inside].min())
+    lowest = float((bg[inside] / rail[inside]).min())
+    ripples = []
+    for output in outputs:
+        mean = measure.window_mean(time_axis, output, start)
+        if mean <= 0:
+            raise measure.MeasureError(f"output mean {mean:.4g} uA is not positive")
+        ripples.append((output[inside].max() - output[inside].min()) / mean * 100)
+    return [
+        figure_row(case, "rail swing at vdd (mV pk-pk)", swing * 1e3, 1),
+        figure_row(case, "least bg during ripple (share of rail)", lowest, 3, low=BG_HIGH_SHARE),
+        figure_row(case, "output pk-pk, out0..out3 (% of mean)", ripples, 2),
+    ]
+
+
+# Branch tracking
+
+def device_vector(device):
+    return f"@m.{NAGATA}.{device}.msky130_fd_pr__nfet_g5v0d10v5[id]"
+
+
+def branch_currents(header, combination):
+    folder = RUN_DIR / "tracking" / combination
+    names = [f"{device}_ua" for device in BRANCH_DEVICES]
+    control = [f"save {' '.join(device_vector(device) for device in BRANCH_DEVICES)}", "op"]
+    control += [f"let {name} = abs({device_vector(device)})*1e6"
+                for name, device in zip(names, BRANCH_DEVICES)]
+    control.append(f"print {' '.join(names)}")
+    log = fixture.run(deck(f"toprailbias nagata branches {label(combination)}", header, ROOM,
+                           bench(UNTRIMMED, NOMINAL_RAIL), control), folder, "branches")
+    values = ngspice.read_prints(log, names)
+    found = {device: values[name] for name, device in zip(names, BRANCH_DEVICES)}
+
+    # Check the branches against their shared cascode, which catches a wrong m scaling
+    total = sum(found[branch] for branch in BRANCHES)
+    if abs(total / found["xmcas"] - 1) > 0.01:
+        raise measure.MeasureError(
+            f"branches sum to {total:.4f} uA but the cascode carries {found['xmcas']:.4f} uA")
+    return found
+
+
+def tracking(headers):
+    found = {combination: branch_currents(headers[combination], combination)
+             for combination in ("tt", "ss_nom", "ff_nom")}
+    typical = found["tt"]
+    rows = [figure_row("tt", "M1, B1..B4 drain current (uA)",
+                       [typical[device] for device in ("xm1",) + BRANCHES], 4)]
+    worst = 0.0
+    for combination in ("ss_nom", "ff_nom"):
+        process = COMBINATIONS[combination][0]
+        ratios = {device: found[combination][device] / typical[device]
+                  for device in ("xm1",) + BRANCHES}
+        rows.append(figure_row(process, f"M1 {process}/tt", ratios["xm1"], 4))
+        for branch in BRANCHES:
+            difference = (ratios[branch] / ratios["xm1"] - 1) * 100
+            worst = max(worst, abs(difference))
+            rows.append(Row(process, f"{branch[1:].upper()} {process}/tt, then from M1's ratio",
+                            f"{ratios[branch]:.4f} {difference:+.2f} %",
+                            f"within {TRACKING_LIMIT:g} % of M1",
+                            "met" if abs(difference) <= TRACKING_LIMIT else "MISSED"))
+    rows.append(figure_row("ss and ff", "largest branch ratio from M1's (%)", worst, 2,
+                           high=TRACKING_LIMIT, unit="%"))
+    return rows
+
+
+# Jobs and table
+
+def jobs(headers):
+    listed = []
+    for combination in ("ss_low", "ff_high"):
+        for temp in TEMPERATURES:
+            listed.append(Job("sheet", f"{label(combination)}, {temp_label(temp)}",
+                              lambda c=combination, t=temp: sheet(headers[c], c, t)))
+    for combination in TRIMMED_POINTS:
+        listed.append(Job("trimmed", label(combination),
+                          lambda c=combination: trimmed(headers[c], c)))
+    for combination, temp in (("tt", ROOM), ("ss_high", -40), ("ff_low", 125)):
+        listed.append(Job("startup", f"{label(combination)}, {temp_label(temp)}",
+                          lambda c=combination, t=temp: startup(headers[c], c, t)))
+    for combination in ("tt", "ss_high", "ff_low", "ss_low", "ff_high"):
+        for temp in TEMPERATURES:
+            listed.append(Job("rising", f"{label(combination)}, {temp_label(temp)}",
+                              lambda c=combination, t=temp: rising(headers[c], c, t)))
+    for combination, temp in (("ss_high", -40), ("ff_low", 125), ("tt", ROOM)):
+        for frequency in RIPPLE_FREQUENCIES:
+            listed.append(Job("ripple", f"{label(combination)}, {temp_label(temp)}, "
+                                        f"{frequency_label(frequency)}",
+                              lambda c=combination, t=temp, f=frequency:
+                                  ripple(headers[c], c, t, f)))
+    listed.append(Job("tracking", "tt, ss, ff", lambda: tracking(headers)))
+    return listed
+
+
+FAILURES = (ngspice.SimulationError, ngspice.ReadError, measure.MeasureError, TrimRangeError,
+            RunError, ValueError, OSError)
+
+
+def execute(job, number, count):
+    started = time.monotonic()
+    progress(f"[{number}/{count}] {job.section}: {job.case}")
+    try:
+        rows = job.work()
+    except FAILURES as error:
+        reason = str(error).splitlines()[0]
+        progress(f"[{number}/{count}] {job.section}: {job.case} FAILED: {error}")
+        return [Row(job.case, "run", reason, "", "FAILED")], True
+    progress(f"[{number}/{count}] {job.section}: {job.case} done in "
+             f"{time.monotonic() - started:.1f} s")
+    for row in rows:
+        progress(f"    {row.case}: {row.figure} = {row.value} [{row.limit}] {row.verdict}")
+    return rows, False
+
+
+def table(rows):
+    headings = Row("case", "figure", "value", "limit", "verdict")
+    widths = [max(len(text) for text in column) for column in zip(headings, *rows)]
+    lines = ["  ".join(text.ljust(width) for text, width in zip(headings, widths)).rstrip()]
+    for row in rows:
+        lines.append("  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip())
+    return lines
+
+
+def summary(results, elapsed):
+    lines = ["toprailbias crossings, schematic", ""]
+    counts = {"met": 0, "MISSED": 0, "FAILED": 0}
+    for section, title in SECTIONS.items():
+        rows = [row for job, (found, _) in results if job.section == section for row in found]
+        if not rows:
+            continue
+        lines += [title, ""] + ["  " + line for line in table(rows)] + [""]
+        for row in rows:
+            if row.verdict in counts:
+                counts[row.verdict] += 1
+    lines.append(f"{counts['met']} met, {counts['MISSED']} MISSED, {counts['FAILED']} failed runs, "
+                 f"{elapsed:.0f} s")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    started = time.monotonic()
+    RUN_DIR.mkdir(parents=True, exist_ok=True)
+    headers = write_headers()
+    listed = jobs(headers)
+    chosen = set(sys.argv[1:])
+    unknown = chosen - set(SECTIONS)
+    if unknown:
+        sys.exit(f"crossings: unknown section {', '.join(sorted(unknown))}; "
+                 f"choose from {', '.join(SECTIONS)}")
+    if chosen:
+        listed = [job for job in listed if job.section in chosen]
+    progress(f"{len(listed)} jobs on {WORKERS} workers, runs under {RUN_DIR}")
+
+    # Run the jobs two at a time
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [pool.submit(execute, job, number, len(listed))
+                   for number, job in enumerate(listed, 1)]
+        results = [(job, future.result()) for job, future in zip(listed, futures)]
+
+    # Tabulate
+    text = summary(results, time.monotonic() - started)
+    (RUN_DIR / "summary.txt").write_text(text)
+    print()
+    print(text, end="")
+    if any(failed for _, (_, failed) in results):
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

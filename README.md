@@ -97,6 +97,7 @@ failed is on the pending list.
 | `make results` | sets up the Python environment, runs the whole circuit at every corner and prints the results table |
 | `make test` | sets up the Python environment, runs the unit tests, then `signoff run` on every configuration in signoff/ |
 | `make core-sweep` | sweeps the core alone at tt over temperature and rail |
+| `make crossings` | runs the crossings that CI leaves out (sheet against process, 1 ms ramp, rail sweep of bg, ripple, branch tracking) |
 | `make plots` | redraws the plots in doc/plots |
 
 `make test` is what CI (`.ci/run`) calls. A whole CI run took 25 s on 8 cores
