@@ -199,6 +199,11 @@ def currents():
     return [f"let {name} = i(vmeas{index})*1e6" for index, name in enumerate(fixture.CURRENTS)]
 
 
+def analysis_control(extra_saves, *analyses):
+    """Control lines that save the outputs and run the analyses."""
+    return ["set wr_singlescale", "set wr_vecnames", saves() + extra_saves, *analyses]
+
+
 def deck(title, header, temp, body, control):
     return fixture.deck_text(title, header, NETLIST, temp, body, control)
 
@@ -221,12 +226,7 @@ def check_end(time_axis, stop_us):
 def sheet(header, combination, temp):
     case = f"{label(combination)}, {temp_label(temp)}"
     folder = RUN_DIR / "sheet" / f"{combination}_{temp_folder(temp)}"
-    control = [
-        "set wr_singlescale",
-        "set wr_vecnames",
-        saves(),
-        "op",
-    ] + currents() + [
+    control = analysis_control("", "op") + currents() + [
         f"print {' '.join(fixture.CURRENTS)}",
         f"dc vrail {LOW_RAIL:g} {HIGH_RAIL:g} {SPREAD_STEP:g}",
     ] + currents() + [f"wrdata supply.txt {' '.join(fixture.CURRENTS)}"]
@@ -279,12 +279,7 @@ def trimmed(header, combination):
 # Slow start-up
 
 def transient_control(step_us, stop_us, data):
-    return [
-        "set wr_singlescale",
-        "set wr_vecnames",
-        saves() + " v(bg) v(vdd)",
-        f"tran {step_us:g}u {stop_us:g}u 0 {step_us:g}u",
-    ] + currents() + [
+    return analysis_control(" v(bg) v(vdd)", f"tran {step_us:g}u {stop_us:g}u 0 {step_us:g}u") + currents() + [
         "let bias_good = v(bg)",
         "let rail = v(vdd)",
         f"wrdata {data} {' '.join(fixture.CURRENTS)} bias_good rail",
@@ -320,12 +315,7 @@ def startup(header, combination, temp):
 def rising(header, combination, temp):
     case = f"{label(combination)}, {temp_label(temp)}"
     folder = RUN_DIR / "rising" / f"{combination}_{temp_folder(temp)}"
-    control = [
-        "set wr_singlescale",
-        "set wr_vecnames",
-        saves() + " v(bg) v(vdd)",
-        f"dc vrail 0 {LOW_RAIL:g} {RISE_STEP:g}",
-    ] + currents() + [
+    control = analysis_control(" v(bg) v(vdd)", f"dc vrail 0 {LOW_RAIL:g} {RISE_STEP:g}") + currents() + [
         "let bias_good = v(bg)",
         "let rail = v(vdd)",
         f"wrdata rising.txt {' '.join(fixture.CURRENTS)} bias_good rail",
