@@ -6,7 +6,7 @@ import sys
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from toprailbias import fixture, measure  # noqa: E402
+from toprailbias import fixture, measure, netlist as reader  # noqa: E402
 from toprailbias.ngspice import read_table  # noqa: E402
 
 UNTRIMMED = 14
@@ -15,7 +15,8 @@ WINDOW_US = 5
 NEVER_US = 999
 
 # Zero-current state
-# PMOS gates and the nodes above them sit at the rail, every other node starts at 0 V
+# PMOS gates and the nodes above them sit at the rail, every other node starts at 0 V.
+# The paths are the schematic's and are resolved against the netlist given, which may be flat.
 RAIL_NODES = (
     "vin", "vdd", "pin3", "pin2", "pin1", "trim3", "trim2", "trim1",
     "xdut.xcore.sum", "xdut.xcore.xsumming.gate", "xdut.xcore.xsumming.mid_d",
@@ -26,9 +27,16 @@ RAIL_NODES = (
 )
 
 
+def forced_nodes(netlist, body):
+    """ngspice names of RAIL_NODES in the netlist files and the deck body given."""
+    paths = [netlist] if isinstance(netlist, (str, Path)) else list(netlist)
+    return reader.resolve_all(reader.read(paths, body), RAIL_NODES)
+
+
 def forced_deck(header, netlist, vdd):
     """Rail held from t = 0 with every node forced to its zero-current value."""
-    conditions = " ".join(f"v({node})={vdd:g}" for node in RAIL_NODES)
+    body = fixture.harness(UNTRIMMED, vdd)
+    conditions = " ".join(f"v({node})={vdd:g}" for node in forced_nodes(netlist, body))
     control = [
         "set wr_singlescale",
         "set wr_vecnames",
@@ -37,13 +45,17 @@ def forced_deck(header, netlist, vdd):
     ] + [f"let {name} = i(vmeas{index})*1e6" for index, name in enumerate(fixture.CURRENTS)] + [
         f"wrdata forced.txt {' '.join(fixture.CURRENTS)}",
     ]
-    body = fixture.harness(UNTRIMMED, vdd) + f".ic {conditions}\n"
+    body += f".ic {conditions}\n"
     return fixture.deck_text("toprailbias forced zero state", header, netlist, None, body, control)
 
 
 def bench(settings):
     header, netlist, folder = settings["header"], settings["netlist"], settings["dir"]
     vdd = settings["vdd"]
+
+    # Resolve the forced nodes before any run, so a missing one fails at once
+    forced_text = forced_deck(header, netlist, vdd)
+    fixture.progress(f"{len(RAIL_NODES)} forced nodes found in the netlist")
 
     # Take the settled outputs of a normal start-up
     fixture.progress(f"reference start-up to {vdd:g} V")
@@ -58,7 +70,7 @@ def bench(settings):
     # Release the forced zero state
     fixture.progress("forced zero state")
     forced = folder / "forced"
-    fixture.run(forced_deck(header, netlist, vdd), forced, "forced")
+    fixture.run(forced_text, forced, "forced")
     time, *columns = read_table(forced / "forced.txt", single_scale=True)
     if abs(time[-1] - STOP_US * 1e-6) > 1e-9:
         raise measure.MeasureError(f"forced run ends at {time[-1]:.4g} s")
