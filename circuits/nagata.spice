@@ -3,52 +3,60 @@
 
 * Input path
 * R_IN sets I_IN to about 25 uA at 3.6 V; the casc segments above refa lift the cascode gate by R_c*I_IN
-XRin vdd casc vss sky130_fd_pr__res_high_po w=1.41 l=400
-XRc1 casc c_1 vss sky130_fd_pr__res_high_po w=1.41 l=1.717
-XRc2 c_1 c_2 vss sky130_fd_pr__res_high_po w=1.41 l=1.717
-XRc3 c_2 c_3 vss sky130_fd_pr__res_high_po w=1.41 l=1.717
-XRc4 c_3 c_4 vss sky130_fd_pr__res_high_po w=1.41 l=1.717
-XRc5 c_4 c_5 vss sky130_fd_pr__res_high_po w=1.41 l=1.717
-XRc6 c_5 c_6 vss sky130_fd_pr__res_high_po w=1.41 l=1.717
-XRc7 c_6 c_7 vss sky130_fd_pr__res_high_po w=1.41 l=1.717
-XRc8 c_7 c_8 vss sky130_fd_pr__res_high_po w=1.41 l=1.717
-XRc9 c_8 c_9 vss sky130_fd_pr__res_high_po w=1.41 l=1.717
-XRc10 c_9 refa vss sky130_fd_pr__res_high_po w=1.41 l=1.717
+* R_IN is drawn as eight long units, so its seven added heads stay under 2% of its value
+XRin1 vdd in_1 vss sky130_fd_pr__res_high_po_1p41 l=48.945
+XRin2 in_1 in_2 vss sky130_fd_pr__res_high_po_1p41 l=48.945
+XRin3 in_2 in_3 vss sky130_fd_pr__res_high_po_1p41 l=48.945
+XRin4 in_3 in_4 vss sky130_fd_pr__res_high_po_1p41 l=48.945
+XRin5 in_4 in_5 vss sky130_fd_pr__res_high_po_1p41 l=48.945
+XRin6 in_5 in_6 vss sky130_fd_pr__res_high_po_1p41 l=48.945
+XRin7 in_6 in_7 vss sky130_fd_pr__res_high_po_1p41 l=48.945
+XRin8 in_7 casc vss sky130_fd_pr__res_high_po_1p41 l=48.945
+XRc1 casc c_1 vss sky130_fd_pr__res_high_po_1p41 l=1.715
+XRc2 c_1 c_2 vss sky130_fd_pr__res_high_po_1p41 l=1.715
+XRc3 c_2 c_3 vss sky130_fd_pr__res_high_po_1p41 l=1.715
+XRc4 c_3 c_4 vss sky130_fd_pr__res_high_po_1p41 l=1.715
+XRc5 c_4 c_5 vss sky130_fd_pr__res_high_po_1p41 l=1.715
+XRc6 c_5 c_6 vss sky130_fd_pr__res_high_po_1p41 l=1.715
+XRc7 c_6 c_7 vss sky130_fd_pr__res_high_po_1p41 l=1.715
+XRc8 c_7 c_8 vss sky130_fd_pr__res_high_po_1p41 l=1.715
+XRc9 c_8 c_9 vss sky130_fd_pr__res_high_po_1p41 l=1.715
+XRc10 c_9 refa vss sky130_fd_pr__res_high_po_1p41 l=1.715
 
 * Tap chain
-* Every segment is one 674 ohm unit (w=1.41 l=1.717, heads included), so the taps sit at 8, 12, 22 and 32 units
-XRa1 refa a_1 vss sky130_fd_pr__res_high_po w=1.41 l=1.717
-XRa2 a_1 a_2 vss sky130_fd_pr__res_high_po w=1.41 l=1.717
-XRa3 a_2 a_3 vss sky130_fd_pr__res_high_po w=1.41 l=1.717
-XRa4 a_3 a_4 vss sky130_fd_pr__res_high_po w=1.41 l=1.717
-XRa5 a_4 a_5 vss sky130_fd_pr__res_high_po w=1.41 l=1.717
-XRa6 a_5 a_6 vss sky130_fd_pr__res_high_po w=1.41 l=1.717
-XRa7 a_6 a_7 vss sky130_fd_pr__res_high_po w=1.41 l=1.717
-XRa8 a_7 tap1 vss sky130_fd_pr__res_high_po w=1.41 l=1.717
-XRb1 tap1 b_1 vss sky130_fd_pr__res_high_po w=1.41 l=1.717
-XRb2 b_1 b_2 vss sky130_fd_pr__res_high_po w=1.41 l=1.717
-XRb3 b_2 b_3 vss sky130_fd_pr__res_high_po w=1.41 l=1.717
-XRb4 b_3 tap2 vss sky130_fd_pr__res_high_po w=1.41 l=1.717
-XRd1 tap2 d_1 vss sky130_fd_pr__res_high_po w=1.41 l=1.717
-XRd2 d_1 d_2 vss sky130_fd_pr__res_high_po w=1.41 l=1.717
-XRd3 d_2 d_3 vss sky130_fd_pr__res_high_po w=1.41 l=1.717
-XRd4 d_3 d_4 vss sky130_fd_pr__res_high_po w=1.41 l=1.717
-XRd5 d_4 d_5 vss sky130_fd_pr__res_high_po w=1.41 l=1.717
-XRd6 d_5 d_6 vss sky130_fd_pr__res_high_po w=1.41 l=1.717
-XRd7 d_6 d_7 vss sky130_fd_pr__res_high_po w=1.41 l=1.717
-XRd8 d_7 d_8 vss sky130_fd_pr__res_high_po w=1.41 l=1.717
-XRd9 d_8 d_9 vss sky130_fd_pr__res_high_po w=1.41 l=1.717
-XRd10 d_9 tap3 vss sky130_fd_pr__res_high_po w=1.41 l=1.717
-XRe1 tap3 e_1 vss sky130_fd_pr__res_high_po w=1.41 l=1.717
-XRe2 e_1 e_2 vss sky130_fd_pr__res_high_po w=1.41 l=1.717
-XRe3 e_2 e_3 vss sky130_fd_pr__res_high_po w=1.41 l=1.717
-XRe4 e_3 e_4 vss sky130_fd_pr__res_high_po w=1.41 l=1.717
-XRe5 e_4 e_5 vss sky130_fd_pr__res_high_po w=1.41 l=1.717
-XRe6 e_5 e_6 vss sky130_fd_pr__res_high_po w=1.41 l=1.717
-XRe7 e_6 e_7 vss sky130_fd_pr__res_high_po w=1.41 l=1.717
-XRe8 e_7 e_8 vss sky130_fd_pr__res_high_po w=1.41 l=1.717
-XRe9 e_8 e_9 vss sky130_fd_pr__res_high_po w=1.41 l=1.717
-XRe10 e_9 bottom vss sky130_fd_pr__res_high_po w=1.41 l=1.717
+* Every segment is one 673 ohm unit (w=1.41, body l=1.715, heads included), so the taps sit at 8, 12, 22 and 32 units
+XRa1 refa a_1 vss sky130_fd_pr__res_high_po_1p41 l=1.715
+XRa2 a_1 a_2 vss sky130_fd_pr__res_high_po_1p41 l=1.715
+XRa3 a_2 a_3 vss sky130_fd_pr__res_high_po_1p41 l=1.715
+XRa4 a_3 a_4 vss sky130_fd_pr__res_high_po_1p41 l=1.715
+XRa5 a_4 a_5 vss sky130_fd_pr__res_high_po_1p41 l=1.715
+XRa6 a_5 a_6 vss sky130_fd_pr__res_high_po_1p41 l=1.715
+XRa7 a_6 a_7 vss sky130_fd_pr__res_high_po_1p41 l=1.715
+XRa8 a_7 tap1 vss sky130_fd_pr__res_high_po_1p41 l=1.715
+XRb1 tap1 b_1 vss sky130_fd_pr__res_high_po_1p41 l=1.715
+XRb2 b_1 b_2 vss sky130_fd_pr__res_high_po_1p41 l=1.715
+XRb3 b_2 b_3 vss sky130_fd_pr__res_high_po_1p41 l=1.715
+XRb4 b_3 tap2 vss sky130_fd_pr__res_high_po_1p41 l=1.715
+XRd1 tap2 d_1 vss sky130_fd_pr__res_high_po_1p41 l=1.715
+XRd2 d_1 d_2 vss sky130_fd_pr__res_high_po_1p41 l=1.715
+XRd3 d_2 d_3 vss sky130_fd_pr__res_high_po_1p41 l=1.715
+XRd4 d_3 d_4 vss sky130_fd_pr__res_high_po_1p41 l=1.715
+XRd5 d_4 d_5 vss sky130_fd_pr__res_high_po_1p41 l=1.715
+XRd6 d_5 d_6 vss sky130_fd_pr__res_high_po_1p41 l=1.715
+XRd7 d_6 d_7 vss sky130_fd_pr__res_high_po_1p41 l=1.715
+XRd8 d_7 d_8 vss sky130_fd_pr__res_high_po_1p41 l=1.715
+XRd9 d_8 d_9 vss sky130_fd_pr__res_high_po_1p41 l=1.715
+XRd10 d_9 tap3 vss sky130_fd_pr__res_high_po_1p41 l=1.715
+XRe1 tap3 e_1 vss sky130_fd_pr__res_high_po_1p41 l=1.715
+XRe2 e_1 e_2 vss sky130_fd_pr__res_high_po_1p41 l=1.715
+XRe3 e_2 e_3 vss sky130_fd_pr__res_high_po_1p41 l=1.715
+XRe4 e_3 e_4 vss sky130_fd_pr__res_high_po_1p41 l=1.715
+XRe5 e_4 e_5 vss sky130_fd_pr__res_high_po_1p41 l=1.715
+XRe6 e_5 e_6 vss sky130_fd_pr__res_high_po_1p41 l=1.715
+XRe7 e_6 e_7 vss sky130_fd_pr__res_high_po_1p41 l=1.715
+XRe8 e_7 e_8 vss sky130_fd_pr__res_high_po_1p41 l=1.715
+XRe9 e_8 e_9 vss sky130_fd_pr__res_high_po_1p41 l=1.715
+XRe10 e_9 bottom vss sky130_fd_pr__res_high_po_1p41 l=1.715
 
 * Input device
 * 16 fingers of the W=1 L=4 unit that every branch uses, so corner shifts track

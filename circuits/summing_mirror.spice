@@ -3,7 +3,19 @@
 
 * Cascode bias
 * S*Rb of 0.2 V or more keeps the mains saturated down to the 0.7 uA sum at slow and cold
-XRb gate sum vss sky130_fd_pr__res_high_po w=0.69 l=530
+* Twelve units of the R_V unit, drawn in the same rows as R_V
+XRb1 gate b_1 vss sky130_fd_pr__res_high_po_0p69 l=43.41
+XRb2 b_1 b_2 vss sky130_fd_pr__res_high_po_0p69 l=43.41
+XRb3 b_2 b_3 vss sky130_fd_pr__res_high_po_0p69 l=43.41
+XRb4 b_3 b_4 vss sky130_fd_pr__res_high_po_0p69 l=43.41
+XRb5 b_4 b_5 vss sky130_fd_pr__res_high_po_0p69 l=43.41
+XRb6 b_5 b_6 vss sky130_fd_pr__res_high_po_0p69 l=43.41
+XRb7 b_6 b_7 vss sky130_fd_pr__res_high_po_0p69 l=43.41
+XRb8 b_7 b_8 vss sky130_fd_pr__res_high_po_0p69 l=43.41
+XRb9 b_8 b_9 vss sky130_fd_pr__res_high_po_0p69 l=43.41
+XRb10 b_9 b_10 vss sky130_fd_pr__res_high_po_0p69 l=43.41
+XRb11 b_10 b_11 vss sky130_fd_pr__res_high_po_0p69 l=43.41
+XRb12 b_11 sum vss sky130_fd_pr__res_high_po_0p69 l=43.41
 
 * Diode
 * Main unit W=1 L=8 keeps 0.26 uA a unit out of deep weak inversion for matching
