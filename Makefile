@@ -6,7 +6,7 @@ BIN := $(abspath $(VENV))/bin
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUN := PATH=$(BIN):$$PATH
 
-.PHONY: results test pytest signoff core-sweep crossings plots clean
+.PHONY: results test pytest signoff layout core-sweep crossings plots clean
 
 # Set up the Python environment
 $(VENV)/ready: requirements.txt
@@ -14,8 +14,12 @@ $(VENV)/ready: requirements.txt
 	$(BIN)/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
+# Draw the core
+layout: $(VENV)/ready
+	$(RUN) python layout/core.py build/layout/core.gds
+
 # Run the whole circuit and print its results table
-results: $(VENV)/ready
+results: layout
 	$(RUN) signoff run signoff/toprailbias.toml || true
 	cat build/signoff/toprailbias/spec/table.md
 
@@ -25,7 +29,7 @@ test: pytest signoff
 pytest: $(VENV)/ready
 	$(RUN) python -m pytest -v tests
 
-signoff: $(VENV)/ready
+signoff: layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	for config in $(CONFIGS); do $(RUN) signoff run $$config || exit 1; done
 
@@ -38,8 +42,9 @@ crossings: $(VENV)/ready
 	$(RUN) python scripts/crossings.py
 
 # Draw the plots in doc/plots
-plots: $(VENV)/ready core-sweep
+plots: layout core-sweep
 	$(RUN) python scripts/plots.py
+	$(RUN) python scripts/plot_layout.py build/layout/core.gds doc/plots/core_layout.png
 
 clean:
 	rm -rf build $(VENV)

@@ -95,3 +95,35 @@ def test_untrimmed_rejects_garbled_input(tmp_path):
     (tmp_path / "untrimmed.txt").write_text("0 4.9e-6 0 five\n")
     with pytest.raises((ReadError, MeasureError)):
         load("untrimmed").figures(tmp_path)
+
+
+# Core alone
+
+def test_core_supply_spread_of_a_known_slope(tmp_path):
+    rail = np.linspace(2.7, 5.5, 57)
+    for sign in (1, -1):
+        current = 5e-6 * (1 + sign * 0.04 * (rail - 2.7) / 2.8)
+        write_pairs(tmp_path / "core_supply.txt", rail, current)
+        values = dict(load("core_supply").figures(tmp_path))
+        assert values["spread_pct"] == pytest.approx(4.0 / (1 + sign * 0.02), rel=1e-6)
+        assert values["is_ua"] == pytest.approx(current.mean() * 1e6, rel=1e-9)
+
+
+def test_core_supply_rejects_extra_vectors(tmp_path):
+    rail = np.linspace(2.7, 5.5, 57)
+    current = np.full_like(rail, 5e-6)
+    write_pairs(tmp_path / "core_supply.txt", rail, current, current)
+    with pytest.raises(MeasureError):
+        load("core_supply").figures(tmp_path)
+
+
+def test_core_supply_rejects_a_short_sweep(tmp_path):
+    rail = np.linspace(3.0, 5.5, 51)
+    write_pairs(tmp_path / "core_supply.txt", rail, np.full_like(rail, 5e-6))
+    with pytest.raises(MeasureError):
+        load("core_supply").figures(tmp_path)
+
+
+def test_core_supply_rejects_a_missing_record(tmp_path):
+    with pytest.raises(OSError):
+        load("core_supply").figures(tmp_path)

@@ -1,0 +1,106 @@
+"""Core floorplan tests."""
+
+import importlib.util
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+SCRIPT = Path(__file__).resolve().parents[1] / "layout" / "core.py"
+
+
+def load():
+    spec = importlib.util.spec_from_file_location("core_layout", SCRIPT)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def centroid(rows, select):
+    """Mean (column, row) of the units that select picks, columns counted from each row's centre."""
+    spots = [(column - (len(row) - 1) / 2, number - (len(rows) - 1) / 2)
+             for number, row in enumerate(rows) for column, unit in enumerate(row) if select(unit)]
+    assert spots, "no unit selected"
+    return (sum(x for x, _ in spots) / len(spots), sum(y for _, y in spots) / len(spots)), len(spots)
+
+
+# Resistor array
+
+@pytest.mark.parametrize("group, count", [
+    (("casc", "refa"), 10), (("refa", "tap1"), 8), (("tap1", "tap2"), 4),
+    (("tap2", "tap3"), 10), (("tap3", "bottom"), 10)])
+def test_chain_groups_have_their_counts_and_a_centred_centroid(group, count):
+    rows = list(load().chain_rows())
+    (x, y), found = centroid(rows, lambda unit: unit.group == group)
+    assert found == count
+    assert (x, y) == pytest.approx((0, 0), abs=1e-9)
+
+
+def test_chain_rows_end_in_dummies():
+    core = load()
+    for row in core.chain_rows():
+        assert row[0].nets == ("vss", "vss") and row[-1].nets == ("vss", "vss")
+        assert all(unit.group for unit in row[1:-1])
+
+
+def test_a_serpentine_of_even_and_odd_count_ends_on_the_right_head():
+    core = load()
+    even = core.serpentine(4, 1.41, 1.715, "in", "out", "g")
+    odd = core.serpentine(5, 1.41, 1.715, "in", "out", "g")
+    assert even[0].nets == ("in", None) and even[-1].nets == ("out", None)
+    assert odd[0].nets == ("in", None) and odd[-1].nets == (None, "out")
+    assert [unit.bridge for unit in odd] == ["top", "bottom", "top", "bottom", None]
+
+
+def test_long_pieces_mirror_about_the_centre():
+    core = load()
+    lower, upper = core.long_rows()
+    widths = [[unit.width for unit in row] for row in (lower, upper)]
+    assert widths[0] == widths[1][::-1]
+    for group, count in ((("vdd", "casc"), 8), (("feed", "vss"), 10), (("gate", "sum"), 12)):
+        assert sum(getattr(unit, "group", None) == group for row in (lower, upper) for unit in row) == count
+
+
+# Transistor rows
+
+def test_nagata_row_is_symmetric_with_the_plan_counts():
+    row = load().nagata_row()
+    gates = [unit.nets[1] for unit in row]
+    counts = {net: gates.count(net) for net in ("refa", "tap1", "tap2", "tap3", "bottom")}
+    assert counts == {"refa": 16, "tap1": 1, "tap2": 1, "tap3": 4, "bottom": 3}
+    for gate in ("refa", "tap3", "bottom"):
+        (x, _), _ = centroid([row], lambda unit: unit.nets[1] == gate)
+        assert x == pytest.approx(0, abs=1e-9)
+    (first, _), _ = centroid([row], lambda unit: unit.nets[1] == "tap1")
+    (second, _), _ = centroid([row], lambda unit: unit.nets[1] == "tap2")
+    assert first == pytest.approx(-second) and first != 0
+    assert [unit.nets for unit in row[:2] + row[-2:]] == [("vss", "vss", "vss")] * 4
+
+
+def test_main_array_groups_centre_on_the_array():
+    rows = load().main_array()
+    for drain, count in (("mid_d", 5), ("mid_i", 4), ("mid_f", 32), ("mid_c", 32)):
+        (x, y), found = centroid(rows, lambda unit: unit.nets[2] == drain)
+        assert found == count
+        assert (x, y) == pytest.approx((0, 0), abs=1e-9)
+
+
+def test_ctat_rows_interleave_diode_and_mirror():
+    rows = load().ctat_rows()
+    for drain in ("feed", "is"):
+        (x, y), found = centroid(rows, lambda unit: unit.nets[2] == drain)
+        assert found == 8
+        assert (x, y) == pytest.approx((0, 0), abs=1e-9)
+
+
+# Whole cell
+
+def test_build_writes_every_port_label(tmp_path):
+    path = tmp_path / "core.gds"
+    load().build(path)
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    assert top.name == "core"
+    labels = {shape.text.string for shape in top.shapes(layout.layer(69, 5)).each() if shape.is_text()}
+    assert labels == {"vdd", "vss", "is", "knee", "refa", "hdrm"}
