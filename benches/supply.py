@@ -15,11 +15,7 @@ def figures(folder):
     if len(columns) != 4:
         raise measure.MeasureError(f"expected four outputs, found {len(columns)}")
 
-    # Check the sweep reaches both ends
-    if rail.min() > LOW + 1e-6 or rail.max() < HIGH - 1e-6:
-        raise measure.MeasureError(
-            f"sweep covers {rail.min():.3g} to {rail.max():.3g} V, not {LOW} to {HIGH} V")
-    span = (rail >= LOW - 1e-6) & (rail <= HIGH + 1e-6)
+    span = measure.sweep_span(rail, LOW, HIGH)
     return [("spread_pct", measure.spread_pct(column[span] * 1e6)) for column in columns]
 
 

@@ -7,7 +7,7 @@ import pytest
 
 from toprailbias.measure import (
     MeasureError, box_drift_ppm, first_rise, least_share_while_high,
-    settle_time, spread_pct, t90, window_mean, worst, escape_time)
+    settle_time, spread_pct, sweep_span, t90, window_mean, worst, escape_time)
 
 NAN = float("nan")
 
@@ -323,3 +323,22 @@ def test_escape_time_rejects_garbled_input():
         escape_time(time, [0, 1, NAN, 1, 1], 1.0, 99.0)
     with pytest.raises(MeasureError):
         escape_time(time, np.ones(5), 0.0, 99.0)
+
+
+# Sweep span
+
+def test_sweep_span_keeps_the_points_inside():
+    scale = np.array([2.6, 2.7, 4.0, 5.5, 5.6])
+    assert sweep_span(scale, 2.7, 5.5).tolist() == [False, True, True, True, False]
+    assert sweep_span(scale[::-1], 2.7, 5.5).tolist() == [False, True, True, True, False]
+
+
+@pytest.mark.parametrize("scale", [[2.8, 4.0, 5.5], [2.7, 4.0, 5.4]])
+def test_sweep_span_rejects_a_sweep_short_at_either_end(scale):
+    with pytest.raises(MeasureError):
+        sweep_span(np.array(scale), 2.7, 5.5)
+
+
+def test_sweep_span_rejects_garbled_input():
+    with pytest.raises(MeasureError):
+        sweep_span(np.array([2.7, np.nan, 5.5]), 2.7, 5.5)

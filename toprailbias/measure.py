@@ -185,6 +185,15 @@ def spread_pct(values):
     return float((values.max() - values.min()) / mean * 100)
 
 
+def sweep_span(scale, low, high):
+    """Mask of the sweep points from low to high, once the sweep is seen to reach both."""
+    scale = _array(scale, "scale")
+    low, high = _number(low, "low"), _number(high, "high")
+    if scale.min() > low + 1e-6 or scale.max() < high - 1e-6:
+        raise MeasureError(f"sweep covers {scale.min():.3g} to {scale.max():.3g}, not {low:g} to {high:g}")
+    return (scale >= low - 1e-6) & (scale <= high + 1e-6)
+
+
 def worst(figures, key=abs):
     """Return the figure with the largest key, the first one on a tie."""
     if figures is None or len(figures) == 0:
