@@ -11,13 +11,19 @@ XKh knee_h refa vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=16 ad=0.5 as=0.5 pd=3
 XKsw knee bg knee_h vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 
 * Headroom part
-* A copy of the replica diode against two thirds of its I_IN/16 share
+* A copy of the replica diode against four fifths of its I_IN/16 share. Hot and fast, the
+* outputs at 5.5 V settle 8% above their 2.7 V value, so bg waits for 90% of the latter
 XHp room hdrm vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 m=5 mult=5 ad=0.5 as=0.5 pd=3 ps=3
-XHs room refa vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=6 ad=0.5 as=0.5 pd=3 ps=3
+XHs room refa vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=5 ad=0.5 as=0.5 pd=3 ps=3
 
 * Presence part
 * A weak I_IN/160 pull-down, so the sense leg must carry current for bg
 XPs sense refa vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.25 as=0.25 pd=2 ps=2
+
+* Presence delay
+* On a fast rail ramp the legs' gate slews last, so the sense leg must charge 1 pF to the NAND
+* threshold first, which takes about 1 us at the full sense current
+XCp sense vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * Knee inverter
 * Minimum width with L=1 limits the crowbar current while the comparator nodes move slowly

@@ -142,3 +142,122 @@ Cases from the second review
        reaches and holds 90% of it.
      - zerostate at every corner
      - met: 1.2 to 2.7 us
+
+Cases from the review of the first cut
+--------------------------------------
+
+The landed first cut was read netlist by netlist and rerun in short decks at
+tt. Each case below asked for a record, a row or a run that the first cut
+did not have.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 24 20 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Now
+   * - C1
+     - tt, 3.6 V, -40 to 125 C. Every nagata branch rises with heat (B1 by
+       1.40 times, B4 by 56 times) and the ctat share carries 70 to 86% of
+       the output, so the branches do not cancel each other as the
+       specification describes.
+     - record missing
+     - The core sweep prints each branch and the ctat share at -40, 27 and
+       125 C. The design notes and the README give the reason: with one
+       resistor material the only cancellation between branches is the one
+       that flattens the sum over the rail, and it cannot also cancel
+       1/(K1·R²) with res_high_po's +0.514e-3/C.
+     - ``make core-sweep``, its branch table in the design notes, and a
+       scratch scan of a unit on every node of the chain
+     - recorded: a unit falls with heat only within two units of refa, as a
+       mirror of I_IN that rises 2.4 times over the rail. With M1 of one
+       unit every unit falls, but none peaks on the chain
+   * - C2
+     - 125 C. The copy into is carries 12.1 uA and the ctat sink 8.7 uA for
+       a net 3.5 uA, so mismatch of the two mirrors reaches the output
+       magnified. No run showed drift or mismatch over samples away from
+       27 C.
+     - risks drift on real parts
+     - Two rows of the project's own over 20 seeded samples at tt and 3.6 V:
+       drift after each sample's own trim, and out0 mismatch at 125 C. The
+       subtraction is to be reduced if the drift comes within 25% of its
+       limit.
+     - rows drift_samples and mismatch_hot
+     - met: worst drift 226 ppm/C (median 79), below the 300 ppm/C that
+       calls for a smaller subtraction. Mismatch 0.025 at 125 C
+   * - C3
+     - slow_cold. With L=2 um leg cascodes the leg current rose 20% across
+       the rail, and the cause was not traced.
+     - unexplained behaviour
+     - Traced from the operating points at 2.7 and 5.5 V: no device leaves
+       saturation. 2 um is a seam of the kit's PMOS length bins, and at ss
+       the cascode takes the bin whose impact-ionization current is 1.1 uA
+       on a 4.25 uA leg. The same current at L=1 um lifts the output at the
+       top of the rail, so the legs' cascode bias now drops 0.4 V instead of
+       0.3 V, which lowers the drain voltage of the trim output cascode and
+       of the leg cascodes.
+     - design notes (three recorded attempts), rows supply_spread and
+       supply_spread_stretch
+     - met: 2.75% at tt against the 3% stretch goal, 1.99 and 3.65% at
+       slow_cold and fast_hot
+   * - C4
+     - A supervisor reads bg on any rail waveform, and the start-up row
+       covers one 10 us ramp. On 1 us ramps bg asserted at 0.49 to 0.78 of
+       the output, and on a 1 ms ramp to 5.5 V at ff, low R, 125 C at 0.79.
+     - risks bias-good in use
+     - The presence part charges 1 pF from the sense leg before it reads
+       high, because on a fast ramp the legs turn on last. The headroom part
+       compares the replica with four fifths of its share instead of two
+       thirds, because hot and fast the outputs at 5.5 V settle 8% above
+       their 2.7 V value.
+     - ``make crossings``: ramps from zero of 1 us and 1 ms to 2.7 and 5.5 V
+       at tt with three sheet values and at ss and ff with both sheet
+       extremes
+     - met: least output share while bg is high 0.98 on 1 us ramps and
+       0.839 on 1 ms ramps (ff, low R, 125 C, to 5.5 V)
+
+Findings on the layout plan
+---------------------------
+
+The layout, model and datasheet plan was read against the specification,
+the landed circuit and the sign-off command's rules for drawn cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 24 20 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Now
+   * - L1
+     - Once core has its layout key its netlist is flat (x1/n becomes
+       x1_n). The zero-state bench forces the summing gate and the mid nodes
+       by name, so the run errors, or the gate starts at 0 V, which turns the
+       PMOS mirror fully on, and the row passes without testing a zero
+       state. The model's block runs lose their subcircuits too.
+     - hides a failure of no_zero_state, model fits the wrong netlist
+     - Benches take inner node names from the netlist they are given and
+       fail on a missing one. The model simulates kit devices at the drawn
+       sizes or probes the extracted core, and says which.
+     - zerostate on the extracted core at every corner, and a test that a
+       missing forced node fails the bench
+     - open: comes with the drawn core
+   * - L3
+     - The heads of res_high_po have no temperature coefficient. R_V
+       (210 kohm) cut into chain-length units gains about 64 kohm of heads,
+       its coefficient falls from about 514 to about 357 ppm/C, and the
+       output's drift rises by about 125 ppm/C: from 70 to about 195 ppm/C
+       at tt (stretch 150) and from 157 to about 280 ppm/C at fast_hot.
+     - blocks drift_stretch, erodes drift
+     - Every split resistor other than the chain keeps its added heads under
+       2% of its value (R_V as about eight long units), or the fit is rerun
+       on the restated units.
+     - the schematic rerun after the restatement, drift at every corner
+     - open: comes with the drawn core

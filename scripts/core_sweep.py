@@ -30,6 +30,8 @@ CORNERS = {
     "fast_hot": ("ff", "low", "low"),
 }
 
+BRANCH_TEMPERATURES = (-40, 27, 125)
+
 SHARES = ("core_ua", "nagata_ua", "ctat_ua")
 VECTORS = SHARES + ("impact_ua",)
 LABELS = {"core_ua": "core", "nagata_ua": "nagata share", "ctat_ua": "ctat share"}
@@ -44,8 +46,37 @@ NAGATA = "@m.xcore.xsumming.xci.msky130_fd_pr__pfet_g5v0d10v5"
 COPY = "@m.xcore.xsumming.xcc.msky130_fd_pr__pfet_g5v0d10v5"
 SINK = "@m.xcore.xctat.xm.msky130_fd_pr__nfet_g5v0d10v5"
 
+FEED = "@m.xcore.xsumming.xcf.msky130_fd_pr__pfet_g5v0d10v5"
+DIODE = "@m.xcore.xctat.xd.msky130_fd_pr__nfet_g5v0d10v5"
+CASCODE = "@m.xcore.xnagata.xmcas.msky130_fd_pr__nfet_g5v0d10v5"
+BRANCH_DEVICES = {
+    "m1_ua": "xm1",
+    "b1_ua": "xb1",
+    "b2_ua": "xb2",
+    "b3_ua": "xb3",
+    "b4_ua": "xb4",
+}
+BRANCH_LABELS = {
+    "m1_ua": "M1 (I_IN)",
+    "b1_ua": "B1 (tap 8, 1 unit)",
+    "b2_ua": "B2 (tap 12, 1 unit)",
+    "b3_ua": "B3 (tap 22, 4 units)",
+    "b4_ua": "B4 (tap 32, 3 units)",
+    "sum_ua": "nagata sum",
+    "feed_ua": "ctat feed",
+    "diode_ua": "ctat diode",
+    "copy_ua": "copy into is",
+    "sink_ua": "ctat sink",
+    "nagata_ua": "nagata share",
+    "ctat_ua": "ctat share",
+    "core_ua": "core",
+}
+
 # Largest gap allowed between the ammeter and the shares plus impact current
 SUM_TOLERANCE = 1e-3
+
+# Largest gap allowed between the branches and their shared cascode
+BRANCH_TOLERANCE = 1e-2
 
 
 def progress(message):
@@ -129,6 +160,80 @@ def core_deck(title, rail, temp, analysis, data):
         ".endc",
         ".end",
     ]
+    return "\n".join(lines) + "\n"
+
+
+def branch_vector(device):
+    return f"@m.xcore.xnagata.{device}.msky130_fd_pr__nfet_g5v0d10v5"
+
+
+def branch_deck(title, rail, temp):
+    """Operating point of the core that prints every branch, the ctat currents and the shares."""
+    deck = core_deck(title, rail, temp, "op", "unused.txt")
+    head, _ = deck.split(".control\n")
+    vectors = [f"{branch_vector(device)}[id]" for device in BRANCH_DEVICES.values()]
+    vectors += [f"{CASCODE}[id]", f"{FEED}[id]", f"{DIODE}[id]", f"{NAGATA}[id]", f"{COPY}[id]",
+                f"{SINK}[id]", f"{NAGATA}[isub]", f"{COPY}[isub]", "i(vis)"]
+    control = [".control", f"save {' '.join(vectors)}", "op"]
+    control += [f"let {name} = abs({branch_vector(device)}[id])*1e6"
+                for name, device in BRANCH_DEVICES.items()]
+    control += [
+        f"let sum_ua = abs({CASCODE}[id])*1e6",
+        f"let feed_ua = abs({FEED}[id])*1e6",
+        f"let diode_ua = abs({DIODE}[id])*1e6",
+        f"let copy_ua = abs({COPY}[id])*1e6",
+        f"let sink_ua = abs({SINK}[id])*1e6",
+        f"let nagata_ua = abs({NAGATA}[id])*1e6",
+        "let ctat_ua = copy_ua - sink_ua",
+        f"let impact_ua = (abs({NAGATA}[isub]) + abs({COPY}[isub]))*1e6",
+        "let core_ua = i(vis)*1e6",
+        f"print {' '.join(BRANCH_LABELS)} impact_ua",
+        ".endc",
+        ".end",
+    ]
+    return head + "\n".join(control) + "\n"
+
+
+def read_branches(log, source):
+    """Branch and share currents of one operating point, checked for consistency."""
+    values = ngspice.read_prints(log, list(BRANCH_LABELS) + ["impact_ua"])
+    branches = sum(values[name] for name in BRANCH_DEVICES if name != "m1_ua")
+    if abs(branches / values["sum_ua"] - 1) > BRANCH_TOLERANCE:
+        raise measure.MeasureError(
+            f"{source}: branches sum to {branches:.4f} uA but the cascode carries "
+            f"{values['sum_ua']:.4f} uA")
+    total = values["nagata_ua"] + values["ctat_ua"] + values["impact_ua"]
+    if abs(total / values["core_ua"] - 1) > SUM_TOLERANCE:
+        raise measure.MeasureError(
+            f"{source}: shares and impact current miss the core current of "
+            f"{values['core_ua']:.4f} uA")
+    return values
+
+
+def branch_table(branches):
+    """Each branch, the ctat currents and the shares at each temperature."""
+    temps = sorted(branches)
+    low, high = temps[0], temps[-1]
+    headings = ["current"] + [f"{temp:g} C uA" for temp in temps] + [
+        f"{high:g}/{low:g} C", "mean ppm/C"]
+    rows = []
+    for name, text in BRANCH_LABELS.items():
+        values = [branches[temp][name] for temp in temps]
+        if min(values) <= 0:
+            raise measure.MeasureError(f"{text} is not positive at every temperature: {values}")
+        ratio = values[-1] / values[0]
+        slope = (values[-1] - values[0]) / (np.mean(values) * (high - low)) * 1e6
+        rows.append([text] + [f"{value:.4f}" for value in values] + [f"{ratio:.3f}", f"{slope:+.0f}"])
+    share = [branches[temp]["ctat_ua"] / branches[temp]["core_ua"] * 100 for temp in temps]
+    rows.append(["ctat share of core (%)"] + [f"{value:.1f}" for value in share] + ["", ""])
+
+    widths = [max(len(text) for text in column) for column in zip(headings, *rows)]
+    lines = [f"Core branches at tt, schematic, {NOMINAL_RAIL:g} V, operating point at each temperature",
+             "", "  ".join(text.ljust(width) if index == 0 else text.rjust(width)
+                           for index, (text, width) in enumerate(zip(headings, widths)))]
+    for row in rows:
+        lines.append("  ".join(text.ljust(width) if index == 0 else text.rjust(width)
+                               for index, (text, width) in enumerate(zip(row, widths))))
     return "\n".join(lines) + "\n"
 
 
@@ -234,8 +339,19 @@ def main():
     simulate(deck, RUN_DIR, "rail")
     rail, rail_shares = read_shares(RUN_DIR / "rail.txt")
 
+    # Take each branch at three temperatures
+    branches = {}
+    for temp in BRANCH_TEMPERATURES:
+        name = f"branches_{'m' if temp < 0 else ''}{abs(temp):g}"
+        progress(f"branch operating point at {NOMINAL_RAIL:g} V and {temp:g} C")
+        started_run = time.monotonic()
+        log = ngspice.run(branch_deck(f"core branches at {temp:g} C, tt", NOMINAL_RAIL, temp),
+                          RUN_DIR, name)
+        progress(f"  {name} done in {time.monotonic() - started_run:.1f} s")
+        branches[temp] = read_branches(log, RUN_DIR / f"{name}.log")
+
     # Tabulate
-    table = summary(rail, rail_shares, temperature_shares)
+    table = summary(rail, rail_shares, temperature_shares) + "\n" + branch_table(branches)
     (RUN_DIR / "summary.txt").write_text(table)
     progress(f"all runs done in {time.monotonic() - started:.1f} s, data in {RUN_DIR}")
     print()

@@ -40,6 +40,8 @@ COMBINATIONS = {
     "ff_high": ("ff", "high", "high"),
     "ss_nom": ("ss", "nom", "nom"),
     "ff_nom": ("ff", "nom", "nom"),
+    "tt_high": ("tt", "high", "high"),
+    "tt_low": ("tt", "low", "low"),
 }
 
 # Sheet crossings
@@ -58,11 +60,19 @@ TRIMMED_POINTS = {
     "ff_high": ((LOW_RAIL, 125), (HIGH_RAIL, -40)),
 }
 
-# Slow start-up
-SLOW_RAMP_US = 1000
-SLOW_STOP_US = 2000
-SLOW_STEP_US = 1
+# Rail ramps from zero, each with its time step and length
+RAMPS_US = {
+    1: (0.01, 40),
+    1000: (1, 2000),
+}
+RAMP_RAILS = (LOW_RAIL, HIGH_RAIL)
+RAMP_CASES = (
+    ("tt", ROOM), ("tt_high", ROOM), ("tt_low", ROOM),
+    ("ss_high", -40), ("ss_high", 125), ("ss_low", -40), ("ss_low", 125),
+    ("ff_low", -40), ("ff_low", 125), ("ff_high", -40), ("ff_high", 125),
+)
 SHARE_LIMIT = 0.8
+RAIL_FLOOR = 0.1
 
 # Rising rail
 RISE_STEP = 0.01
@@ -76,6 +86,14 @@ RIPPLE_FREQUENCIES = (100e3, 1e6)
 STEPS_PER_PERIOD = 50
 BG_HIGH_SHARE = 0.5
 
+# Rail dips
+DIP_START_US = 40
+DIP_HOLD_US = 10
+DIP_STOP_US = 80
+DIP_STEP_US = 0.02
+DIPS = ((1.6, 0.1), (1.2, 0.1), (1.6, 2.0))
+DIP_CASES = (("tt", ROOM), ("ff_low", 125), ("ss_high", -40))
+
 # Branch tracking
 NAGATA = "xdut.xcore.xnagata"
 BRANCH_DEVICES = ("xm1", "xb1", "xb2", "xb3", "xb4", "xmcas")
@@ -86,9 +104,12 @@ SECTIONS = {
     "sheet": "Sheet crossings at code 14, outputs at 3.6 V and spread from 2.7 to 5.5 V",
     "trimmed": "Trimmed at 3.6 V and 27 C at the crossing's own process and sheet, "
                "then a 10 us ramp to the crossing's rail, mean of the last 5 us",
-    "startup": "Start-up from a 1 ms ramp to 2.7 V at code 14",
+    "startup": "Start-up from rail ramps of 1 us and 1 ms from 0 to 2.7 and 5.5 V at code 14, "
+               "bg high above half the rail at each instant",
     "rising": "Rail swept from 0 to 2.7 V in 10 mV steps at code 14",
     "ripple": "Ripple of 50 mV peak to peak on a 2.7 V rail, 40 to 90 us, code 14",
+    "dip": "Rail dips from 2.7 V at 40 us, held 10 us, after a 10 us ramp, code 14, "
+           "bg high above half the rail at each instant",
     "tracking": "Nagata branch tracking at 3.6 V, 27 C and code 14, nominal sheet resistance",
 }
 
@@ -170,7 +191,7 @@ def write_headers():
     return headers
 
 
-def bench(code, vdd, ramp_us=None, ripple=None):
+def bench(code, vdd, ramp_us=None, ripple=None, dip=None):
     """The fixture harness, with the set trim pins tied to the rail and optional ripple.
 
     The set pins follow vin through a unity VCVS, so they track a DC sweep of
@@ -188,6 +209,15 @@ def bench(code, vdd, ramp_us=None, ripple=None):
             raise RunError("harness has no rail source to put the ripple on")
         text += ("\n* Ripple in series with the rail source\n"
                  f"Vripple vin ramp SIN(0 {RIPPLE_VOLTS / 2:g} {frequency:g} {start_us:g}u)\n")
+    if dip is not None:
+        low, edge_us = dip
+        text, count = re.subn(r"^Vrail vin 0 ", "Vrail ramp 0 ", text, flags=re.MULTILINE)
+        if count != 1:
+            raise RunError("harness has no rail source to put the dip on")
+        depth, fall, rise = low - vdd, DIP_START_US + edge_us, DIP_START_US + DIP_HOLD_US
+        text += ("\n* Dip in series with the rail source\n"
+                 f"Vdip vin ramp PWL(0 0 {DIP_START_US:g}u 0 {fall:g}u {depth:g} {rise:g}u {depth:g} "
+                 f"{rise + edge_us:g}u 0)\n")
     return text
 
 
@@ -276,7 +306,28 @@ def trimmed(header, combination):
     return rows
 
 
-# Slow start-up
+# Rail ramps
+
+def rail_share(bg, rail):
+    """bg as a share of the rail at each sample.
+
+    A rail at or below RAIL_FLOOR counts as a share of zero, because bg over a
+    rail of picovolts at the start of a ramp is numerical noise.
+    """
+    bg = np.asarray(bg, dtype=float)
+    rail = np.asarray(rail, dtype=float)
+    if bg.shape != rail.shape or bg.ndim != 1 or bg.size == 0:
+        raise measure.MeasureError(f"bg has shape {bg.shape} but the rail has {rail.shape}")
+    if not (np.all(np.isfinite(bg)) and np.all(np.isfinite(rail))):
+        raise measure.MeasureError("bg or the rail holds NaN or infinite values")
+    share = np.zeros_like(bg)
+    np.divide(bg, rail, out=share, where=rail > RAIL_FLOOR)
+    return share
+
+
+def ramp_label(ramp_us):
+    return f"{ramp_us / 1000:g} ms ramp" if ramp_us >= 1000 else f"{ramp_us:g} us ramp"
+
 
 def transient_control(step_us, stop_us, data):
     return analysis_control(" v(bg) v(vdd)", f"tran {step_us:g}u {stop_us:g}u 0 {step_us:g}u") + currents() + [
@@ -286,23 +337,27 @@ def transient_control(step_us, stop_us, data):
     ]
 
 
-def startup(header, combination, temp):
-    case = f"{label(combination)}, {temp_label(temp)}"
-    folder = RUN_DIR / "startup" / f"{combination}_{temp_folder(temp)}"
-    control = transient_control(SLOW_STEP_US, SLOW_STOP_US, "startup.txt")
-    fixture.run(deck(f"toprailbias 1 ms ramp {case}", header, temp,
-                     bench(UNTRIMMED, LOW_RAIL, SLOW_RAMP_US), control), folder, "startup")
+def startup(header, combination, temp, ramp_us, vdd):
+    case = f"{label(combination)}, {temp_label(temp)}, {ramp_label(ramp_us)} to {vdd:g} V"
+    rail_text = f"{vdd:g}".replace(".", "v")
+    folder = RUN_DIR / "startup" / f"{combination}_{temp_folder(temp)}_{ramp_us:g}us_{rail_text}"
+    step_us, stop_us = RAMPS_US[ramp_us]
+    control = transient_control(step_us, stop_us, "startup.txt")
+    fixture.run(deck(f"toprailbias {ramp_label(ramp_us)} {case}", header, temp,
+                     bench(UNTRIMMED, vdd, ramp_us), control), folder, "startup")
     time_axis, columns = read(folder / "startup.txt", OUTPUT_COUNT + 2)
-    check_end(time_axis, SLOW_STOP_US)
+    check_end(time_axis, stop_us)
     outputs, bg, rail = columns[:OUTPUT_COUNT], columns[OUTPUT_COUNT], columns[OUTPUT_COUNT + 1]
 
     # Time the outputs and bg from t = 0 against the settled tail
+    # Take bg against the rail of the moment, as a supervisor on the same rail reads it, because
+    # against half the final rail a ramp to 5.5 V would count bg as high only from 2.75 V on.
     start = time_axis[-1] - WINDOW_US * 1e-6
     finals = [measure.window_mean(time_axis, output, start) for output in outputs]
-    threshold = 0.5 * measure.window_mean(time_axis, rail, start)
     settle = [measure.t90(time_axis, output, final) * 1e6 for output, final in zip(outputs, finals)]
-    asserted = measure.first_rise(time_axis, bg, threshold) * 1e6
-    share = measure.least_share_while_high(time_axis, outputs, finals, bg, threshold)
+    bg_share = rail_share(bg, rail)
+    asserted = measure.first_rise(time_axis, bg_share, BG_HIGH_SHARE) * 1e6
+    share = measure.least_share_while_high(time_axis, outputs, finals, bg_share, BG_HIGH_SHARE)
     return [
         figure_row(case, "t90 from t = 0, out0..out3 (us)", settle, 1),
         figure_row(case, "bg asserted (us)", asserted, 1),
@@ -395,6 +450,31 @@ def ripple(header, combination, temp, frequency):
     ]
 
 
+# Rail dips
+
+def dip(header, combination, temp, low, edge_us):
+    case = f"{label(combination)}, {temp_label(temp)}, to {low:g} V with {edge_us:g} us edges"
+    folder = RUN_DIR / "dip" / f"{combination}_{temp_folder(temp)}_{low:g}v_{edge_us:g}us"
+    control = transient_control(DIP_STEP_US, DIP_STOP_US, "dip.txt")
+    body = bench(UNTRIMMED, LOW_RAIL, RIPPLE_RAMP_US, dip=(low, edge_us))
+    fixture.run(deck(f"toprailbias rail dip {case}", header, temp, body, control), folder, "dip")
+    time_axis, columns = read(folder / "dip.txt", OUTPUT_COUNT + 2)
+    check_end(time_axis, DIP_STOP_US)
+    outputs, bg, rail = columns[:OUTPUT_COUNT], columns[OUTPUT_COUNT], columns[OUTPUT_COUNT + 1]
+
+    # Judge the whole waveform against the tail after the dip
+    start = time_axis[-1] - WINDOW_US * 1e-6
+    finals = [measure.window_mean(time_axis, output, start) for output in outputs]
+    share = measure.least_share_while_high(time_axis, outputs, finals, rail_share(bg, rail),
+                                           BG_HIGH_SHARE)
+    inside = time_axis >= DIP_START_US * 1e-6
+    least = min(float((output[inside] / final).min()) for output, final in zip(outputs, finals))
+    return [
+        figure_row(case, "least output share in the dip", least, 3),
+        figure_row(case, "least output share while bg high", share, 3, low=SHARE_LIMIT),
+    ]
+
+
 # Branch tracking
 
 def device_vector(device):
@@ -456,9 +536,13 @@ def jobs(headers):
     for combination in TRIMMED_POINTS:
         listed.append(Job("trimmed", label(combination),
                           lambda c=combination: trimmed(headers[c], c)))
-    for combination, temp in (("tt", ROOM), ("ss_high", -40), ("ff_low", 125)):
-        listed.append(Job("startup", f"{label(combination)}, {temp_label(temp)}",
-                          lambda c=combination, t=temp: startup(headers[c], c, t)))
+    for vdd in RAMP_RAILS:
+        for ramp_us in RAMPS_US:
+            for combination, temp in RAMP_CASES:
+                listed.append(Job("startup", f"{label(combination)}, {temp_label(temp)}, "
+                                             f"{ramp_label(ramp_us)} to {vdd:g} V",
+                                  lambda c=combination, t=temp, r=ramp_us, v=vdd:
+                                      startup(headers[c], c, t, r, v)))
     for combination in ("tt", "ss_high", "ff_low", "ss_low", "ff_high"):
         for temp in TEMPERATURES:
             listed.append(Job("rising", f"{label(combination)}, {temp_label(temp)}",
@@ -469,6 +553,12 @@ def jobs(headers):
                                         f"{frequency_label(frequency)}",
                               lambda c=combination, t=temp, f=frequency:
                                   ripple(headers[c], c, t, f)))
+    for combination, temp in DIP_CASES:
+        for low, edge_us in DIPS:
+            listed.append(Job("dip", f"{label(combination)}, {temp_label(temp)}, to {low:g} V, "
+                                     f"{edge_us:g} us edges",
+                              lambda c=combination, t=temp, v=low, e=edge_us:
+                                  dip(headers[c], c, t, v, e)))
     listed.append(Job("tracking", "tt, ss, ff", lambda: tracking(headers)))
     return listed
 
