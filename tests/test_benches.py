@@ -1,22 +1,15 @@
 """Deck post-processing tests."""
 
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
 
+from loading import load as load_script
 from toprailbias.measure import MeasureError
 from toprailbias.ngspice import ReadError
 
-BENCHES = Path(__file__).resolve().parents[1] / "benches"
-
 
 def load(name):
-    spec = importlib.util.spec_from_file_location(name, BENCHES / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script(f"benches/{name}.py")
 
 
 def write_pairs(path, scale, *vectors):

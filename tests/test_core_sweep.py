@@ -1,24 +1,12 @@
 """Core sweep branch table tests."""
 
-import importlib.util
-from pathlib import Path
-
 import pytest
 
+from loading import load
 from toprailbias.measure import MeasureError
 from toprailbias.ngspice import ReadError
 
-SCRIPTS = Path(__file__).resolve().parents[1] / "scripts"
-
-
-def load():
-    spec = importlib.util.spec_from_file_location("core_sweep", SCRIPTS / "core_sweep.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-CORE_SWEEP = load()
+CORE_SWEEP = load("scripts/core_sweep.py")
 
 
 def point(scale=1.0):

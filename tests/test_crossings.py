@@ -1,24 +1,12 @@
 """Crossing ramp measurement tests."""
 
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
 
+from loading import load
 from toprailbias.measure import MeasureError, least_share_while_high
 
-SCRIPTS = Path(__file__).resolve().parents[1] / "scripts"
-
-
-def load():
-    spec = importlib.util.spec_from_file_location("crossings", SCRIPTS / "crossings.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-CROSSINGS = load()
+CROSSINGS = load("scripts/crossings.py")
 
 # A rail ramped to 5.5 V over ten samples, and bg that follows it once the rail passes 2 V
 TIME = np.arange(12.0)

@@ -1,19 +1,13 @@
 """Core floorplan tests."""
 
-import importlib.util
-from pathlib import Path
-
 import klayout.db as db
 import pytest
 
-SCRIPT = Path(__file__).resolve().parents[1] / "layout" / "core.py"
+from loading import load as load_script
 
 
 def load():
-    spec = importlib.util.spec_from_file_location("core_layout", SCRIPT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script("layout/core.py", "core_layout")
 
 
 def centroid(rows, select):

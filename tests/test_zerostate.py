@@ -1,6 +1,5 @@
 """Zero-state bench deck tests."""
 
-import importlib.util
 import os
 from pathlib import Path
 import re
@@ -9,6 +8,7 @@ import sys
 
 import pytest
 
+from loading import load
 from toprailbias.netlist import NetlistError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -18,10 +18,7 @@ BLOCKS = [CIRCUITS / f"{name}.spice" for name in ("trim_mirror", "output_legs", 
 
 
 def zerostate():
-    spec = importlib.util.spec_from_file_location("zerostate", ROOT / "benches" / "zerostate.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load("benches/zerostate.py")
 
 
 def forced(deck):
