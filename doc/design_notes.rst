@@ -41,7 +41,7 @@ Core-only sweep
 ``make core-sweep`` sweeps the core alone at tt, with node is loaded by a copy
 of the trim mirror's input diode. It runs the rail from 2.4 to 6.0 V at 27 C
 and the temperature from -40 to 125 C at 2.7, 3.6 and 5.5 V. The table below
-is its result on the schematic.
+is its result on the schematic with the resistors restated in drawn units.
 
 .. list-table::
    :header-rows: 1
@@ -54,35 +54,143 @@ is its result on the schematic.
      - Drift at 3.6 V (ppm/C)
      - Drift at 5.5 V (ppm/C)
    * - core
-     - 4.993
-     - 2.17
-     - 5.81
-     - 109
-     - 58
-     - 399
+     - 4.994
+     - 2.16
+     - 5.78
+     - 104
+     - 62
+     - 406
    * - nagata share
-     - 1.022
-     - 6.80
-     - 18.1
-     - 4117
+     - 1.024
+     - 6.76
+     - 18.0
+     - 4116
      - 4490
-     - 5254
+     - 5256
    * - ctat share
      - 3.971
      - 0.61
-     - 1.08
-     - 1276
-     - 1217
-     - 1063
+     - 1.07
+     - 1268
+     - 1209
+     - 1055
 
 The temperature compensation works at 3.6 V, where the drift row is held,
 and the supply spread of the core is inside the 4.5% target. Note that the
 nagata share alone is not flat over the rail. The fit flattened the sum of
 both shares, and the ctat share moves against the nagata share because its
-feed is a copy of the sum. At 5.5 V the core drifts by 399 ppm/C, because the
+feed is a copy of the sum. At 5.5 V the core drifts by 406 ppm/C, because the
 hot, high-rail end of the nagata curve rises. No row holds drift at 5.5 V,
-but the function row at fast_hot (5.5 V, 125 C) shows it as 5.52 uA against
+but the function row at fast_hot (5.5 V, 125 C) shows it as 5.51 uA against
 5.07 uA trimmed, inside its band.
+
+Where the temperature compensation comes from
+---------------------------------------------
+
+``make core-sweep`` also prints each branch, the ctat currents and the two
+shares from an operating point at 3.6 V and -40, 27 and 125 C. The table
+below is its result on the schematic at tt, with the resistors restated in
+drawn units (currents in uA).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Current
+     - -40 C
+     - 27 C
+     - 125 C
+     - 125 C over -40 C
+   * - M1 (I_IN)
+     - 24.87
+     - 24.43
+     - 23.51
+     - 0.945
+   * - B1 (tap 8, 1 unit)
+     - 0.563
+     - 0.684
+     - 0.786
+     - 1.40
+   * - B2 (tap 12, 1 unit)
+     - 0.267
+     - 0.399
+     - 0.532
+     - 2.00
+   * - B3 (tap 22, 4 units)
+     - 0.045
+     - 0.189
+     - 0.530
+     - 11.8
+   * - B4 (tap 32, 3 units)
+     - 0.0009
+     - 0.0080
+     - 0.0506
+     - 55
+   * - nagata sum
+     - 0.876
+     - 1.279
+     - 1.899
+     - 2.17
+   * - ctat diode (of a feed of 6.4 times the sum)
+     - 1.36
+     - 4.22
+     - 8.70
+     - 6.40
+   * - ctat share
+     - 4.246
+     - 3.971
+     - 3.472
+     - 0.818
+   * - core
+     - 4.947
+     - 4.994
+     - 4.991
+     - 1.009
+   * - ctat share of the core
+     - 86%
+     - 80%
+     - 70%
+     -
+
+Every branch rises with heat, and the ctat share carries 70 to 86% of the
+core current. The compensation is therefore the mix of the nagata share with
+the ctat share, and not a cancellation between branches of the mirror as in
+"Improved Nagata Current Mirror Insensitive to Temperature as well as Supply
+Voltage" (sections 5 and 6), where two of the four branches fall with heat.
+
+With one resistor material the branch sum is G(x)/(K1·R²) with
+x = R·sqrt(K1·I_IN) (same paper, section 2, equations (8) and (11)). The
+humps are placed so that G is flat over the span of x that the rail sweeps
+(I_IN runs from 16.1 to 42.2 uA from 2.7 to 5.5 V at 27 C, which moves x by
+1.62 times). Heat moves x inside that same span, because K1 falls and R_IN
+rises, so on the flat part of G it leaves the sum alone and the sum keeps the
+coefficient of 1/(K1·R²). Branches on the two sides of their humps do move
+apart as x falls with heat (B1 below its peak gains least, B3 and B4 past
+theirs gain most), but their slopes in x add up to the flat G, so that motion
+cancels in the sum whatever moved x. The cancellation between branches that
+flattens the sum over the rail is the only one they can make, and it cannot
+also cancel 1/(K1·R²). That would take a G that rises with x, which is a sum
+that rises with the rail, or a resistor that rises with heat at half the rate
+at which K1 falls. The nagata share drifts by +4590 ppm/C, so K1 falls by
+about 5600 ppm/C and the resistor would need about +2800 ppm/C, while the
+body of res_high_po gives +0.514e-3/C (+514 ppm/C). The paper's sections 7
+and 8 show the same direction: a positive coefficient reduces the spread with
+heat at the high rail.
+
+A scratch deck (not kept in the project) placed one W=1 L=4 unit on every
+node of the chain, with its drain at 0.3 V, at tt and 3.6 V. Only the units
+on refa and the first two taps (a gate drop of 33 mV or less) fall with heat,
+by -670 to -200 ppm/C from -40 to 125 C. They are mirrors of I_IN, which
+falls by 350 ppm/C as R_IN rises, and they rise 2.4 to 2.5 times from 2.7 to
+5.5 V. Every unit that peaks inside the rail rises with heat (tap 12: 1.06
+times over the rail and +3900 ppm/C). The falling branches of the paper sit
+above the MOSFET's zero-temperature-coefficient point (its section 4). Here
+M1 carries 1.5 uA a unit and refa falls with heat (1.20 to 1.13 V), so M1
+is below that point and every tap is lower still. With M1 cut to a single
+unit in the same scratch deck, refa rises to 2.06 V and rises with heat
+(1.97 to 2.16 V), and then every unit on the chain falls with heat (-2770 to
+-1180 ppm/C). None of them peaks on the 32-unit chain, though: each rises
+1.65 to 1.98 times over the rail, so a sizing with falling branches exists
+only as a mirror of the rail and cannot be part of a flat sum.
 
 Mismatch
 --------
@@ -100,6 +208,20 @@ Mismatch of 3.5%
    trim mirror and the output legs. Their areas were raised four times at the
    same W/L (ctat 6.75/4 um by 8, trim unit 2/4 um, leg unit 8/8 um). The
    untrimmed bench now gives 2.3% (``signoff run``, tt, 40 samples).
+
+Mismatch of the ctat subtraction when hot
+   At 125 C the copy into node is carries 12.1 uA and the ctat sink 8.7 uA,
+   for a net ctat share of 3.5 uA, so a mismatch of the two mirrors reaches
+   the output about 3.5 times larger than its own share, and the mismatch
+   rows ran at 27 C only. Two rows of the project's own now hold it at tt and
+   3.6 V over 20 seeded samples: drift_samples (drift after each sample's own
+   trim, at most 400 ppm/C) and mismatch_hot (out0 at 125 C, one sigma over
+   the mean, at most 0.04). On the schematic (``signoff run
+   signoff/toprailbias.toml --only spec``) the worst sample drifts by
+   226 ppm/C (the median is 79, the least 24) against 69 ppm/C with no
+   mismatch, and the hot mismatch is 0.025 against 0.023 at 27 C. The worst
+   drift stays below 300 ppm/C (three quarters of the limit), so the
+   subtraction was left as it is and no smaller subtraction was tried.
 
 Bias-good
 ---------
@@ -122,18 +244,137 @@ Knee dropping bg near 1.8 V at ff with high sheet resistance, 125 C
    I_IN/16 sink once the sum grew with heat, so bg fell for one sweep step.
    The knee copy is now one fifth of the sum.
 
+Bias-good asserted at half the output on a 1 us ramp
+   On rail ramps from zero of 1 us, bg asserted while the outputs were at
+   0.49 to 0.56 of their final value (ramps to 2.7 V) and 0.69 to 0.78
+   (ramps to 5.5 V), at every process and sheet combination tried (the
+   crossings' ramp cases run on the first cut). The rail is final before the legs' gate has
+   slewed (4.8 pF, pulled down by itrim through Rb), so the legs turn on last
+   and all at once. By then the headroom replica conducts, and the knee part
+   reads past, because the knee copy of a sum that has not settled is still
+   small. The presence part alone decided, and it trips at a tenth of the
+   sense current. The sense node now carries 1 pF (a 22 by 22 um MIM
+   capacitor), which the sense leg must charge to the NAND threshold, so
+   presence follows about 1 us of full sense current. On the 10 us ramp of
+   the start-up row the sense leg conducts long before the other parts agree,
+   and bg asserts at the same time as before.
+
+Bias-good high at 0.79 of the output on a 1 ms ramp to 5.5 V, hot and fast
+   At ff with low R and 125 C the outputs settle 8% higher at 5.5 V than at
+   2.7 V (the supply spread when hot, listed in signoff/pending), while bg
+   asserted on the rising rail at 1.69 V, where the outputs had 0.855 of
+   their 2.7 V value. Against the 5.5 V final that is 0.790. The headroom
+   part compared the replica's copy with two thirds of its I_IN/16 share. It
+   now compares it with four fifths (the sink is W 1 um, L 5 um), so bg
+   asserts at 1.82 V, where the outputs have 0.91 of their 2.7 V value. The
+   latest assertion moves from 2.36 to 2.47 V (ss, low R, -40 C), and the
+   margin of the replica over its sink falls from a third to a fifth of its
+   share.
+
 Supply spread
 -------------
 
 Supply spread of 3.01% at tt against the 3% stretch goal
    The core alone spreads by 2.17% from 2.7 to 5.5 V, and the output legs and
-   the trim mirror add the rest through their cascodes' output conductance.
-   Cascodes of L=2 um (W doubled) in the output legs cut the tt spread to
-   2.76%, but at slow_cold the leg current then rose by 20% across the rail.
-   The cause was not traced further.
-   A longer trim-mirror output cascode alone gave 3.03%. Both were taken
-   back, and the stretch row stays open in signoff/pending with this as its
-   first recorded attempt.
+   the trim mirror add the rest. In the first attempt, cascodes of L=2 um
+   (W doubled) in the output legs cut the tt spread to 2.76%, but at
+   slow_cold the leg current then rose by 20% across the rail. A longer
+   trim-mirror output cascode alone gave 3.03%. Both were taken back.
+
+Leg current rising 20% at slow_cold with L=2 um cascodes
+   Operating points of the whole circuit at slow_cold (-40 C, code 14) with
+   the L=2 um cascodes give the figures below (scratch decks, schematic).
+   No device leaves saturation. out0 rises from 4.485 to 5.361 uA while the
+   channel current of its cascode falls from 4.388 to 4.255 uA, and the
+   difference is the cascode's impact-ionization current, which the kit's
+   model sends from drain to body. With L=1 um the same cascode carries
+   15 nA of it at 5.5 V.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Device
+        - VSD at 2.7 V
+        - VSD,sat
+        - gm/gds
+        - VSD at 5.5 V
+        - VSD,sat
+        - gm/gds
+        - Drain to body at 5.5 V
+      * - XMd, diode main
+        - 0.313 V
+        - 0.173 V
+        - 131
+        - 0.306 V
+        - 0.170 V
+        - 125
+        - 0
+      * - XCd, diode cascode
+        - 1.056 V
+        - 0.091 V
+        - 187
+        - 1.060 V
+        - 0.090 V
+        - 187
+        - 17 nA
+      * - XM0, leg main
+        - 0.316 V
+        - 0.173 V
+        - 134
+        - 0.317 V
+        - 0.170 V
+        - 141
+        - 0
+      * - XC0, leg cascode
+        - 1.619 V
+        - 0.089 V
+        - 205
+        - 4.406 V
+        - 0.081 V
+        - 249
+        - 1106 nA
+
+   The cause is the kit's PMOS model. 2 um is the seam between its 1 to 2 um
+   and 2 to 4 um length bins, whose impact-ionization parameters differ, and
+   which of the two a 2 um device takes differs between corners. A single
+   device at W/L = 4, 5 uA and 4.4 V from source to drain, 27 C, gives a
+   drain-to-body current of 0.01% of its drain current at tt and 24% at ss
+   with L = 2 um, 33% at tt and none at ss with L = 1.99 um, 83% with
+   L = 1.5 um and 4% with L = 3 um, against 0.2 to 0.3% with L = 1 um and
+   with L = 4 to 8 um at every corner. The L=2 um trial therefore measured
+   the model's bin seam, not the cascode, and cascode lengths stay at 1 um.
+
+Impact ionization in the cascodes at the top of the rail
+   The same current at L=1 um is most of what the trim mirror and the legs
+   add at tt. At 5.5 V the trim output cascode (NMOS, W=20 L=1, 3.7 V from
+   drain to source) carries 41 nA of it and each leg cascode (4.4 V) 13 nA,
+   which lift the output by 0.8% and 0.26%, while the channel currents follow
+   the trim mirror's input within 0.06%. The current falls steeply with drain
+   voltage: the NMOS cascode's share is 0.80% at 3.7 V, 0.45% at 3.5 V and
+   0.23% at 3.3 V. The itrim node sits below the legs' diode gate by
+   itrim·Rb, so a larger Rb in the output legs lowers the drain voltage of
+   both cascodes at the top of the rail and gives the leg mains more
+   source-drain voltage.
+
+   The second attempt raised Rb from 0.3 to 0.5 V at 5 uA. The supply spread
+   came to 2.55% at tt, 1.79% at slow_cold and 3.46% at fast_hot, with every
+   row met. The outputs then need 0.2 V more rail while they start, and the
+   rail at which bias-good asserts does not move, so the least output share
+   while bg is high fell from 0.876 to 0.857 at fast_hot, from 0.859 to
+   0.831 over 20 samples (biasgood_hot_mismatch) and from 0.863 to 0.825 on
+   the DC rail sweep at ff, low R, 125 C. It was taken back, because it
+   halves the margin of binding rows for a stretch row.
+
+   The third attempt, kept, sets Rb for 0.4 V (W 0.69 um, L 170 um). The
+   supply spread is 2.75% at tt, 1.99% at slow_cold and 3.65% at fast_hot,
+   so the stretch row is met on the schematic. With this change alone the
+   least output share while bg is high is 0.873 at fast_hot, 0.857 over 20
+   samples and 0.855 on the DC rail sweep at ff, low R, 125 C, and with the
+   later headroom change of bias-good (see Bias-good) it is 0.913, 0.899 and
+   0.911. At code 31, slow_cold and 2.7 V the trim output cascode keeps
+   0.49 V above its saturation voltage. These figures are from ``signoff run
+   signoff/toprailbias.toml --only spec`` and ``make crossings`` on the
+   schematic.
 
 Crossings
 ---------
@@ -141,10 +382,14 @@ Crossings
 ``make crossings`` runs what CI leaves out, on the schematic: the sheet
 extremes against the other process (ss with low R, ff with high R) at -40,
 27 and 125 C, the whole circuit trimmed at 3.6 V and 27 C and then run fast
-and hot at 2.7 V and slow and cold at 5.5 V, a 1 ms ramp, a DC sweep of the
-rail from 0 to 2.7 V at five process and sheet combinations and three
-temperatures, 50 mV of ripple at 100 kHz and 1 MHz, and the tracking of each
-nagata branch against M1 at ss and ff. Of its 70 figures 60 are met. The
+and hot at 2.7 V and slow and cold at 5.5 V, rail ramps from zero, a DC
+sweep of the rail from 0 to 2.7 V at five process and sheet combinations and
+three temperatures, 50 mV of ripple at 100 kHz and 1 MHz, and the tracking
+of each nagata branch against M1 at ss and ff. The ramps last 1 us and 1 ms,
+rise to 2.7 and 5.5 V, and run at tt with nominal, high and low R (27 C) and
+at ss and ff with high and low R (-40 and 125 C). Each prints the least
+output share while bg is high over the whole waveform, where bg counts as
+high above half the rail of the moment. Of its 111 figures 101 are met. The
 misses and the cases nearest their limits are these.
 
 Branch tracking
@@ -152,13 +397,14 @@ Branch tracking
    within 1%. One W/L unit removes the geometry term of the threshold shift,
    but the branches run 2 to 200 times deeper in weak inversion than M1, so
    the same shift moves them by other amounts. The fit included ss and ff,
-   so the sum still holds its rows (supply spread 2.25 to 3.91% at the CI
-   corners, 1.3 to 5.0% at the crossings at 27 C). The miss stays listed in
-   signoff/pending.
+   so the sum still holds its rows (supply spread 1.99 to 3.65% at the CI
+   corners, 1.83 and 4.11% at the crossings at 27 C). The miss stays listed
+   in signoff/pending.
 
 Supply spread when hot
-   The supply spread is held at 27 C only. At 125 C it is 6.35% at tt, 8.55%
-   at ff with low R, 9.86% at ff with high R and 5.96% at ss with low R.
+   The supply spread is held at 27 C only. At 125 C it is 9.50% at ff with
+   high R and 5.70% at ss with low R (``make crossings``), and 6.03% at tt and
+   8.24% at ff with low R (scratch sweeps of the same bench at code 14).
    The output climbs from about 4 V up. In the core sweep at tt and 125 C
    the nagata share rises by 12% from 3.6 to 5.5 V while the ctat share
    rises by 2%, which points at the first branch, still short of its peak
@@ -170,8 +416,244 @@ Untrimmed output at ss with low R and 125 C
    crossings run from 5 to 25.
 
 Bias-good
-   The rail at which bg asserts runs from 1.62 V (ff, high R, 125 C) to
-   2.36 V (ss, low R, -40 C). The least output share while bg is high is
-   0.864 (ff, low R, 125 C), on the DC sweep and on the 1 ms ramp alike.
-   Ripple of 50 mV never pulled bg low, and moved the outputs by at most 1.1%
-   peak to peak (1 MHz, ss, high R, -40 C).
+   The rail at which bg asserts runs from 1.74 V (ff, high R, 125 C) to
+   2.47 V (ss, low R, -40 C). The least output share while bg is high is
+   0.911 on the DC sweep (ff, low R, 125 C), 0.98 or more on every 1 us
+   ramp, 0.909 on the 1 ms ramps to 2.7 V and 0.839 on the 1 ms ramps to
+   5.5 V (both ff, low R, 125 C). On a 1 us ramp bg asserts 2.3 to 6.4 us
+   from t = 0, and the outputs reach 90% by 1.2 to 2.7 us. Ripple of 50 mV
+   never pulled bg low, and moved the outputs by at most 1.3% peak to peak
+   (1 MHz, ss, high R, -40 C).
+
+Bias-good high through a fast rail dip
+   Rail dips from 2.7 V at 40 us, held for 10 us, were added to the
+   crossings after the ramps. With edges of 0.1 us, bg stays high through the
+   dip while the outputs fall to 0.58 to 0.78 of their final value on dips to
+   1.6 V and to 0.14 to 0.50 on dips to 1.2 V (tt at 27 C, ff with low R at
+   125 C, ss with high R at -40 C). With edges of 2 us the least share is
+   0.87 to 0.98, which meets 0.8. Every current of the core collapses within
+   the dip, so the comparator nodes float and keep the states that they had
+   at 2.7 V. The dips go below the 2.7 V least rail of the specification, and
+   no row holds them. A mend needs a bias-good part that pulls bg low when the
+   rail, not a current, falls. The case stays in the crossings as a listed
+   miss (biasgood_dip in signoff/pending).
+
+Restating the core in drawn units
+---------------------------------
+
+Before the core was drawn, every res_high_po of the core was restated in the
+schematic as the units that are drawn, under the fixed-width names that
+Magic extracts (sky130_fd_pr__res_high_po_1p41 and _0p69, whose l is the
+drawn body). The chain and the casc segments keep their unit (w 1.41 um,
+body 1.715 um, 673 ohm with its heads). R_IN became eight units of 48.945 um
+at w 1.41 um, so its seven added heads are 1.7% of its 92.4 kohm. R_V became
+ten units of 43.41 um at w 0.69 um (nine added heads, 1.8% of 209.6 kohm),
+and Rb twelve units of the same length (1.8%, and 0.6% above its old value).
+Each unit length was chosen to keep the resistor's value at 27 C, so only the
+temperature coefficient of the added heads moves the rows.
+
+The whole of ``signoff run signoff/toprailbias.toml`` was rerun on the
+schematic before any layout key was set. The table gives the worst figure of
+each row before and after the restatement, with no other change in the tree.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Before
+     - After
+   * - function_typical (uA)
+     - 5.0345
+     - 5.0353
+   * - function_corners, worst (uA)
+     - 5.5249
+     - 5.5283
+   * - trimmed, worst (uA)
+     - 5.0676
+     - 5.0671
+   * - untrimmed, least and greatest (uA)
+     - 4.3346, 5.8115
+     - 4.3343, 5.8156
+   * - mismatch (sigma/mean)
+     - 0.0229
+     - 0.0191
+   * - supply_spread, worst (%)
+     - 3.907
+     - 3.883
+   * - supply_spread_stretch, tt (%)
+     - 3.010
+     - 2.999
+   * - drift, worst at fast_hot (ppm/C)
+     - 156.7
+     - 164.5
+   * - drift_stretch, tt (ppm/C)
+     - 69.7
+     - 74.8
+   * - startup_output, worst (us)
+     - 6.76
+     - 6.78
+   * - startup_biasgood, worst (us)
+     - 8.742
+     - 8.741
+   * - biasgood_level, least
+     - 0.876
+     - 0.874
+   * - no_zero_state, worst (us)
+     - 2.73
+     - 2.57
+   * - supply_current (uA)
+     - 70.68
+     - 70.71
+   * - function_cold_high_rail, least (uA)
+     - 4.8841
+     - 4.8845
+   * - biasgood_hot_mismatch, least
+     - 0.859
+     - 0.855
+
+The added heads raise the drift by 5 ppm/C at tt and 8 ppm/C at fast_hot,
+well short of the 125 ppm/C that chain-length units of R_V would have cost.
+The mismatch falls from 2.3% to 1.9% because each split unit now draws its
+own mismatch, so the resistor errors average over the units. The tap, count
+and mix fit was not rerun.
+
+Drawn core
+----------
+
+layout/core.py draws the cell core from the kit's layers, with a helper for
+one MOS unit, one for a resistor unit and one for a via stack. Rows of units
+are placed by coordinates, and every terminal reaches a met1 strap of its
+net in the channel above or below its row through a met2 stub. Each strap
+runs left to a met2 column of its net, and the columns join the straps of one
+net across the cell. The ports are labelled on their columns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - Contents
+   * - Resistors (bottom)
+     - Two rows of 21 chain units (casc segments, chain groups of 8, 4, 10
+       and 10), each group split into halves that are point-symmetric about
+       the array's centre, and two tiers of long units (R_IN in halves of
+       four, R_V in halves of five, Rb in pieces of three), also
+       point-symmetric. A dummy unit ends every row.
+   * - NMOS
+     - The cascode and the replica NMOS, the ctat diode and mirror in two
+       rows of ABBA with the second row mirrored, and M1 with the four
+       branches in one row of 25 W=1 L=4 units, symmetric about its centre,
+       with two dummies at each end. A p-tap strip lies between each pair of
+       rows.
+   * - PMOS (one n-well with its tap ring)
+     - Four rows of summing-mirror cascodes, then the 74 summing-mirror
+       mains and the replica's 5 in a 27 by 3 common-centroid array with a
+       dummy at each row end. N-tap strips lie between the rows.
+
+A substrate tap ring encloses the cell. The cell is 109.9 um by 289.3 um
+(31,794 um², the figure core.area_um2 of ``signoff run signoff/core.toml``).
+
+DRC: tap contacts at the ring corners
+   The first layout drew contacts and li on the ring sides as well as on the
+   tap strips they join, so the two contact arrays overlapped at every
+   corner (KLayout licon.1, licon.2, licon.3 and li.3; Magic licon.1,
+   licon.2 and li.3). The ring sides are now uncontacted tap, which is
+   contacted through the strips that cross it.
+
+LVS: resistor lengths
+   The first LVS run compared the layout with the schematic as it was
+   before the restatement, and found R_IN, R_V and Rb 391.56, 434.1 and
+   520.92 um long in the layout against 400, 444 and 530 um. The units are
+   shorter, in sum, than the single resistors were, by the body that their
+   added heads replace. After the restatement, which carries the same units,
+   LVS matched. Magic extracts each unit's l as the length of its
+   poly-resistor marker (66/13), the body drawn between the heads, so the
+   schematic's l of every unit is its drawn body.
+
+No other DRC or LVS failure was met.
+
+Extraction shift
+   The table gives the worst figure of each row from ``signoff run
+   signoff/toprailbias.toml`` on the same tree, once with the core from its
+   schematic and once with the core's layout key, so that the core is
+   simulated from its extraction (capacitance only). The other three blocks
+   are schematic in both runs.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Row
+        - Schematic core
+        - Extracted core
+      * - function_corners, worst (uA)
+        - 5.5109
+        - 5.5108
+      * - trimmed, worst (uA)
+        - 5.0661
+        - 5.0661
+      * - untrimmed, greatest (uA)
+        - 5.8145
+        - 5.8144
+      * - mismatch (sigma/mean)
+        - 0.0191
+        - 0.0211
+      * - supply_spread, worst (%)
+        - 3.6275
+        - 3.6276
+      * - drift, worst (ppm/C)
+        - 163.85
+        - 163.81
+      * - startup_output, worst (us)
+        - 6.83
+        - 7.13
+      * - startup_biasgood, worst (us)
+        - 9.10
+        - 9.10
+      * - biasgood_level, least
+        - 0.912
+        - 0.912
+      * - no_zero_state, worst (us)
+        - 2.52
+        - 3.38
+      * - supply_current (uA)
+        - 70.93
+        - 70.93
+      * - supply_spread_stretch (%)
+        - 2.738
+        - 2.738
+      * - drift_stretch (ppm/C)
+        - 74.40
+        - 74.40
+      * - function_cold_high_rail, least (uA)
+        - 4.8726
+        - 4.8726
+      * - biasgood_hot_mismatch, least
+        - 0.891
+        - 0.900
+      * - biasgood_cold_mismatch, least
+        - 0.996
+        - 0.997
+      * - drift_samples, worst (ppm/C)
+        - 196.8
+        - 215.3
+      * - mismatch_hot (sigma/mean)
+        - 0.0218
+        - 0.0201
+
+   The core's 2,297 fF of wiring slows the start-up and the escape from
+   the zero state. The rows over samples move more, because the extracted
+   core gives every drawn unit its own mismatch draw, where the schematic
+   gives a device of m units one draw scaled to its whole area. The two
+   runs therefore draw the same statistics differently, and these rows move
+   with the draws as much as with the layout.
+
+A false point of the temperature sweep
+   In one run of the schematic, sample 5 of drift_samples reported
+   6306 ppm/C. At 110 C the sweep had settled on a solution with the trim
+   mirror's joint node at 3.4 kV and the outputs at 50 pA, while an
+   operating point at 110 C alone, and the same sweep in 0.5 C steps, gave
+   the normal 5.08 uA. Every point of a ``dc temp`` sweep starts with gmin
+   stepping here, and a node that only MOS channels reach can land far
+   outside the rails there. Both configurations now set ``rshunt=1e12`` in
+   their [spice] options, a 1 pA/V path from every node to ground, against
+   outputs of 5 uA. With it the same sample gives 196.8 ppm/C on the
+   schematic.

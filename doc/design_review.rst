@@ -187,8 +187,9 @@ did not have.
        subtraction is to be reduced if the drift comes within 25% of its
        limit.
      - rows drift_samples and mismatch_hot
-     - met: worst drift 226 ppm/C (median 79), below the 300 ppm/C that
-       calls for a smaller subtraction. Mismatch 0.025 at 125 C
+     - met: worst drift 215 ppm/C over 20 samples on the extracted core,
+       below the 300 ppm/C that calls for a smaller subtraction, so the
+       subtraction was kept. Mismatch 0.020 at 125 C
    * - C3
      - slow_cold. With L=2 um leg cascodes the leg current rose 20% across
        the rail, and the cause was not traced.
@@ -218,7 +219,11 @@ did not have.
        at tt with three sheet values and at ss and ff with both sheet
        extremes
      - met: least output share while bg is high 0.98 on 1 us ramps and
-       0.839 on 1 ms ramps (ff, low R, 125 C, to 5.5 V)
+       0.839 on 1 ms ramps (ff, low R, 125 C, to 5.5 V). Rail dips below
+       the specified rail, run in the same crossings, are missed: on dips
+       from 2.7 to 1.6 or 1.2 V with 0.1 us edges bg stays high with the
+       outputs at 0.14 to 0.78 of final. Listed in signoff/pending
+       (biasgood_dip)
 
 Findings on the layout plan
 ---------------------------
@@ -248,7 +253,10 @@ the landed circuit and the sign-off command's rules for drawn cells.
        sizes or probes the extracted core, and says which.
      - zerostate on the extracted core at every corner, and a test that a
        missing forced node fails the bench
-     - open: comes with the drawn core
+     - met for the zero-state bench: it forces xdut.xcore.xsumming_gate and
+       the other flat names on the extracted core, escapes in 2.1, 3.4 and
+       1.5 us at tt, slow_cold and fast_hot, and tests/test_zerostate.py
+       fails it when a forced node is missing. The model is not built yet
    * - L3
      - The heads of res_high_po have no temperature coefficient. R_V
        (210 kohm) cut into chain-length units gains about 64 kohm of heads,
@@ -260,4 +268,7 @@ the landed circuit and the sign-off command's rules for drawn cells.
        2% of its value (R_V as about eight long units), or the fit is rerun
        on the restated units.
      - the schematic rerun after the restatement, drift at every corner
-     - open: comes with the drawn core
+     - met: R_IN as 8 units (added heads 1.7%), R_V as 10 (1.8%), Rb as
+       12 (1.8%). The restatement moved the drift from 70 to 75 ppm/C at tt
+       and from 157 to 164 ppm/C at fast_hot on the schematic, and the
+       extracted core gives 74, 61 and 164 ppm/C at the three corners

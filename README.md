@@ -17,6 +17,19 @@ the taps and the mix were fitted together over the rail, temperature and both
 sheet-resistance extremes. Because I_IN is forced by the rail through R_IN,
 the circuit has no zero-current state and needs no start-up circuit.
 
+Every nagata branch rises with heat (at 3.6 V, tt, B1 by 1.40 times and B4
+by 56 times from -40 to 125 C, `make core-sweep` on the schematic), so the
+ctat share, which carries 70 to 86% of the output, compensates the drift,
+and the branches do not cancel each other as in the paper's section 5. With
+one resistor material the sum is G(x)/(K1·R²) with x = R·sqrt(K1·I_IN)
+(from equation (8) of its section 2), and the humps keep G flat over the
+span of x that the rail sweeps. Heat moves x inside that span, so the
+branches' opposite slopes cancel the motion of x and nothing more, and the
+sum keeps the coefficient of 1/(K1·R²) (+4590 ppm/C here). Cancelling that inside the mirror would take a sum that rises with
+the rail, or a resistor of about +2800 ppm/C, against the +514 ppm/C
+(+0.514e-3/C) of res_high_po. The design notes give the branch table and the
+cases where a branch does fall with heat.
+
 ```
                  vdd (2.7 to 5.5 V)
                   |
@@ -50,29 +63,49 @@ shows that the outputs leave it by themselves.
 Code c sets the output to (28 + c)/43 of the core current, from 0.65 to 1.37
 of nominal. The untrimmed code is 14. bg is asserted when three comparators
 agree: the summing stack has headroom (a replica of it conducts), the nagata
-sum has passed its knee, and the sense leg carries current.
+sum has passed its knee, and the sense leg has carried current for about a
+microsecond (it charges 1 pF), so that bg waits for the legs on a fast rail
+ramp.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from the
-run `make results`, which is `signoff run signoff/toprailbias.toml` over the
-corners tt (3.6 V, 27 C), slow_cold (ss, high sheet resistance, 2.7 V, -40 C)
-and fast_hot (ff, low sheet resistance, 5.5 V, 125 C). A row with its own
+Every figure below is from `signoff run signoff/toprailbias.toml`, whose
+table `make results` prints, over the corners tt (3.6 V, 27 C), slow_cold (ss,
+high sheet resistance, 2.7 V, -40 C) and fast_hot (ff, low sheet resistance,
+5.5 V, 125 C). The core is simulated from its extracted layout (capacitance
+only), and the trim mirror, the output legs and bias-good from their
+schematics, which are not drawn yet. Because of those three blocks signoff's
+own table reads "met on the schematic" for every row. A row with its own
 supply or temperature states it.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Output after trim at 3.6 V, 27 C (uA) | 4.8 to 5.2 | 5.034 | 4.996 | 5.068 |
-| Whole circuit at the corner's own rail and temperature (uA) | 4.17 to 5.83 | 5.034 | 5.028 | 5.525 |
-| Untrimmed output, code 14, 3.6 V (uA) | 3.5 to 6.5 | 4.919 | 4.335 | 5.812 |
-| Supply spread, 2.7 to 5.5 V, 27 C (%) | 6 | 3.01 | 2.25 | 3.91 |
-| Drift, -40 to 125 C, 3.6 V, box method (ppm/C) | 400 | 70 | 60 | 157 |
-| Start-up, 90% of final, 10 us ramp to 2.7 V (us) | 20 | 6.2 | 6.7 | 6.8 |
-| Bias-good asserted, same ramp (us) | 20 | 7.8 | 8.7 | 6.5 |
-| Least output while bg is high (share of final) | 0.8 | 1.00 | 1.00 | 0.88 |
-| From a forced zero state at 2.7 V, 90% of final (us) | 20 | 1.8 | 2.7 | 1.2 |
-| Supply current, 3.6 V, 27 C (uA) | 120 | 70.7 | | |
-| Mismatch of out0, 40 seeds, code 14 (sigma/mean) | 0.04 | 0.023 | | |
+| Output after trim at 3.6 V, 27 C (uA) | 4.8 to 5.2 | 5.035 | 4.997 | 5.066 |
+| Whole circuit at the corner's own rail and temperature (uA) | 4.17 to 5.83 | 5.035 | 5.027 | 5.511 |
+| Whole circuit at 5.5 V and -40 C (uA) | 4.17 to 5.83 | 4.978 | 4.873 | 5.066 |
+| Untrimmed output, code 14, 3.6 V (uA) | 3.5 to 6.5 | 4.919 | 4.334 | 5.814 |
+| Supply spread, 2.7 to 5.5 V, 27 C (%) | 6 | 2.74 | 1.99 | 3.63 |
+| Drift, -40 to 125 C, 3.6 V, box method (ppm/C) | 400 | 74 | 61 | 164 |
+| Start-up, 90% of final, 10 us ramp to 2.7 V (us) | 20 | 6.5 | 7.1 | 6.8 |
+| Bias-good asserted, same ramp (us) | 20 | 8.2 | 9.1 | 7.0 |
+| Least output while bg is high (share of final) | 0.8 | 1.00 | 1.00 | 0.91 |
+| From a forced zero state at 2.7 V, 90% of final (us) | 20 | 2.1 | 3.4 | 1.5 |
+| Supply current, 3.6 V, 27 C (uA) | 120 | 70.9 | | |
+| Mismatch of out0, 40 seeds, code 14 (sigma/mean) | 0.04 | 0.021 | | |
+| Drift over 20 seeds, each trimmed, 3.6 V (ppm/C) | 400 | 215 | | |
+| Mismatch of out0 at 125 C, 20 seeds, code 14 (sigma/mean) | 0.04 | 0.020 | | |
+| Least output while bg is high, 20 seeds, 2.7 V | 0.8 | | 0.997 | 0.900 |
+
+The supply spread at tt (2.74%) meets its 3% stretch goal and the drift at
+tt (74 ppm/C) its 150 ppm/C stretch goal. Against the same tree with the
+core from its schematic, the extraction moves the currents and spreads by
+less than 0.05%, the start-up by 0.3 us and the escape from the zero state
+by 0.9 us (the core's wiring capacitance). The mismatch rows move by up to
+10% of their figure, because each drawn unit draws its own mismatch where
+the schematic gave a multi-finger device one draw. The design notes list
+every row. The model row (model against transistors
+within 2%) is not built yet. What is still open is listed in signoff/pending,
+which CI prints.
 
 The plots in doc/plots come from `make plots` on the schematic at tt (the
 core against the rail and temperature) and at the three corners (the outputs
@@ -80,25 +113,49 @@ against the rail at code 14).
 
 ![Outputs against the rail](doc/plots/output_rail.png)
 
-The model row (model against transistors within 2%) is not built yet. The
-supply spread at tt misses its 3% stretch goal by 0.01%. What is still open is
-listed in signoff/pending, which CI prints.
+## The drawn core
+
+The core (nagata, ctat, summing_mirror and the headroom replica) is drawn by
+layout/core.py, which `make layout` runs to write build/layout/core.gds. It
+measures 109.9 by 289.3 um (31,794 um²). The resistors form one array of
+unit rows with a dummy at each end, in which every group is split into
+halves that are point-symmetric about the array's centre. M1 and the four
+branches share one row of the W=1 L=4 unit, symmetric about its centre. The
+ctat diode and its mirror are interdigitated in two mirrored rows, and the
+summing mirror's 74 units and the replica's 5 form a common-centroid array
+in one n-well with its tap ring. A substrate ring encloses the cell.
+
+signoff/core.toml judges the cell alone: zero DRC errors in the kit's
+KLayout deck and in Magic, an LVS match in netgen, and the core's current
+into a copy of the trim mirror's input from 2.7 to 5.5 V at 27 C, at most
+4.5% spread. `signoff run signoff/core.toml` ends SIGNOFF PASS, with the
+spread 1.93% at tt, 1.72% at slow_cold and 2.90% at fast_hot on the
+extracted layout, and 2,297 fF of extracted wiring.
+
+![The drawn core](doc/plots/core_layout.png)
+
+The top netlist keeps its estimated wire loads on the nets between blocks
+(is, refa, knee and hdrm among them) until the top is drawn. The extracted
+core carries the capacitance of its own wiring up to its ports, so no load
+inside the core is estimated any more.
 
 ## Use
 
-You need the machine's `ngspice` (45), the SKY130 PDK under $PDK_ROOT, make,
-Python 3 with venv, and `signoff`, the project's sign-off command. signoff
+You need the machine's `ngspice` (45), Magic, netgen and KLayout, the SKY130
+PDK under $PDK_ROOT, make, Python 3 with venv (the klayout module comes from
+requirements.txt), and `signoff`, the project's sign-off command. signoff
 judges every row of the specification at every corner. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that
 failed is on the pending list.
 
 | Command | What it does |
 |---|---|
+| `make layout` | draws the core into build/layout/core.gds |
 | `make results` | sets up the Python environment, runs the whole circuit at every corner and prints the results table |
 | `make test` | sets up the Python environment, runs the unit tests, then `signoff run` on every configuration in signoff/ |
 | `make core-sweep` | sweeps the core alone at tt over temperature and rail |
-| `make crossings` | runs the crossings that CI leaves out (sheet against process, 1 ms ramp, rail sweep of bg, ripple, branch tracking) |
-| `make plots` | redraws the plots in doc/plots |
+| `make crossings` | runs the crossings that CI leaves out (sheet against process, 1 us and 1 ms rail ramps, rail sweep of bg, ripple, branch tracking) |
+| `make plots` | redraws the plots in doc/plots, the drawn core among them |
 
 `make test` is what CI (`.ci/run`) calls. A whole CI run took 25 s on 8 cores
 from a clean clone, setting up the Python environment included.
@@ -108,9 +165,10 @@ from a clean clone, setting up the Python environment included.
 | Folder | Contents |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block |
+| layout/ | the script that draws the core |
 | benches/ | ngspice decks and Python command benches |
 | toprailbias/ | trim search, measurements and the bench harness |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests, test inputs (tests/cases) and planted faults (tests/faults) |
-| scripts/ | the core sweep and the plots |
+| scripts/ | the core sweep, the crossings and the plots |
 | doc/ | design review, design notes and plots |
