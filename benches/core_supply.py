@@ -5,18 +5,11 @@ from pathlib import Path
 import sys
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from toprailbias import measure, ngspice, post  # noqa: E402
-
-LOW, HIGH = 2.7, 5.5
+from toprailbias import measure, post  # noqa: E402
 
 
 def figures(folder):
-    rail, *columns = ngspice.read_table(folder / "core_supply.txt")
-    if len(columns) != 1:
-        raise measure.MeasureError(f"expected the core current alone, found {len(columns)} vectors")
-
-    span = measure.sweep_span(rail, LOW, HIGH)
-    current = columns[0][span] * 1e6
+    [current] = post.rail_sweep(folder / "core_supply.txt", 1)
     return [("spread_pct", measure.spread_pct(current)), ("is_ua", float(current.mean()))]
 
 

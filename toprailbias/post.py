@@ -7,6 +7,15 @@ import sys
 from toprailbias import measure, ngspice
 
 
+def rail_sweep(path, count, low=2.7, high=5.5):
+    """Currents of a rail sweep from low to high, in uA, once their count and reach are checked."""
+    rail, *columns = ngspice.read_table(path)
+    if len(columns) != count:
+        raise measure.MeasureError(f"{path} holds {len(columns)} currents, expected {count}")
+    span = measure.sweep_span(rail, low, high)
+    return [column[span] * 1e6 for column in columns]
+
+
 def main(name, figures):
     """Print the figures that figures(folder) returns, or exit non-zero with the reason."""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
