@@ -384,13 +384,15 @@ extremes against the other process (ss with low R, ff with high R) at -40,
 27 and 125 C, the whole circuit trimmed at 3.6 V and 27 C and then run fast
 and hot at 2.7 V and slow and cold at 5.5 V, rail ramps from zero, a DC
 sweep of the rail from 0 to 2.7 V at five process and sheet combinations and
-three temperatures, 50 mV of ripple at 100 kHz and 1 MHz, and the tracking
-of each nagata branch against M1 at ss and ff. The ramps last 1 us and 1 ms,
-rise to 2.7 and 5.5 V, and run at tt with nominal, high and low R (27 C) and
-at ss and ff with high and low R (-40 and 125 C). Each prints the least
-output share while bg is high over the whole waveform, where bg counts as
-high above half the rail of the moment. Of its 111 figures 101 are met. The
-misses and the cases nearest their limits are these.
+three temperatures, 50 mV of ripple at 100 kHz and 1 MHz, rail dips from
+2.7 V, and the tracking of each nagata branch against M1 at ss and ff. The
+ramps last 1 us and 1 ms, rise to 2.7 and 5.5 V, and run at tt with nominal,
+high and low R (27 C) and at ss and ff with high and low R (-40 and 125 C).
+Each ramp and dip prints the least output share while bg is high over the
+whole waveform, where bg counts as high above half the rail of the moment.
+On the schematic with the resistors restated in drawn units, 104 of its 120
+judged figures are met. The misses and the cases nearest their limits are
+these.
 
 Branch tracking
    At ss and ff the branches move against M1 by 3.4% (B1) to 31% (B4), not
@@ -402,7 +404,7 @@ Branch tracking
    in signoff/pending.
 
 Supply spread when hot
-   The supply spread is held at 27 C only. At 125 C it is 9.50% at ff with
+   The supply spread is held at 27 C only. At 125 C it is 9.51% at ff with
    high R and 5.70% at ss with low R (``make crossings``), and 6.03% at tt and
    8.24% at ff with low R (scratch sweeps of the same bench at code 14).
    The output climbs from about 4 V up. In the core sweep at tt and 125 C
@@ -418,8 +420,8 @@ Untrimmed output at ss with low R and 125 C
 Bias-good
    The rail at which bg asserts runs from 1.74 V (ff, high R, 125 C) to
    2.47 V (ss, low R, -40 C). The least output share while bg is high is
-   0.911 on the DC sweep (ff, low R, 125 C), 0.98 or more on every 1 us
-   ramp, 0.909 on the 1 ms ramps to 2.7 V and 0.839 on the 1 ms ramps to
+   0.910 on the DC sweep (ff, low R, 125 C), 0.98 or more on every 1 us
+   ramp, 0.909 on the 1 ms ramps to 2.7 V and 0.838 on the 1 ms ramps to
    5.5 V (both ff, low R, 125 C). On a 1 us ramp bg asserts 2.3 to 6.4 us
    from t = 0, and the outputs reach 90% by 1.2 to 2.7 us. Ripple of 50 mV
    never pulled bg low, and moved the outputs by at most 1.3% peak to peak

@@ -219,7 +219,7 @@ did not have.
        at tt with three sheet values and at ss and ff with both sheet
        extremes
      - met: least output share while bg is high 0.98 on 1 us ramps and
-       0.839 on 1 ms ramps (ff, low R, 125 C, to 5.5 V). Rail dips below
+       0.838 on 1 ms ramps (ff, low R, 125 C, to 5.5 V). Rail dips below
        the specified rail, run in the same crossings, are missed: on dips
        from 2.7 to 1.6 or 1.2 V with 0.1 us edges bg stays high with the
        outputs at 0.14 to 0.78 of final. Listed in signoff/pending

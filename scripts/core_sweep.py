@@ -131,8 +131,9 @@ def core_deck(title, rail, temp, analysis, data):
     lines += [
         "",
         "* Tighten reltol, because device readings lag the solution by one Newton",
-        "* step and make the shares jump by 0.1% between sweep points at the default",
-        ".option reltol=1e-6",
+        "* step and make the shares jump by 0.1% between sweep points at the default.",
+        "* Shunt every node by 1e12 ohm, as the sign-off configuration does",
+        ".option reltol=1e-6 rshunt=1e12",
         f".temp {temp:g}",
         f".include {CIRCUITS / 'core.spice'}",
         "",

@@ -185,7 +185,7 @@ def write_headers():
         key = f"crossing_{name}"
         core_sweep.CORNERS.setdefault(key, corner)
         path = folder / f"{name}.spice"
-        lines = [f"* {name}"] + core_sweep.models(key) + [".option seed=1"]
+        lines = [f"* {name}"] + core_sweep.models(key) + [".option seed=1 rshunt=1e12"]
         path.write_text("\n".join(lines) + "\n")
         headers[name] = path
     return headers
