@@ -69,7 +69,8 @@ ramp.
 
 ## Results
 
-Every figure below is from `signoff run signoff/toprailbias.toml`, whose
+Every figure below is from `signoff run signoff/toprailbias.toml` (the run of
+`make test` in CI), whose
 table `make results` prints, over the corners tt (3.6 V, 27 C), slow_cold (ss,
 high sheet resistance, 2.7 V, -40 C) and fast_hot (ff, low sheet resistance,
 5.5 V, 125 C). The core is simulated from its extracted layout (capacitance
@@ -157,8 +158,8 @@ failed is on the pending list.
 | `make crossings` | runs the crossings that CI leaves out (sheet against process, 1 us and 1 ms rail ramps, rail sweep of bg, ripple, branch tracking) |
 | `make plots` | redraws the plots in doc/plots, the drawn core among them |
 
-`make test` is what CI (`.ci/run`) calls. A whole CI run took 25 s on 8 cores
-from a clean clone, setting up the Python environment included.
+`make test` is what CI (`.ci/run`) calls. A whole CI run took 3 minutes on 8
+cores from a clean clone, the Python environment and the layout included.
 
 ## Layout of the project
 
