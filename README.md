@@ -70,14 +70,13 @@ ramp.
 ## Results
 
 Every figure below is from `signoff run signoff/toprailbias.toml` (the run of
-`make test` in CI), whose
-table `make results` prints, over the corners tt (3.6 V, 27 C), slow_cold (ss,
-high sheet resistance, 2.7 V, -40 C) and fast_hot (ff, low sheet resistance,
-5.5 V, 125 C). The core is simulated from its extracted layout (capacitance
-only), and the trim mirror, the output legs and bias-good from their
-schematics, which are not drawn yet. Because of those three blocks signoff's
-own table reads "met on the schematic" for every row. A row with its own
-supply or temperature states it.
+`make test` in CI), whose table `make results` prints, over the corners tt
+(3.6 V, 27 C), slow_cold (ss, high sheet resistance, 2.7 V, -40 C) and
+fast_hot (ff, low sheet resistance, 5.5 V, 125 C). The core is simulated from
+its extracted layout (capacitance only), and the trim mirror, the output legs
+and bias-good from their schematics, which are not drawn yet. Because of those
+three blocks signoff's own table reads "met on the schematic" for every row. A
+row with its own supply or temperature states it.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
