@@ -162,7 +162,7 @@ did not have.
      - Now
    * - C1
      - tt, 3.6 V, -40 to 125 C. Every nagata branch rises with heat (B1 by
-       1.40 times, B4 by 56 times) and the ctat share carries 70 to 86% of
+       1.40 times, B4 by 55 times) and the ctat share carries 70 to 86% of
        the output, so the branches do not cancel each other as the
        specification describes.
      - record missing

@@ -18,7 +18,7 @@ sheet-resistance extremes. Because I_IN is forced by the rail through R_IN,
 the circuit has no zero-current state and needs no start-up circuit.
 
 Every nagata branch rises with heat (at 3.6 V, tt, B1 by 1.40 times and B4
-by 56 times from -40 to 125 C, `make core-sweep` on the schematic), so the
+by 55 times from -40 to 125 C, `make core-sweep` on the schematic), so the
 ctat share, which carries 70 to 86% of the output, compensates the drift,
 and the branches do not cancel each other as in the paper's section 5. With
 one resistor material the sum is G(x)/(K1·R²) with x = R·sqrt(K1·I_IN)
