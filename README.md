@@ -96,9 +96,10 @@ row with its own supply or temperature states it.
 | Mismatch of out0 at 125 C, 20 seeds, code 14 (sigma/mean) | 0.04 | 0.020 | | |
 | Least output while bg is high, 20 seeds, 2.7 V | 0.8 | | 0.997 | 0.900 |
 
-The supply spread at tt (2.74%) meets its 3% stretch goal and the drift at
-tt (74 ppm/C) its 150 ppm/C stretch goal. Against the same tree with the
-core from its schematic, the extraction moves the currents and spreads by
+In the same run on the extracted core, the supply spread at tt (2.74%)
+meets its 3% stretch goal and the drift at tt (74 ppm/C) its 150 ppm/C
+stretch goal. Against a run of the same configuration with the core from its
+schematic, the extraction moves the currents and spreads by
 less than 0.05%, the start-up by 0.3 us and the escape from the zero state
 by 0.9 us (the core's wiring capacitance). The mismatch rows move by up to
 10% of their figure, because each drawn unit draws its own mismatch where
@@ -117,7 +118,8 @@ against the rail at code 14).
 
 The core (nagata, ctat, summing_mirror and the headroom replica) is drawn by
 layout/core.py, which `make layout` runs to write build/layout/core.gds. It
-measures 109.9 by 289.3 um (31,794 um²). The resistors form one array of
+measures 109.9 by 289.3 um (31,794 um², the figure core.area_um2 of
+`signoff run signoff/core.toml` on the drawn layout). The resistors form one array of
 unit rows with a dummy at each end, in which every group is split into
 halves that are point-symmetric about the array's centre. M1 and the four
 branches share one row of the W=1 L=4 unit, symmetric about its centre. The
