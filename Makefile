@@ -6,7 +6,7 @@ BIN := $(abspath $(VENV))/bin
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUN := PATH=$(BIN):$$PATH
 
-.PHONY: results test pytest signoff layout core-sweep crossings plots clean
+.PHONY: results test pytest signoff layout core-sweep crossings plots classic-shift resistor-noise clean
 
 # Set up the Python environment
 $(VENV)/ready: requirements.txt
@@ -41,9 +41,18 @@ core-sweep: $(VENV)/ready
 crossings: $(VENV)/ready
 	$(RUN) python scripts/crossings.py
 
+# Compare the whole circuit on the classic model library
+classic-shift: $(VENV)/ready
+	$(RUN) python scripts/classic_shift.py
+
+# Check that res_high_po makes thermal noise
+resistor-noise: $(VENV)/ready
+	$(RUN) python scripts/resistor_noise.py
+
 # Draw the plots in doc/plots
 plots: layout core-sweep
 	$(RUN) python scripts/plots.py
+	$(RUN) python scripts/plot_noise.py
 	$(RUN) python scripts/plot_layout.py build/layout/core.gds doc/plots/core_layout.png
 
 clean:

@@ -108,11 +108,29 @@ every row. The model row (model against transistors
 within 2%) is not built yet. What is still open is listed in signoff/pending,
 which CI prints.
 
-The plots in doc/plots come from `make plots` on the schematic at tt (the
-core against the rail and temperature) and at the three corners (the outputs
-against the rail at code 14).
+The plots in doc/plots come from `make plots` on the schematic with the
+combined continuous models. The core is plotted against the rail and
+temperature at tt. At the processes of the three corners the outputs are
+plotted against the rail at code 14, against temperature at 3.6 V once
+trimmed at 3.6 V and 27 C, and through a 10 us ramp to 2.7 V at code 14 and
+the corner's own temperature, and out0 is plotted over all 32 trim codes at
+3.6 V and 27 C. The figures that these plots show are written to
+build/plots/figures.txt.
 
 ![Outputs against the rail](doc/plots/output_rail.png)
+
+![Trimmed outputs against temperature](doc/plots/output_temperature.png)
+
+![Start-up](doc/plots/startup.png)
+
+![Trim transfer](doc/plots/trim_transfer.png)
+
+On the kit's classic ngspice library (`make classic-shift`, tt, 3.6 V, 27 C,
+code 14, schematic) every output reads 4.593 uA against 4.919 uA, 6.6% low,
+and the supply current 6.1% low. With that library's fixed-width res_high_po
+models replaced by its generic res_high_po of the same width and length, the
+outputs read 2.6% high. The fixed-width models alone therefore move the outputs
+by -9.0%, and the rest of the library by +2.6%.
 
 ## The drawn core
 
@@ -158,6 +176,7 @@ failed is on the pending list.
 | `make core-sweep` | sweeps the core alone at tt over temperature and rail |
 | `make crossings` | runs the crossings that CI leaves out (sheet against process, 1 us and 1 ms rail ramps, rail sweep of bg, ripple, branch tracking) |
 | `make plots` | redraws the plots in doc/plots, the drawn core among them |
+| `make classic-shift` | runs the whole circuit at tt on the combined models and on the classic ngspice library and writes the shift to build/classic_shift.txt |
 
 `make test` is what CI (`.ci/run`) calls. A whole CI run took 3 minutes on 8
 cores from a clean clone, the Python environment and the layout included.
