@@ -13,6 +13,7 @@ from model import toprailbias as model  # noqa: E402
 from toprailbias import fixture  # noqa: E402
 from toprailbias.measure import MeasureError  # noqa: E402
 from toprailbias.ngspice import read_table  # noqa: E402
+from toprailbias.trim import TrimRangeError  # noqa: E402
 
 CODE = model.UNTRIMMED_CODE
 RAILS = (2.7, 5.5, 0.1)
@@ -99,11 +100,26 @@ def bench(settings):
     spread_room = model.spread_pct(model.rail_sweep(room, rails, CODE))
 
     # Trim at 3.6 V and 27 C, then the drift at 3.6 V and the corner's own point
-    code = model.trim(room, NOMINAL_RAIL, TARGET)
-    trimmed = model.output(room, NOMINAL_RAIL, code)
-    drift_values = [model.output(fits[float(value)], NOMINAL_RAIL, code) for value in DRIFT_TEMPS]
-    drift = model.box_drift_ppm(DRIFT_TEMPS, drift_values)
-    function = model.output(own, settings["vdd"], code)
+    # A code range that misses the target leaves the trim figures out, so their rows fail
+    trimmed_figures = []
+    try:
+        code = model.trim(room, NOMINAL_RAIL, TARGET)
+    except TrimRangeError as failure:
+        fixture.progress(f"model trim: {failure}; trim, drift and function figures left out")
+    else:
+        trimmed = model.output(room, NOMINAL_RAIL, code)
+        drift_values = [model.output(fits[float(value)], NOMINAL_RAIL, code)
+                        for value in DRIFT_TEMPS]
+        drift = model.box_drift_ppm(DRIFT_TEMPS, drift_values)
+        function = model.output(own, settings["vdd"], code)
+        trimmed_figures = [
+            ("trim_code", code),
+            ("trimmed_ua", trimmed * 1e6),
+            ("drift_ppm", drift),
+            ("function_ua", function * 1e6),
+            ("share_temperature_pct", drift * (DRIFT_TEMPS[-1] - DRIFT_TEMPS[0]) * 1e-4),
+            ("share_trim_pct", abs(trimmed / TARGET - 1) * 100),
+        ]
 
     # Mismatch from the kit's matching coefficients
     sigma, parts = model.mismatch(own, NOMINAL_RAIL, CODE)
@@ -116,17 +132,11 @@ def bench(settings):
         ("untrimmed_ua", untrimmed * 1e6),
         ("supply_spread_pct", spread_room),
         ("supply_spread_own_pct", spread_own),
-        ("trim_code", code),
-        ("trimmed_ua", trimmed * 1e6),
-        ("drift_ppm", drift),
-        ("function_ua", function * 1e6),
         ("mismatch_sigma", sigma),
         ("share_supply_pct", spread_own),
-        ("share_temperature_pct", drift * (DRIFT_TEMPS[-1] - DRIFT_TEMPS[0]) * 1e-4),
         ("share_process_pct", (untrimmed / TARGET - 1) * 100),
         ("share_mismatch_pct", sigma * 100),
-        ("share_trim_pct", abs(trimmed / TARGET - 1) * 100),
-    ]
+    ] + trimmed_figures
 
 
 if __name__ == "__main__":

@@ -659,3 +659,281 @@ A false point of the temperature sweep
    their [spice] options, a 1 pA/V path from every node to ground, against
    outputs of 5 uA. With it the same sample gives 196.8 ppm/C on the
    schematic.
+
+Model
+-----
+
+model/toprailbias.py solves the circuit's equations at one rail, code and
+temperature. I_IN = (vdd - V_refa)/(R_IN + R_c) meets M1's sixteen units at
+V_refa over the whole chain, branch k is its unit count at V_refa - R_k·I_IN,
+and the cascode's law sets the branches' shared drain. The feed from the
+summing mirror splits into the ctat diode and R_V, which sets V_feed, and
+node is balances the share, the copy, the ctat sink (the diode's law at
+V_is) and the trim mirror's input. The trim mirror gives (28 + c)/43 of is
+and the legs one to one, each times its stage's simulated error at its own
+output voltage, so a stage's output conductance and impact current are in
+the model. Every law and stage comes from block runs that the model bench
+makes at the corner (model/blocks.py).
+
+The W=1 L=4 unit is fitted with an EKV core (spec current, VT0, slope factor
+and lambda, in log current, so weak inversion weighs as much as strong). Its
+residual is kept as a spline on the sweep grid. The residual is needed
+because a branch in weak inversion turns an error of 1 mV in V_refa into
+about 3% of its current, and no four-parameter law holds that well from
+weak to strong inversion.
+
+Three failures were met while the model bench was built.
+
+#. The first block deck held every test circuit at once and took 294 s at
+   two temperatures, because every sweep point solved all of them. Each
+   block now has its own deck, with every temperature inside it, and the
+   block runs take about 5 s a temperature.
+#. The trim mirror's nested sweep needed about 57 Newton iterations a point.
+   The drains of the segments switched off at the code float on the 1e12 ohm
+   shunt alone. Its grid was coarsened to 0.25 uA by 0.1 V, which the
+   spline interpolates to well under 0.1%.
+#. With the planted fault on the fixed segment's switch, the model's own
+   trim search stopped with a range error, because the model scales every
+   code from the trim error fitted at code 14. The bench now leaves the trim,
+   drift and function figures out when its trim search misses, so their
+   rows fail as not measured, and still prints the untrimmed figure that the
+   fault moves.
+
+.. list-table:: ``signoff sim signoff/toprailbias.toml model`` at each corner, extracted core, other blocks from their schematics
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Model against the circuit, 2.7 to 5.5 V at the corner's temperature (%)
+     - 0.051
+     - 0.128
+     - 0.013
+   * - Untrimmed, 3.6 V (uA)
+     - 4.919
+     - 4.334
+     - 5.814
+   * - Supply spread at 27 C (%)
+     - 2.68
+     - 1.93
+     - 3.59
+   * - Supply spread at the corner's temperature (%)
+     - 2.68
+     - 3.37
+     - 8.22
+   * - Trim code at 3.6 V and 27 C
+     - 15
+     - 20
+     - 9
+   * - Drift at 3.6 V, 15 C grid (ppm/C)
+     - 75
+     - 63
+     - 159
+   * - Mismatch, one sigma (share)
+     - 0.0210
+     - 0.0230
+     - 0.0211
+
+The transistors give the same trim codes, 74, 61 and 164 ppm/C of drift and
+0.021 over 40 mismatch samples at tt (``signoff run``). The model's
+mismatch is the root sum of every matched group's part, each group's
+threshold or resistor sigma taken from the kit's matching coefficients
+(8.2 mV·um and 12 mV·um for the 5 V NMOS and PMOS, 2.06% for the
+res_high_po body and 6.3% for its heads). The largest parts at tt are B1
+and B2 and the ctat sink and diode.
+Resistor thermal noise
+----------------------
+
+Every resistor of the design is res_high_po, so the noise figures below hold
+only if the kit's model makes it noisy in ngspice. ``make resistor-noise``
+runs scripts/resistor_noise.py. It loads the kit's combined models (the
+continuous set, as the sign-off header loads them) at tt, biases one unit of
+each resistor form in circuits/ with 1 uA at 27 C, reads its resistance from
+the operating point and compares the open-circuit noise density from
+``.noise`` with sqrt(4kTR). The check fails if any unit is more than 1% off.
+
+.. list-table:: res_high_po noise at tt and 27 C (``make resistor-noise``)
+   :header-rows: 1
+
+   * - Unit
+     - Resistance (kohm)
+     - Density at 1 Hz and 1 kHz (nV/sqrt(Hz))
+     - sqrt(4kTR) (nV/sqrt(Hz))
+     - Ratio
+   * - R_IN unit, res_high_po_1p41, l=48.945
+     - 11.550
+     - 13.837
+     - 13.837
+     - 1.0000
+   * - R_V unit, res_high_po_0p69, l=43.41
+     - 20.971
+     - 18.644
+     - 18.644
+     - 1.0000
+   * - Trim mirror Rb, res_high_po w=0.69, l=127
+     - 60.340
+     - 31.626
+     - 31.626
+     - 1.0000
+
+The body and the heads are separate resistors in the kit's subcircuit, and
+ngspice lists a thermal term for each. The density is the same at 1 Hz and
+1 kHz because the kit gives res_high_po no flicker noise. No figure below
+therefore contains resistor 1/f noise.
+
+Output noise
+------------
+
+The noise bench (benches/noise.py, a command bench of
+signoff/toprailbias.toml) runs ``.noise`` on the whole circuit at the
+corner's own rail and temperature and the untrimmed code 14. Each output's
+current into its load is turned into a voltage by a current-controlled
+source on its ammeter (``Hsense probe 0 Vmeas0 1``), and Vrail is the input
+source. The sweep runs from 0.1 Hz to 1 MHz at 20 points a decade. The
+densities are read from 1 Hz to 1 MHz and integrated from 0.1 Hz to 10 kHz,
+each segment taken as a power law. The solver is left at ngspice's default
+(SPARSE), and the bench fails if a log shows KLU, which breaks ``.noise``.
+
+To get each device's contribution in ngspice 45, give ``.noise`` its last
+argument (pts_per_summary, 1 here) and ``set sqrnoise``. ngspice then keeps
+in the density plot one vector a device, such as
+``onoise.m.xdut.xtrim.xmin.msky130_fd_pr__nfet_g5v0d10v5``, and one a noise
+generator of it (suffixes ``.id``, ``.1overf``, ``.rd`` and so on, or
+``_thermal`` on a resistor's ``onoise_r.`` vector). The integrated plot holds
+the same names under ``onoise_total``. With sqrnoise set, every value is a
+power (A²/Hz, or A² when integrated) and keeps its sign, where the default
+square root turns a negative term into nan. The bench runs a second
+``.noise`` over exactly 0.1 Hz to 10 kHz for these totals. It checks that
+every device equals the sum of its generators and the devices the total,
+and that its own integral of the density table meets ngspice's within 1%.
+Every device's term is in out0/noise.log of the run folder.
+
+The fully-on switches of the trim mirror (XSin, XSfix, and at code 14 XS1,
+XS2 and XS3) are nfet_g5v0d10v5 devices at a few millivolts of drain
+voltage, and the kit's model gives them negative thermal noise. The bench
+leaves their terms out of every figure and prints them. It bounds each one
+by hand instead. The switch is a channel resistance R_on = 1/gds in series
+between a mirror device and a cascode source, so its noise voltage
+sqrt(4kT·R_on) reaches the output only through that device's output
+conductance gds. The bound is 4kT·R_on·(gds·G)² a hertz over the band, with G = 1 for
+the segment switches and G = 42/43 for XSin, whose voltage moves the input
+diode. The cascode's source impedance and R_on only lower the current. Any
+other device with a negative term must stay below 1e-6 of the total, or the
+bench fails. The NAND stack of bias-good and the load inverter give about
+1e-30 A² and pass.
+
+.. list-table:: Excluded switch terms at out0, 0.1 Hz to 10 kHz, tt, 3.6 V, 27 C
+   :header-rows: 1
+
+   * - Switch
+     - R_on (ohm)
+     - ``.noise`` term (pA, signed)
+     - Bound (pA)
+   * - XSin
+     - 1014.7
+     - -1.0549
+     - 0.8446
+   * - XSfix
+     - 1023.4
+     - -0.4552
+     - 0.3577
+   * - XS1
+     - 1021.3
+     - -0.0328
+     - 0.0246
+   * - XS2
+     - 1021.4
+     - -0.0657
+     - 0.0493
+   * - XS3
+     - 1021.7
+     - -0.1318
+     - 0.0991
+   * - All five
+     -
+     - -1.159
+     - 0.924
+
+The bound of all five, 0.92 pA, is 0.12% of the 798 pA without them, so
+leaving them out moves no figure. As a one-off check on the same tt netlist
+(not part of the bench), XSin and XSfix were replaced by resistors of their
+R_on, which gave 0.837 and 0.353 pA, just under their bounds.
+
+Noise model
+-----------
+
+The model composes the output noise from three block runs, each at the
+whole circuit's operating point and with the blocks as signoff supplies
+them (the core as the extracted cell ``core``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Circuit
+     - Density
+   * - is
+     - core into the trim_mirror cell at code 14 with itrim held at its
+       operating voltage, bias-good on refa, knee and hdrm
+     - S_is, current into the trim mirror input
+   * - trim
+     - trim_mirror at code 14 fed from a noiseless current source at the
+       operating is, itrim held
+     - S_trim, the trim mirror's own noise at itrim
+   * - legs
+     - output_legs with itrim pulled by a noiseless sink at the operating
+       itrim, out0 to out3 into their loads, sense held
+     - S_legs, the legs' own noise at out0
+
+model/noise.py carries them through the mirror ratios to out0 as
+S_out = (G_trim·G_legs)²·S_is + G_legs²·S_trim + S_legs, with G_trim = (28 + c)/43
+and G_legs = 1 (five units to five). Each gain is multiplied by its block's
+measured DC ratio over the drawn one (1.01188 for the trim mirror and
+1.00023 for the legs at tt). The switch terms are left out of S_is and
+S_trim as well. The row noise_model holds the model's rms over 0.1 Hz to
+10 kHz within 20% of the transistors'. The specification sets no noise
+limit, so no other noise figure has a row.
+
+.. list-table:: ``signoff sim signoff/toprailbias.toml noise --corner tt``, extracted core, other blocks from their schematics, 3.6 V, 27 C, code 14
+   :header-rows: 1
+
+   * - Figure
+     - Transistors
+     - Model
+   * - out0 density at 1 Hz (pA/sqrt(Hz))
+     - 176.6
+     - 179.9
+   * - at 10 Hz
+     - 63.47
+     - 64.68
+   * - at 1 kHz
+     - 8.623
+     - 8.783
+   * - at 100 kHz
+     - 2.918
+     - 2.969
+   * - out0 rms, 0.1 Hz to 10 kHz (pA)
+     - 797.8
+     - 812.7
+   * - Model against transistors (%)
+     -
+     - 1.86
+
+The outputs out1 to out3 give the same figures as out0 to five digits,
+because most of each output's noise is shared (the core and the trim mirror)
+and the legs are identical without mismatch. Alone, the blocks give 649 pA
+(is), 481 pA (trim mirror at itrim) and 130 pA (legs at out0) over the band.
+Flicker noise dominates below about 10 kHz. On the schematic the largest
+terms are the ctat sink and diode of the core (21% and 18% of the output
+power), the trim mirror's input diode (17%) and fixed segment (12%), and the
+nagata branch B1 (8%). Above 100 kHz the whole circuit rolls off and the
+model does not, which the band leaves out.
+
+``make plots`` draws the density of out0 and of the model from 1 Hz to
+1 MHz with scripts/plot_noise.py, which runs the same decks on the schematic
+at tt. There the model error is 1.86% as well.
+
+.. image:: plots/output_noise.png
+
+Only tt was run, with no mismatch samples and at code 14 alone.

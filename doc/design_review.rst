@@ -256,7 +256,53 @@ the landed circuit and the sign-off command's rules for drawn cells.
      - met for the zero-state bench: it forces xdut.xcore.xsumming_gate and
        the other flat names on the extracted core, escapes in 2.1, 3.4 and
        1.5 us at tt, slow_cold and fast_hot, and tests/test_zerostate.py
-       fails it when a forced node is missing. The model is not built yet
+       fails it when a forced node is missing. The model's block runs
+       simulate kit devices at the drawn sizes (the nagata unit, its
+       cascode, the ctat device, the resistor units and the summing mirror
+       rebuilt in model/blocks.py) and take trim_mirror and output_legs from
+       the netlist that signoff gives. Nothing is probed inside the
+       extracted core
+   * - L2
+     - model_agreement has no ``at``, so it runs at -40 C (slow_cold) and
+       125 C (fast_hot). A model compared at 27 C would label ff at 27 C as
+       fast_hot and skip the hot supply spread of 6 to 9%.
+     - dishonest figure
+     - The model bench sweeps the rail at the corner's own temperature and
+       fits its blocks there. Figures over temperature fit at every
+       temperature of their grid.
+     - model_agreement at every corner
+     - met: the model bench fits its blocks at the corner's own
+       temperature, at 27 C and at every point of its 15 C drift grid, and
+       never sets the whole circuit's temperature. ``signoff sim`` of the
+       model bench on the extracted core gives 0.051, 0.128 and 0.013% at
+       tt, slow_cold and fast_hot. The model's spread at fast_hot's own
+       125 C is 8.22%, against 3.59% at 27 C
+   * - L4
+     - Whole-circuit ``.noise`` runs through fully-on g5v0d10v5 switches in
+       the trim mirror (XSin, XSfix and the segments on at the code), whose
+       thermal noise the kit's model gives negative.
+     - makes the noise row meaningless
+     - The noise run prints each device's contribution, reports the total
+       without the switch terms and bounds them by hand, saying so.
+     - the noise bench and its comparison with the model
+     - met: at tt and code 14 the five switch terms sum to -1.16 pA rms
+       (0.1 Hz to 10 kHz) and are left out of the 798 pA total. The bound
+       from each switch's channel resistance under its cascode is 0.92 pA.
+       The model's 813 pA is 1.9% from the transistors (row noise_model,
+       at most 20%)
+   * - L5
+     - A datasheet range over the three CI corners hides the recorded
+       crossings: untrimmed 6.48 uA at ss with low R at 125 C (5.81 uA at
+       the CI corners), supply spread 5.0% at 27 C and 9.86% at 125 C.
+     - understates the part
+     - Least and greatest over the CI corners and every recorded crossing,
+       each naming its run. The supply spread at -40 and 125 C is printed as
+       measured.
+     - the datasheet's electrical table
+     - met: the electrical table of doc/datasheet.rst gives the least and
+       greatest over the sign-off corners and the crossings of
+       ``make crossings``, each with its run, and the supply spread at -40
+       and 125 C from ``make records`` and ``make crossings``
    * - L3
      - The heads of res_high_po have no temperature coefficient. R_V
        (210 kohm) cut into chain-length units gains about 64 kohm of heads,
