@@ -740,8 +740,9 @@ The transistors give the same trim codes, 74, 61 and 164 ppm/C of drift and
 mismatch is the root sum of every matched group's part, each group's
 threshold or resistor sigma taken from the kit's matching coefficients
 (8.2 mV·um and 12 mV·um for the 5 V NMOS and PMOS, 2.06% for the
-res_high_po body and 6.3% for its heads). The largest parts at tt are B1
-and B2 and the ctat sink and diode.
+res_high_po body and 6.3% for its heads). At slow_cold the largest parts
+are the trim mirror's output and input groups (1.03 and 1.02%), B1 (0.83%)
+and the legs' diode (0.67%).
 Resistor thermal noise
 ----------------------
 

@@ -104,9 +104,53 @@ less than 0.05%, the start-up by 0.3 us and the escape from the zero state
 by 0.9 us (the core's wiring capacitance). The mismatch rows move by up to
 10% of their figure, because each drawn unit draws its own mismatch where
 the schematic gave a multi-finger device one draw. The design notes list
-every row. The model row (model against transistors
-within 2%) is not built yet. What is still open is listed in signoff/pending,
-which CI prints.
+every row. What is still open is listed in signoff/pending, which CI prints.
+
+The same run holds the model and the noise rows. The model follows the whole
+circuit within the figures below, and its own figures (the model's rows
+below the line) hold the same limits as the transistors' rows.
+
+| Row | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Model against the circuit, 2.7 to 5.5 V at the corner's temperature (%) | 2 | 0.051 | 0.128 | 0.013 |
+| Model's untrimmed output, code 14, 3.6 V (uA) | 3.5 to 6.5 | 4.919 | 4.334 | 5.814 |
+| Model's supply spread, 2.7 to 5.5 V, 27 C (%) | 6 | 2.68 | 1.93 | 3.59 |
+| Model's drift, -40 to 125 C on a 15 C grid, 3.6 V (ppm/C) | 400 | 75 | 63 | 159 |
+| Model's mismatch of an output, one sigma | 0.04 | 0.021 | | |
+| Noise model against `.noise`, out0 rms 0.1 Hz to 10 kHz (%) | 20 | 1.9 | | |
+
+The datasheet (doc/datasheet.rst) gives the electrical table over the
+corners and the crossings, the error budget, the noise and the curves.
+
+## The model
+
+model/toprailbias.py is the circuit's equations. I_IN flows through R_IN
+from the rail into M1, each nagata branch is its count of W=1 L=4 units at
+V_refa less its tap drop, and the branches share one cascode. The ctat share
+is the summing mirror's feed less the diode's law through R_V, the summing
+mirror gives 0.8 and 6.4 of the sum, the trim mirror (28 + c)/43 and the
+legs one to one, each times its stage's own simulated error and output
+conductance. The unit law is an EKV fit, weak to strong inversion, with its
+residual kept on the sweep grid.
+
+The model bench (benches/model.py, `model` in signoff/toprailbias.toml)
+fits every parameter from block runs that it makes at its corner through
+signoff's header, at the corner's own temperature, at 27 C and on a 15 C
+grid for the drift. The drawn core is flat in the netlist that signoff
+gives, so the bench rebuilds the core's blocks from kit devices at their
+drawn sizes (the nagata unit and cascode, the ctat device, the resistor
+units and the summing mirror, in model/blocks.py). It takes trim_mirror and
+output_legs from signoff's netlist, where they are subcircuits. It probes
+nothing inside the extracted core. It then sweeps the whole circuit, with
+the extracted core, from 2.7 to 5.5 V at code 14 and prints the worst
+difference as model.error_pct. Mismatch comes from the kit's matching
+coefficients carried through the same equations. The noise bench
+(benches/noise.py) composes the blocks' `.noise` densities through the
+mirror ratios in model/noise.py and compares them with `.noise` of the
+whole circuit. `make records` runs what is too long for CI from the model.
+
+The IP has no logic. The trim pins are static and bg is a comparator
+output, so no Verilog model, Icarus reset test or OpenROAD flow applies.
 
 The plots in doc/plots come from `make plots` on the schematic with the
 combined continuous models. The core is plotted against the rail and
@@ -162,8 +206,8 @@ inside the core is estimated any more.
 ## Use
 
 You need the machine's `ngspice` (45), Magic, netgen and KLayout, the SKY130
-PDK under $PDK_ROOT, make, Python 3 with venv (the klayout module comes from
-requirements.txt), and `signoff`, the project's sign-off command. signoff
+PDK under $PDK_ROOT, make, Python 3 with venv (numpy, scipy, matplotlib, pytest and the klayout
+module come from requirements.txt), and `signoff`, the project's sign-off command. signoff
 judges every row of the specification at every corner. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that
 failed is on the pending list.
@@ -176,6 +220,8 @@ failed is on the pending list.
 | `make core-sweep` | sweeps the core alone at tt over temperature and rail |
 | `make crossings` | runs the crossings that CI leaves out (sheet against process, 1 us and 1 ms rail ramps, rail sweep of bg, ripple, branch tracking) |
 | `make plots` | redraws the plots in doc/plots, the drawn core among them |
+| `make records` | runs the model's long records (all 32 codes, drift at 2.7 and 5.5 V, supply spread at -40 and 125 C) with transistor spot checks |
+| `make resistor-noise` | checks that res_high_po makes thermal noise in ngspice |
 | `make classic-shift` | runs the whole circuit at tt on the combined models and on the classic ngspice library and writes the shift to build/classic_shift.txt |
 
 `make test` is what CI (`.ci/run`) calls. A whole CI run took 3 minutes on 8
@@ -188,8 +234,9 @@ cores from a clean clone, the Python environment and the layout included.
 | circuits/ | one hand-written SPICE subcircuit a block |
 | layout/ | the script that draws the core |
 | benches/ | ngspice decks and Python command benches |
-| toprailbias/ | trim search, measurements and the bench harness |
+| toprailbias/ | trim search, measurements, noise runs and the bench harness |
+| model/ | the model's equations, its block runs and its noise composition |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests, test inputs (tests/cases) and planted faults (tests/faults) |
 | scripts/ | the core sweep, the crossings and the plots |
-| doc/ | design review, design notes and plots |
+| doc/ | datasheet, design review, design notes, records and plots |
