@@ -6,7 +6,7 @@ BIN := $(abspath $(VENV))/bin
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUN := PATH=$(BIN):$$PATH
 
-.PHONY: results test pytest signoff layout core-sweep crossings plots classic-shift resistor-noise clean
+.PHONY: results test pytest signoff layout core-sweep crossings plots classic-shift resistor-noise records clean
 
 # Set up the Python environment
 $(VENV)/ready: requirements.txt
@@ -44,6 +44,10 @@ crossings: $(VENV)/ready
 # Compare the whole circuit on the classic model library
 classic-shift: $(VENV)/ready
 	$(RUN) python scripts/classic_shift.py
+
+# Write the model records with their spot checks on the schematic
+records: $(VENV)/ready
+	$(RUN) python scripts/records.py
 
 # Check that res_high_po makes thermal noise
 resistor-noise: $(VENV)/ready

@@ -80,7 +80,9 @@ def bench(settings):
     fits = {block.temp: model.parameters(block) for block in tables}
     own, room = fits[temp], fits[float(ROOM)]
     fixture.progress(f"unit fit at {temp:g} C: VT0 {own.unit.vt0:.4f} V, slope "
-                     f"{own.unit.slope:.3f}, lambda {own.unit.lam:.4f}/V; chain unit "
+                     f"{own.unit.slope:.3f}, lambda {own.unit.lam:.4f}/V, theta "
+                     f"{own.unit.theta:.3f}/V, EKV core alone {own.unit.core_error * 100:.1f}% "
+                     f"rms; chain unit "
                      f"{own.r_unit:.1f} ohm, R_IN {own.r_in / 1e3:.2f} kohm, "
                      f"R_V {own.r_v / 1e3:.2f} kohm")
 
@@ -133,7 +135,7 @@ def bench(settings):
         ("supply_spread_pct", spread_room),
         ("supply_spread_own_pct", spread_own),
         ("mismatch_sigma", sigma),
-        ("share_supply_pct", spread_own),
+        ("share_supply_pct", spread_room),
         ("share_process_pct", (untrimmed / TARGET - 1) * 100),
         ("share_mismatch_pct", sigma * 100),
     ] + trimmed_figures

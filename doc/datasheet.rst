@@ -160,21 +160,45 @@ blocks from their schematics. Crossing figures are from the schematic.
    * - Supply spread, 2.7 to 5.5 V, -40 C (%)
      - none
      - 1.08
-     -
+     - 2.08
      - 5.04
-     - crossings ss, low R and ff, high R (schematic)
+     - crossings ss, low R and ff, high R (schematic); tt from make records (model)
    * - Supply spread, 2.7 to 5.5 V, 125 C (%)
      - none
-     - 5.70
-     - 6.03
+     - 4.28
+     - 6.01
      - 9.51
-     - crossings ss, low R and ff, high R (schematic); tt from a sweep of the supply bench at 125 C (schematic)
+     - slow_cold process from make records (model); crossing ff, high R (schematic)
    * - Drift, -40 to 125 C, 3.6 V, box method (ppm/C)
      - 400
      - 61
      - 74
      - 164
      - slow_cold and fast_hot (extracted)
+   * - Drift, -40 to 125 C, 2.7 V, trimmed at 3.6 V, 27 C (ppm/C)
+     - none
+     - 78.5
+     - 85.2
+     - 128.6
+     - fast_hot and slow_cold processes, make records (model)
+   * - Drift, -40 to 125 C, 5.5 V, trimmed at 3.6 V, 27 C (ppm/C)
+     - none
+     - 350
+     - 408
+     - 515
+     - slow_cold and fast_hot processes, make records (model)
+   * - Output at code 0 and code 31, 3.6 V, 27 C (uA)
+     - 0.65 to 1.35 of nominal
+     - 2.931 and 6.127
+     - 3.292 and 6.883
+     - 3.843 and 8.039
+     - slow_cold and fast_hot processes, make records (model)
+   * - Trim step, 3.6 V, 27 C (nA)
+     - none
+     - 102.5
+     - 115.2 to 116.5
+     - 136.1
+     - slow_cold and fast_hot processes, make records (model)
    * - Mismatch of out0, code 14, one sigma over the mean
      - 0.04
      -
@@ -235,10 +259,12 @@ The crossings also ramp the rail from zero in 1 us and 1 ms to 2.7 and
 bg is asserted 2.3 to 6.4 us from the start. On a 1 ms ramp the outputs
 follow the rail.
 
-Note that the supply spread is held by the specification at 27 C only. At
-125 C it reaches 9.51% at ff with high R. The outputs climb from about 4 V
-up when hot, because the first nagata branch is still short of its peak
-there.
+Note that the specification holds the supply spread at 27 C and the drift
+at 3.6 V only. At 125 C the spread reaches 9.51% at ff with high R, and the
+trimmed drift at 5.5 V reaches 515 ppm/C at the fast_hot process. Both come
+from the outputs' climb from about 4 V up when hot, because the first nagata
+branch is still short of its peak there. Records of the model and their
+spot checks are in doc/records.rst.
 
 On rail dips below the specified 2.7 V with 0.1 us edges, bg stays high
 while the outputs fall to 0.58 to 0.78 of their final value (dips to 1.6 V)
@@ -260,7 +286,7 @@ Error budget
 The shares below are printed by the model bench at each corner
 (``signoff run signoff/toprailbias.toml``, model fitted on the extracted
 core's devices at their drawn sizes). The supply share is the spread from
-2.7 to 5.5 V at the corner's own temperature, the temperature share is the
+2.7 to 5.5 V at 27 C, the temperature share is the
 box drift at 3.6 V over the 165 C range, the process share is the untrimmed
 output's offset from 5.00 uA, the mismatch share is one sigma from the kit's
 matching coefficients and the trim share is the offset left after the trim
@@ -273,7 +299,11 @@ at 3.6 V and 27 C.
      - tt
      - slow_cold
      - fast_hot
-   * - Supply
+   * - Supply, 27 C
+     - 2.68
+     - 1.93
+     - 3.59
+   * - Supply at the corner's own temperature (no row)
      - 2.68
      - 3.37
      - 8.22
@@ -294,8 +324,10 @@ at 3.6 V and 27 C.
      - 0.10
      - 1.21
 
-The model's one-sigma mismatch at tt, 0.0210, agrees with the 0.021 of the
-40 seeded samples.
+Each share has a row that holds it to the limit of the specification's row
+it stands for: 6% of supply spread, 6.6% of temperature (400 ppm/C over
+165 C), 30% of process, 4% of mismatch and 4% of trim. The model's one-sigma
+mismatch at tt, 0.0210, agrees with the 0.021 of the 40 seeded samples.
 
 Output noise
 ------------

@@ -1,6 +1,6 @@
 """Block simulations for the model."""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -266,6 +266,15 @@ def _line(column, values, path):
     return column
 
 
+def _trim_tables(path):
+    """Output current, input voltage and gate of the trim mirror table at path."""
+    trim_out, trim_is, trim_gate = _columns(path, 3)
+    trim_out = _surface(trim_out, TRIM_INPUT, TRIM_OUTPUT, path)
+    trim_is = _surface(trim_is, TRIM_INPUT, TRIM_OUTPUT, path)[:, 0]
+    trim_gate = _surface(trim_gate, TRIM_INPUT, TRIM_OUTPUT, path)[:, 0]
+    return trim_out, trim_is, trim_gate
+
+
 def read(folder, temps, code):
     """Blocks of every temperature from the tables in folder."""
     folder = Path(folder)
@@ -295,10 +304,7 @@ def read(folder, temps, code):
         gate = _surface(columns[-2], MIRROR_SUM, MIRROR_DRAIN, path)[:, 0]
         summing = _surface(columns[-1], MIRROR_SUM, MIRROR_DRAIN, path)[:, 0]
 
-        path, (trim_out, trim_is, trim_gate) = table("trim", 3)
-        trim_out = _surface(trim_out, TRIM_INPUT, TRIM_OUTPUT, path)
-        trim_is = _surface(trim_is, TRIM_INPUT, TRIM_OUTPUT, path)[:, 0]
-        trim_gate = _surface(trim_gate, TRIM_INPUT, TRIM_OUTPUT, path)[:, 0]
+        trim_out, trim_is, trim_gate = _trim_tables(folder / f"trim_{tag}.txt")
 
         path, (legs_out, legs_itrim, legs_gate) = table("legs", 3)
         legs_out = _surface(-legs_out, LEGS_INPUT, LEGS_OUTPUT, path)
@@ -353,3 +359,23 @@ def simulate(header, netlists, folder, temps, code):
     for name in SWEEPS:
         ngspice.run(deck(header, netlists, name, temps, code), folder, name)
     return read(folder, temps, code)
+
+
+def simulate_trim(header, netlists, folder, base, code):
+    """Rerun the trim mirror alone at another code, every other table kept from base."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in folder.glob("trim_t[0-9][0-9].txt"):
+        stale.unlink()
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    temps = [block.temp for block in base]
+    ngspice.run(deck(header, netlists, "trim", temps, code), folder, "trim")
+
+    # Swap the trim tables of each temperature in the order of base
+    retrimmed = []
+    for index, block in enumerate(base):
+        trim_out, trim_is, trim_gate = _trim_tables(folder / f"trim_t{index:02d}.txt")
+        block = replace(block, code=code, trim_out=trim_out, trim_is=trim_is, trim_gate=trim_gate)
+        check(block, folder)
+        retrimmed.append(block)
+    return retrimmed

@@ -51,20 +51,23 @@ def ekv_interpolation(v):
     return np.logaddexp(0.0, v / 2) ** 2
 
 
-def ekv_current(vg, vs, vd, spec, vt0, slope, lam, ut):
-    """EKV drain current, bulk-referenced, with channel-length modulation."""
+def ekv_current(vg, vs, vd, spec, vt0, slope, lam, ut, theta=0.0):
+    """EKV drain current, bulk-referenced, with channel-length modulation and mobility reduction."""
     pinch = (np.asarray(vg, dtype=float) - vt0) / slope
     forward = ekv_interpolation((pinch - vs) / ut)
     reverse = ekv_interpolation((pinch - vd) / ut)
-    return spec * (forward - reverse) * (1 + lam * np.maximum(vd - vs, 0.0))
+    overdrive = np.maximum(slope * (pinch - vs), 0.0)
+    return (spec * (forward - reverse) * (1 + lam * np.maximum(vd - vs, 0.0))
+            / (1 + theta * overdrive))
 
 
 @dataclass
 class DeviceLaw:
     """Drain current against gate and a second terminal voltage.
 
-    The EKV core (spec current, VT0, slope factor, lambda) is fitted to the
-    block sweep over weak and strong inversion. Its residual, as log current,
+    The EKV core (spec current, VT0, slope factor, lambda, mobility
+    reduction theta) is fitted to the block sweep over weak and strong
+    inversion. Its residual, as log current,
     is kept as a spline on the sweep grid so that the law follows the kit's
     model to well under 0.1%, which the nagata branches need, because a
     branch in weak inversion turns a millivolt of error in V_refa into 3% of
@@ -76,17 +79,20 @@ class DeviceLaw:
     vt0: float
     slope: float
     lam: float
+    theta: float = 0.0
     second: str = "vds"                 # "vds" with the source grounded, or "vs"
     drain: float = 0.0                  # fixed drain when second is "vs"
     residual: object = None             # spline of log(I/I_ekv) or None
+    core_error: float = 0.0             # rms log error of the EKV core alone
     gate_range: tuple = (-np.inf, np.inf)
     second_range: tuple = (-np.inf, np.inf)
 
     def core(self, vg, second):
         if self.second == "vds":
-            return ekv_current(vg, 0.0, second, self.spec, self.vt0, self.slope, self.lam, self.ut)
+            return ekv_current(vg, 0.0, second, self.spec, self.vt0, self.slope, self.lam,
+                               self.ut, self.theta)
         return ekv_current(vg, second, self.drain, self.spec, self.vt0, self.slope, self.lam,
-                           self.ut)
+                           self.ut, self.theta)
 
     def current(self, vg, second, offset=0.0):
         """Drain current; offset is a threshold shift of this one device."""
@@ -111,7 +117,7 @@ def square_law(k, vt, lam=0.0):
     return SquareLaw()
 
 
-def fit_law(gate, second, current, temp, kind="vds", drain=0.0, floor=1e-12):
+def fit_law(gate, second, current, temp, kind="vds", drain=0.0, floor=1e-12, fit_floor=1e-10):
     """Fit an EKV core to a swept current surface [gate, second] and keep its residual."""
     gate = np.asarray(gate, dtype=float)
     second = np.asarray(second, dtype=float)
@@ -123,24 +129,27 @@ def fit_law(gate, second, current, temp, kind="vds", drain=0.0, floor=1e-12):
         raise ModelError("current surface holds NaN or infinite values")
     ut = thermal_voltage(temp)
     gates, others = np.meshgrid(gate, second, indexing="ij")
-    used = current > floor
+    used = current > fit_floor
     if used.sum() < 20:
         raise ModelError("current surface has fewer than 20 points above the fit floor")
 
     # Fit in log current so weak inversion weighs as much as strong
     def residual(parameters):
-        spec, vt0, slope, lam = math.exp(parameters[0]), *parameters[1:]
+        spec, vt0, slope, lam, theta = math.exp(parameters[0]), *parameters[1:]
         if kind == "vds":
-            model = ekv_current(gates[used], 0.0, others[used], spec, vt0, slope, lam, ut)
+            model = ekv_current(gates[used], 0.0, others[used], spec, vt0, slope, lam, ut, theta)
         else:
-            model = ekv_current(gates[used], others[used], drain, spec, vt0, slope, lam, ut)
+            model = ekv_current(gates[used], others[used], drain, spec, vt0, slope, lam, ut,
+                                theta)
         return np.log(np.maximum(model, 1e-30)) - np.log(current[used])
 
-    start = [math.log(1e-7), 0.8, 1.3, 0.02]
-    fit = least_squares(residual, start, bounds=([math.log(1e-12), -0.5, 1.0, -0.5],
-                                                 [math.log(1e-3), 2.5, 3.0, 1.0]))
-    spec, vt0, slope, lam = math.exp(fit.x[0]), *fit.x[1:]
-    law = DeviceLaw(ut=ut, spec=spec, vt0=vt0, slope=slope, lam=lam, second=kind, drain=drain)
+    start = [math.log(1e-7), 0.8, 1.3, 0.02, 0.5]
+    fit = least_squares(residual, start, bounds=([math.log(1e-12), -0.5, 1.0, -0.5, 0.0],
+                                                 [math.log(1e-3), 2.5, 3.0, 1.0, 10.0]))
+    spec, vt0, slope, lam, theta = math.exp(fit.x[0]), *fit.x[1:]
+    law = DeviceLaw(ut=ut, spec=spec, vt0=vt0, slope=slope, lam=lam, theta=theta, second=kind,
+                    drain=drain)
+    law.core_error = float(np.sqrt(np.mean(residual(fit.x) ** 2)))
 
     # Keep the residual where the device conducts
     floor_current = np.maximum(current, floor)

@@ -220,7 +220,7 @@ failed is on the pending list.
 | `make core-sweep` | sweeps the core alone at tt over temperature and rail |
 | `make crossings` | runs the crossings that CI leaves out (sheet against process, 1 us and 1 ms rail ramps, rail sweep of bg, ripple, branch tracking) |
 | `make plots` | redraws the plots in doc/plots, the drawn core among them |
-| `make records` | runs the model's long records (all 32 codes, drift at 2.7 and 5.5 V, supply spread at -40 and 125 C) with transistor spot checks |
+| `make records` | writes the model's trim transfer, trimmed drift at 2.7 and 5.5 V and supply spread at -40 and 125 C at the three corners, each spot-checked on the schematic, to build/records/records.txt |
 | `make resistor-noise` | checks that res_high_po makes thermal noise in ngspice |
 | `make classic-shift` | runs the whole circuit at tt on the combined models and on the classic ngspice library and writes the shift to build/classic_shift.txt |
 
