@@ -675,12 +675,15 @@ output voltage, so a stage's output conductance and impact current are in
 the model. Every law and stage comes from block runs that the model bench
 makes at the corner (model/blocks.py).
 
-The W=1 L=4 unit is fitted with an EKV core (spec current, VT0, slope factor
-and lambda, in log current, so weak inversion weighs as much as strong). Its
-residual is kept as a spline on the sweep grid. The residual is needed
+The W=1 L=4 unit is fitted with an EKV core (spec current, VT0, slope
+factor, lambda and a mobility reduction theta, in log current, so weak
+inversion weighs as much as strong). At tt and 27 C the fit gives VT0 =
+0.844 V, a slope factor of 1.97, lambda of 0.20/V and theta of 0.52/V, and
+the core alone follows the unit to 11% rms over the sweep (model bench log).
+Its residual is kept as a spline on the sweep grid. The residual is needed
 because a branch in weak inversion turns an error of 1 mV in V_refa into
-about 3% of its current, and no four-parameter law holds that well from
-weak to strong inversion.
+about 3% of its current, and no five-parameter law holds the 5 V device that
+well from weak to strong inversion and from triode to saturation.
 
 Three failures were met while the model bench was built.
 
@@ -740,9 +743,9 @@ The transistors give the same trim codes, 74, 61 and 164 ppm/C of drift and
 mismatch is the root sum of every matched group's part, each group's
 threshold or resistor sigma taken from the kit's matching coefficients
 (8.2 mV·um and 12 mV·um for the 5 V NMOS and PMOS, 2.06% for the
-res_high_po body and 6.3% for its heads). At slow_cold the largest parts
-are the trim mirror's output and input groups (1.03 and 1.02%), B1 (0.83%)
-and the legs' diode (0.67%).
+res_high_po body and 6.3% for its heads). At tt the largest parts are the
+trim mirror's output and input groups (0.81 and 0.80%) and the ctat sink and
+diode (0.75 and 0.70%).
 Resistor thermal noise
 ----------------------
 
