@@ -277,7 +277,7 @@ Model
 model/toprailbias.py is the circuit's equations with parameters fitted from
 block runs that ``signoff run`` makes at every corner. It follows the whole
 circuit (extracted core) within 0.051% at tt, 0.128% at slow_cold and
-0.013% at fast_hot from 2.7 to 5.5 V at the corner's own temperature, where
+0.014% at fast_hot from 2.7 to 5.5 V at the corner's own temperature, where
 the specification allows 2%.
 
 Error budget

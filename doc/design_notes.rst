@@ -702,7 +702,7 @@ Three failures were met while the model bench was built.
    rows fail as not measured, and still prints the untrimmed figure that the
    fault moves.
 
-.. list-table:: ``signoff sim signoff/toprailbias.toml model`` at each corner, extracted core, other blocks from their schematics
+.. list-table:: Model bench of ``signoff run signoff/toprailbias.toml`` in CI at each corner, extracted core, other blocks from their schematics
    :header-rows: 1
 
    * - Figure
@@ -712,7 +712,7 @@ Three failures were met while the model bench was built.
    * - Model against the circuit, 2.7 to 5.5 V at the corner's temperature (%)
      - 0.051
      - 0.128
-     - 0.013
+     - 0.014
    * - Untrimmed, 3.6 V (uA)
      - 4.919
      - 4.334

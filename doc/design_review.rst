@@ -273,8 +273,8 @@ the landed circuit and the sign-off command's rules for drawn cells.
      - model_agreement at every corner
      - met: the model bench fits its blocks at the corner's own
        temperature, at 27 C and at every point of its 15 C drift grid, and
-       never sets the whole circuit's temperature. ``signoff sim`` of the
-       model bench on the extracted core gives 0.051, 0.128 and 0.013% at
+       never sets the whole circuit's temperature. ``signoff run`` of the
+       model bench on the extracted core gives 0.051, 0.128 and 0.014% at
        tt, slow_cold and fast_hot. The model's spread at fast_hot's own
        125 C is 8.22%, against 3.59% at 27 C
    * - L4

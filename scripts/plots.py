@@ -206,20 +206,6 @@ def output_rail():
 
 # Measurements
 
-def series(values, name):
-    if values is None:
-        raise measure.MeasureError(f"{name} is missing")
-    try:
-        array = np.asarray(values, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise measure.MeasureError(f"{name} is not numeric: {error}") from None
-    if array.ndim != 1 or array.size == 0:
-        raise measure.MeasureError(f"{name} must be a non-empty list, got shape {array.shape}")
-    if not np.all(np.isfinite(array)):
-        raise measure.MeasureError(f"{name} holds NaN or infinite values")
-    return array
-
-
 def final_shares(time, outputs, start):
     """Each output over its time-weighted mean from start to the end of the record."""
     if outputs is None or len(outputs) == 0:
@@ -229,13 +215,13 @@ def final_shares(time, outputs, start):
         final = measure.window_mean(time, output, start)
         if final <= 0:
             raise measure.MeasureError(f"output {number} settles at {final:.4g}, not above zero")
-        shares.append(series(output, f"output {number}") / final)
+        shares.append(measure.series(output, f"output {number}") / final)
     return shares
 
 
 def ideal_transfer(codes, reference):
     """(28 + c)/43 of the core current, scaled so the untrimmed code gives reference."""
-    codes = series(codes, "codes")
+    codes = measure.series(codes, "codes")
     try:
         reference = float(reference)
     except (TypeError, ValueError):
@@ -247,8 +233,8 @@ def ideal_transfer(codes, reference):
 
 def transfer_steps(codes, currents, reference):
     """Each step from one code to the next, over the ideal step of the untrimmed current."""
-    codes = series(codes, "codes")
-    currents = series(currents, "currents")
+    codes = measure.series(codes, "codes")
+    currents = measure.series(currents, "currents")
     if codes.size != currents.size:
         raise measure.MeasureError(f"{currents.size} currents for {codes.size} codes")
     if codes.size < 2 or np.any(np.diff(codes) != 1):
@@ -260,7 +246,7 @@ def transfer_steps(codes, currents, reference):
 def worst_step(codes, currents, reference):
     """Upper code and size, in ideal steps, of the step farthest from one ideal step."""
     steps = transfer_steps(codes, currents, reference)
-    uppers = series(codes, "codes")[1:]
+    uppers = measure.series(codes, "codes")[1:]
     code, size = measure.worst(list(zip(uppers, steps)), key=lambda item: abs(item[1] - 1))
     return int(code), float(size)
 

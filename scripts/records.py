@@ -98,20 +98,6 @@ def _current(value, name):
     return number
 
 
-def _series(values, name):
-    if values is None:
-        raise measure.MeasureError(f"{name} is missing")
-    try:
-        array = np.asarray(values, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise measure.MeasureError(f"{name} is not numeric: {error}") from None
-    if array.ndim != 1 or array.size == 0:
-        raise measure.MeasureError(f"{name} must be a non-empty list, got shape {array.shape}")
-    if not np.all(np.isfinite(array)):
-        raise measure.MeasureError(f"{name} holds NaN or infinite values")
-    return array
-
-
 def error_pct(modelled, circuit):
     """Model error as a percentage of the circuit's current, positive when the model reads high."""
     return (_current(modelled, "model current") / _current(circuit, "circuit current") - 1) * 100
@@ -138,8 +124,8 @@ def verdict(error):
 
 def transfer_steps(codes, currents):
     """Current step from each code to the next, with the lower code of each step."""
-    codes = _series(codes, "codes")
-    currents = _series(currents, "currents")
+    codes = measure.series(codes, "codes")
+    currents = measure.series(currents, "currents")
     if codes.size != currents.size:
         raise measure.MeasureError(f"{currents.size} currents for {codes.size} codes")
     if codes.size < 2 or np.any(np.diff(codes) != 1):

@@ -25,6 +25,11 @@ def _array(values, name):
     return array
 
 
+def series(values, name="values"):
+    """A non-empty, finite, one-dimensional array, or MeasureError."""
+    return _array(values, name)
+
+
 def _number(value, name):
     if value is None:
         raise MeasureError(f"{name} is missing")

@@ -104,7 +104,9 @@ less than 0.05%, the start-up by 0.3 us and the escape from the zero state
 by 0.9 us (the core's wiring capacitance). The mismatch rows move by up to
 10% of their figure, because each drawn unit draws its own mismatch where
 the schematic gave a multi-finger device one draw. The design notes list
-every row. What is still open is listed in signoff/pending, which CI prints.
+every row. Every row of that run is met and it ends SIGNOFF PASS, with both
+planted circuit faults caught. What is still open (the undrawn blocks and the
+listed crossing misses) is in signoff/pending, which CI prints.
 
 The same run holds the model and the noise rows. The model follows the whole
 circuit within the figures below, and its own figures (the model's rows
@@ -112,7 +114,7 @@ below the line) hold the same limits as the transistors' rows.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Model against the circuit, 2.7 to 5.5 V at the corner's temperature (%) | 2 | 0.051 | 0.128 | 0.013 |
+| Model against the circuit, 2.7 to 5.5 V at the corner's temperature (%) | 2 | 0.051 | 0.128 | 0.014 |
 | Model's untrimmed output, code 14, 3.6 V (uA) | 3.5 to 6.5 | 4.919 | 4.334 | 5.814 |
 | Model's supply spread, 2.7 to 5.5 V, 27 C (%) | 6 | 2.68 | 1.93 | 3.59 |
 | Model's drift, -40 to 125 C on a 15 C grid, 3.6 V (ppm/C) | 400 | 75 | 63 | 159 |
@@ -224,8 +226,8 @@ failed is on the pending list.
 | `make resistor-noise` | checks that res_high_po makes thermal noise in ngspice |
 | `make classic-shift` | runs the whole circuit at tt on the combined models and on the classic ngspice library and writes the shift to build/classic_shift.txt |
 
-`make test` is what CI (`.ci/run`) calls. A whole CI run took 3 minutes on 8
-cores from a clean clone, the Python environment and the layout included.
+`make test` is what CI (`.ci/run`) calls. A whole CI run took about 10 minutes
+on 8 cores from a clean clone, the Python environment and the layout included.
 
 ## Layout of the project
 
