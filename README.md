@@ -226,7 +226,7 @@ failed is on the pending list.
 | `make resistor-noise` | checks that res_high_po makes thermal noise in ngspice |
 | `make classic-shift` | runs the whole circuit at tt on the combined models and on the classic ngspice library and writes the shift to build/classic_shift.txt |
 
-`make test` is what CI (`.ci/run`) calls. A whole CI run took about 10 minutes
+`make test` is what CI (`.ci/run`) calls. A whole CI run took 3 minutes 45 s
 on 8 cores from a clean clone, the Python environment and the layout included.
 
 ## Layout of the project
