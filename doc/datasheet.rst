@@ -18,7 +18,7 @@ Features
   nominal.
 - A bias-good output that is high once every output has passed its knee.
 - g5v0d10v5 MOS devices and res_high_po resistors only. The core is drawn
-  (109.9 by 289.3 um).
+  in 109.9 by 289.3 um (``signoff run signoff/core.toml``).
 
 Block diagram
 -------------
@@ -88,8 +88,10 @@ MSB first, keeping a bit when the mean output is at or below 5.00 uA, then
 compare the codes either side and keep the one whose worst output is nearer
 5.00 uA. Code c gives (28 + c)/43 of the core current, one step of 1/43 of
 nominal. The untrimmed code is 01110b (14, gain 0.977), which centres the
-untrimmed spread. The codes found at the sign-off corners are 15 (tt), 20
-(slow_cold) and 9 (fast_hot), and 5 to 25 at the crossings.
+untrimmed spread. The trim search of ``signoff run
+signoff/toprailbias.toml`` finds codes 15 (tt), 20 (slow_cold) and 9
+(fast_hot) on the extracted core, and ``make crossings`` finds 5 to 25 at
+the crossings on the schematic.
 
 Load and compliance
 -------------------
