@@ -1,5 +1,5 @@
 * Bias-good comparator
-.subckt biasgood vdd vss refa knee hdrm sense bg
+.subckt biasgood vdd vss pd pdb refa knee hdrm sense bg
 
 * Knee part
 * The M1 unit sinks I_IN/16; the knee copy (a fifth of the sum) falls below it once the humps flatten the sum
@@ -40,6 +40,37 @@ XNn3 stack2 past vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3
 
 * Output inverter
 * Sized to drive one g5v0d10v5 inverter and the bg route
-XOp bg bgn vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+* bg is the NOR of bgn and pd, so pd pulls it low at once and nothing fights in power-down
+XOq bg_p pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=4 ps=4
+XOp bg bgn bg_p vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=4 ps=4
 XOn bg bgn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+XOd bg pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+
+* Power-down clamps
+* Each decision node is held at "not good" (room and sense at vss, knee at vdd), so that every
+* part must qualify again from its own current after pd falls
+XCr room pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XCs sense pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XCk knee pdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
+
+* pd inverter
+* Makes pdb for the PMOS clamps and the pin pulls of every block
+XIpp pdb pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=4 ps=4
+XIpn pdb pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+
+* pd pull-down
+* The stack of the trim pins' pulls with every gate on the rail, so an open pd leaves the
+* reference on; a pull-down biased from the core would vanish in power-down and latch it off
+XPa1 pd vdd pd_d1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XPa2 pd_d1 vdd pd_d2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XPa3 pd_d2 vdd pd_d3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XPa4 pd_d3 vdd pd_d4 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XPa5 pd_d4 vdd pd_d5 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XPa6 pd_d5 vdd pd_d6 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XPa7 pd_d6 vdd pd_d7 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XPa8 pd_d7 vdd pd_d8 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XPa9 pd_d8 vdd pd_d9 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XPa10 pd_d9 vdd pd_d10 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XPa11 pd_d10 vdd pd_d11 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XPa12 pd_d11 vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
 .ends biasgood

@@ -1,5 +1,5 @@
 * Summing mirror
-.subckt summing_mirror vdd vss sum feed copy is knee
+.subckt summing_mirror vdd vss pdb sum feed copy is knee
 
 * Cascode bias
 * S*Rb of 0.2 V or more keeps the mains saturated down to the 0.7 uA sum at slow and cold
@@ -39,4 +39,8 @@ XCc copy sum mid_c vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 m=32 mult=32 ad=1 as
 * One unit, a fifth of the sum, to stay well below the I_IN/16 knee sink once past the knee
 XMk mid_k gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 m=1 mult=1 ad=0.5 as=0.5 pd=3 ps=3
 XCk knee sum mid_k vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 m=1 mult=1 ad=1 as=1 pd=4 ps=4
+
+* Power-down clamp
+* Holds the mirror gate, and through Rb the cascode gate, at vdd
+XKg gate pdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 .ends summing_mirror

@@ -11,6 +11,8 @@ from toprailbias.trim import bits, search
 OUTPUTS = ("out0", "out1", "out2", "out3")
 CURRENTS = tuple(f"{output}_ua" for output in OUTPUTS)
 TRIM_PINS = ("trim4", "trim3", "trim2", "trim1", "trim0")
+RANGE_PINS = ("rng1", "rng0")
+NOMINAL_RANGE = 1
 TEMPERATURES = (-40, 125, 5)
 RAMP_US = 10
 STOP_US = 60
@@ -47,15 +49,19 @@ def rail_source(vdd=None, ramp_us=None):
     return f"PWL(0 0 {_number(ramp_us)}u {level})"
 
 
-def harness(code, vdd=None, ramp_us=None):
-    """Supply, trim drive, loads and bias-good inverter around xdut."""
+def harness(code, vdd=None, ramp_us=None, range_code=NOMINAL_RANGE, pd="0"):
+    """Supply, pin drive, loads and bias-good inverter around xdut.
+
+    pd is the source value of the pd drive, or None to leave the pin open.
+    """
     rail = rail_source(vdd, ramp_us)
     lines = [
         "* Rail through its source resistance",
         f"Vrail vin 0 {rail}",
         "Rrail vin vdd 10",
         "",
-        f"xdut vdd 0 {' '.join(TRIM_PINS)} {' '.join(OUTPUTS)} bg toprailbias",
+        f"xdut vdd 0 pd {' '.join(RANGE_PINS)} {' '.join(TRIM_PINS)} {' '.join(OUTPUTS)} bg "
+        "toprailbias",
         "",
         f"* Trim code {code}",
     ]
@@ -63,6 +69,16 @@ def harness(code, vdd=None, ramp_us=None):
         index = pin[-1]
         lines.append(f"Vtrim{index} pin{index} 0 {rail if level else '0'}")
         lines.append(f"Rtrim{index} pin{index} {pin} 1k")
+
+    lines += ["", f"* Range code {range_code}"]
+    for pin, level in zip(RANGE_PINS, bits(range_code, len(RANGE_PINS))):
+        lines.append(f"V{pin} p{pin} 0 {rail if level else '0'}")
+        lines.append(f"R{pin} p{pin} {pin} 1k")
+
+    if pd is None:
+        lines += ["", "* pd left open"]
+    else:
+        lines += ["", "* Power-down", f"Vpd ppd 0 {pd}", "Rpd ppd pd 1k"]
 
     lines += ["", "* Output loads"]
     for index, output in enumerate(OUTPUTS):
