@@ -1,4 +1,5 @@
-* Harness at the untrimmed code and range 01
+* Harness at the untrimmed code
+* Each deck adds its range and power-down drive
 
 * Rail source resistance
 Rrail vin vdd 10
@@ -16,14 +17,4 @@ Etrim1 pin1 0 vin 0 1
 Rtrim1 pin1 trim1 1k
 Vtrim0 pin0 0 0
 Rtrim0 pin0 trim0 1k
-
-* Range code 01
-Vrng1 prng1 0 0
-Rrng1 prng1 rng1 1k
-Erng0 prng0 0 vin 0 1
-Rrng0 prng0 rng0 1k
-
-* Power-down held low
-Vpd ppd 0 0
-Rpd ppd pd 1k
 .include benches/loads.inc

@@ -23,8 +23,11 @@ def figures(folder):
     # Time every output, then bg
     result = [("t90_us", measure.t90(time, output, final) * 1e6)
               for output, final in zip(outputs, finals)]
-    result.append(("tbg_us", measure.first_rise(time, bg, threshold) * 1e6))
+    first = measure.first_rise(time, bg, threshold)
+    result.append(("tbg_us", first * 1e6))
     result.append(("bg_level", measure.least_share_while_high(time, outputs, finals, bg, threshold)))
+    _, greatest = measure.shares_while_high(time, outputs, finals, bg, threshold, first)
+    result.append(("bg_over", greatest))
     result.append(("idd_ua", -measure.window_mean(time, rail_current, start) * 1e6))
     return result
 

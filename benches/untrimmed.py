@@ -15,8 +15,10 @@ def figures(folder):
     currents = [float(column[0]) * 1e6 for column in columns]
 
     # Report every output, out0 alone, and the spread of the legs
+    mean = sum(currents) / len(currents)
     return ([("iout_ua", current) for current in currents]
-            + [("out0_ua", currents[0]), ("leg_spread_pct", measure.spread_pct(currents))])
+            + [("out0_ua", currents[0]), ("leg_spread_pct", measure.spread_pct(currents))]
+            + [(f"leg{index}_dev", current / mean - 1) for index, current in enumerate(currents)])
 
 
 if __name__ == "__main__":

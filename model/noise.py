@@ -4,6 +4,8 @@ import math
 
 import numpy as np
 
+from toprailbias import noise as runs
+
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
 
@@ -75,3 +77,29 @@ def switch_bound(on_resistance, conductance, gain, temp_c):
         raise ModelError(f"temperature {temp_c!r} C is not physical")
     voltage = 4 * BOLTZMANN * (temp_c + KELVIN) * on_resistance
     return voltage * (conductance * gain) ** 2
+
+
+def switch_bounds(values, code, temp):
+    """Bound of each fully-on switch at out0 over the band (A^2), from the operating point."""
+    bounds = {}
+    for switch in runs.switch_names(code):
+        below = {**runs.ALWAYS_ON, **runs.SEGMENTS}[switch]
+        gain = LEGS_GAIN
+        if switch == "xsin":
+            gain *= trim_gain(code)
+        density = switch_bound(1 / values[f"gds_{switch}"], values[f"gds_{below}"], gain, temp)
+        bounds[switch] = density * (runs.BAND[1] - runs.BAND[0])
+    return bounds
+
+
+def compose(result, temp):
+    """Add the model of out0 and the switch bounds to a result of toprailbias.noise.measure."""
+    code = result["code"]
+    values = result["outputs"][0]["values"]
+    trim_scale = result["itrim_a"] / values["is_a"] / trim_gain(code)
+    legs_scale = result["out0_a"] / values["itrim_a"] / LEGS_GAIN
+    result["model"] = output_density(result["core"], result["trim"], result["legs"], code,
+                                     trim_scale, legs_scale)
+    result["trim_scale"], result["legs_scale"] = trim_scale, legs_scale
+    result["bounds"] = switch_bounds(values, code, temp)
+    return result

@@ -9,6 +9,7 @@ import time
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from model import noise as noise_model  # noqa: E402
 from toprailbias import measure, ngspice, noise  # noqa: E402
 import core_sweep  # noqa: E402
 import plots  # noqa: E402
@@ -64,7 +65,8 @@ def main():
 
     # Run out0 and the blocks on the schematic
     progress(f"noise runs on the schematic at {CORNER}, {RAIL:g} V, {TEMP} C")
-    result = noise.measure(header(), netlist, RUN_DIR, RAIL, TEMP, outputs=(0,))
+    result = noise_model.compose(noise.measure(header(), netlist, RUN_DIR, RAIL, TEMP, outputs=(0,)),
+                                 TEMP)
     table = RUN_DIR / "out0_noise.txt"
     noise.write_table(result, table)
     for name, value in noise.figures(result):

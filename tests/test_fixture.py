@@ -90,8 +90,50 @@ def test_trim_code_out_of_range(code):
 def test_dut_ports():
     table = elements(fixture.harness(14, vdd=3.6))
     assert table["xdut"] == [
-        "xdut", "vdd", "0", "trim4", "trim3", "trim2", "trim1", "trim0",
+        "xdut", "vdd", "0", "pd", "rng1", "rng0", "trim4", "trim3", "trim2", "trim1", "trim0",
         "out0", "out1", "out2", "out3", "bg", "toprailbias"]
+
+
+# Range and power-down pins
+
+def test_nominal_range_is_01():
+    table = elements(fixture.harness(14, vdd=3.6))
+    assert table["vrng1"] == ["Vrng1", "prng1", "0", "0"]
+    assert table["vrng0"] == ["Vrng0", "prng0", "0", "3.6"]
+    assert table["rrng1"] == ["Rrng1", "prng1", "rng1", "1k"]
+    assert table["rrng0"] == ["Rrng0", "prng0", "rng0", "1k"]
+
+
+@pytest.mark.parametrize("code, rng1, rng0", [(0, "0", "0"), (2, "5.5", "0"), (3, "5.5", "5.5")])
+def test_range_levels(code, rng1, rng0):
+    table = elements(fixture.harness(14, vdd=5.5, range_code=code))
+    assert table["vrng1"][3] == rng1
+    assert table["vrng0"][3] == rng0
+
+
+def test_range_follows_ramp():
+    table = elements(fixture.harness(14, vdd=2.7, ramp_us=10, range_code=2))
+    assert " ".join(table["vrng1"][3:]) == fixture.rail_source(2.7, 10)
+    assert table["vrng0"][3] == "0"
+
+
+@pytest.mark.parametrize("code", [-1, 4, 1.0])
+def test_range_code_out_of_range(code):
+    with pytest.raises(ValueError):
+        fixture.harness(14, vdd=3.6, range_code=code)
+
+
+def test_power_down_held_low_through_1k():
+    table = elements(fixture.harness(14, vdd=3.6))
+    assert table["vpd"] == ["Vpd", "ppd", "0", "0"]
+    assert table["rpd"] == ["Rpd", "ppd", "pd", "1k"]
+
+
+def test_power_down_drive_and_open():
+    table = elements(fixture.harness(14, vdd=3.6, pd="PWL(0 3.6 20u 3.6 20.01u 0)"))
+    assert " ".join(table["vpd"][3:]) == "PWL(0 3.6 20u 3.6 20.01u 0)"
+    table = elements(fixture.harness(14, vdd=3.6, pd=None))
+    assert "vpd" not in table and "rpd" not in table
 
 
 def test_output_loads():

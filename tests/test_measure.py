@@ -342,3 +342,105 @@ def test_sweep_span_rejects_a_sweep_short_at_either_end(scale):
 def test_sweep_span_rejects_garbled_input():
     with pytest.raises(MeasureError):
         sweep_span(np.array([2.7, np.nan, 5.5]), 2.7, 5.5)
+
+
+# Transient windows
+
+from toprailbias.measure import (  # noqa: E402
+    crossing_after, settle_after, shares_while_high, time_low_while_valid)
+
+
+def pulse_record():
+    """bg high from 2 to 6 s; out0 dips to 0.5 at 3 s, out1 peaks at 1.3 at 5 s."""
+    time = np.arange(0.0, 10.5, 0.5)
+    bg = np.where((time >= 2) & (time <= 6), 3.0, 0.0)
+    out0 = np.full(time.size, 2.0)
+    out0[time == 3] = 1.0
+    out1 = np.full(time.size, 4.0)
+    out1[time == 5] = 5.2
+    return time, [out0, out1], [2.0, 4.0], bg
+
+
+def test_shares_while_high_known():
+    time, outputs, finals, bg = pulse_record()
+    least, greatest = shares_while_high(time, outputs, finals, bg, 1.5, 0.0)
+    assert least == pytest.approx(0.5)
+    assert greatest == pytest.approx(1.3)
+
+
+def test_shares_while_high_either_order():
+    time, outputs, finals, bg = pulse_record()
+    swapped = shares_while_high(time, outputs[::-1], finals[::-1], bg, 1.5, 0.0)
+    assert swapped == pytest.approx((0.5, 1.3))
+
+
+def test_shares_while_high_window_and_low_bg():
+    time, outputs, finals, bg = pulse_record()
+    assert shares_while_high(time, outputs, finals, bg, 1.5, 3.5, 10.0) == pytest.approx((1.0, 1.3))
+    assert shares_while_high(time, outputs, finals, bg, 1.5, 7.0, 10.0) == (None, None)
+
+
+@pytest.mark.parametrize("finals", [[2.0], [2.0, 0.0], [2.0, NAN]])
+def test_shares_while_high_bad_finals(finals):
+    time, outputs, _, bg = pulse_record()
+    with pytest.raises(MeasureError):
+        shares_while_high(time, outputs, finals, bg, 1.5, 0.0)
+
+
+def test_shares_while_high_window_outside_record():
+    time, outputs, finals, bg = pulse_record()
+    with pytest.raises(MeasureError):
+        shares_while_high(time, outputs, finals, bg, 1.5, 5.0, 20.0)
+
+
+def test_crossing_after_rise_and_fall():
+    time = np.linspace(0.0, 10.0, 11)
+    signal = np.array([0, 0, 4, 4, 4, 0, 0, 4, 4, 4, 4], dtype=float)
+    assert crossing_after(time, signal, 2.0, 0.0) == pytest.approx(1.5)
+    assert crossing_after(time, signal, 2.0, 3.0, falling=True) == pytest.approx(4.5)
+    assert crossing_after(time, signal, 2.0, 5.0) == pytest.approx(6.5)
+    assert crossing_after(time, signal, 2.0, 8.0) == pytest.approx(8.0)
+    assert crossing_after(time, signal, 2.0, 8.0, falling=True) is None
+
+
+def test_crossing_after_past_the_record():
+    with pytest.raises(MeasureError):
+        crossing_after([0.0, 1.0, 2.0], [0.0, 1.0, 2.0], 1.0, 5.0)
+
+
+def test_settle_after_exponential():
+    time, signal = exponential()
+    delayed = np.concatenate((np.zeros(500), signal[:-500]))
+    start = time[500]
+    assert settle_after(time, delayed, 4.5e-6, start, time[-1]) == pytest.approx(
+        1e-6 * math.log(10.0), rel=1e-3)
+
+
+def test_settle_after_never_or_at_once():
+    time = np.linspace(0.0, 4.0, 5)
+    assert settle_after(time, [0, 0, 0, 0, 0.5], 1.0, 0.0, 4.0) is None
+    assert settle_after(time, [2, 2, 2, 2, 2], 1.0, 1.0, 4.0) == 0.0
+
+
+def test_time_low_while_valid_known():
+    time = np.arange(0.0, 11.0, 1.0)
+    bg = np.array([0, 0, 0, 3, 3, 0, 0, 3, 3, 3, 3], dtype=float)
+    out = np.array([0.0, 0.5, 1.0, 1.0, 1.0, 1.05, 1.5, 1.0, 1.0, 1.0, 1.0])
+    # Valid and low at 2 and 5 only; 0, 1 and 6 are out of the band
+    assert time_low_while_valid(time, [out], [1.0], bg, 1.5, 0.1, 0.0) == pytest.approx(2.0)
+    assert time_low_while_valid(time, [out], [1.0], bg, 1.5, 0.1, 3.0) == pytest.approx(1.0)
+
+
+def test_time_low_while_valid_needs_every_output():
+    time = np.arange(0.0, 5.0, 1.0)
+    bg = np.zeros(5)
+    good, bad = np.ones(5), np.array([1.0, 1.0, 0.5, 1.0, 1.0])
+    assert time_low_while_valid(time, [good, bad], [1.0, 1.0], bg, 1.5, 0.1, 0.0) == pytest.approx(3.0)
+    assert time_low_while_valid(time, [bad, good], [1.0, 1.0], bg, 1.5, 0.1, 0.0) == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("band", [0.0, 1.0, NAN])
+def test_time_low_while_valid_bad_band(band):
+    time = np.arange(0.0, 5.0, 1.0)
+    with pytest.raises(MeasureError):
+        time_low_while_valid(time, [np.ones(5)], [1.0], np.zeros(5), 1.5, band, 0.0)

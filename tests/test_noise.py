@@ -1,6 +1,8 @@
 """Noise measurement and model tests."""
 
+import ast
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -321,3 +323,39 @@ def test_model_error_either_side(model_level):
     assert figures["out0_density_1khz_pa"] == pytest.approx(1.0, rel=1e-9)
     assert figures["switch_terms_pa"] == pytest.approx(-1e-13 * 1e12, rel=1e-9)
     assert figures["switch_bound_pa"] == pytest.approx(2e-13 * 1e12, rel=1e-9)
+
+
+def test_compose_scales_and_bounds():
+    values = {"is_a": 5e-6, "itrim_a": 4.9e-6, "gds_xsin": 1e-3, "gds_xmin": 2e-8,
+              "gds_xsfix": 1e-3, "gds_xmfix": 1e-8}
+    for bit in (1, 2, 3):
+        values[f"gds_xs{bit}"] = 1e-3
+        values[f"gds_xm{bit}"] = 1e-9
+    core, trim, legs = np.array([4.0]), np.array([1.0]), np.array([0.5])
+    result = {"code": 14, "core": core, "trim": trim, "legs": legs,
+              "itrim_a": 5e-6 * 42 / 43 * 1.01, "out0_a": 4.9e-6 * 0.98,
+              "outputs": {0: {"values": values}}}
+    model.compose(result, 27.0)
+    assert result["trim_scale"] == pytest.approx(1.01, rel=1e-9)
+    assert result["legs_scale"] == pytest.approx(0.98, rel=1e-9)
+    g_trim, g_legs = 42 / 43 * 1.01, 0.98
+    assert result["model"] == pytest.approx([(g_trim * g_legs) ** 2 * 4 + g_legs ** 2 + 0.5])
+    assert set(result["bounds"]) == {"xsin", "xsfix", "xs1", "xs2", "xs3"}
+    assert result["bounds"]["xsin"] > result["bounds"]["xsfix"]
+
+
+def test_compose_needs_a_measured_result():
+    with pytest.raises(KeyError):
+        model.compose({"code": 14, "outputs": {0: {"values": {}}}}, 27.0)
+
+
+def test_harness_package_imports_nothing_from_model():
+    package = Path(noise.__file__).parent
+    for path in package.glob("*.py"):
+        for node in ast.walk(ast.parse(path.read_text())):
+            names = []
+            if isinstance(node, ast.Import):
+                names = [alias.name for alias in node.names]
+            elif isinstance(node, ast.ImportFrom):
+                names = [node.module or ""]
+            assert not any(name == "model" or name.startswith("model.") for name in names), path

@@ -14,6 +14,7 @@ TRIM_PINS = ("trim4", "trim3", "trim2", "trim1", "trim0")
 RANGE_PINS = ("rng1", "rng0")
 NOMINAL_RANGE = 1
 TEMPERATURES = (-40, 125, 5)
+SUPPLY = (2.7, 5.5, 0.05)
 RAMP_US = 10
 STOP_US = 60
 
@@ -49,12 +50,19 @@ def rail_source(vdd=None, ramp_us=None):
     return f"PWL(0 0 {_number(ramp_us)}u {level})"
 
 
-def harness(code, vdd=None, ramp_us=None, range_code=NOMINAL_RANGE, pd="0"):
+def harness(code, vdd=None, ramp_us=None, range_code=NOMINAL_RANGE, pd="0", follow_rail=False):
     """Supply, pin drive, loads and bias-good inverter around xdut.
 
-    pd is the source value of the pd drive, or None to leave the pin open.
+    pd is the source value of the pd drive, or None to leave the pin open. With follow_rail
+    the set pins follow vin through a unity VCVS, so they track a DC sweep of Vrail.
     """
     rail = rail_source(vdd, ramp_us)
+
+    def drive(name, node, level):
+        if not level:
+            return f"V{name} {node} 0 0"
+        return f"E{name} {node} 0 vin 0 1" if follow_rail else f"V{name} {node} 0 {rail}"
+
     lines = [
         "* Rail through its source resistance",
         f"Vrail vin 0 {rail}",
@@ -67,12 +75,12 @@ def harness(code, vdd=None, ramp_us=None, range_code=NOMINAL_RANGE, pd="0"):
     ]
     for pin, level in zip(TRIM_PINS, bits(code)):
         index = pin[-1]
-        lines.append(f"Vtrim{index} pin{index} 0 {rail if level else '0'}")
+        lines.append(drive(f"trim{index}", f"pin{index}", level))
         lines.append(f"Rtrim{index} pin{index} {pin} 1k")
 
     lines += ["", f"* Range code {range_code}"]
     for pin, level in zip(RANGE_PINS, bits(range_code, len(RANGE_PINS))):
-        lines.append(f"V{pin} p{pin} 0 {rail if level else '0'}")
+        lines.append(drive(pin, f"p{pin}", level))
         lines.append(f"R{pin} p{pin} {pin} 1k")
 
     if pd is None:
@@ -117,17 +125,17 @@ def _saves():
     return "save " + " ".join(f"i(vmeas{index})" for index in range(len(OUTPUTS)))
 
 
-def operating_deck(header, netlist, code, vdd, temp=None):
+def operating_deck(header, netlist, code, vdd, temp=None, range_code=NOMINAL_RANGE):
     """Operating point that prints out0_ua..out3_ua and idd_ua."""
     control = [_saves() + " i(vrail)", "op"] + _currents() + [
         "let idd_ua = -i(vrail)*1e6",
         f"print {' '.join(CURRENTS)} idd_ua",
     ]
-    return deck_text(f"toprailbias operating point, code {code}", header, netlist, temp,
-                 harness(code, vdd), control)
+    return deck_text(f"toprailbias operating point, code {code}, range {range_code}", header,
+                     netlist, temp, harness(code, vdd, range_code=range_code), control)
 
 
-def temperature_deck(header, netlist, code, vdd, data="temperature.txt"):
+def temperature_deck(header, netlist, code, vdd, data="temperature.txt", range_code=NOMINAL_RANGE):
     """Temperature sweep that writes out0_ua..out3_ua to data."""
     start, stop, step = TEMPERATURES
     control = [
@@ -136,8 +144,21 @@ def temperature_deck(header, netlist, code, vdd, data="temperature.txt"):
         _saves(),
         f"dc temp {start} {stop} {step}",
     ] + _currents() + [f"wrdata {data} {' '.join(CURRENTS)}"]
-    return deck_text(f"toprailbias temperature sweep, code {code}", header, netlist, None,
-                 harness(code, vdd), control)
+    return deck_text(f"toprailbias temperature sweep, code {code}, range {range_code}", header,
+                     netlist, None, harness(code, vdd, range_code=range_code), control)
+
+
+def supply_deck(header, netlist, code, temp, range_code=NOMINAL_RANGE, data="supply.txt"):
+    """Rail sweep from 2.7 to 5.5 V that writes out0_ua..out3_ua to data."""
+    low, high, step = SUPPLY
+    control = [
+        "set wr_singlescale",
+        "set wr_vecnames",
+        _saves(),
+        f"dc vrail {low} {high} {step}",
+    ] + _currents() + [f"wrdata {data} {' '.join(CURRENTS)}"]
+    return deck_text(f"toprailbias rail sweep, code {code}, range {range_code}", header, netlist,
+                     temp, harness(code, low, range_code=range_code, follow_rail=True), control)
 
 
 def transient_deck(header, netlist, code, vdd, temp=None, ramp_us=RAMP_US, stop_us=STOP_US,

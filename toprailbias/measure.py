@@ -209,3 +209,105 @@ def worst(figures, key=abs):
         if chosen is None or score > chosen[0]:
             chosen = (score, figure)
     return chosen[1]
+
+
+# Windows of a transient
+
+def _window(time, start, stop):
+    start = _number(start, "start")
+    stop = time[-1] if stop is None else _number(stop, "stop")
+    if stop <= start:
+        raise MeasureError(f"window from {start:.4g} s to {stop:.4g} s is empty")
+    if start < time[0] or stop > time[-1] * (1 + 1e-9):
+        raise MeasureError(f"window from {start:.4g} s to {stop:.4g} s leaves the record "
+                           f"({time[0]:.4g} s to {time[-1]:.4g} s)")
+    return (time >= start) & (time <= stop)
+
+
+def _shares(time, outputs, finals):
+    """Each output over its final value, one row a sample."""
+    if outputs is None or finals is None:
+        raise MeasureError("outputs and finals are required")
+    if len(outputs) == 0:
+        raise MeasureError("no outputs given")
+    if len(outputs) != len(finals):
+        raise MeasureError(f"{len(outputs)} outputs but {len(finals)} final values")
+    rows = []
+    for number, (output, final) in enumerate(zip(outputs, finals)):
+        _, output = _waveform(time, output, f"output {number}")
+        final = _number(final, f"final value of output {number}")
+        if final <= 0:
+            raise MeasureError(f"final value {final:.4g} of output {number} must be positive")
+        rows.append(output / final)
+    return np.array(rows)
+
+
+def shares_while_high(time, outputs, finals, bg, threshold, start, stop=None):
+    """Least and greatest output share of its final value at the samples where bg is high.
+
+    Only samples from start to stop count. Returns (None, None) when bg is never high there.
+    """
+    time, bg = _waveform(time, bg, "bg")
+    threshold = _number(threshold, "threshold")
+    inside = _window(time, start, stop) & (bg >= threshold)
+    shares = _shares(time, outputs, finals)
+    if not inside.any():
+        return None, None
+    chosen = shares[:, inside]
+    return float(chosen.min()), float(chosen.max())
+
+
+def crossing_after(time, signal, level, after, falling=False):
+    """Time of the first crossing through level after a given time, or None if there is none."""
+    time, signal = _waveform(time, signal)
+    level, after = _number(level, "level"), _number(after, "after")
+    index = np.flatnonzero(time >= after)
+    if index.size < 2:
+        raise MeasureError(f"record ends at {time[-1]:.4g} s, before {after:.4g} s")
+    first = index[0]
+    part = -signal[first:] if falling else signal[first:]
+    target = -level if falling else level
+    if part[0] >= target:
+        return float(time[first])
+    edges = _rising_edges(part, target)
+    if edges.size == 0:
+        return None
+    fraction = (target - part[edges[0]]) / (part[edges[0] + 1] - part[edges[0]])
+    lower = time[first + edges[0]]
+    return float(lower + fraction * (time[first + edges[0] + 1] - lower))
+
+
+def settle_after(time, signal, level, start, stop):
+    """Time from start until the signal is at or above level and stays there up to stop.
+
+    Returns None when the signal is below level at stop.
+    """
+    time, signal = _waveform(time, signal)
+    level = _number(level, "level")
+    inside = _window(time, start, stop)
+    part_time, part = time[inside], signal[inside]
+    if part[-1] < level:
+        return None
+    below = np.flatnonzero(part < level)
+    if below.size == 0:
+        return 0.0
+    last = below[-1]
+    fraction = (level - part[last]) / (part[last + 1] - part[last])
+    crossing = part_time[last] + fraction * (part_time[last + 1] - part_time[last])
+    return float(crossing - _number(start, "start"))
+
+
+def time_low_while_valid(time, outputs, finals, bg, threshold, band, start, stop=None):
+    """Time that bg is low while every output is within band of its final value.
+
+    Each interval between samples counts by the state at its start.
+    """
+    time, bg = _waveform(time, bg, "bg")
+    threshold, band = _number(threshold, "threshold"), _number(band, "band")
+    if not 0 < band < 1:
+        raise MeasureError(f"band {band:.4g} must lie in (0, 1)")
+    inside = _window(time, start, stop)
+    shares = _shares(time, outputs, finals)
+    valid = np.all(np.abs(shares - 1) <= band, axis=0)
+    counted = (inside & valid & (bg < threshold))[:-1] & inside[1:]
+    return float(np.sum(np.diff(time)[counted]))

@@ -6,7 +6,6 @@ import re
 
 import numpy as np
 
-from model import noise as noise_model
 from toprailbias import fixture, ngspice
 from toprailbias.trim import bits
 
@@ -292,17 +291,18 @@ def core_deck(header, netlist, code, vdd, itrim_v, sense_v):
         "* Rail",
         f"Vrail vin 0 DC {vdd:.6g} AC 1",
         "Rrail vin vdd 10",
-        "xcore vdd 0 is knee refa hdrm core",
+        "Vpd pd 0 0",
+        "xcore vdd 0 pd pdb is knee refa hdrm core",
         "",
         "* Trim mirror as the load of is, its output held",
         "Vmeas is is_trim 0",
         "Hsense probe 0 Vmeas 1",
-        "xtrim vdd 0 is_trim itrim " + " ".join(TRIM_PINS) + " trim_mirror",
+        "xtrim vdd 0 pd pdb is_trim itrim " + " ".join(TRIM_PINS) + " trim_mirror",
         f"Vitrim itrim 0 {itrim_v:.9g}",
         *pin_sources(code, vdd),
         "",
         "* Bias-good as the load of refa, knee and hdrm, its sense input held",
-        "xbiasgood vdd 0 refa knee hdrm sense bg biasgood",
+        "xbiasgood vdd 0 pd pdb refa knee hdrm sense bg biasgood",
         f"Vsense sense 0 {sense_v:.9g}",
         "Xbgn bgn bg 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58",
         "Xbgp bgn bg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58",
@@ -321,7 +321,7 @@ def trim_deck(header, netlist, code, vdd, is_a, itrim_v):
         "",
         "* Noiseless input current, output held",
         f"Iis 0 is DC {is_a:.9g}",
-        "xtrim vdd 0 is itrim " + " ".join(TRIM_PINS) + " trim_mirror",
+        "xtrim vdd 0 0 vdd is itrim " + " ".join(TRIM_PINS) + " trim_mirror",
         "Vmeas hold itrim 0",
         "Hsense probe 0 Vmeas 1",
         f"Vhold hold 0 {itrim_v:.9g}",
@@ -340,7 +340,7 @@ def legs_deck(header, netlist, vdd, itrim_a, sense_v):
         "Rrail vin vdd 10",
         "",
         "* Noiseless sink on itrim, sense held",
-        "xlegs vdd 0 itrim out0 out1 out2 out3 sense output_legs",
+        "xlegs vdd 0 0 vdd 0 vdd itrim out0 out1 out2 out3 sense output_legs",
         f"Isink itrim 0 DC {itrim_a:.9g}",
         f"Vsense sense 0 {sense_v:.9g}",
         "",
@@ -408,22 +408,11 @@ def block(deck, folder, name):
     return frequency, clean, current
 
 
-def switch_bounds(values, code, temp):
-    """Bound of each fully-on switch at out0 over the band (A^2), from the operating point."""
-    bounds = {}
-    for switch in switch_names(code):
-        below = {**ALWAYS_ON, **SEGMENTS}[switch]
-        gain = noise_model.LEGS_GAIN
-        if switch == "xsin":
-            gain *= noise_model.trim_gain(code)
-        density = noise_model.switch_bound(1 / values[f"gds_{switch}"], values[f"gds_{below}"],
-                                           gain, temp)
-        bounds[switch] = density * (BAND[1] - BAND[0])
-    return bounds
-
-
 def measure(header, netlist, folder, vdd, temp, code=UNTRIMMED, outputs=range(4)):
-    """Every noise run at one corner: the outputs, the blocks and the model of out0."""
+    """Every noise run at one corner: the outputs and the blocks at out0's operating point.
+
+    The model's composition of the blocks is added by model.noise.compose.
+    """
     folder = Path(folder)
     results = {}
     for output in outputs:
@@ -456,13 +445,8 @@ def measure(header, netlist, folder, vdd, temp, code=UNTRIMMED, outputs=range(4)
             raise NoiseError(f"block run gives {name} {block_a * 1e6:.4f} uA, the whole circuit "
                              f"{whole_a * 1e6:.4f} uA")
 
-    # Compose the model
-    trim_scale = itrim_a / values["is_a"] / noise_model.trim_gain(code)
-    legs_scale = out0_a / values["itrim_a"] / noise_model.LEGS_GAIN
-    model = noise_model.output_density(core, trim, legs, code, trim_scale, legs_scale)
     return {"outputs": results, "frequency": frequency, "core": core, "trim": trim, "legs": legs,
-            "model": model, "trim_scale": trim_scale, "legs_scale": legs_scale,
-            "bounds": switch_bounds(values, code, temp), "code": code}
+            "itrim_a": itrim_a, "out0_a": out0_a, "code": code}
 
 
 def write_table(result, path):

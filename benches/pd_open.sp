@@ -1,0 +1,12 @@
+toprailbias start-up from a 10 us rail ramp with pd left open
+.include circuits/toprailbias.spice
+Vrail vin 0 PWL(0 0 10u {vdd})
+.include benches/harness.inc
+.include benches/range01.inc
+
+.control
+save i(vmeas0) i(vmeas1) i(vmeas2) i(vmeas3) v(bg) i(vrail) v(vdd)
+tran 10n 40u
+wrdata startup.txt i(vmeas0) i(vmeas1) i(vmeas2) i(vmeas3) v(bg) i(vrail) v(vdd)
+.endc
+.end

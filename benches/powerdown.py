@@ -1,0 +1,79 @@
+#!/usr/bin/env python3
+"""Power-down figures from the pd transient."""
+
+from pathlib import Path
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from toprailbias import measure, ngspice, post  # noqa: E402
+
+US = 1e-6
+
+# pd edges of benches/powerdown.sp, at the middle of each 10 ns edge
+WAKES = ((15.005, 50.0), (51.005, 85.0))
+SHUTDOWNS = ((50.005, 51.0), (85.005, 100.0))
+SETTLED_US = 5
+IDLE = (95.0, 100.0)
+
+
+def wake(time, outputs, margin, start, stop):
+    """t90, bg time, least and greatest share while bg is high, for one wake-up."""
+    finals = [measure.window_mean(time[time <= stop * US], output[time <= stop * US],
+                                  (stop - SETTLED_US) * US) for output in outputs]
+    window = stop - start
+    settles = [measure.settle_after(time, output, 0.9 * final, start * US, stop * US)
+               for output, final in zip(outputs, finals)]
+    t90 = max(window if value is None else value / US for value in settles)
+    rise = measure.crossing_after(time, margin, 0.0, start * US)
+    tbg = window if rise is None or rise > stop * US else rise / US - start
+    least, greatest = measure.shares_while_high(time, outputs, finals, margin, 0.0, start * US,
+                                                stop * US)
+    return t90, tbg, 0.0 if least is None else least, 0.0 if greatest is None else greatest, finals
+
+
+def shutdown(time, outputs, finals, margin, start, stop):
+    """bg fall time after pd rises, and how long before any output leaves 80% it fell."""
+    fall = measure.crossing_after(time, margin, 0.0, start * US, falling=True)
+    tbg = stop - start if fall is None or fall > stop * US else fall / US - start
+    drops = [measure.crossing_after(time, output, 0.8 * final, start * US, falling=True)
+             for output, final in zip(outputs, finals)]
+    drops = [drop / US - start for drop in drops if drop is not None and drop <= stop * US]
+    first_drop = min(drops) if drops else stop - start
+    return tbg, first_drop - tbg
+
+
+def figures(folder):
+    time, *columns = ngspice.read_table(folder / "powerdown.txt")
+    if len(columns) != 8:
+        raise measure.MeasureError(f"powerdown.txt holds {len(columns)} vectors, expected 8")
+    outputs = [column * 1e6 for column in columns[:4]]
+    bg, rail_current, rail = columns[4], columns[5], columns[6]
+    if time[-1] < IDLE[1] * US * (1 - 1e-6):
+        raise measure.MeasureError(f"run ends at {time[-1] / US:.4g} us, before {IDLE[1]:g} us")
+    margin = bg - rail / 2
+
+    # Wake twice, after a long power-down and after a 1 us pulse
+    results = [wake(time, outputs, margin, start, stop) for start, stop in WAKES]
+    finals = results[0][4]
+
+    # Shut down after the pulse edge and for good
+    downs = [shutdown(time, outputs, finals, margin, start, stop) for start, stop in SHUTDOWNS]
+
+    # Idle current and output leakage at the end
+    idle = measure.window_mean(time, rail_current, IDLE[0] * US)
+    inside = time >= IDLE[0] * US
+    leakage = [float(np.max(np.abs(output[inside]))) * 1e3 for output in outputs]
+    return ([("wake_t90_us", max(result[0] for result in results)),
+             ("wake_tbg_us", max(result[1] for result in results)),
+             ("wake_bg_level", min(result[2] for result in results)),
+             ("bg_over", max(result[3] for result in results)),
+             ("shutdown_tbg_us", max(down[0] for down in downs)),
+             ("shutdown_lead_us", min(down[1] for down in downs)),
+             ("idle_na", -idle * 1e9)]
+            + [("out_na", value) for value in leakage])
+
+
+if __name__ == "__main__":
+    post.main("powerdown", figures)

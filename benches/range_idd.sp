@@ -1,0 +1,13 @@
+toprailbias supply current at range 11 after a 10 us rail ramp
+.include circuits/toprailbias.spice
+Vrail vin 0 PWL(0 0 10u {vdd})
+.include benches/harness.inc
+.include benches/range11.inc
+.include benches/pd_low.inc
+
+.control
+save i(vmeas0) i(vmeas1) i(vmeas2) i(vmeas3) v(bg) i(vrail) v(vdd)
+tran 10n 40u
+wrdata startup.txt i(vmeas0) i(vmeas1) i(vmeas2) i(vmeas3) v(bg) i(vrail) v(vdd)
+.endc
+.end
