@@ -120,3 +120,212 @@ def test_core_supply_rejects_a_short_sweep(tmp_path):
 def test_core_supply_rejects_a_missing_record(tmp_path):
     with pytest.raises(OSError):
         load("core_supply").figures(tmp_path)
+
+
+# Power-down
+
+US = 1e-6
+
+
+def waveform(time, points):
+    """Piecewise-linear waveform through (us, value) points."""
+    xs, ys = zip(*points)
+    return np.interp(time, np.array(xs) * US, ys)
+
+
+def powerdown_record(tmp_path, slow_output=None, lead=0.015):
+    time = np.arange(0, 100.0005, 0.001) * US
+    on = [(0, 0), (15.005, 0), (17.005, 5e-6), (50.005, 5e-6), (50.105, 0), (51.005, 0),
+          (53.005, 5e-6), (85.005, 5e-6), (85.105, 0), (100, 0.5e-9)]
+    slow = [(0, 0), (15.005, 0), (19.005, 5e-6), (50.005, 5e-6), (50.105, 0), (51.005, 0),
+            (53.005, 5e-6), (85.005, 5e-6), (85.105, 0), (100, -0.7e-9)]
+    outputs = [waveform(time, slow if index == slow_output else on) for index in range(4)]
+    rail = np.where(time < 10 * US, time / (10 * US) * 3.6, 3.6)
+    bg = waveform(time, [(0, 0), (18, 0), (18.001, 3.6), (50.02, 3.6), (50.021, 0), (54, 0),
+                         (54.001, 3.6), (85.025 - lead, 3.6), (85.026 - lead, 0), (100, 0)])
+    rail_current = np.where(time < 85.2 * US, -70e-6, -50e-9)
+    pd = np.zeros_like(time)
+    write_pairs(tmp_path / "powerdown.txt", time, *outputs, bg, rail_current, rail, pd)
+
+
+def test_powerdown_known_answers(tmp_path):
+    powerdown_record(tmp_path)
+    figures = load("powerdown").figures(tmp_path)
+    values = dict(figures)
+    assert values["wake_t90_us"] == pytest.approx(1.8, abs=2e-3)
+    assert values["wake_tbg_us"] == pytest.approx(2.995, abs=2e-3)
+    assert values["wake_bg_level"] == pytest.approx(1.0, abs=1e-6)
+    assert values["bg_over"] == pytest.approx(1.0, abs=1e-6)
+    assert values["shutdown_tbg_us"] == pytest.approx(50.0205 - 50.005, abs=2e-3)
+    assert values["shutdown_lead_us"] == pytest.approx(0.005, abs=2e-3)
+    assert values["idle_na"] == pytest.approx(50.0, rel=1e-6)
+    leakage = [value for name, value in figures if name == "out_na"]
+    assert leakage == pytest.approx([0.5] * 4, abs=1e-6)
+
+
+@pytest.mark.parametrize("slow_output", [0, 3])
+def test_powerdown_takes_the_slowest_output(tmp_path, slow_output):
+    powerdown_record(tmp_path, slow_output)
+    figures = load("powerdown").figures(tmp_path)
+    assert dict(figures)["wake_t90_us"] == pytest.approx(4.0 * 0.9, abs=2e-3)
+    leakage = [value for name, value in figures if name == "out_na"]
+    assert leakage[slow_output] == pytest.approx(0.7, abs=1e-6)
+
+
+def test_powerdown_late_bg_fall_gives_a_negative_lead(tmp_path):
+    powerdown_record(tmp_path, lead=-0.03)
+    values = dict(load("powerdown").figures(tmp_path))
+    assert values["shutdown_lead_us"] < 0
+
+
+def test_powerdown_rejects_a_short_record(tmp_path):
+    time = np.linspace(0, 50 * US, 501)
+    flat = np.zeros_like(time)
+    write_pairs(tmp_path / "powerdown.txt", time, *[flat] * 8)
+    with pytest.raises(MeasureError):
+        load("powerdown").figures(tmp_path)
+
+
+def test_powerdown_rejects_a_missing_record(tmp_path):
+    with pytest.raises(OSError):
+        load("powerdown").figures(tmp_path)
+
+
+# Dips and steps
+
+def dip_record(tmp_path, bg_points, out_points):
+    time = np.arange(0, 120.0005, 0.01) * US
+    rail = waveform(time, [(0, 0), (10, 2.7), (40, 2.7), (40.1, 1.6), (50.1, 1.6), (50.2, 2.7),
+                           (80, 2.7), (80.1, 1.2), (90.1, 1.2), (90.2, 2.7), (120, 2.7)])
+    output = waveform(time, out_points)
+    bg = waveform(time, bg_points)
+    write_pairs(tmp_path / "dip.txt", time, output, output, output * 1.0, output, bg, rail)
+
+
+DIP_OUTPUT = [(0, 0), (8, 5e-6), (40, 5e-6), (41, 3e-6), (50.2, 3e-6), (51, 6.5e-6), (52, 5e-6),
+              (80, 5e-6), (81, 1e-6), (90.2, 1e-6), (91, 5e-6), (120, 5e-6)]
+
+
+def test_dip_known_answers(tmp_path):
+    # bg falls 0.1 us into each dip and comes back 3 us after the rail returns
+    bg = [(0, 0), (9, 0), (9.01, 2.7), (40.1, 2.7), (40.11, 0), (53.2, 0), (53.21, 2.7),
+          (80.1, 2.7), (80.11, 0), (93.2, 0), (93.21, 2.7), (120, 2.7)]
+    dip_record(tmp_path, bg, DIP_OUTPUT)
+    values = dict(load("dip").figures(tmp_path))
+    # The second dip falls faster, so out0 is at 4.6 uA when bg falls at 80.1 us
+    assert values["dip_bg_level"] == pytest.approx(0.92, abs=2e-3)
+    assert values["dip_tbg_us"] == pytest.approx(3.0, abs=0.02)
+    assert values["bg_over"] == pytest.approx(1.0, abs=1e-6)
+    assert values["dip12_least"] == pytest.approx(0.2, abs=1e-6)
+
+
+def test_dip_bg_held_high_sees_the_collapse_and_overshoot(tmp_path):
+    bg = [(0, 0), (9, 0), (9.01, 2.7), (120, 2.7)]
+    dip_record(tmp_path, bg, DIP_OUTPUT)
+    values = dict(load("dip").figures(tmp_path))
+    assert values["dip_bg_level"] == pytest.approx(0.2, abs=1e-6)
+    assert values["bg_over"] == pytest.approx(1.3, abs=1e-6)
+    assert values["dip_tbg_us"] == 0.0
+
+
+def test_dip_bg_that_never_returns(tmp_path):
+    bg = [(0, 0), (9, 0), (9.01, 2.7), (80.1, 2.7), (80.11, 0), (120, 0)]
+    dip_record(tmp_path, bg, DIP_OUTPUT)
+    values = dict(load("dip").figures(tmp_path))
+    assert values["dip_tbg_us"] == pytest.approx(120 - 90.2)
+
+
+def step_record(tmp_path, bg_points):
+    time = np.arange(0, 130.0005, 0.01) * US
+    rail = waveform(time, [(0, 0), (10, 5.5), (40, 5.5), (40.1, 2.7), (70, 2.7), (70.1, 3.6),
+                           (100, 3.6), (100.1, 2.7), (130, 2.7)])
+    output = waveform(time, [(0, 0), (8, 5e-6), (40.1, 5e-6), (40.3, 2e-6), (40.8, 5e-6),
+                             (130, 5e-6)])
+    write_pairs(tmp_path / "step.txt", time, output, output, output, output,
+                waveform(time, bg_points), rail)
+
+
+def test_step_counts_bg_low_while_outputs_valid(tmp_path):
+    # bg drops from 40.2 to 42 us; the outputs are back within 10% from 40.7 us
+    step_record(tmp_path, [(0, 0), (9, 0), (9.01, 5.5), (40.2, 2.7), (40.21, 0), (42, 0),
+                           (42.01, 2.7), (130, 2.7)])
+    values = dict(load("step").figures(tmp_path))
+    assert values["bg_low_us"] == pytest.approx(42.005 - 40.7, abs=0.03)
+    assert values["step_least"] == pytest.approx(0.4, abs=1e-6)
+
+
+def test_step_bg_high_throughout(tmp_path):
+    step_record(tmp_path, [(0, 0), (9, 0), (9.01, 5.5), (40, 5.5), (40.1, 2.7), (130, 2.7)])
+    assert dict(load("step").figures(tmp_path))["bg_low_us"] == 0.0
+
+
+def test_step_rejects_garbled_input(tmp_path):
+    (tmp_path / "step.txt").write_text("0 1 0 x\n")
+    with pytest.raises((ReadError, MeasureError)):
+        load("step").figures(tmp_path)
+
+
+# Pins and compliance
+
+def test_pins_open_error_either_side(tmp_path):
+    time = np.linspace(0, 40 * US, 4001)
+    base = np.clip(time / (6 * US), 0, 1) * 5e-6
+    bg = np.where(time >= 8 * US, 2.7, 0.0)
+    rail = np.full_like(time, 2.7)
+    for scale in (1.002, 0.998):
+        write_pairs(tmp_path / "pins_open.txt", time, base * scale, base, base, base, bg, rail,
+                    base, base, base, base)
+        values = load("pins_open").figures(tmp_path)
+        errors = [value for name, value in values if name == "open_error_pct"]
+        assert errors[0] == pytest.approx(0.2, rel=1e-3)
+        assert errors[1:] == pytest.approx([0, 0, 0], abs=1e-9)
+        assert dict(values)["tbg_us"] == pytest.approx(8.0, abs=0.02)
+
+
+def test_pulls_known_currents(tmp_path):
+    time = np.linspace(0, 20 * US, 201)
+    currents = [1.2e-6, -1.1e-6, -1.0e-6, -0.9e-6, 1.3e-6, 1.25e-6, -1.05e-6, 1.5e-6]
+    write_pairs(tmp_path / "pulls.txt", time, *[np.full_like(time, value) for value in currents])
+    values = load("pulls").figures(tmp_path)
+    pulls = [value for name, value in values if name == "pull_ua"]
+    assert pulls == pytest.approx([abs(value) * 1e6 for value in currents], rel=1e-9)
+    assert dict(values)["pull_least_ua"] == pytest.approx(0.9, rel=1e-9)
+
+
+def test_pulls_rejects_a_missing_pin(tmp_path):
+    time = np.linspace(0, 20 * US, 201)
+    write_pairs(tmp_path / "pulls.txt", time, *[np.full_like(time, 1e-6)] * 7)
+    with pytest.raises(MeasureError):
+        load("pulls").figures(tmp_path)
+
+
+def test_compliance_error_either_side(tmp_path):
+    time = np.linspace(0, 40 * US, 401)
+    loaded = [np.full_like(time, 10e-6)] * 4
+    for held in (9.9e-6, 10.1e-6):
+        write_pairs(tmp_path / "compliance.txt", time, *loaded, np.full_like(time, held),
+                    *[np.full_like(time, 10e-6)] * 3)
+        errors = [value for name, value in load("compliance").figures(tmp_path)
+                  if name == "error_pct"]
+        assert errors == pytest.approx([1.0, 0, 0, 0], abs=1e-9)
+
+
+def test_compliance_rejects_a_dead_output(tmp_path):
+    time = np.linspace(0, 40 * US, 401)
+    write_pairs(tmp_path / "compliance.txt", time, *[np.zeros_like(time)] * 8)
+    with pytest.raises(MeasureError):
+        load("compliance").figures(tmp_path)
+
+
+# Range
+
+def test_range_worst_picks_the_largest_in_either_order():
+    worst = load("range").worst
+    assert worst({0: 1.0, 2: 3.5, 3: 2.0}) == (2, 3.5)
+    assert worst({3: 2.0, 2: 3.5, 0: 1.0}) == (2, 3.5)
+    assert worst({1: 2.0, 0: 2.0}) == (0, 2.0)
+
+
+def test_range_nominals():
+    nominal = load("range").nominal_ua
+    assert [nominal(code) for code in range(4)] == [2.5, 5.0, 7.5, 10.0]
