@@ -5,6 +5,7 @@ VENV := .venv
 BIN := $(abspath $(VENV))/bin
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUN := PATH=$(BIN):$$PATH
+RESULTS_MINUTES := 4
 
 .PHONY: results test pytest signoff layout core-sweep crossings plots classic-shift resistor-noise records clean
 
@@ -18,10 +19,13 @@ $(VENV)/ready: requirements.txt
 layout: $(VENV)/ready
 	$(RUN) python layout/core.py build/layout/core.gds
 
-# Run the whole circuit and print its results table
+# Run every row of the whole circuit and print its results table
+# The planted faults are left to make test. The table is printed whatever the verdict, and a
+# failing verdict still fails the target.
 results: layout
-	$(RUN) signoff run signoff/toprailbias.toml || true
-	cat build/signoff/toprailbias/spec/table.md
+	@echo "results: signoff run --only lock,spec on signoff/toprailbias.toml, every row at tt, slow_cold and fast_hot with the mismatch samples, on the extracted core; about $(RESULTS_MINUTES) minutes on 8 cores"
+	@$(RUN) signoff run signoff/toprailbias.toml --only lock,spec; status=$$?; \
+	cat build/signoff/toprailbias/spec/table.md; exit $$status
 
 # Run the unit tests, then every sign-off configuration
 test: pytest signoff

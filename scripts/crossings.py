@@ -3,6 +3,7 @@
 
 from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
+import importlib.util
 from pathlib import Path
 import re
 import sys
@@ -16,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import core_sweep  # noqa: E402
 from toprailbias import fixture, measure, ngspice  # noqa: E402
-from toprailbias.trim import TrimRangeError, bits  # noqa: E402
+from toprailbias.trim import TrimRangeError  # noqa: E402
 
 RUN_DIR = ROOT / "build" / "crossings"
 CELLS = ("core", "trim_mirror", "output_legs", "biasgood", "toprailbias")
@@ -94,6 +95,19 @@ DIP_STEP_US = 0.02
 DIPS = ((1.6, 0.1), (1.2, 0.1), (1.6, 2.0))
 DIP_CASES = (("tt", ROOM), ("ff_low", 125), ("ss_high", -40))
 
+# Modes at the sheet extremes
+# Each bench deck's rail and pd waveforms and its control lines are run at every range
+MODE_BENCHES = ("dip", "step", "powerdown")
+MODE_CASES = (("ss_low", -40), ("ss_low", 125), ("ff_high", -40), ("ff_high", 125))
+MODE_RANGES = (0, 1, 2, 3)
+MODE_RAILS = {"dip": (LOW_RAIL,), "step": (LOW_RAIL,), "powerdown": (LOW_RAIL, HIGH_RAIL)}
+MODE_LIMITS = {
+    "dip_bg_level": (0.8, None), "dip_tbg_us": (None, 20), "bg_over": (None, 1.2),
+    "bg_low_us": (None, 0), "wake_t90_us": (None, 20), "wake_tbg_us": (None, 20),
+    "wake_bg_level": (0.8, None), "shutdown_tbg_us": (None, 0.2), "shutdown_lead_us": (0, None),
+    "idle_na": (None, 1000), "out_na": (None, 1),
+}
+
 # Branch tracking
 NAGATA = "xdut.xcore.xnagata"
 BRANCH_DEVICES = ("xm1", "xb1", "xb2", "xb3", "xb4", "xmcas")
@@ -110,6 +124,8 @@ SECTIONS = {
     "ripple": "Ripple of 50 mV peak to peak on a 2.7 V rail, 40 to 90 us, code 14",
     "dip": "Rail dips from 2.7 V at 40 us, held 10 us, after a 10 us ramp, code 14, "
            "bg high above half the rail at each instant",
+    "modes": "Rail dips and steps and pd toggles of the benches dip, step and powerdown at the "
+             "sheet extremes, code 14, every range",
     "tracking": "Nagata branch tracking at 3.6 V, 27 C and code 14, nominal sheet resistance",
 }
 
@@ -192,16 +208,12 @@ def write_headers():
 
 
 def bench(code, vdd, ramp_us=None, ripple=None, dip=None):
-    """The fixture harness, with the set trim pins tied to the rail and optional ripple.
+    """The fixture harness, with the set pins following the rail and optional ripple.
 
     The set pins follow vin through a unity VCVS, so they track a DC sweep of
     Vrail and carry the same ripple as the rail.
     """
-    text = fixture.harness(code, vdd, ramp_us)
-    text, count = re.subn(r"^Vtrim(\d) pin\1 0 (?!0$).*$", r"Etrim\1 pin\1 0 vin 0 1",
-                          text, flags=re.MULTILINE)
-    if count != sum(bits(code)):
-        raise RunError(f"harness for code {code} has {count} set trim pins")
+    text = fixture.harness(code, vdd, ramp_us, follow_rail=True)
     if ripple is not None:
         frequency, start_us = ripple
         text, count = re.subn(r"^Vrail vin 0 ", "Vrail ramp 0 ", text, flags=re.MULTILINE)
@@ -475,6 +487,67 @@ def dip(header, combination, temp, low, edge_us):
     ]
 
 
+# Modes at the sheet extremes
+# Each bench deck's rail and pd waveforms and its control lines are run at every range
+MODE_BENCHES = ("dip", "step", "powerdown")
+MODE_CASES = (("ss_low", -40), ("ss_low", 125), ("ff_high", -40), ("ff_high", 125))
+MODE_RANGES = (0, 1, 2, 3)
+MODE_RAILS = {"dip": (LOW_RAIL,), "step": (LOW_RAIL,), "powerdown": (LOW_RAIL, HIGH_RAIL)}
+MODE_LIMITS = {
+    "dip_bg_level": (0.8, None), "dip_tbg_us": (None, 20), "bg_over": (None, 1.2),
+    "bg_low_us": (None, 0), "wake_t90_us": (None, 20), "wake_tbg_us": (None, 20),
+    "wake_bg_level": (0.8, None), "shutdown_tbg_us": (None, 0.2), "shutdown_lead_us": (0, None),
+    "idle_na": (None, 1000), "out_na": (None, 1),
+}
+
+# Modes
+
+def bench_source(name, element, vdd):
+    """Value of one source line of a bench deck, with its {vdd} set."""
+    text = (ROOT / "benches" / f"{name}.sp").read_text()
+    found = re.findall(rf"^{element} \S+ 0 (.*)$", text, flags=re.MULTILINE)
+    if len(found) != 1:
+        raise RunError(f"benches/{name}.sp has {len(found)} {element} lines, expected one")
+    return found[0].replace("{vdd}", f"{vdd:g}")
+
+
+def bench_control(name):
+    """Control lines of a bench deck."""
+    text = (ROOT / "benches" / f"{name}.sp").read_text()
+    match = re.search(r"^\.control\n(.*?)^\.endc", text, flags=re.MULTILINE | re.DOTALL)
+    if match is None:
+        raise RunError(f"benches/{name}.sp has no control section")
+    return match.group(1).strip().splitlines()
+
+
+def bench_figures(name):
+    """The figures function of a bench's post script."""
+    path = ROOT / "benches" / f"{name}.py"
+    spec = importlib.util.spec_from_file_location(f"bench_{name}", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module.figures
+
+
+def mode(header, name, combination, temp, range_code, vdd):
+    case = f"{label(combination)}, {temp_label(temp)}, range {range_code:02b}, {vdd:g} V"
+    folder = (RUN_DIR / "modes" /
+              f"{name}_{combination}_{temp_folder(temp)}_r{range_code}_{vdd:g}".replace(".", "v"))
+    pd = bench_source(name, "Vpd", vdd) if name == "powerdown" else "0"
+    body = fixture.harness(UNTRIMMED, vdd, range_code=range_code, pd=pd, follow_rail=True)
+    body, count = re.subn(r"^Vrail vin 0 .*$", f"Vrail vin 0 {bench_source(name, 'Vrail', vdd)}",
+                          body, flags=re.MULTILINE)
+    if count != 1:
+        raise RunError("harness has no rail source")
+    fixture.run(deck(f"toprailbias {name} {case}", header, temp, body, bench_control(name)),
+                folder, name)
+    rows = []
+    for figure, value in bench_figures(name)(folder):
+        low, high = MODE_LIMITS.get(figure, (None, None))
+        rows.append(figure_row(case, f"{name}.{figure}", value, 3, low, high))
+    return rows
+
+
 # Branch tracking
 
 def device_vector(device):
@@ -559,6 +632,14 @@ def jobs(headers):
                                      f"{edge_us:g} us edges",
                               lambda c=combination, t=temp, v=low, e=edge_us:
                                   dip(headers[c], c, t, v, e)))
+    for name in MODE_BENCHES:
+        for combination, temp in MODE_CASES:
+            for range_code in MODE_RANGES:
+                for vdd in MODE_RAILS[name]:
+                    listed.append(Job("modes", f"{name}, {label(combination)}, {temp_label(temp)}, "
+                                               f"range {range_code:02b}, {vdd:g} V",
+                                      lambda n=name, c=combination, t=temp, r=range_code, v=vdd:
+                                          mode(headers[c], n, c, t, r, v)))
     listed.append(Job("tracking", "tt, ss, ff", lambda: tracking(headers)))
     return listed
 

@@ -154,6 +154,8 @@ def output_deck(corner):
         f"* Rail, trim code {pins} and loads",
         f"Vrail vin 0 {core_sweep.NOMINAL_RAIL:g}",
         f".include {ROOT / 'benches' / 'harness.inc'}",
+        f".include {ROOT / 'benches' / 'range01.inc'}",
+        f".include {ROOT / 'benches' / 'pd_low.inc'}",
         "",
         ".control",
         "set wr_singlescale",

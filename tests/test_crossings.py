@@ -46,3 +46,29 @@ def test_rail_share_finds_an_early_assertion_that_half_the_final_rail_misses():
 def test_rail_share_rejects_garbled_input(bg, rail):
     with pytest.raises(MeasureError):
         CROSSINGS.rail_share(bg, rail)
+
+
+# Modes from the bench decks
+
+def test_bench_source_sets_the_rail():
+    rail = CROSSINGS.bench_source("dip", "Vrail", 2.7)
+    assert rail.startswith("PWL(0 0 10u 2.7 40u 2.7 40.1u 1.6")
+    assert "{vdd}" not in rail
+    assert "5.5 " in CROSSINGS.bench_source("powerdown", "Vpd", 5.5)
+
+
+def test_bench_source_missing_element():
+    with pytest.raises(CROSSINGS.RunError):
+        CROSSINGS.bench_source("dip", "Vpd", 2.7)
+
+
+def test_bench_control_keeps_the_analysis():
+    control = CROSSINGS.bench_control("step")
+    assert any(line.startswith("tran ") for line in control)
+    assert any(line.startswith("wrdata step.txt") for line in control)
+
+
+def test_mode_limits_cover_every_judged_figure():
+    judged = {"dip_bg_level", "dip_tbg_us", "bg_over", "bg_low_us", "wake_t90_us", "wake_tbg_us",
+              "wake_bg_level", "shutdown_tbg_us", "shutdown_lead_us", "idle_na", "out_na"}
+    assert set(CROSSINGS.MODE_LIMITS) == judged
