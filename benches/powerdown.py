@@ -4,8 +4,6 @@
 from pathlib import Path
 import sys
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from toprailbias import measure, ngspice, post  # noqa: E402
 
@@ -61,10 +59,10 @@ def figures(folder):
     # Shut down after the pulse edge and for good
     downs = [shutdown(time, outputs, finals, margin, start, stop) for start, stop in SHUTDOWNS]
 
-    # Idle current and output leakage at the end
+    # Average the idle current and the output leakage at the end, because single samples of
+    # nanoamperes carry the solver's own noise
     idle = measure.window_mean(time, rail_current, IDLE[0] * US)
-    inside = time >= IDLE[0] * US
-    leakage = [float(np.max(np.abs(output[inside]))) * 1e3 for output in outputs]
+    leakage = [abs(measure.window_mean(time, output, IDLE[0] * US)) * 1e3 for output in outputs]
     return ([("wake_t90_us", max(result[0] for result in results)),
              ("wake_tbg_us", max(result[1] for result in results)),
              ("wake_bg_level", min(result[2] for result in results)),
