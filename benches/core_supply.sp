@@ -2,7 +2,9 @@ toprailbias core against the rail into a copy of the trim mirror input
 .include circuits/core.spice
 Vrail vin 0 {vdd}
 Rrail vin vdd 10
-xcore vdd 0 is knee refa hdrm core
+
+* Core, power-down released
+xcore vdd 0 0 vdd is knee refa hdrm core
 
 * Trim mirror input path
 * Rb, cascode, always-on switch and the 43-unit diode, as in the trim mirror

@@ -20,5 +20,6 @@ XBr rep_b refa vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 p
 
 * Power-down clamp
 * Holds the replica's gate, which bias-good mirrors, at vdd
-XKh hdrm pdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+* Minimum size, since only leakage pulls against it in power-down
+XKh hdrm pdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
 .ends core

@@ -1,11 +1,15 @@
 * Multi-peak Nagata mirror
 .subckt nagata vdd vss pd sum refa
 
+* Head switch
+* pd cuts I_IN here. Three fingers of W=20 keep its on-resistance under 0.2% of R_IN at every
+* corner and rail, so the output moves by 0.04% at most. One finger, with little overdrive on a
+* rail ramp, delayed I_IN enough to raise the output share at bias-good's assertion by 0.007
+XSin in_0 pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 m=3 mult=3 ad=10 as=10 pd=21 ps=21
+
 * Input path
-* pd cuts I_IN at the head of R_IN; the switch's few hundred ohms are a part of R_IN
 * R_IN sets I_IN to about 25 uA at 3.6 V; the casc segments above refa lift the cascode gate by R_c*I_IN
 * R_IN is drawn as eight long units, so its seven added heads stay under 2% of its value
-XSin in_0 pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=10 as=10 pd=21 ps=21
 XRin1 in_0 in_1 vss sky130_fd_pr__res_high_po_1p41 l=48.945
 XRin2 in_1 in_2 vss sky130_fd_pr__res_high_po_1p41 l=48.945
 XRin3 in_2 in_3 vss sky130_fd_pr__res_high_po_1p41 l=48.945
@@ -77,5 +81,6 @@ XMcas sum casc drain vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=5 as=5 pd=11 p
 
 * Power-down clamp
 * Holds refa, and through the chain every branch gate, at vss while I_IN is cut
-XKa refa pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+* Minimum size, since it holds the node against the off switch's leakage only
+XKa refa pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
 .ends nagata

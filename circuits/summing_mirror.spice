@@ -42,5 +42,6 @@ XCk knee sum mid_k vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 m=1 mult=1 ad=1 as=1
 
 * Power-down clamp
 * Holds the mirror gate, and through Rb the cascode gate, at vdd
-XKg gate pdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+* Minimum size, since only leakage pulls against it in power-down
+XKg gate pdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
 .ends summing_mirror

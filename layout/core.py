@@ -40,7 +40,7 @@ RES_GAP = 1.0
 HEAD = 2.08
 ROW_MARGIN = 0.5
 
-PORTS = ("vdd", "vss", "is", "knee", "refa", "hdrm")
+PORTS = ("vdd", "vss", "pd", "pdb", "is", "knee", "refa", "hdrm")
 
 
 def snap(value):
@@ -224,7 +224,7 @@ class TapRow:
     def terminals(self):
         return [(self.net, self.direction)]
 
-    def draw(self, drawing, y):
+    def draw(self, drawing, y, spine=None):
         x0, x1 = self.span
         drawing.box(TAP, x0, y, x1, y + self.height)
         drawing.box(self.kind_implant[self.kind], x0 - 0.125, y - 0.125, x1 + 0.125,
@@ -235,6 +235,10 @@ class TapRow:
         count = max(int((x1 - x0) / 12), 1)
         for index in range(count + 1):
             x = snap(x0 + 1 + index * (x1 - x0 - 2) / count)
+
+            # Skip the spine, where a strap would land on another net's column
+            if spine and spine[0] - 1 < x < spine[1] + 1:
+                continue
             drawing.box(MCON, x - 0.085, y + 0.12, x + 0.085, y + 0.29)
             points.append((self.net, x, y + 0.205, self.direction))
         return points
@@ -322,9 +326,10 @@ CHAIN = (1.41, 1.715)
 INPUT = (1.41, 48.945)
 DIVIDER = (0.69, 43.41)
 
-NETS = ("vss", "vdd", "is", "knee", "refa", "hdrm", "sum", "gate", "feed", "casc", "tap1",
-        "tap2", "tap3", "bottom", "drain", "rep_b", "mid_d", "mid_i", "mid_f", "mid_c", "mid_k",
-        "rin_mid", "rc_mid", "a_mid", "b_mid", "d_mid", "e_mid", "v_mid", "rb_1", "rb_2", "rb_3")
+NETS = ("vss", "vdd", "is", "knee", "refa", "hdrm", "pd", "pdb", "sum", "gate", "feed", "in_0",
+        "casc", "tap1", "tap2", "tap3", "bottom", "drain", "rep_b", "mid_d", "mid_i", "mid_f",
+        "mid_c", "mid_k", "rin_mid", "rc_mid", "a_mid", "b_mid", "d_mid", "e_mid", "v_mid", "rb_1",
+        "rb_2", "rb_3")
 
 
 def dummy_resistor(unit):
@@ -350,8 +355,8 @@ def long_rows():
     divider_width = 13 * (DIVIDER[0] + RES_GAP)
     input_width = 6 * (INPUT[0] + RES_GAP)
     gap = Gap(3.0)
-    r_in, r_v, r_b = ("vdd", "casc"), ("feed", "vss"), ("gate", "sum")
-    lower_input = [dummy_resistor(INPUT)] + serpentine(4, *INPUT, "vdd", "rin_mid", r_in) + [
+    r_in, r_v, r_b = ("in_0", "casc"), ("feed", "vss"), ("gate", "sum")
+    lower_input = [dummy_resistor(INPUT)] + serpentine(4, *INPUT, "in_0", "rin_mid", r_in) + [
         dummy_resistor(INPUT)]
     upper_input = [dummy_resistor(INPUT)] + serpentine(4, *INPUT, "rin_mid", "casc", r_in) + [
         dummy_resistor(INPUT)]
@@ -395,7 +400,13 @@ def ctat_rows():
 
 def cascode_row():
     return [nmos(10, 1, "drain", "casc", "sum"), nmos(4, 1, "rep_b", "hdrm", "hdrm"),
-            nmos(1, 4, "vss", "refa", "rep_b")]
+            nmos(1, 4, "vss", "refa", "rep_b"), nmos(0.42, 0.5, "vss", "pd", "refa")]
+
+
+def switch_row():
+    """Two PMOS clamps beside the three fingers of R_IN's head switch."""
+    return ([pmos(0.42, 0.5, "vdd", "pdb", "hdrm"), pmos(0.42, 0.5, "vdd", "pdb", "gate")]
+            + [pmos(20, 0.5, "vdd", "pd", "in_0") for _ in range(3)])
 
 
 def main_array():
@@ -448,7 +459,7 @@ def floorplan(left, right, well_left, well_right):
         ("p", "vss", "up", (left, right + 0.41)),
         input_lower, chain_lower, chain_upper, input_upper,
         ground, cascode_row(), ground, ctat_lower, ground, ctat_upper, ground, nagata_row(), ground,
-        well, cascodes[0], cascodes[1], well, cascodes[2], cascodes[3], well,
+        well, switch_row(), well, cascodes[0], cascodes[1], well, cascodes[2], cascodes[3], well,
         mains[0], well, mains[1], well, mains[2], well,
         ground,
     ]
@@ -494,7 +505,7 @@ def build(path):
     for item, y in placed:
         if isinstance(item, tuple):
             kind, net, direction, span = item
-            points.append(TapRow(kind, net, direction, span).draw(drawing, y))
+            points.append(TapRow(kind, net, direction, span).draw(drawing, y, (0.0, spine.right)))
         else:
             points.append(place(item, drawing, centre, y)[0])
 

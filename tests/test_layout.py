@@ -51,7 +51,7 @@ def test_long_pieces_mirror_about_the_centre():
     lower, upper = core.long_rows()
     widths = [[unit.width for unit in row] for row in (lower, upper)]
     assert widths[0] == widths[1][::-1]
-    for group, count in ((("vdd", "casc"), 8), (("feed", "vss"), 10), (("gate", "sum"), 12)):
+    for group, count in ((("in_0", "casc"), 8), (("feed", "vss"), 10), (("gate", "sum"), 12)):
         assert sum(getattr(unit, "group", None) == group for row in (lower, upper) for unit in row) == count
 
 
@@ -97,4 +97,4 @@ def test_build_writes_every_port_label(tmp_path):
     top = layout.top_cell()
     assert top.name == "core"
     labels = {shape.text.string for shape in top.shapes(layout.layer(69, 5)).each() if shape.is_text()}
-    assert labels == {"vdd", "vss", "is", "knee", "refa", "hdrm"}
+    assert labels == {"vdd", "vss", "pd", "pdb", "is", "knee", "refa", "hdrm"}
