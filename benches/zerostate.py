@@ -24,7 +24,9 @@ RAIL_NODES = (
     "xdut.xcore.xsumming.mid_k", "xdut.hdrm", "xdut.itrim", "xdut.xlegs.gate",
     "xdut.xlegs.mid_d", "xdut.xlegs.mid0", "xdut.xlegs.mid1", "xdut.xlegs.mid2",
     "xdut.xlegs.mid3", "xdut.xlegs.mid_s", "xdut.xbiasgood.bgn",
-)
+    "prng0", "rng0", "xdut.pdb", "xdut.xlegs.rng1_b", "xdut.xlegs.casc_r1",
+    "xdut.xlegs.rng0_s", "xdut.xlegs.rng1_s", "xdut.xlegs.mid_s_r0", "xdut.xlegs.mid_s_r1",
+) + tuple(f"xdut.xlegs.mid{leg}_r{bit}" for leg in range(4) for bit in range(2))
 
 
 def forced_nodes(netlist, body):

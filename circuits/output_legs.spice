@@ -62,15 +62,18 @@ XCsr1 sense casc_r1 mid_s_r1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 m=2 mult=2
 * Range bit 0 cascode switch
 * The transmission gate passes itrim from about 0.9 V at 2.7 V to about 4 V at 5.5 V, which
 * takes both devices. Minimum sizes, because the cascode gates draw no current. The inverter
-* has L=1 to limit its crowbar current while a pin moves
-XI0p rng0_b rng0 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+* has L=1 to limit its crowbar current while a pin moves, and its supply passes a PMOS that pd
+* turns off, because the pulls are released in power-down and a pin may then float mid-rail
+XI0q rng0_s pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XI0p rng0_b rng0 rng0_s vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XI0n rng0_b rng0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XT0n casc_r0 rng0 itrim vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XT0p casc_r0 rng0_b itrim vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XU0 casc_r0 rng0 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
 
 * Range bit 1 cascode switch
-XI1p rng1_b rng1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XI1q rng1_s pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XI1p rng1_b rng1 rng1_s vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XI1n rng1_b rng1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XT1n casc_r1 rng1 itrim vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XT1p casc_r1 rng1_b itrim vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84

@@ -1,5 +1,5 @@
 * Test input: a hand-made flat core in the form of an extracted netlist, not for simulation
-.SUBCKT core VDD VSS is knee refa hdrm
+.SUBCKT core VDD VSS pd pdb is knee refa hdrm
 
 * Nagata, shortened
 X0 VDD xnagata_casc VSS sky130_fd_pr__res_high_po w=1.41 l=400
