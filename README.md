@@ -52,13 +52,15 @@ shows that the outputs leave it by themselves.
 
 ## Ports
 
-| Port | Direction | Function |
-|---|---|---|
-| vdd | supply | input rail, 2.7 to 5.5 V |
-| vss | supply | ground |
-| trim4..trim0 | input | static trim code at rail levels, untrimmed code 01110 (14) |
-| out0..out3 | output | 5.00 uA sourced into the NMOS diode of the stage fed |
-| bg | output | bias-good, high once every output is valid, rail to rail |
+| Port | Direction | Default when open | Function |
+|---|---|---|---|
+| vdd | supply | | input rail, 2.7 to 5.5 V |
+| vss | supply | | ground |
+| pd | input | low (on) | power-down at rail levels, high turns the reference off |
+| rng1 rng0 | input | 01 | static output range at rail levels, every output is (r + 1) x 2.5 uA |
+| trim4..trim0 | input | 01110 (14) | static trim code at rail levels |
+| out0..out3 | output | | 5.00 uA at range 01, sourced into the NMOS diode of the stage fed |
+| bg | output | | bias-good, high once every output is valid, rail to rail |
 
 Code c sets the output to (28 + c)/43 of the core current, from 0.65 to 1.37
 of nominal. The untrimmed code is 14. bg is asserted when three comparators
@@ -66,6 +68,37 @@ agree: the summing stack has headroom (a replica of it conducts), the nagata
 sum has passed its knee, and the sense leg has carried current for about a
 microsecond (it charges 1 pF), so that bg waits for the legs on a fast rail
 ramp.
+
+Whatever drives the digital pins (fuses or a controller) is not alive when the
+rail first ramps, so every digital pin has a weak pull to its default that
+needs no current of the core. Each pull is a stack of long thick-oxide
+devices with its gates on the rails, and a pin driven against its pull draws
+at most about 1.6 uA at 5.5 V. The trim and range pulls are released in
+power-down, where the pins are driven, and the pull-down of pd is always on,
+so an open pd leaves the reference running.
+
+### Output range
+
+The range code r scales every output, and the sense leg with it, by
+(r + 1)/2: 2.5, 5, 7.5 and 10 uA at codes 00, 01, 10 and 11. The range is
+switched in the output legs, after the trim, so the trim is searched once at
+range 01 and holds at every range, and a trim step stays 1/43 of the output.
+Each leg is a base group of five units with groups of five and ten units
+switched at their cascode gates, all of one W=4 L=8 unit at one current
+density, so every range moves with process and temperature alike.
+
+### Power-down
+
+pd high opens a PMOS switch at the head of R_IN, clamps every mirror gate to
+its off rail (NMOS gates to vss, PMOS gates to vdd), and clamps bias-good's
+decision nodes to "not good". bg is the NOR of bias-good's comparator and pd,
+so it falls within nanoseconds of pd, ahead of the outputs. When pd falls the
+circuit leaves the all-off state as it does on a rail ramp, and every part of
+bias-good must qualify again from its own current before bg rises.
+
+### Rail detector
+
+RAIL_DETECTOR_TEXT
 
 ## Results
 
