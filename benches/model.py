@@ -41,7 +41,7 @@ def rail_deck(header, netlist):
     ] + [f"let {name} = i(vmeas{index})*1e6" for index, name in enumerate(fixture.CURRENTS)] + [
         f"wrdata rail.txt {' '.join(fixture.CURRENTS)}"]
     return fixture.deck_text(f"toprailbias outputs against the rail, code {CODE}", header,
-                             netlist, None, fixture.harness(CODE), control)
+                             netlist, None, fixture.harness(CODE, follow_rail=True), control)
 
 
 def circuit_rail(header, netlist, folder):

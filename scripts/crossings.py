@@ -4,6 +4,7 @@
 from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
 import importlib.util
+import os
 from pathlib import Path
 import re
 import sys
@@ -22,7 +23,7 @@ from toprailbias.trim import TrimRangeError  # noqa: E402
 RUN_DIR = ROOT / "build" / "crossings"
 CELLS = ("core", "trim_mirror", "output_legs", "biasgood", "toprailbias")
 NETLIST = [ROOT / "circuits" / f"{cell}.spice" for cell in CELLS]
-WORKERS = 2
+WORKERS = int(os.environ.get("CROSSINGS_WORKERS", "2"))
 
 UNTRIMMED = 14
 NOMINAL_RAIL = 3.6
