@@ -17,8 +17,12 @@ XHp room hdrm vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 m=5 mult=5 ad=0.5 as=
 XHs room refa vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=5 ad=0.5 as=0.5 pd=3 ps=3
 
 * Presence part
-* A weak I_IN/160 pull-down, so the sense leg must carry current for bg
-XPs sense refa vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.25 as=0.25 pd=2 ps=2
+* A weak pull-down of about I_IN/400, so the sense leg must carry current for bg. Two devices in
+* series, because I_IN grows with the rail while the sense leg carries 0.5 uA at range 00, and a
+* single W=0.5 L=20 device (I_IN/160) left that leg a margin of a quarter at 5.5 V, which made
+* the presence delay 14 to 23 us
+XPs sense refa sense_s vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XPt sense_s refa vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
 
 * Presence delay
 * On a fast rail ramp the legs' gate slews last, so the sense leg must charge 1 pF to the NAND
