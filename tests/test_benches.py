@@ -329,3 +329,61 @@ def test_range_worst_picks_the_largest_in_either_order():
 def test_range_nominals():
     nominal = load("range").nominal_ua
     assert [nominal(code) for code in range(4)] == [2.5, 5.0, 7.5, 10.0]
+
+
+# Rail detector and open pd
+
+def detector_record(tmp_path, trip=2.2, settle=2.0):
+    setting = np.linspace(0, 1, 251)
+    rail = 2.7 * setting
+    output = 5e-6 * np.clip((rail - 1.0) / (settle - 1.0), 0, 1)
+    rail_low = np.where(rail < trip, rail, 0.0)
+    write_pairs(tmp_path / "detector.txt", setting, output, output * 1.01, output, output,
+                rail_low, rail)
+
+
+def test_detector_known_trip(tmp_path):
+    detector_record(tmp_path)
+    values = dict(load("detector").figures(tmp_path))
+    assert values["trip_v"] == pytest.approx(2.2, abs=0.011)
+    assert values["trip_share"] == pytest.approx(1.0, abs=1e-9)
+
+
+def test_detector_trip_below_the_outputs(tmp_path):
+    detector_record(tmp_path, trip=1.5)
+    values = dict(load("detector").figures(tmp_path))
+    assert values["trip_share"] == pytest.approx(0.5, abs=0.02)
+
+
+def test_detector_that_never_releases(tmp_path):
+    detector_record(tmp_path, trip=3.0)
+    with pytest.raises(MeasureError):
+        load("detector").figures(tmp_path)
+
+
+def pd_open_record(tmp_path, wakes=True):
+    time = np.arange(0, 80.0005, 0.01) * US
+    points = [(0, 0), (8, 5e-6), (40.01, 5e-6), (40.05, 0), (50.005, 0)]
+    points += [(56.005, 5e-6), (80, 5e-6)] if wakes else [(80, 0)]
+    output = waveform(time, points)
+    bg_points = [(0, 0), (9, 0), (9.01, 2.7), (40.01, 2.7), (40.02, 0), (50, 0)]
+    bg_points += [(58, 0), (58.01, 2.7), (80, 2.7)] if wakes else [(80, 0)]
+    rail = np.where(time < 10 * US, time / (10 * US) * 2.7, 2.7)
+    write_pairs(tmp_path / "pd_open.txt", time, output, output, output, output,
+                waveform(time, bg_points), rail)
+
+
+def test_pd_open_known_answers(tmp_path):
+    pd_open_record(tmp_path)
+    values = dict(load("pd_open").figures(tmp_path))
+    assert values["t90_us"] == pytest.approx(7.2, abs=0.02)
+    assert values["tbg_us"] == pytest.approx(9.005, abs=0.02)
+    assert values["release_t90_us"] == pytest.approx(5.4, abs=0.02)
+    assert values["release_tbg_us"] == pytest.approx(58.005 - 50.005, abs=0.02)
+
+
+def test_pd_open_part_that_stays_off(tmp_path):
+    pd_open_record(tmp_path, wakes=False)
+    values = dict(load("pd_open").figures(tmp_path))
+    assert values["release_t90_us"] == pytest.approx(80 - 50.005)
+    assert values["release_tbg_us"] == pytest.approx(80 - 50.005)
