@@ -18,7 +18,7 @@ XMin low_in gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=43 mult=43 ad=1 as=1
 * The knee sink and the headroom copy that the comparator puts on knee and hdrm
 XKs knee refa 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
 XHp room hdrm vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 m=5 mult=5 ad=0.5 as=0.5 pd=3 ps=3
-XHs room refa 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=6 ad=0.5 as=0.5 pd=3 ps=3
+XHs room refa 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=5 ad=0.5 as=0.5 pd=3 ps=3
 
 .control
 save i(vmeas)

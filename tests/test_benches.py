@@ -122,6 +122,47 @@ def test_core_supply_rejects_a_missing_record(tmp_path):
         load("core_supply").figures(tmp_path)
 
 
+def headroom_record(tmp_path, trip=2.0, falling=False):
+    rail = np.linspace(0.5, 2.7, 221)
+    current = 5e-6 * np.clip(rail / 2.5, 0, 1)
+    room = np.where(rail >= trip, rail, 0.0)
+    if falling:
+        room = rail - room
+    write_pairs(tmp_path / "headroom.txt", rail, current, room, rail)
+
+
+def test_headroom_share_at_a_known_trip(tmp_path):
+    for trip in (2.0, 1.0):
+        headroom_record(tmp_path, trip)
+        values = dict(load("headroom").figures(tmp_path))
+        assert values["trip_v"] == pytest.approx(trip, abs=0.011)
+        assert values["share"] == pytest.approx(trip / 2.5, abs=0.005)
+        assert values["is_ua"] == pytest.approx(5.0, rel=1e-9)
+
+
+def test_headroom_rejects_a_copy_that_never_trips_or_starts_tripped(tmp_path):
+    for trip, falling in ((3.0, False), (2.0, True)):
+        headroom_record(tmp_path, trip, falling)
+        with pytest.raises(MeasureError):
+            load("headroom").figures(tmp_path)
+
+
+def test_headroom_rejects_a_short_sweep_and_a_missing_vector(tmp_path):
+    rail = np.linspace(1.0, 2.7, 171)
+    write_pairs(tmp_path / "headroom.txt", rail, np.full_like(rail, 5e-6), rail, rail)
+    with pytest.raises(MeasureError):
+        load("headroom").figures(tmp_path)
+    rail = np.linspace(0.5, 2.7, 221)
+    write_pairs(tmp_path / "headroom.txt", rail, np.full_like(rail, 5e-6), rail)
+    with pytest.raises(MeasureError):
+        load("headroom").figures(tmp_path)
+
+
+def test_headroom_rejects_a_missing_record(tmp_path):
+    with pytest.raises(OSError):
+        load("headroom").figures(tmp_path)
+
+
 # Power-down
 
 US = 1e-6
