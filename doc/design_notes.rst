@@ -941,3 +941,144 @@ at tt. There the model error is 1.86% as well.
 .. image:: plots/output_noise.png
 
 Only tt was run, with no mismatch samples and at code 14 alone.
+
+Power-down, range and the rail detector
+---------------------------------------
+
+The second stage added the pins pd, rng1 and rng0, weak pulls on every
+digital pin, power-down, the output range and a detector that keys
+bias-good to the level of the rail. Figures below are from the schematic
+blocks with the extracted core unless a run says otherwise.
+
+One head-switch finger
+   pd opens a PMOS at the head of R_IN. A single W=20 L=0.5 finger took 0.20
+   to 0.56% of R_IN and moved the untrimmed output by up to -0.12% (ff, low
+   R, 5.5 V, scratch operating points against the previous core). On the
+   10 us ramp it has little overdrive, so it slowed I_IN and hid part of the
+   planted replica fault. Three fingers hold the switch under 0.2% of R_IN
+   and the output shift under 0.04% at every corner and rail.
+
+Substrate strap on a spine column
+   The redrawn core failed LVS with the nagata drain shorted to vss. The
+   ground ring's straps are spaced over the whole ring, and once the spine
+   gained the pd, pdb and in_0 columns one strap landed on the drain column.
+   No tap strap is now placed within 1 um of the spine.
+
+hdrm wiring
+   The new row of the head switch and the clamps first sat at the top of the
+   n-well and added 17 fF to hdrm. It moved to the foot of the well with the
+   clamps nearest the spine, and hdrm gained 4.9 fF.
+
+Set pins fixed during a rail sweep
+   The model bench swept the rail with the set pins held at the corner's
+   rail, as the harness drove them before the pulls existed. With a pin above
+   the rail, the drain of its PMOS pull stack is forward-biased into the
+   n-well, and with rng0 below the rail its inverter sits mid-way.
+   model_agreement read 5.7e6% at slow_cold and fast_hot. Every rail sweep
+   now drives the set pins from a unity VCVS on vin (``follow_rail`` in the
+   fixture), and model_agreement is 0.13% and 0.03% there.
+
+Bias-good high through a rail dip
+   With the power-down clamps alone, dips from 2.7 V to 1.6 and 1.2 V with
+   0.1 us edges left bg high while out0 fell to 0.33 of its value (tt,
+   benches/dip.sp), as the listed miss biasgood_dip had shown. The rail
+   detector is a PMOS sensor whose source is the rail and whose gate sits on
+   an NMOS diode fed from the rail through 1.6 Mohm, so it trips near a PMOS
+   and an NMOS gate voltage, the need of the headroom replica, and follows a
+   0.1 us edge that the starved comparators cannot. It clamps room, sense
+   and knee as pd does and pulls bg low through the output NOR.
+
+Open pd coupled high
+   With pd open, the PMOS gates on pd in the other blocks coupled it to 0.6
+   of the rising rail, and the part sat in power-down until the pull-down
+   stack drained it, about 9.5 us into the ramp. A 12 by 12 um MIM capacitor
+   holds pd below the inverter's threshold until pdb is up, and an NMOS hold
+   on pdb then keeps it at vss.
+
+Detector current
+   The first detector mirrored the diode current into its sink and drew
+   8.7 uA at 5.5 V. A 100 kohm degeneration resistor holds the sink to 2.3 uA,
+   for about 0.04 V of trip margin.
+
+Detector lag on fast edges
+   On a 0.1 us edge the detector trips 0.05 to 0.2 V below its DC trip,
+   because its output node must swing about 1.2 V on about 1 uA. A larger
+   inverter made it worse and a feedback capacitor gained 0.02 V, so the DC
+   trip was set high enough to cover the lag. It runs from 1.83 V (ff, high
+   R, 125 C) to 2.53 V (ss, low R, -40 C), and 2.56 V at most over 40
+   mismatch samples there, below the 2.65 V bottom of 50 mV ripple on the
+   least rail.
+
+Presence delay at range 00 and the top of the rail
+   The presence sink was I_IN/160 and grows with the rail, while the sense
+   leg carries 0.5 uA at range 00. At 5.5 V the leg's margin fell to about a
+   quarter, and bg took 13.9 us to assert on a ramp at slow_cold and 23 us
+   after a wake-up at ff with high R and -40 C (``make crossings``). Two
+   W=0.42 L=20 devices in series now sink about I_IN/400, and those figures
+   are 10.6 and 11.0 us. The range start-up rows now hold 5.5 V as well.
+
+Output leakage read from single samples
+   The first power-down bench took each output's largest sample over the idle
+   window and read 4.5 nA. In power-down the ammeter samples carry the
+   solver's own ringing of a few nanoamperes, and an operating point gives
+   17 pA. The bench now takes the mean over the window (0.05 nA at tt).
+
+Open-pd fault hidden by the hold
+   A pull-down stack biased from refa was planted to show that pd_open
+   catches it, but with the capacitor and the hold an open pd never rises on
+   the ramp, so the start-up passed. The hazard of such a pull-down is a
+   driver that held pd high and then lets it float, since refa is clamped
+   in power-down and the stack turns off. The pd_open bench now releases a
+   driven pd at 50 us, and the rows pd_release and pd_release_tbg catch the
+   planted stack (30 us, never, at every corner).
+
+Replica fault no longer caught
+   The planted replica fault (the replica NMOS gate on refa) read 0.7965 at
+   fast_hot before the detector and was caught by biasgood_level. The rail
+   detector now releases bias-good above the rail at which the replica
+   conducts at every corner, so a replica that conducts early moves no row.
+   The replica stays as a second guard for the process and sheet crossings,
+   so it is now judged on the core alone: the headroom bench of
+   signoff/core.toml sweeps the extracted core from 0.5 to 2.7 V into a copy
+   of the trim mirror input and of bias-good's headroom copy, and the row
+   headroom_share reads the core current, as a share of its value at 2.7 V,
+   at the rail where the copy's drain crosses half the rail. The extracted core
+   (signoff sim of that bench, one corner a run) gives 0.99992 at tt (trip 2.165 V), 1.008 at slow_cold (2.404 V) and
+   0.904 at fast_hot (1.826 V); with the planted replica fault it gives 0.316,
+   0.460 and 0.256 (trips 1.155, 1.339 and 0.963 V). The limit is 0.8, the
+   share that bias-good's level row asks of the outputs. The fault moved to
+   signoff/core.toml, and the whole run of that configuration (2026-12-25)
+   catches it on headroom_share.
+
+Dips at ff with high R
+   At ff with high R, dips from 2.7 V with 0.1 us edges give a least share
+   of 0.705 to 0.800 while bg is high (``make crossings``, modes). The
+   outputs fall below 80% within 7 to 60 ns of the start of the edge, while
+   the rail is still above 2.1 V, before any level detector can trip. That
+   is the lag of the legs' gate behind a falling rail (finding T1), which the
+   whole-box work mends by decoupling each mirror gate to its rail. Three
+   attempts on the detector are recorded above (the trip raised as far as ss
+   with low R allows, a larger output inverter, the feedback capacitor). The
+   case stays listed as biasgood_dip.
+
+Mismatch rows after the new devices
+   The seeded samples assign their draws to the device list in order, so
+   the new devices give every sample other draws. On the same 20 seeds,
+   out0's sigma over the mean went from 0.019 to 0.026 at 27 C and from
+   0.020 to 0.029 at 125 C, and over 40 seeds from 0.021 to 0.022. The
+   model's figure from the kit's coefficients (0.0209) did not move, and a
+   sigma from 20 samples carries about 16% of standard error.
+
+The range
+   Every leg and the diode are built from one W=4 L=8 unit at 0.5 uA, the
+   current density of the former W=8 L=8 unit at 1 uA, so the leg area and
+   its mismatch at range 01 are unchanged. A leg is a base group of five
+   units with a group of five switched by rng0 and one of ten switched by
+   rng1, each group switched at its cascode gate (to itrim through a
+   transmission gate, or to vdd), so every main unit stays on the one gate
+   net at every range. The ratios are exact, and after the trim at range 01
+   every range lies within the trim residual of its nominal. At range 11,
+   slow_cold and 2.7 V, main and cascode together hold an output within 1%
+   up to 0.3 V below the rail, so the cascode bias Rb stays at 0.4 V. The
+   range inverters take their supply through a PMOS that pd turns off,
+   because the pulls are released in power-down and a pin may then float.

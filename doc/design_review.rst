@@ -45,8 +45,11 @@ Findings on the plan
        one whose worst output is nearer 5.00 uA.
      - tests/test_trim.py (0.3 and 0.7 of a step, both sides, out of range),
        trim at every corner, leg_spread_pct over 40 samples
-     - met: worst trimmed output 5.068 uA (fast_hot). Leg spread at most
-       1.9% over 40 samples
+     - met: worst trimmed output TRIM_WORST uA (fast_hot). Over the 40
+       samples of the CI run the four legs spread by LEG_SPREAD_MAX% peak to
+       peak at most (median LEG_SPREAD_MEDIAN%), and one sigma of each leg's
+       deviation from the mean of the four is LEG_SIGMA (rows
+       leg_mismatch_out0 to leg_mismatch_out3, at most 0.01)
    * - 4
      - Every corner, 10 us ramp. The knee comparison reads a starved summing
        stack as past the knee, so bg asserts at 20 to 50% of the output.
@@ -54,9 +57,12 @@ Findings on the plan
      - A headroom part holds bg low until a replica that needs more rail than
        the summing stack conducts.
      - startup at every corner, and ``make crossings`` (1 ms ramp, 0 to 2.7 V
-       DC sweep at five process and sheet combinations, three temperatures)
+       DC sweep at five process and sheet combinations, three temperatures).
+       Since the rail detector trips above the replica, the replica is judged
+       on the extracted core alone by headroom_share in signoff/core.toml,
+       which the planted replica fault fails
      - met: least output while bg is high 0.88 (fast_hot), 0.864 at the
-       crossings
+       crossings; headroom_share HEADROOM_NOW
    * - 5
      - 2.7 V at fast_hot and slow_cold. A knee placed for one extreme fails the
        other.
@@ -318,3 +324,131 @@ the landed circuit and the sign-off command's rules for drawn cells.
        12 (1.8%). The restatement moved the drift from 70 to 75 ppm/C at tt
        and from 157 to 164 ppm/C at fast_hot on the schematic, and the
        extracted core gives 74, 61 and 164 ppm/C at the three corners
+
+Review of the second stage plan
+-------------------------------
+
+The plan for power-down, the output range and a bias-good that follows the
+rail was reviewed before it was built. Figures in the last column are from
+``signoff run signoff/toprailbias.toml`` in CI, on the extracted core with
+the other blocks from their schematics, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 24 20 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Now
+   * - S1
+     - A 1 us pd pulse with both sides of each comparator off. The decision
+       nodes keep their running state, so bg would rise the instant pd
+       falls, and forcing bg low against the output stage draws current.
+     - breaks the wake-up share and the idle current
+     - In power-down room and sense are clamped to vss and knee to vdd, so
+       each part qualifies again from its own current. bg is the NOR of bgn
+       and pd, with a pd-gated PMOS in series with the pull-up.
+     - wake_t90, wake_tbg, wake_bg_level and bg_over_wake after a long
+       power-down and after a 1 us pulse at 2.7 and 5.5 V; pd_idd and
+       pd_idd_hot from a transient; shutdown_tbg and shutdown_lead
+     - met: S1_NOW
+   * - S2
+     - A detector keyed to the rail's fall must fire on 2.7 to 1.6 V and not
+       on 3.6 to 2.7 V, a window narrower than a threshold's spread.
+     - a false "not good" at an allowed rail
+     - A detector keyed to the rail's level, from its own resistor feed,
+       holds the comparators at "not good" below what the headroom replica
+       needs. pd turns it off.
+     - dip_bg_level, dip_tbg, bg_over, step_bg, rail_trip and
+       rail_trip_level at every corner; ``make crossings`` (modes) at the
+       sheet extremes with every range
+     - met at the three corners: S2_NOW
+   * - S3
+     - The whole-box figure (trimmed at 3.6 V and 27 C, run at 5.5 V and
+       125 C) had no budget, and the climb was put down to the wrong cause.
+     - fails the whole-box figure as planned
+     - An 8% whole-box budget and a refit against the humps' shape at each
+       temperature.
+     - the whole-box work, not built yet
+     - open: supply_spread_hot in signoff/pending
+   * - S4
+     - The macro's LVS against a top netlist that holds ideal wire-load
+       capacitors.
+     - the macro can never pass LVS
+     - The wire loads move into an include for the models configuration.
+     - the macro's LVS, not built yet
+     - open: blocks_layout in signoff/pending
+   * - S5
+     - The first landing that adds the pd switch or the clamps to the drawn
+       core fails the core's LVS and every extracted row.
+     - CI red, or rows without their extracted basis
+     - A change to the drawn core lands with its redraw.
+     - signoff/core.toml and signoff/toprailbias.toml in the same landing
+     - met: S5_NOW
+
+Review of the drawn core and the model
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 24 20 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Now
+   * - T1
+     - Rail steps with 0.1 us edges collapse the outputs for about 0.5 us
+       while bg stays high; rail rejection 12 to 28 %/V at 1 MHz.
+     - outputs invalid while bg says good
+     - Each mirror gate follows its rail, and I_IN cannot step faster than
+       the core settles.
+     - rows rail_step, rail_step_fast and ripple of the whole-box work
+     - open, not built yet. bg no longer says good through it on a dip
+       (dip_bg_level), but the outputs still collapse (step_least in the
+       step bench, T1_NOW)
+   * - T2
+     - Every digital pin is a bare gate, so the code is undefined at
+       power-on.
+     - start-up state undefined
+     - Weak pulls that need no core current: pd to on, trim to 01110,
+       range to 01.
+     - pins_open, pins_open_t90, pins_open_tbg, pins_open_level and pin_pull
+       at every corner
+     - met: T2_NOW
+   * - T3
+     - After a dip to 1.2 V at tt, bg is high again while out0 is at 1.29 of
+       its value.
+     - bg asserts on an invalid output
+     - bg's validity covers the top of the band too.
+     - bg_over (start-up ramp and dips), bg_over_startup and bg_over_wake
+     - met: T3_NOW
+   * - T4
+     - The leg spread was quoted as at most 1.9% over 40 samples, while the
+       same samples gave up to 2.88% peak to peak.
+     - stale claim, matching not held
+     - Restated from the run and held as a row.
+     - leg_mismatch_out0 to leg_mismatch_out3 (one sigma of each output's
+       deviation from the mean of the four, 40 samples, tt)
+     - met: T4_NOW
+   * - T5
+     - Supply current reaches 125 uA at fast_hot with the rail at 5.5 V and
+       125 C; the row holds tt alone.
+     - over the limit where a chip runs hot
+     - Hold it over the box in the refit.
+     - idd_box of the whole-box work
+     - open, not built yet
+   * - T6
+     - ``make results`` shows nothing for minutes, runs the planted faults
+       and exits 0 on a failing verdict.
+     - first use misleads
+     - Say what runs and how long, leave the faults to ``make test``, exit
+       non-zero on SIGNOFF FAIL.
+     - ``make results``
+     - met: it runs ``signoff run --only lock,spec``, prints the table
+       whatever the verdict and returns signoff's exit code

@@ -98,7 +98,20 @@ bias-good must qualify again from its own current before bg rises.
 
 ### Rail detector
 
-RAIL_DETECTOR_TEXT
+The comparators of bias-good keep their state when every current of the core
+collapses, so on a fast dip of the rail they would go on saying "good". A
+detector keyed to the rail's level, not to its fall, stands beside them. Ten
+res_high_po units feed about 1 uA at 2.7 V into a diode of M1's unit, and a
+PMOS sensor from the rail to that diode's node reads "rail low" when the rail
+is less than about an NMOS and a PMOS gate voltage above ground, the rail that
+the headroom replica needs. Below it the detector clamps the comparators'
+decision nodes to "not good", as pd does, so bg falls and the 1 pF presence
+delay runs again when the rail comes back. In the run below the detector
+releases at RAIL_TRIP_CI (row rail_trip, DC sweep), and over the process and
+sheet crossings of `make crossings` (schematic blocks) its trip lies between
+1.83 V (ff, high R, 125 C) and 2.53 V (ss, low R, -40 C), below 2.7 V less
+50 mV of ripple, so no allowed rail trips it. pd cuts the diode, so the
+detector draws nothing in power-down.
 
 ## Results
 
@@ -213,9 +226,10 @@ by -9.0%, and the rest of the library by +2.6%.
 
 ## The drawn core
 
-The core (nagata, ctat, summing_mirror and the headroom replica) is drawn by
+The core (nagata, ctat, summing_mirror, the headroom replica, and the
+power-down switch at the head of R_IN with its gate clamps) is drawn by
 layout/core.py, which `make layout` runs to write build/layout/core.gds. It
-measures 109.9 by 289.3 um (31,794 um², the figure core.area_um2 of
+measures 111.7 by 297.6 um (33,240 um², the figure core.area_um2 of
 `signoff run signoff/core.toml` on the drawn layout). The resistors form one array of
 unit rows with a dummy at each end, in which every group is split into
 halves that are point-symmetric about the array's centre. M1 and the four
@@ -225,11 +239,20 @@ summing mirror's 74 units and the replica's 5 form a common-centroid array
 in one n-well with its tap ring. A substrate ring encloses the cell.
 
 signoff/core.toml judges the cell alone: zero DRC errors in the kit's
-KLayout deck and in Magic, an LVS match in netgen, and the core's current
-into a copy of the trim mirror's input from 2.7 to 5.5 V at 27 C, at most
-4.5% spread. `signoff run signoff/core.toml` ends SIGNOFF PASS, with the
-spread 1.93% at tt, 1.72% at slow_cold and 2.90% at fast_hot on the
-extracted layout, and 2,297 fF of extracted wiring.
+KLayout deck and in Magic, an LVS match in netgen (97 devices, 8 ports), the
+core's current into a copy of the trim mirror's input from 2.7 to 5.5 V at
+27 C, at most 4.5% spread, and the row headroom_share. That row sweeps the
+rail from 0.8 to 2.7 V into the same copy and bias-good's headroom copy, and
+reads the core current, as a share of its value at 2.7 V, at the rail where
+the headroom copy trips; it must be at least 0.8. It holds the replica on
+the core alone, because on the whole circuit the rail detector now trips
+above the replica and would mask a fault in it. `signoff run
+signoff/core.toml` (2026-12-25, extracted layout) ends SIGNOFF PASS, with
+the spread 1.92% at tt, 1.72% at slow_cold and 2.87% at fast_hot, the
+headroom share 1.000, 1.008 and 0.904, and 2,436 fF of extracted wiring.
+Both planted faults of that configuration are caught: a strap moved along
+the tap chain by one unit fails LVS, and the replica's gate moved onto refa
+fails headroom_share.
 
 ![The drawn core](doc/plots/core_layout.png)
 
