@@ -16,9 +16,14 @@ Features
   loop and no start-up circuit.
 - Static 5-bit trim, (28 + c)/43 of the core current, 0.65 to 1.37 of
   nominal.
-- A bias-good output that is high once every output has passed its knee.
+- Output range of 2.5, 5, 7.5 or 10 uA a leg, set after the trim.
+- Power-down that draws nanoamperes, with a defined wake-up.
+- Weak pulls on every digital pin, so an open pin gives the default code,
+  range and "on".
+- A bias-good output that is high once every output has passed its knee,
+  and low in power-down and below the rail that the core needs.
 - g5v0d10v5 MOS devices and res_high_po resistors only. The core is drawn
-  in 109.9 by 289.3 um (``signoff run signoff/core.toml``).
+  in 111.7 by 297.6 um (``signoff run signoff/core.toml``).
 
 Block diagram
 -------------
@@ -59,12 +64,18 @@ Pins
    * - vss
      - supply
      - ground
+   * - pd
+     - input, pulled low
+     - power-down at rail levels, high turns the reference off; open is on
+   * - rng1 rng0
+     - static input, pulled to 01
+     - output range at rail levels, (r + 1) x 2.5 uA a leg
    * - trim4..trim0
-     - static input
+     - static input, pulled to 01110
      - trim code at rail levels, MSB first
    * - out0..out3
      - current output
-     - 5.00 uA sourced into the load
+     - 5.00 uA at range 01, sourced into the load
    * - bg
      - output
      - bias-good, rail to rail, high once the outputs are valid
@@ -73,12 +84,38 @@ Operation
 ---------
 
 Apply the rail and the trim code together. The outputs reach 90% of their
-final value within 7.1 us of the start of a 10 us ramp to 2.7 V, and bg is
-asserted within 9.1 us (``signoff run signoff/toprailbias.toml``, extracted
+final value within 7.9 us of the start of a 10 us ramp to 2.7 V, and bg is
+asserted within 10.5 us (``signoff run signoff/toprailbias.toml``, extracted
 core). bg is asserted when three comparators agree: a replica of the summing
 stack conducts, the nagata sum has passed its knee, and the sense leg has
 carried current long enough to charge 1 pF. bg stays low while the outputs
 carry no current.
+
+The pins may be left open while whatever drives them comes up. Each has a
+weak pull to its default that needs no current of the core: pd low (on),
+the trim pins to 01110 and the range pins to 01. With every pin open the
+part starts as with those codes driven (row pins_open below).
+
+Power-down. pd high opens a switch at the head of R_IN, clamps every mirror
+gate to its off rail and holds bias-good at "not good". bg is the NOR of
+the comparators and pd, so it falls within nanoseconds of pd, before any
+output falls below 80%. When pd falls the part starts as on a rail ramp,
+and every part of bias-good qualifies again before bg rises; the same holds
+after a pd pulse of 1 us. In power-down the trim and range pulls are
+released, so drive those pins or accept that they float.
+
+Output range. The range code r sets every output to (r + 1) x 2.5 uA. The
+range is switched in the output legs after the trim, so trim once at range
+01 and the trim holds at every range. At range 11, with the rail at 2.7 V,
+an output held at 2.2 V stays within 0.059% of its value into the
+diode load (row range_compliance, slow_cold).
+
+Rail detector. A detector keyed to the rail's level holds bias-good at "not
+good" while the rail is below the need of the headroom replica, so bg falls
+on a dip of the rail and qualifies again when it returns. It releases at
+1.95 to 2.45 V at the three corners (row rail_trip) and bg first rises at
+1.83 to 2.54 V over the crossings, below the least rail less 50 mV of
+ripple, and draws nothing in power-down.
 
 Trim procedure
 --------------
@@ -98,13 +135,15 @@ Load and compliance
 
 Each output is specified into the 1.8 V NMOS diode of the stage fed
 (nfet_01v8, W = 2 um, L = 1 um), which sits at 0.77 V at 5 uA at slow_cold.
-An output leg is a cascoded PMOS mirror. At slow_cold its current stays
-within 0.1% of its value while the output is at least 0.5 V below the rail,
-and falls by 1% at 0.3 V (the legs' block run of the model bench at
-slow_cold, schematic). At the least rail of 2.7 V you can therefore load an
-output with any node from ground to about 2.2 V. The trim pins draw no
-current. Drive them through a resistance of up to 1 kohm to the rail or
-ground. bg drives one g5v0d10v5 inverter.
+An output leg is a cascoded PMOS mirror. At slow_cold and the least rail of
+2.7 V, at range 11 (10 uA, the least headroom in the legs), an output held
+at 2.2 V stays within 0.059% of its value into the diode load (row
+range_compliance of ``signoff run signoff/toprailbias.toml``). You can
+therefore load an output with any node from ground to 2.2 V at 2.7 V. A
+digital pin driven against its pull draws at most 1.55 uA at 5.5 V (row
+pin_pull, slow_cold) and
+nothing when driven to its default. Drive the pins through a resistance of
+up to 1 kohm to the rail or ground. bg drives one g5v0d10v5 inverter.
 
 Electrical characteristics
 --------------------------
@@ -115,9 +154,12 @@ resistance, 2.7 V, -40 C) and fast_hot (ff, low sheet resistance, 5.5 V,
 over the three corners and every recorded crossing of ``make crossings``,
 which adds ss with low R and ff with high R at -40, 27 and 125 C, the
 trimmed part at 2.7 V hot and 5.5 V cold, and rail ramps, sweeps, ripple and
-dips. Extracted figures are from ``signoff run signoff/toprailbias.toml``,
-which simulates the drawn core from its extraction and the other three
-blocks from their schematics. Crossing figures are from the schematic.
+dips, and runs the dip, step and power-down benches at ss with low R and ff
+with high R, -40 and 125 C, at every range. Extracted figures are from
+``signoff run signoff/toprailbias.toml`` in ``.ci/run`` on a clean clone
+(2026-12-25), which simulates the drawn core from its extraction and the
+other three blocks from their schematics. Crossing figures are from ``make
+crossings`` of the same commit's circuits (2026-12-25) on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -131,7 +173,7 @@ blocks from their schematics. Crossing figures are from the schematic.
      - Source of least and greatest
    * - Output after trim, 3.6 V, 27 C (uA)
      - 4.8 to 5.2
-     - 4.965
+     - 4.966
      - 5.035
      - 5.066
      - crossing ff, high R (schematic); fast_hot (extracted)
@@ -139,13 +181,13 @@ blocks from their schematics. Crossing figures are from the schematic.
      - 4.17 to 5.83
      - 4.825
      - 5.035
-     - 5.511
+     - 5.509
      - crossing ff, high R, 5.5 V, -40 C (schematic); fast_hot (extracted)
    * - Output at 5.5 V and -40 C, trimmed (uA)
      - 4.17 to 5.83
      - 4.825
-     - 4.978
-     - 5.066
+     - 4.979
+     - 5.067
      - crossing ff, high R (schematic); fast_hot (extracted)
    * - Untrimmed output, code 14, 3.6 V (uA)
      - 3.5 to 6.5
@@ -155,27 +197,27 @@ blocks from their schematics. Crossing figures are from the schematic.
      - crossings ff, high R, 125 C and ss, low R, 125 C (schematic)
    * - Supply spread, 2.7 to 5.5 V, 27 C (%)
      - 6
-     - 1.82
+     - 1.81
      - 2.74
-     - 4.09
+     - 4.10
      - crossings ss, low R and ff, high R (schematic)
    * - Supply spread, 2.7 to 5.5 V, -40 C (%)
      - none
      - 1.08
      - 2.08
-     - 5.04
+     - 5.03
      - crossings ss, low R and ff, high R (schematic); tt from make records (model)
    * - Supply spread, 2.7 to 5.5 V, 125 C (%)
      - none
      - 4.28
      - 6.01
-     - 9.51
+     - 9.50
      - slow_cold process from make records (model); crossing ff, high R (schematic)
    * - Drift, -40 to 125 C, 3.6 V, box method (ppm/C)
      - 400
      - 61
      - 74
-     - 164
+     - 163
      - slow_cold and fast_hot (extracted)
    * - Drift, -40 to 125 C, 2.7 V, trimmed at 3.6 V, 27 C (ppm/C)
      - none
@@ -204,89 +246,168 @@ blocks from their schematics. Crossing figures are from the schematic.
    * - Mismatch of out0, code 14, one sigma over the mean
      - 0.04
      -
-     - 0.021
+     - 0.022
      -
      - 40 seeded samples at tt (extracted)
    * - Drift over 20 samples, each trimmed (ppm/C)
      - 400
      -
-     - 215
+     - 173
      -
      - worst of 20 samples at tt (extracted)
    * - Start-up, 90% of final, 10 us ramp to 2.7 V (us)
      - 20
-     - 6.5
-     - 6.5
-     - 7.1
-     - tt and slow_cold (extracted)
+     - 6.8
+     - 6.9
+     - 7.9
+     - fast_hot and slow_cold (extracted)
    * - bg asserted, same ramp (us)
      - 20
-     - 7.0
-     - 8.2
-     - 9.1
+     - 8.0
+     - 9.4
+     - 10.5
      - fast_hot and slow_cold (extracted)
    * - Least output while bg is high (share of final)
      - 0.8
-     - 0.838
+     - 0.889
+     - 0.995
      - 1.00
-     - 1.00
-     - crossing 1 ms ramp to 5.5 V, ff, low R, 125 C (schematic)
+     - crossing 1 ms ramp to 5.5 V, ff, high R, 125 C (schematic)
    * - From a forced zero state at 2.7 V, 90% of final (us)
      - 20
-     - 1.5
-     - 2.1
-     - 3.4
+     - 1.9
+     - 2.7
+     - 4.0
      - fast_hot and slow_cold (extracted)
    * - Rail at which bg first rises, DC sweep (V)
      - none
-     - 1.735
-     - 2.164
-     - 2.474
+     - 1.834
+     - 2.244
+     - 2.544
      - crossings ff, high R, 125 C and ss, low R, -40 C (schematic)
    * - Output ripple for 50 mV on the rail, 1 MHz (% peak to peak)
      - none
-     - 0.60
-     - 0.88
-     - 1.33
+     - 0.50
+     - 0.75
+     - 1.23
      - crossings ff, low R, 125 C and ss, high R, -40 C (schematic)
    * - Supply current, 3.6 V, 27 C, all outputs delivering (uA)
      - 120
      -
-     - 70.9
+     - 74.0
      -
      - tt (extracted), mean of the last 5 us of a ramp
+   * - Supply current at range 11, 3.6 V, 27 C (uA)
+     - 120
+     -
+     - 93.6
+     -
+     - tt (extracted), from a transient
+   * - Every output at every range after the range-01 trim, 3.6 V, 27 C (% from nominal)
+     - 4
+     - 0.06
+     - 0.70
+     - 1.32
+     - slow_cold and fast_hot (extracted)
+   * - Mismatch of out0 at range 00, code 14, one sigma over the mean
+     - 0.04
+     -
+     - 0.023
+     -
+     - 40 seeded samples at tt (extracted)
+   * - Current into a digital pin driven against its pull, 5.5 V (uA)
+     - 2
+     - 1.01
+     - 1.30
+     - 1.55
+     - fast_hot and slow_cold (extracted)
+   * - Supply current with pd high (nA)
+     - 100 (1000 hot)
+     - 0.69
+     - 6.5
+     - 15.2
+     - crossing ss, low R, -40 C (schematic); fast_hot (extracted)
+   * - Every output with pd high (nA)
+     - 1
+     - 0.089
+     - 0.44
+     - 0.594
+     - crossings ff, high R at -40 and 125 C (schematic)
+   * - After pd falls, 90% of final, at 2.7 and 5.5 V (us)
+     - 20
+     - 1.54
+     - 2.9
+     - 4.66
+     - crossing ss, low R, 125 C (schematic); slow_cold (extracted)
+   * - After pd falls, bg asserted (us)
+     - 20
+     - 1.82
+     - 4.7
+     - 11.0
+     - crossings ss, low R, 125 C and ff, high R, -40 C, range 00, 5.5 V (schematic)
+   * - bg low after pd rises (ns)
+     - 200
+     - 0.0
+     - 1.0
+     - 2.0
+     - crossing ff, high R, -40 C (schematic); slow_cold (extracted)
+   * - Least output while bg is high, rail dips to 1.6 and 1.2 V, 0.1 us edges
+     - 0.8
+     - 0.705
+     - 0.855
+     - 0.926
+     - crossings ff, high R, 125 C, range 00 and ss, low R, -40 C, range 11 (schematic)
+   * - bg back after the rail returns from a dip (us)
+     - 20
+     - 0.47
+     - 1.18
+     - 3.48
+     - crossings ss, low R, 125 C and ff, high R, -40 C (schematic)
+   * - Least output through rail steps to 2.7 V, 0.1 us edges (share of its value)
+     - none
+     - 0.050
+     - 0.227
+     - 0.753
+     - crossings ff, high R, -40 C and ss, low R, 125 C (schematic)
 
 The crossings also ramp the rail from zero in 1 us and 1 ms to 2.7 and
-5.5 V. On a 1 us ramp the outputs reach 90% 1.2 to 2.7 us from the start and
-bg is asserted 2.3 to 6.4 us from the start. On a 1 ms ramp the outputs
+5.5 V. On a 1 us ramp the outputs reach 90% 1.7 to 3.4 us from the start and
+bg is asserted 2.6 to 5.9 us from the start. On a 1 ms ramp the outputs
 follow the rail.
 
 Note that the specification holds the supply spread at 27 C and the drift
-at 3.6 V only. At 125 C the spread reaches 9.51% at ff with high R, and the
+at 3.6 V only. At 125 C the spread reaches 9.50% at ff with high R, and the
 trimmed drift at 5.5 V reaches 515 ppm/C at the fast_hot process. Both come
 from the outputs' climb from about 4 V up when hot, because the first nagata
 branch is still short of its peak there. Records of the model and their
 spot checks are in doc/records.rst.
 
-On rail dips below the specified 2.7 V with 0.1 us edges, bg stays high
-while the outputs fall to 0.58 to 0.78 of their final value (dips to 1.6 V)
-and 0.14 to 0.50 (dips to 1.2 V). Do not rely on bg to flag a fast brown-out
-below 2.7 V.
+On rail dips below the specified 2.7 V with 0.1 us edges, the rail detector
+pulls bg low and bias-good qualifies again when the rail returns. At ff
+with high R the outputs fall below 80% within 7 to 60 ns of the edge, while
+the rail is still above the detector's trip, so in five of the 16 dip cases
+of the crossings bg is still high while the least output is 0.705 to 0.800
+of its value (listed as biasgood_dip in signoff/pending). On steps of the
+rail within the specified range (5.5 or 3.6 V to 2.7 V with 0.1 us edges)
+the outputs fall to as little as 0.050 of their value while bg stays high,
+because the mirror gates lag the rail; do
+not rely on bg to flag a fast step of the rail.
 
 Model
 -----
 
 model/toprailbias.py is the circuit's equations with parameters fitted from
 block runs that ``signoff run`` makes at every corner. It follows the whole
-circuit (extracted core) within 0.051% at tt, 0.128% at slow_cold and
-0.014% at fast_hot from 2.7 to 5.5 V at the corner's own temperature, where
+circuit (extracted core) within 0.039% at tt, 0.131% at slow_cold and
+0.034% at fast_hot from 2.7 to 5.5 V at the corner's own temperature, where
 the specification allows 2%.
 
 Error budget
 ------------
 
 The shares below are printed by the model bench at each corner
-(``signoff run signoff/toprailbias.toml``, model fitted on the extracted
+(``signoff run signoff/toprailbias.toml`` in ``.ci/run`` on a clean clone,
+2026-12-25, model fitted on the extracted
 core's devices at their drawn sizes). The supply share is the spread from
 2.7 to 5.5 V at 27 C, the temperature share is the
 box drift at 3.6 V over the 165 C range, the process share is the untrimmed
@@ -302,25 +423,25 @@ at 3.6 V and 27 C.
      - slow_cold
      - fast_hot
    * - Supply, 27 C
-     - 2.68
+     - 2.70
      - 1.93
-     - 3.59
+     - 3.61
    * - Supply at the corner's own temperature (no row)
-     - 2.68
+     - 2.70
      - 3.37
-     - 8.22
+     - 8.23
    * - Temperature
-     - 1.24
+     - 1.23
      - 1.04
-     - 2.62
+     - 2.61
    * - Process, untrimmed
      - -1.62
      - -13.32
-     - +16.29
+     - +16.28
    * - Mismatch, one sigma
+     - 2.09
+     - 2.29
      - 2.10
-     - 2.30
-     - 2.11
    * - Trim residual
      - 0.72
      - 0.10
@@ -329,7 +450,7 @@ at 3.6 V and 27 C.
 Each share has a row that holds it to the limit of the specification's row
 it stands for: 6% of supply spread, 6.6% of temperature (400 ppm/C over
 165 C), 30% of process, 4% of mismatch and 4% of trim. The model's one-sigma
-mismatch at tt, 0.0210, agrees with the 0.021 of the 40 seeded samples.
+mismatch at tt is 0.0209, against 0.022 over the 40 seeded samples.
 
 Output noise
 ------------

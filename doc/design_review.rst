@@ -45,10 +45,10 @@ Findings on the plan
        one whose worst output is nearer 5.00 uA.
      - tests/test_trim.py (0.3 and 0.7 of a step, both sides, out of range),
        trim at every corner, leg_spread_pct over 40 samples
-     - met: worst trimmed output TRIM_WORST uA (fast_hot). Over the 40
-       samples of the CI run the four legs spread by LEG_SPREAD_MAX% peak to
-       peak at most (median LEG_SPREAD_MEDIAN%), and one sigma of each leg's
-       deviation from the mean of the four is LEG_SIGMA (rows
+     - met: worst trimmed output 5.066 uA (fast_hot). Over the 40
+       samples of the CI run the four legs spread by 2.06% peak to
+       peak at most (median 1.17%), and one sigma of each leg's
+       deviation from the mean of the four is 0.0047 to 0.0054 (rows
        leg_mismatch_out0 to leg_mismatch_out3, at most 0.01)
    * - 4
      - Every corner, 10 us ramp. The knee comparison reads a starved summing
@@ -62,7 +62,9 @@ Findings on the plan
        on the extracted core alone by headroom_share in signoff/core.toml,
        which the planted replica fault fails
      - met: least output while bg is high 0.88 (fast_hot), 0.864 at the
-       crossings; headroom_share HEADROOM_NOW
+       crossings; headroom_share 1.000, 1.008 and 0.904 at tt, slow_cold and
+       fast_hot (``signoff run signoff/core.toml``, extracted core), 0.256 to
+       0.460 with the planted replica fault
    * - 5
      - 2.7 V at fast_hot and slow_cold. A knee placed for one extreme fails the
        other.
@@ -280,9 +282,9 @@ the landed circuit and the sign-off command's rules for drawn cells.
      - met: the model bench fits its blocks at the corner's own
        temperature, at 27 C and at every point of its 15 C drift grid, and
        never sets the whole circuit's temperature. ``signoff run`` of the
-       model bench on the extracted core gives 0.051, 0.128 and 0.014% at
-       tt, slow_cold and fast_hot. The model's spread at fast_hot's own
-       125 C is 8.22%, against 3.59% at 27 C
+       model bench on the extracted core gives 0.039, 0.131 and 0.034% at
+       tt, slow_cold and fast_hot (``.ci/run``, 2026-12-25). The model's
+       spread at fast_hot's own 125 C is 8.23%, against 3.61% at 27 C
    * - L4
      - Whole-circuit ``.noise`` runs through fully-on g5v0d10v5 switches in
        the trim mirror (XSin, XSfix and the segments on at the code), whose
@@ -330,8 +332,9 @@ Review of the second stage plan
 
 The plan for power-down, the output range and a bias-good that follows the
 rail was reviewed before it was built. Figures in the last column are from
-``signoff run signoff/toprailbias.toml`` in CI, on the extracted core with
-the other blocks from their schematics, unless another run is named.
+``signoff run signoff/toprailbias.toml`` in ``.ci/run`` on a clean clone
+(2026-12-25), on the extracted core with the other blocks from their
+schematics, unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -354,7 +357,12 @@ the other blocks from their schematics, unless another run is named.
      - wake_t90, wake_tbg, wake_bg_level and bg_over_wake after a long
        power-down and after a 1 us pulse at 2.7 and 5.5 V; pd_idd and
        pd_idd_hot from a transient; shutdown_tbg and shutdown_lead
-     - met: S1_NOW
+     - met: after a long power-down and a 1 us
+       pulse, every output reaches 90% in 1.87 to 4.66 us and bg asserts in
+       2.67 to 7.20 us, the least output share while bg is high is 0.993 and
+       the greatest 1.003; pd_idd is 5.1 to 6.5 nA (tt, slow_cold) and
+       15.2 nA (fast_hot); bg falls 0.2 to 2.0 ns after pd rises and 7.0 ns
+       or more before any output is below 80%
    * - S2
      - A detector keyed to the rail's fall must fire on 2.7 to 1.6 V and not
        on 3.6 to 2.7 V, a window narrower than a threshold's spread.
@@ -365,7 +373,14 @@ the other blocks from their schematics, unless another run is named.
      - dip_bg_level, dip_tbg, bg_over, step_bg, rail_trip and
        rail_trip_level at every corner; ``make crossings`` (modes) at the
        sheet extremes with every range
-     - met at the three corners: S2_NOW
+     - met at the three corners: the least output share while bg is high
+       through the dips is 0.855, 0.827 and 0.840 at tt, slow_cold and
+       fast_hot, bg is back 0.91 to 1.53 us after the rail returns, the
+       greatest share while bg is high is 1.025, bg is never low through the
+       steps to 2.7 V, and the detector releases at 2.246, 2.451 and
+       1.954 V. Over ``make crossings`` (modes), 5 of 416 cases miss
+       dip_bg_level at ff with high R (0.705 to 0.800), listed as
+       biasgood_dip in signoff/pending
    * - S3
      - The whole-box figure (trimmed at 3.6 V and 27 C, run at 5.5 V and
        125 C) had no budget, and the climb was put down to the wrong cause.
@@ -387,10 +402,15 @@ the other blocks from their schematics, unless another run is named.
      - CI red, or rows without their extracted basis
      - A change to the drawn core lands with its redraw.
      - signoff/core.toml and signoff/toprailbias.toml in the same landing
-     - met: S5_NOW
+     - met: the redrawn core with the head switch and its clamps
+       landed with its layout; ``signoff run signoff/core.toml`` ends
+       SIGNOFF PASS (LVS 97 devices and 8 ports match, no DRC violation), and
+       every row of signoff/toprailbias.toml runs on that extracted core
 
 Review of the drawn core and the model
 --------------------------------------
+
+Figures in the last column are from the same run as the table above.
 
 .. list-table::
    :header-rows: 1
@@ -411,7 +431,10 @@ Review of the drawn core and the model
      - rows rail_step, rail_step_fast and ripple of the whole-box work
      - open, not built yet. bg no longer says good through it on a dip
        (dip_bg_level), but the outputs still collapse (step_least in the
-       step bench, T1_NOW)
+       step bench, least output share 0.227 at tt, 0.053 at slow_cold and
+       0.637 at fast_hot through steps from 5.5 and 3.6 V to 2.7 V with
+       0.1 us edges, with bg high; the step_bg row holds that bg is not
+       pulled low there)
    * - T2
      - Every digital pin is a bare gate, so the code is undefined at
        power-on.
@@ -420,14 +443,19 @@ Review of the drawn core and the model
        range to 01.
      - pins_open, pins_open_t90, pins_open_tbg, pins_open_level and pin_pull
        at every corner
-     - met: T2_NOW
+     - met: with every pin open the settled outputs equal
+       those of code 14 at range 01 within 1.2e-5 %, every output reaches
+       90% in 6.86 to 8.56 us and bg asserts in 7.93 to 10.46 us, with a
+       least share of 0.995 while bg is high; a pin driven against its pull
+       draws 1.01 to 1.55 uA at 5.5 V
    * - T3
      - After a dip to 1.2 V at tt, bg is high again while out0 is at 1.29 of
        its value.
      - bg asserts on an invalid output
      - bg's validity covers the top of the band too.
      - bg_over (start-up ramp and dips), bg_over_startup and bg_over_wake
-     - met: T3_NOW
+     - met: the greatest output share while bg is high is 1.025
+       over the start-up ramp and the dips (tt) and 1.003 over the wake-ups
    * - T4
      - The leg spread was quoted as at most 1.9% over 40 samples, while the
        same samples gave up to 2.88% peak to peak.
@@ -435,7 +463,9 @@ Review of the drawn core and the model
      - Restated from the run and held as a row.
      - leg_mismatch_out0 to leg_mismatch_out3 (one sigma of each output's
        deviation from the mean of the four, 40 samples, tt)
-     - met: T4_NOW
+     - met: one sigma of each leg's deviation from the mean of the
+       four is 0.0054, 0.0049, 0.0048 and 0.0047 for out0 to out3, against
+       0.01
    * - T5
      - Supply current reaches 125 uA at fast_hot with the rail at 5.5 V and
        125 C; the row holds tt alone.

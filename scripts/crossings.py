@@ -488,19 +488,6 @@ def dip(header, combination, temp, low, edge_us):
     ]
 
 
-# Modes at the sheet extremes
-# Each bench deck's rail and pd waveforms and its control lines are run at every range
-MODE_BENCHES = ("dip", "step", "powerdown")
-MODE_CASES = (("ss_low", -40), ("ss_low", 125), ("ff_high", -40), ("ff_high", 125))
-MODE_RANGES = (0, 1, 2, 3)
-MODE_RAILS = {"dip": (LOW_RAIL,), "step": (LOW_RAIL,), "powerdown": (LOW_RAIL, HIGH_RAIL)}
-MODE_LIMITS = {
-    "dip_bg_level": (0.8, None), "dip_tbg_us": (None, 20), "bg_over": (None, 1.2),
-    "bg_low_us": (None, 0), "wake_t90_us": (None, 20), "wake_tbg_us": (None, 20),
-    "wake_bg_level": (0.8, None), "shutdown_tbg_us": (None, 0.2), "shutdown_lead_us": (0, None),
-    "idle_na": (None, 1000), "out_na": (None, 1),
-}
-
 # Modes
 
 def bench_source(name, element, vdd):

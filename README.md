@@ -73,7 +73,7 @@ Whatever drives the digital pins (fuses or a controller) is not alive when the
 rail first ramps, so every digital pin has a weak pull to its default that
 needs no current of the core. Each pull is a stack of long thick-oxide
 devices with its gates on the rails, and a pin driven against its pull draws
-at most about 1.6 uA at 5.5 V. The trim and range pulls are released in
+at most 1.55 uA at 5.5 V (row pin_pull). The trim and range pulls are released in
 power-down, where the pins are driven, and the pull-down of pd is always on,
 so an open pd leaves the reference running.
 
@@ -107,7 +107,8 @@ is less than about an NMOS and a PMOS gate voltage above ground, the rail that
 the headroom replica needs. Below it the detector clamps the comparators'
 decision nodes to "not good", as pd does, so bg falls and the 1 pF presence
 delay runs again when the rail comes back. In the run below the detector
-releases at RAIL_TRIP_CI (row rail_trip, DC sweep), and over the process and
+releases at 2.246 V at tt, 2.451 V at slow_cold and 1.954 V at fast_hot
+(row rail_trip, DC sweep, the run named under Results), and over the process and
 sheet crossings of `make crossings` (schematic blocks) its trip lies between
 1.83 V (ff, high R, 125 C) and 2.53 V (ss, low R, -40 C), below 2.7 V less
 50 mV of ripple, so no allowed rail trips it. pd cuts the diode, so the
@@ -115,44 +116,88 @@ detector draws nothing in power-down.
 
 ## Results
 
-Every figure below is from `signoff run signoff/toprailbias.toml` (the run of
-`make test` in CI), whose table `make results` prints, over the corners tt
+Every figure below is from `signoff run signoff/toprailbias.toml` in
+`.ci/run` on a clean clone (2026-12-25, the run of `make test`), whose table
+`make results` prints, over the corners tt
 (3.6 V, 27 C), slow_cold (ss, high sheet resistance, 2.7 V, -40 C) and
 fast_hot (ff, low sheet resistance, 5.5 V, 125 C). The core is simulated from
 its extracted layout (capacitance only), and the trim mirror, the output legs
 and bias-good from their schematics, which are not drawn yet. Because of those
 three blocks signoff's own table reads "met on the schematic" for every row. A
-row with its own supply or temperature states it.
+row with its own supply or temperature states it. Every bench drives pd low
+and range 01 through 1 kohm unless its row says otherwise.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | Output after trim at 3.6 V, 27 C (uA) | 4.8 to 5.2 | 5.035 | 4.997 | 5.066 |
-| Whole circuit at the corner's own rail and temperature (uA) | 4.17 to 5.83 | 5.035 | 5.027 | 5.511 |
-| Whole circuit at 5.5 V and -40 C (uA) | 4.17 to 5.83 | 4.978 | 4.873 | 5.066 |
+| Whole circuit at the corner's own rail and temperature (uA) | 4.17 to 5.83 | 5.035 | 5.027 | 5.509 |
+| Whole circuit at 5.5 V and -40 C (uA) | 4.17 to 5.83 | 4.979 | 4.873 | 5.067 |
 | Untrimmed output, code 14, 3.6 V (uA) | 3.5 to 6.5 | 4.919 | 4.334 | 5.814 |
-| Supply spread, 2.7 to 5.5 V, 27 C (%) | 6 | 2.74 | 1.99 | 3.63 |
-| Drift, -40 to 125 C, 3.6 V, box method (ppm/C) | 400 | 74 | 61 | 164 |
-| Start-up, 90% of final, 10 us ramp to 2.7 V (us) | 20 | 6.5 | 7.1 | 6.8 |
-| Bias-good asserted, same ramp (us) | 20 | 8.2 | 9.1 | 7.0 |
-| Least output while bg is high (share of final) | 0.8 | 1.00 | 1.00 | 0.91 |
-| From a forced zero state at 2.7 V, 90% of final (us) | 20 | 2.1 | 3.4 | 1.5 |
-| Supply current, 3.6 V, 27 C (uA) | 120 | 70.9 | | |
-| Mismatch of out0, 40 seeds, code 14 (sigma/mean) | 0.04 | 0.021 | | |
-| Drift over 20 seeds, each trimmed, 3.6 V (ppm/C) | 400 | 215 | | |
-| Mismatch of out0 at 125 C, 20 seeds, code 14 (sigma/mean) | 0.04 | 0.020 | | |
-| Least output while bg is high, 20 seeds, 2.7 V | 0.8 | | 0.997 | 0.900 |
+| Supply spread, 2.7 to 5.5 V, 27 C (%) | 6 | 2.74 | 1.98 | 3.63 |
+| Drift, -40 to 125 C, 3.6 V, box method (ppm/C) | 400 | 74 | 61 | 163 |
+| Start-up, 90% of final, 10 us ramp to 2.7 V (us) | 20 | 6.9 | 7.9 | 6.8 |
+| Bias-good asserted, same ramp (us) | 20 | 9.4 | 10.5 | 8.0 |
+| Least output while bg is high (share of final) | 0.8 | 0.995 | 0.995 | 0.976 |
+| From a forced zero state at 2.7 V, 90% of final (us) | 20 | 2.7 | 4.0 | 1.9 |
+| Supply current, 3.6 V, 27 C (uA) | 120 | 74.0 | | |
+| Mismatch of out0, 40 seeds, code 14 (sigma/mean) | 0.04 | 0.022 | | |
+| Drift over 20 seeds, each trimmed, 3.6 V (ppm/C) | 400 | 173 | | |
+| Mismatch of out0 at 125 C, 20 seeds, code 14 (sigma/mean) | 0.04 | 0.029 | | |
+| Least output while bg is high, 20 seeds, 2.7 V | 0.8 | | 0.995 | 0.968 |
+| Bias-good asserted, 20 seeds, 2.7 V (us) | 20 | | 10.5 | 8.1 |
+| Each leg's deviation from the mean of the four, 40 seeds, code 14 (sigma) | 0.01 | 0.0047 to 0.0054 | | |
 
-In the same run on the extracted core, the supply spread at tt (2.74%)
-meets its 3% stretch goal and the drift at tt (74 ppm/C) its 150 ppm/C
-stretch goal. Against a run of the same configuration with the core from its
-schematic, the extraction moves the currents and spreads by
-less than 0.05%, the start-up by 0.3 us and the escape from the zero state
-by 0.9 us (the core's wiring capacitance). The mismatch rows move by up to
-10% of their figure, because each drawn unit draws its own mismatch where
-the schematic gave a multi-finger device one draw. The design notes list
-every row. Every row of that run is met and it ends SIGNOFF PASS, with both
-planted circuit faults caught. What is still open (the undrawn blocks and the
-listed crossing misses) is in signoff/pending, which CI prints.
+The rows of the modes and of the rail detector are the project's own. Where
+a row runs at 2.7 and 5.5 V, or after a long power-down and a 1 us pd
+pulse, the worst of them is given.
+
+| Row | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Every pin open: settled outputs against code 14, range 01 driven (%) | 0.1 | 2.3e-6 | 1.0e-6 | 1.2e-5 |
+| Every pin open: 90% of final, 10 us ramp to 2.7 V (us) | 20 | 6.9 | 8.6 | 7.2 |
+| Every pin open: bg asserted, same ramp (us) | 20 | 9.4 | 10.5 | 7.9 |
+| Every pin open: least output while bg is high | 0.8 | 0.995 | 0.995 | 1.000 |
+| Pin driven against its pull, 5.5 V (uA) | 2 | 1.30 | 1.55 | 1.09 |
+| Supply current with pd high, from a transient (nA) | 100 (1000 at fast_hot) | 6.5 | 5.1 | 15.2 |
+| Every output in power-down (nA) | 1 | 0.44 | 0.37 | 0.54 |
+| Wake-up after pd falls, 90% of final (us) | 20 | 2.9 | 4.7 | 2.1 |
+| Wake-up, bg asserted (us) | 20 | 4.7 | 7.2 | 3.1 |
+| Wake-up, least output while bg is high | 0.8 | 0.993 | 0.993 | 0.993 |
+| Wake-up, greatest output while bg is high | 1.2 | 1.002 | 1.003 | 1.003 |
+| bg low after pd rises (ns) | 200 | 0.98 | 1.97 | 1.27 |
+| bg low ahead of the first output below 80% (ns) | at least 0 | 7.7 | 7.0 | 7.6 |
+| pd open: 90% of final, 10 us ramp to 2.7 V (us) | 20 | 7.3 | 8.8 | 6.8 |
+| pd open: bg asserted (us) | 20 | 9.4 | 10.5 | 8.0 |
+| pd open: least output while bg is high | 0.8 | 0.995 | 0.995 | 0.976 |
+| pd released from a driver that held it high: 90% (us) | 20 | 6.0 | 7.2 | 5.6 |
+| pd released: bg asserted (us) | 20 | 7.0 | 8.5 | 6.2 |
+| Every range after the range-01 trim, against nominal, worst range (%) | 4 | 0.70 | 0.06 | 1.32 |
+| Supply spread, every range, 27 C (%) | 6 | 2.77 | 2.02 | 3.66 |
+| Drift, every range, 3.6 V (ppm/C) | 400 | 74 | 61 | 163 |
+| Range 00: 90% of final, ramp to 2.7 and 5.5 V (us) | 20 | 6.9 | 7.9 | 6.8 |
+| Range 00: bg asserted (us) | 20 | 10.7 | 12.05 | 8.9 |
+| Range 00: least output while bg is high | 0.8 | 0.998 | 0.998 | 0.957 |
+| Range 00: mismatch of out0, 40 seeds (sigma/mean) | 0.04 | 0.023 | | |
+| Range 11: supply current, 3.6 V, 27 C (uA) | 120 | 93.6 | | |
+| Range 11: output held at 2.2 V against the diode load, 2.7 V (%) | 1 | | 0.059 | |
+| Rail dips to 1.6 and 1.2 V, 0.1 us edges: least output while bg is high | 0.8 | 0.855 | 0.827 | 0.840 |
+| bg back after the rail returns from a dip (us) | 20 | 1.18 | 1.53 | 0.91 |
+| Greatest output while bg is high, ramp and dips | 1.2 | 1.025 | 1.010 | 1.013 |
+| Rail at which the rail detector releases, DC sweep (V) | 2.65 | 2.246 | 2.451 | 1.954 |
+| Least output at that rail, share of its value at 2.7 V | 0.8 | 1.001 | 1.007 | 0.944 |
+| bg low while every output is within 10%, steps to 2.7 V (us) | 0 | 0 | 0 | 0 |
+
+Every row of that run is met and it ends SIGNOFF PASS, with both planted
+circuit faults of that configuration caught (a trim switch fixed on, which
+moves model_untrimmed, and a pd pull-down biased from refa, which fails
+pd_release). `signoff run signoff/core.toml` in the same CI run ends SIGNOFF
+PASS. Against the run before power-down and the range were added, the start-up
+at slow_cold moved from 7.1 to 7.9 us and bias-good from 9.1 to 10.5 us (the
+pulls and the presence sink), and the supply current from 70.9 to 74.0 uA
+(the rail detector and the pulls). The supply spread at tt (2.74%) meets its
+3% stretch goal and the drift at tt (74 ppm/C) its 150 ppm/C stretch goal.
+What is still open (the undrawn blocks and the listed crossing misses) is in
+signoff/pending, which CI prints.
 
 The same run holds the model and the noise rows. The model follows the whole
 circuit within the figures below, and its own figures (the model's rows
@@ -160,10 +205,10 @@ below the line) hold the same limits as the transistors' rows.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Model against the circuit, 2.7 to 5.5 V at the corner's temperature (%) | 2 | 0.051 | 0.128 | 0.014 |
+| Model against the circuit, 2.7 to 5.5 V at the corner's temperature (%) | 2 | 0.039 | 0.131 | 0.034 |
 | Model's untrimmed output, code 14, 3.6 V (uA) | 3.5 to 6.5 | 4.919 | 4.334 | 5.814 |
-| Model's supply spread, 2.7 to 5.5 V, 27 C (%) | 6 | 2.68 | 1.93 | 3.59 |
-| Model's drift, -40 to 125 C on a 15 C grid, 3.6 V (ppm/C) | 400 | 75 | 63 | 159 |
+| Model's supply spread, 2.7 to 5.5 V, 27 C (%) | 6 | 2.70 | 1.93 | 3.61 |
+| Model's drift, -40 to 125 C on a 15 C grid, 3.6 V (ppm/C) | 400 | 75 | 63 | 158 |
 | Model's mismatch of an output, one sigma | 0.04 | 0.021 | | |
 | Noise model against `.noise`, out0 rms 0.1 Hz to 10 kHz (%) | 20 | 1.9 | | |
 
@@ -282,8 +327,10 @@ failed is on the pending list.
 | `make resistor-noise` | checks that res_high_po makes thermal noise in ngspice |
 | `make classic-shift` | runs the whole circuit at tt on the combined models and on the classic ngspice library and writes the shift to build/classic_shift.txt |
 
-`make test` is what CI (`.ci/run`) calls. A whole CI run took 3 minutes 45 s
-on 8 cores from a clean clone, the Python environment and the layout included.
+`make test` is what CI (`.ci/run`) calls. A whole CI run took 13 minutes
+16 s on 8 cores from a clean clone with an empty HOME (2026-12-25), the
+Python environment and the layout included; the whole-circuit rows took
+500 s and its planted faults 198 s of it.
 
 ## Layout of the project
 
