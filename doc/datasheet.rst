@@ -66,7 +66,7 @@ Pins
      - ground
    * - pd
      - input, pulled low
-     - power-down at rail levels, high turns the reference off; open is on
+     - power-down at rail levels, high turns the reference off, open leaves it on
    * - rng1 rng0
      - static input, pulled to 01
      - output range at rail levels, (r + 1) x 2.5 uA a leg
@@ -100,7 +100,7 @@ Power-down. pd high opens a switch at the head of R_IN, clamps every mirror
 gate to its off rail and holds bias-good at "not good". bg is the NOR of
 the comparators and pd, so it falls within nanoseconds of pd, before any
 output falls below 80%. When pd falls the part starts as on a rail ramp,
-and every part of bias-good qualifies again before bg rises; the same holds
+and every part of bias-good qualifies again before bg rises. The same holds
 after a pd pulse of 1 us. In power-down the trim and range pulls are
 released, so drive those pins or accept that they float.
 
@@ -390,7 +390,7 @@ of the crossings bg is still high while the least output is 0.705 to 0.800
 of its value (listed as biasgood_dip in signoff/pending). On steps of the
 rail within the specified range (5.5 or 3.6 V to 2.7 V with 0.1 us edges)
 the outputs fall to as little as 0.050 of their value while bg stays high,
-because the mirror gates lag the rail; do
+because the mirror gates lag the rail. Do
 not rely on bg to flag a fast step of the rail.
 
 Model

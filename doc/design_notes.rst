@@ -1044,7 +1044,7 @@ Replica fault no longer caught
    headroom_share reads the core current, as a share of its value at 2.7 V,
    at the rail where the copy's drain crosses half the rail. The extracted core
    (signoff sim of that bench, one corner a run) gives 0.99992 at tt (trip 2.165 V), 1.008 at slow_cold (2.404 V) and
-   0.904 at fast_hot (1.826 V); with the planted replica fault it gives 0.316,
+   0.904 at fast_hot (1.826 V). With the planted replica fault it gives 0.316,
    0.460 and 0.256 (trips 1.155, 1.339 and 0.963 V). The limit is 0.8, the
    share that bias-good's level row asks of the outputs. The fault moved to
    signoff/core.toml, and the whole run of that configuration (2026-12-25)

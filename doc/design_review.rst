@@ -62,7 +62,7 @@ Findings on the plan
        on the extracted core alone by headroom_share in signoff/core.toml,
        which the planted replica fault fails
      - met: least output while bg is high 0.88 (fast_hot), 0.864 at the
-       crossings; headroom_share 1.000, 1.008 and 0.904 at tt, slow_cold and
+       crossings. headroom_share is 1.000, 1.008 and 0.904 at tt, slow_cold and
        fast_hot (``signoff run signoff/core.toml``, extracted core), 0.256 to
        0.460 with the planted replica fault
    * - 5
@@ -360,8 +360,8 @@ schematics, unless another run is named.
      - met: after a long power-down and a 1 us
        pulse, every output reaches 90% in 1.87 to 4.66 us and bg asserts in
        2.67 to 7.20 us, the least output share while bg is high is 0.993 and
-       the greatest 1.003; pd_idd is 5.1 to 6.5 nA (tt, slow_cold) and
-       15.2 nA (fast_hot); bg falls 0.2 to 2.0 ns after pd rises and 7.0 ns
+       the greatest 1.003. pd_idd is 5.1 to 6.5 nA (tt, slow_cold) and
+       15.2 nA (fast_hot), and bg falls 0.2 to 2.0 ns after pd rises and 7.0 ns
        or more before any output is below 80%
    * - S2
      - A detector keyed to the rail's fall must fire on 2.7 to 1.6 V and not
@@ -403,7 +403,7 @@ schematics, unless another run is named.
      - A change to the drawn core lands with its redraw.
      - signoff/core.toml and signoff/toprailbias.toml in the same landing
      - met: the redrawn core with the head switch and its clamps
-       landed with its layout; ``signoff run signoff/core.toml`` ends
+       landed with its layout, and ``signoff run signoff/core.toml`` ends
        SIGNOFF PASS (LVS 97 devices and 8 ports match, no DRC violation), and
        every row of signoff/toprailbias.toml runs on that extracted core
 
@@ -433,7 +433,7 @@ Figures in the last column are from the same run as the table above.
        (dip_bg_level), but the outputs still collapse (step_least in the
        step bench, least output share 0.227 at tt, 0.053 at slow_cold and
        0.637 at fast_hot through steps from 5.5 and 3.6 V to 2.7 V with
-       0.1 us edges, with bg high; the step_bg row holds that bg is not
+       0.1 us edges, with bg high. The step_bg row holds that bg is not
        pulled low there)
    * - T2
      - Every digital pin is a bare gate, so the code is undefined at
@@ -446,7 +446,7 @@ Figures in the last column are from the same run as the table above.
      - met: with every pin open the settled outputs equal
        those of code 14 at range 01 within 1.2e-5 %, every output reaches
        90% in 6.86 to 8.56 us and bg asserts in 7.93 to 10.46 us, with a
-       least share of 0.995 while bg is high; a pin driven against its pull
+       least share of 0.995 while bg is high. A pin driven against its pull
        draws 1.01 to 1.55 uA at 5.5 V
    * - T3
      - After a dip to 1.2 V at tt, bg is high again while out0 is at 1.29 of

@@ -289,7 +289,7 @@ core's current into a copy of the trim mirror's input from 2.7 to 5.5 V at
 27 C, at most 4.5% spread, and the row headroom_share. That row sweeps the
 rail from 0.8 to 2.7 V into the same copy and bias-good's headroom copy, and
 reads the core current, as a share of its value at 2.7 V, at the rail where
-the headroom copy trips; it must be at least 0.8. It holds the replica on
+the headroom copy trips, and must be at least 0.8. It holds the replica on
 the core alone, because on the whole circuit the rail detector now trips
 above the replica and would mask a fault in it. `signoff run
 signoff/core.toml` (2026-12-25, extracted layout) ends SIGNOFF PASS, with
@@ -329,7 +329,7 @@ failed is on the pending list.
 
 `make test` is what CI (`.ci/run`) calls. A whole CI run took 13 minutes
 16 s on 8 cores from a clean clone with an empty HOME (2026-12-25), the
-Python environment and the layout included; the whole-circuit rows took
+Python environment and the layout included. The whole-circuit rows took
 500 s and its planted faults 198 s of it.
 
 ## Layout of the project
