@@ -5,7 +5,7 @@ from pathlib import Path
 import sys
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from toprailbias import measure, ngspice, post  # noqa: E402
+from toprailbias import measure, post  # noqa: E402
 
 US = 1e-6
 
@@ -16,14 +16,9 @@ DIPS = ((40.0, 50.2, 80.0), (80.0, 90.2, 120.0))
 
 
 def figures(folder):
-    time, *columns = ngspice.read_table(folder / "dip.txt")
-    if len(columns) != 6:
-        raise measure.MeasureError(f"dip.txt holds {len(columns)} vectors, expected 6")
+    time, columns = post.transient(folder / "dip.txt", 6, DIPS[-1][-1])
     outputs = [column * 1e6 for column in columns[:4]]
     margin = columns[4] - columns[5] / 2
-    if time[-1] < DIPS[-1][-1] * US * (1 - 1e-6):
-        raise measure.MeasureError(f"run ends at {time[-1] / US:.4g} us, before "
-                                   f"{DIPS[-1][-1]:g} us")
 
     # Take each output's value at 2.7 V before the first dip
     before = time <= SETTLED[1] * US

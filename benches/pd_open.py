@@ -5,7 +5,7 @@ from pathlib import Path
 import sys
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from toprailbias import measure, ngspice, post  # noqa: E402
+from toprailbias import measure, post  # noqa: E402
 
 US = 1e-6
 
@@ -17,11 +17,7 @@ SETTLED_US = 5
 
 
 def figures(folder):
-    time, *columns = ngspice.read_table(folder / "pd_open.txt")
-    if len(columns) != 6:
-        raise measure.MeasureError(f"pd_open.txt holds {len(columns)} vectors, expected 6")
-    if time[-1] < STOP * US * (1 - 1e-6):
-        raise measure.MeasureError(f"run ends at {time[-1] / US:.4g} us, before {STOP:g} us")
+    time, columns = post.transient(folder / "pd_open.txt", 6, STOP)
     outputs = [column * 1e6 for column in columns[:4]]
     margin = columns[4] - columns[5] / 2
 

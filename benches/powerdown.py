@@ -5,7 +5,7 @@ from pathlib import Path
 import sys
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from toprailbias import measure, ngspice, post  # noqa: E402
+from toprailbias import measure, post  # noqa: E402
 
 US = 1e-6
 
@@ -43,13 +43,9 @@ def shutdown(time, outputs, finals, margin, start, stop):
 
 
 def figures(folder):
-    time, *columns = ngspice.read_table(folder / "powerdown.txt")
-    if len(columns) != 8:
-        raise measure.MeasureError(f"powerdown.txt holds {len(columns)} vectors, expected 8")
+    time, columns = post.transient(folder / "powerdown.txt", 8, IDLE[1])
     outputs = [column * 1e6 for column in columns[:4]]
     bg, rail_current, rail = columns[4], columns[5], columns[6]
-    if time[-1] < IDLE[1] * US * (1 - 1e-6):
-        raise measure.MeasureError(f"run ends at {time[-1] / US:.4g} us, before {IDLE[1]:g} us")
     margin = bg - rail / 2
 
     # Wake twice, after a long power-down and after a 1 us pulse

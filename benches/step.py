@@ -5,7 +5,7 @@ from pathlib import Path
 import sys
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from toprailbias import measure, ngspice, post  # noqa: E402
+from toprailbias import measure, post  # noqa: E402
 
 US = 1e-6
 
@@ -17,14 +17,9 @@ BAND = 0.1
 
 
 def figures(folder):
-    time, *columns = ngspice.read_table(folder / "step.txt")
-    if len(columns) != 6:
-        raise measure.MeasureError(f"step.txt holds {len(columns)} vectors, expected 6")
+    time, columns = post.transient(folder / "step.txt", 6, STEPS[-1][-1])
     outputs = [column * 1e6 for column in columns[:4]]
     margin = columns[4] - columns[5] / 2
-    if time[-1] < STEPS[-1][-1] * US * (1 - 1e-6):
-        raise measure.MeasureError(f"run ends at {time[-1] / US:.4g} us, before "
-                                   f"{STEPS[-1][-1]:g} us")
 
     # Count the time bg is low while every output is within 10% of its value
     low_time, least, greatest = 0.0, [], []

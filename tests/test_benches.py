@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from loading import load as load_script
+from toprailbias import post
 from toprailbias.measure import MeasureError
 from toprailbias.ngspice import ReadError
 
@@ -303,6 +304,27 @@ def test_step_bg_high_throughout(tmp_path):
 def test_step_rejects_garbled_input(tmp_path):
     (tmp_path / "step.txt").write_text("0 1 0 x\n")
     with pytest.raises((ReadError, MeasureError)):
+        load("step").figures(tmp_path)
+
+
+def test_transient_record_checks_its_count_and_end(tmp_path):
+    time = np.linspace(0, 130 * US, 1301)
+    flat = np.zeros_like(time)
+    path = tmp_path / "record.txt"
+    write_pairs(path, time, *[flat] * 6)
+    read_time, columns = post.transient(path, 6, 130.0)
+    assert len(columns) == 6 and read_time[-1] == pytest.approx(130 * US)
+    with pytest.raises(MeasureError):
+        post.transient(path, 5, 130.0)
+    with pytest.raises(MeasureError):
+        post.transient(path, 6, 131.0)
+
+
+def test_step_rejects_a_record_that_ends_before_its_last_step(tmp_path):
+    time = np.linspace(0, 100 * US, 1001)
+    flat = np.full_like(time, 2.7)
+    write_pairs(tmp_path / "step.txt", time, *[flat] * 6)
+    with pytest.raises(MeasureError):
         load("step").figures(tmp_path)
 
 

@@ -124,12 +124,7 @@ def least_share_while_high(time, outputs, finals, bg, threshold):
     """
     time, bg = _waveform(time, bg, "bg")
     threshold = _number(threshold, "threshold")
-    if outputs is None or finals is None:
-        raise MeasureError("outputs and finals are required")
-    if len(outputs) == 0:
-        raise MeasureError("no outputs given")
-    if len(outputs) != len(finals):
-        raise MeasureError(f"{len(outputs)} outputs but {len(finals)} final values")
+    _check_outputs(outputs, finals)
 
     # Locate the first assertion
     edges = _rising_edges(bg, threshold)
@@ -224,14 +219,19 @@ def _window(time, start, stop):
     return (time >= start) & (time <= stop)
 
 
-def _shares(time, outputs, finals):
-    """Each output over its final value, one row a sample."""
+def _check_outputs(outputs, finals):
+    """Outputs and their final values, one each."""
     if outputs is None or finals is None:
         raise MeasureError("outputs and finals are required")
     if len(outputs) == 0:
         raise MeasureError("no outputs given")
     if len(outputs) != len(finals):
         raise MeasureError(f"{len(outputs)} outputs but {len(finals)} final values")
+
+
+def _shares(time, outputs, finals):
+    """Each output over its final value, one row a sample."""
+    _check_outputs(outputs, finals)
     rows = []
     for number, (output, final) in enumerate(zip(outputs, finals)):
         _, output = _waveform(time, output, f"output {number}")

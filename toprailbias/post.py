@@ -16,6 +16,16 @@ def rail_sweep(path, count, low=2.7, high=5.5):
     return [column[span] * 1e6 for column in columns]
 
 
+def transient(path, count, stop_us):
+    """Vectors of a transient record, once their count and its end are checked."""
+    time, *columns = ngspice.read_table(path)
+    if len(columns) != count:
+        raise measure.MeasureError(f"{path.name} holds {len(columns)} vectors, expected {count}")
+    if time[-1] < stop_us * 1e-6 * (1 - 1e-6):
+        raise measure.MeasureError(f"run ends at {time[-1] * 1e6:.4g} us, before {stop_us:g} us")
+    return time, columns
+
+
 def main(name, figures):
     """Print the figures that figures(folder) returns, or exit non-zero with the reason."""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
