@@ -327,10 +327,14 @@ failed is on the pending list.
 | `make resistor-noise` | checks that res_high_po makes thermal noise in ngspice |
 | `make classic-shift` | runs the whole circuit at tt on the combined models and on the classic ngspice library and writes the shift to build/classic_shift.txt |
 
-`make test` is what CI (`.ci/run`) calls. A whole CI run took 13 minutes
-16 s on 8 cores from a clean clone with an empty HOME (2026-12-25), the
-Python environment and the layout included. The whole-circuit rows took
-500 s and its planted faults 198 s of it.
+`make test` is what CI (`.ci/run`) calls. Two whole CI runs on 8 cores from
+a clean clone with an empty HOME (2026-12-25), the Python environment and
+the layout included, took 13 minutes 16 s and 14 minutes 32 s. The
+whole-circuit rows took 500 and 595 s of them and the planted faults about
+200 s. Note that signoff runs ngspice in its HSPICE compatibility mode, in
+which a `.dc` sweep solves every point from its initial state, so a rail
+so a rail sweep takes six to fifteen times as long as the same deck run by
+hand (the supply and detector decks at tt).
 
 ## Layout of the project
 
