@@ -332,7 +332,7 @@ a clean clone with an empty HOME (2026-12-25), the Python environment and
 the layout included, took 13 minutes 16 s and 14 minutes 32 s. The
 whole-circuit rows took 500 and 595 s of them and the planted faults about
 200 s. Note that signoff runs ngspice in its HSPICE compatibility mode, in
-which a `.dc` sweep solves every point from its initial state, so a rail
+which a `.dc` sweep runs the whole operating-point search at every point,
 so a rail sweep takes six to fifteen times as long as the same deck run by
 hand (the supply and detector decks at tt).
 
