@@ -19,13 +19,17 @@ $(VENV)/ready: requirements.txt
 layout: $(VENV)/ready
 	$(RUN) python layout/core.py build/layout/core.gds
 
-# Run every row of the whole circuit and print its results table
-# The planted faults are left to make test. The table is printed whatever the verdict, and a
-# failing verdict still fails the target.
+# Run every row of the whole circuit and print its worst value at each corner
+# The planted faults are left to make test. signoff's output is held in build/results.log until
+# the table is printed, so that its verdict stays the last line. The table is printed whatever
+# the verdict, and a failing verdict still fails the target.
 results: layout
 	@echo "results: signoff run --only lock,spec on signoff/toprailbias.toml, every row at tt, slow_cold and fast_hot with the mismatch samples, on the extracted core; about $(RESULTS_MINUTES) minutes on 8 cores"
-	@$(RUN) signoff run signoff/toprailbias.toml --only lock,spec; status=$$?; \
-	cat build/signoff/toprailbias/spec/table.md; exit $$status
+	@$(RUN) signoff run signoff/toprailbias.toml --only lock,spec > build/results.log; status=$$?; \
+	sed '$$d' build/results.log; echo; \
+	$(RUN) python scripts/results.py; table=$$?; \
+	echo; tail -n 1 build/results.log; \
+	if [ $$status -ne 0 ]; then exit $$status; fi; exit $$table
 
 # Run the unit tests, then every sign-off configuration
 test: pytest signoff
