@@ -5,7 +5,7 @@ from pathlib import Path
 import sys
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from toprailbias import measure, post  # noqa: E402
+from toprailbias import measure, post, swing  # noqa: E402
 
 US = 1e-6
 
@@ -13,6 +13,7 @@ US = 1e-6
 # rail's return and the end of its window
 SETTLED = (35.0, 40.0)
 DIPS = ((40.0, 50.2, 80.0), (80.0, 90.2, 120.0))
+SWING_FROM_US = 12.0
 
 
 def figures(folder):
@@ -42,8 +43,10 @@ def figures(folder):
     # Take the greatest share while bg is high from its first assertion on
     first = measure.first_rise(time, margin, 0.0)
     _, greatest = measure.shares_while_high(time, outputs, finals, margin, 0.0, first)
+    peak, probe = swing.worst(folder / "dip_swing.txt", SWING_FROM_US * US)
+    print(f"dip: largest swing {peak:.3f} V at {probe}", file=sys.stderr)
     return [("dip_bg_level", min(lows)), ("dip_tbg_us", back), ("bg_over", greatest),
-            ("dip16_least", dips[0]), ("dip12_least", dips[1])]
+            ("dip16_least", dips[0]), ("dip12_least", dips[1]), ("swing_v", peak)]
 
 
 if __name__ == "__main__":

@@ -6,23 +6,20 @@ Rrail vin vdd 10
 * Core, power-down released
 xcore vdd 0 0 vdd is knee refa hdrm core
 
-* Trim mirror input path
-* Rb, cascode, always-on switch and the 43-unit diode, as in the trim mirror
+* Trim mirror at code 14 as the load of is, from its own netlist, its output and reference on the rail
+.include circuits/trim_mirror.spice
 Vmeas is is_load 0
-XRb is_load gate 0 sky130_fd_pr__res_high_po w=0.69 l=127
-XCin gate is_load mid_in 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=5 as=5 pd=11 ps=11
-XSin mid_in vdd low_in 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=4 ps=4
-XMin low_in gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=43 mult=43 ad=1 as=1 pd=4 ps=4
+Xtrim vdd 0 0 is_load vdd vdd 0 vdd vdd vdd 0 trim_mirror
 
-* Bias-good inputs
-* The knee sink and the headroom copy, sized as in bias-good
-XKs knee refa 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
-XHp room hdrm vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 m=5 mult=5 ad=0.5 as=0.5 pd=3 ps=3
-XHs room refa 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=5 ad=0.5 as=0.5 pd=3 ps=3
+* Bias-good as the load of refa, knee and hdrm, from its own netlist, powered and running
+* Its rail detector is held released, because it trips above the replica and would hide it
+.include circuits/biasgood.spice
+Xbg vdd 0 0 vdd refa knee hdrm sense steady bg biasgood
+Vrelease xbg.rail_low 0 0
 
 .control
-save i(vmeas) v(room) v(vdd)
+save i(vmeas) v(xbg.room) v(vdd)
 dc vrail 0.5 2.7 0.01
-wrdata headroom.txt i(vmeas) v(room) v(vdd)
+wrdata headroom.txt i(vmeas) v(xbg.room) v(vdd)
 .endc
 .end

@@ -5,7 +5,7 @@ from pathlib import Path
 import sys
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from toprailbias import measure, post  # noqa: E402
+from toprailbias import measure, post, swing  # noqa: E402
 
 US = 1e-6
 
@@ -14,6 +14,7 @@ WAKES = ((15.005, 50.0), (51.005, 85.0))
 SHUTDOWNS = ((50.005, 51.0), (85.005, 100.0))
 SETTLED_US = 5
 IDLE = (95.0, 100.0)
+SWING_FROM_US = 12.0
 
 
 def wake(time, outputs, margin, start, stop):
@@ -42,8 +43,15 @@ def shutdown(time, outputs, finals, margin, start, stop):
     return tbg, first_drop - tbg
 
 
+def swing_peak(folder):
+    """Largest node excursion beyond the rails once the rail is up."""
+    peak, probe = swing.worst(folder / "powerdown_swing.txt", SWING_FROM_US * US)
+    print(f"powerdown: largest swing {peak:.3f} V at {probe}", file=sys.stderr)
+    return peak
+
+
 def figures(folder):
-    time, columns = post.transient(folder / "powerdown.txt", 8, IDLE[1])
+    time, columns = post.transient(folder / "powerdown.txt", 16, IDLE[1])
     outputs = [column * 1e6 for column in columns[:4]]
     bg, rail_current, rail = columns[4], columns[5], columns[6]
     margin = bg - rail / 2
@@ -59,13 +67,20 @@ def figures(folder):
     # nanoamperes carry the solver's own noise
     idle = measure.window_mean(time, rail_current, IDLE[0] * US)
     leakage = [abs(measure.window_mean(time, output, IDLE[0] * US)) * 1e3 for output in outputs]
+
+    # Add what every pin driver supplies, pd held high against its pull-down included
+    drivers = [abs(measure.window_mean(time, current, IDLE[0] * US)) for current in columns[8:]]
+    total = abs(idle) + sum(drivers)
     return ([("wake_t90_us", max(result[0] for result in results)),
              ("wake_tbg_us", max(result[1] for result in results)),
              ("wake_bg_level", min(result[2] for result in results)),
              ("bg_over", max(result[3] for result in results)),
              ("shutdown_tbg_us", max(down[0] for down in downs)),
              ("shutdown_lead_us", min(down[1] for down in downs)),
-             ("idle_na", -idle * 1e9)]
+             ("idle_na", -idle * 1e9),
+             ("idle_total_na", total * 1e9),
+             ("pd_pin_na", drivers[0] * 1e9),
+             ("swing_v", swing_peak(folder))]
             + [("out_na", value) for value in leakage])
 
 

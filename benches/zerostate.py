@@ -22,11 +22,20 @@ RAIL_NODES = (
     "xdut.xcore.sum", "xdut.xcore.xsumming.gate", "xdut.xcore.xsumming.mid_d",
     "xdut.xcore.xsumming.mid_i", "xdut.xcore.xsumming.mid_f", "xdut.xcore.xsumming.mid_c",
     "xdut.xcore.xsumming.mid_k", "xdut.hdrm", "xdut.itrim", "xdut.xlegs.gate",
-    "xdut.xlegs.mid_d", "xdut.xlegs.mid0", "xdut.xlegs.mid1", "xdut.xlegs.mid2",
-    "xdut.xlegs.mid3", "xdut.xlegs.mid_s", "xdut.xbiasgood.bgn",
-    "prng0", "rng0", "xdut.pdb", "xdut.xlegs.rng1_b", "xdut.xlegs.casc_r1",
-    "xdut.xlegs.rng0_s", "xdut.xlegs.rng1_s", "xdut.xlegs.mid_s_r0", "xdut.xlegs.mid_s_r1",
-) + tuple(f"xdut.xlegs.mid{leg}_r{bit}" for leg in range(4) for bit in range(2))
+    "xdut.xlegs.mid_d", "xdut.xlegs.join_d", "xdut.xlegs.mid_s", "xdut.xlegs.join_s",
+    "xdut.xlegs.mid_s_r0", "xdut.xlegs.join_s_r0", "xdut.xlegs.mid_s_r1",
+    "xdut.xbiasgood.bgn", "xdut.xbiasgood.delay", "xdut.steady", "prng0", "rng0",
+) + tuple(f"xdut.xlegs.{node}{leg}" for leg in range(4) for node in ("mid", "join"))
+RAIL_NODES += tuple(f"xdut.xlegs.{node}{leg}_r0" for leg in range(4) for node in ("mid", "join"))
+RAIL_NODES += tuple(f"xdut.xlegs.mid{leg}_r1" for leg in range(4))
+
+# Pin inputs in their running state at range 01
+# A pin read low holds y, fastb, late and heldb at the rail, a pin read high holds fast and held
+PIN_LEVELS = {"pd": 0, "rng1": 0, "rng0": 1}
+for pin, level in PIN_LEVELS.items():
+    RAIL_NODES += tuple(f"xdut.xpin_{pin}.{node}"
+                        for node in (("fast", "held") if level else ("y", "fastb", "late", "heldb")))
+RAIL_NODES += ("xdut.on", "xdut.range1b", "xdut.range0")
 
 
 def forced_nodes(netlist, body):

@@ -1,5 +1,5 @@
 * Bias-good comparator
-.subckt biasgood vdd vss pd pdb refa knee hdrm sense bg
+.subckt biasgood vdd vss pd pdb refa knee hdrm sense steady bg
 
 * Knee part
 * The M1 unit sinks I_IN/16; the knee copy (a fifth of the sum) falls below it once the humps flatten the sum
@@ -17,17 +17,25 @@ XHp room hdrm vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 m=5 mult=5 ad=0.5 as=
 XHs room refa vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=5 ad=0.5 as=0.5 pd=3 ps=3
 
 * Presence part
-* A weak pull-down of about I_IN/400, so the sense leg must carry current for bg. Two devices in
-* series, because I_IN grows with the rail while the sense leg carries 0.5 uA at range 00, and a
-* single W=0.5 L=20 device (I_IN/160) left that leg a margin of a quarter at 5.5 V, which made
-* the presence delay 14 to 23 us
-XPs sense refa sense_s vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
-XPt sense_s refa vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+* The sense leg against the trim mirror's reference sink meets at sense, a node of a few tens of
+* femtofarads, so sense falls within about 0.1 us of the legs losing their current
 
 * Presence delay
-* On a fast rail ramp the legs' gate slews last, so the sense leg must charge 1 pF to the NAND
-* threshold first, which takes about 1 us at the full sense current
-XCp sense vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* delay is reset to vdd within about 40 ns when sense falls, while steady is low, in power-down and
+* on a low rail, and an I_IN/64 sink discharges its 0.2 pF, so bg waits about 1 us of steady
+* presence. The resets are L=2.5, because a faster edge kicks present beyond the rail through the
+* long inverter's gate capacitance
+XTs delay sense vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XTc delay steady vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XTp delay pdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XTr delay rail_good vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XQs delay refa vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=16 ad=0.5 as=0.5 pd=3 ps=3
+XQc delay vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* Presence inverter
+* delay falls slowly, so L=8 bounds the crowbar current
+XPp present delay vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XPn present delay vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.21 as=0.21 pd=1.84 ps=1.84
 
 * Knee inverter
 * Minimum width with L=1 limits the crowbar current while the comparator nodes move slowly
@@ -36,27 +44,37 @@ XIkn past knee vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 p
 
 * Three-input NAND
 XNp1 bgn room vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
-XNp2 bgn sense vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XNp2 bgn present vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XNp3 bgn past vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XNn1 bgn room stack1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
-XNn2 stack1 sense stack2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
+XNn2 stack1 present stack2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
 XNn3 stack2 past vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
+* The capacitor keeps bgn inside the rails when a clamp drops an input within nanoseconds
+XNc bgn vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * Output gate
 * Sized to drive one g5v0d10v5 inverter and the bg route
-* bg is the NOR of bgn, pd and rail_low, so pd and a low rail pull it low at once, ahead of the
+* bg is the NOR of bgn, pd, rail_low and change, so each of them pulls it low at once, ahead of the
 * comparators, and nothing fights in power-down
 XOl bg_l rail_low vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=4 ps=4
-XOq bg_p pd bg_l vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=4 ps=4
+XOc bg_c change bg_l vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=4 ps=4
+XOq bg_p pd bg_c vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=4 ps=4
 XOp bg bgn bg_p vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=4 ps=4
 XOn bg bgn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 XOd bg pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 XOr bg rail_low vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+XOx bg change vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+
+* Change line
+* Every pin block pulls steady low while its level moves to its outputs. The load is weak, so a
+* pin block wins, and it draws current only during that pulse
+XWl steady vss vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XWp change steady vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XWn change steady vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
 
 * Power-down clamps
 * Each decision node is held at "not good" (room and sense at vss, knee at vdd), so that every
 * part must qualify again from its own current after pd falls
-* The sense clamp empties the 1 pF delay in about 0.1 us, well inside a 1 us pd pulse
 XCr room pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XCs sense pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XCk knee pdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
@@ -86,39 +104,13 @@ XDr rail_good detect sink vss sky130_fd_pr__nfet_g5v0d10v5 w=1.68 l=1.5 ad=0.84 
 XRs sink vss vss sky130_fd_pr__res_high_po_0p35 l=100
 
 * Drive rail_low
-* The capacitor kicks detect up as rail_low rises, which speeds the edge with no static hysteresis
 XDip rail_low rail_good vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XDin rail_low rail_good vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
-XDf rail_low detect sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * Clamp the comparators on a low rail
-* The same clamps as in power-down, so that the 1 pF presence delay runs again after a dip
+* The same clamps as in power-down, so that the presence delay runs again after a dip
 XLr room rail_low vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XLs sense rail_low vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XLk knee rail_good vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
 
-* pd inverter
-* Makes pdb for the PMOS clamps and the pin pulls of every block
-XIpp pdb pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=4 ps=4
-XIpn pdb pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-
-* pd pull-down
-* The stack of the trim pins' pulls with every gate on the rail, so an open pd leaves the
-* reference on; a pull-down biased from the core would vanish in power-down and latch it off
-* The PMOS gates on pd in the other blocks couple an open pd to 0.6 of a rising rail. The capacitor
-* holds it under the inverter's threshold until pdb is up, and Ph then holds it at vss.
-XPh pd pdb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.21 as=0.21 pd=1.84 ps=1.84
-XPc pd vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XPa1 pd vdd pd_d1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
-XPa2 pd_d1 vdd pd_d2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
-XPa3 pd_d2 vdd pd_d3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
-XPa4 pd_d3 vdd pd_d4 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
-XPa5 pd_d4 vdd pd_d5 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
-XPa6 pd_d5 vdd pd_d6 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
-XPa7 pd_d6 vdd pd_d7 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
-XPa8 pd_d7 vdd pd_d8 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
-XPa9 pd_d8 vdd pd_d9 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
-XPa10 pd_d9 vdd pd_d10 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
-XPa11 pd_d10 vdd pd_d11 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
-XPa12 pd_d11 vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
 .ends biasgood

@@ -180,8 +180,8 @@ def circuits(code):
     for pin, level in zip(TRIM_PINS, pins):
         lines.append(f"Rt_{pin} t_{pin} {'t_vdd' if level else '0'} 1k")
 
-    # Hold pd low and pdb at the rail
-    lines.append("Xt t_vdd 0 0 t_vdd t_is t_itrim " + " ".join(f"t_{pin}" for pin in TRIM_PINS)
+    # Hold pd low, with the presence sink on the rail
+    lines.append("Xt t_vdd 0 0 t_is t_itrim t_vdd " + " ".join(f"t_{pin}" for pin in TRIM_PINS)
                  + " trim_mirror")
     blocks["trim"] = lines
 
@@ -195,8 +195,8 @@ def circuits(code):
         lines.append(f"Vl_meas{index} l_out l_o{index} 0")
     lines.append("Vl_sense l_out l_sense 0")
 
-    # Hold pd low, pdb at the rail and the range at 01
-    lines.append("Xl l_vdd 0 0 l_vdd 0 l_vdd l_itrim l_o0 l_o1 l_o2 l_o3 l_sense output_legs")
+    # Hold pdb at the rail and the range at 01 (rng1b high, rng0b low)
+    lines.append("Xl l_vdd 0 l_vdd l_vdd 0 l_itrim l_o0 l_o1 l_o2 l_o3 l_sense output_legs")
     blocks["legs"] = lines
 
     blocks["load"] = [

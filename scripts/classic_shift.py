@@ -17,7 +17,7 @@ from toprailbias import fixture, measure, ngspice  # noqa: E402
 
 RUN_DIR = ROOT / "build" / "classic_shift"
 REPORT = ROOT / "build" / "classic_shift.txt"
-CELLS = ("core", "trim_mirror", "output_legs", "biasgood", "toprailbias")
+CELLS = ("core", "trim_mirror", "output_legs", "biasgood", "pin_input", "pull_down", "pull_up", "toprailbias")
 NETLIST = [core_sweep.CIRCUITS / f"{cell}.spice" for cell in CELLS]
 
 CORNER = "tt"

@@ -21,7 +21,7 @@ from toprailbias import fixture, measure, ngspice  # noqa: E402
 from toprailbias.trim import TrimRangeError  # noqa: E402
 
 RUN_DIR = ROOT / "build" / "crossings"
-CELLS = ("core", "trim_mirror", "output_legs", "biasgood", "toprailbias")
+CELLS = ("core", "trim_mirror", "output_legs", "biasgood", "pin_input", "pull_down", "pull_up", "toprailbias")
 NETLIST = [ROOT / "circuits" / f"{cell}.spice" for cell in CELLS]
 WORKERS = int(os.environ.get("CROSSINGS_WORKERS", "2"))
 

@@ -18,7 +18,7 @@ RUN_DIR = ROOT / "build" / "plots" / "noise"
 CORNER = "tt"
 RAIL = core_sweep.NOMINAL_RAIL
 TEMP = core_sweep.ROOM
-CELLS = ("core", "trim_mirror", "output_legs", "biasgood", "toprailbias")
+CELLS = ("core", "trim_mirror", "output_legs", "biasgood", "pin_input", "pull_down", "pull_up", "toprailbias")
 SPAN = (1.0, 1e6)
 
 

@@ -26,7 +26,7 @@ from toprailbias.trim import search  # noqa: E402
 
 RUN_DIR = ROOT / "build" / "records"
 CIRCUITS = ROOT / "circuits"
-CELLS = ("core", "trim_mirror", "output_legs", "biasgood", "toprailbias")
+CELLS = ("core", "trim_mirror", "output_legs", "biasgood", "pin_input", "pull_down", "pull_up", "toprailbias")
 NETLIST = [CIRCUITS / f"{cell}.spice" for cell in CELLS]
 BLOCK_NETLIST = [CIRCUITS / "trim_mirror.spice", CIRCUITS / "output_legs.spice"]
 MODEL_SET = "combined continuous models"

@@ -175,8 +175,33 @@ def waveform(time, points):
     return np.interp(time, np.array(xs) * US, ys)
 
 
+def grid(stop, step):
+    """Sample times every step us to stop us, each equal to the same time written in a point."""
+    return np.round(np.arange(round(stop / step) + 1) * step, 6) * US
+
+
+def write_swing(path, stop, peak=0.12, early=True):
+    """A wrdata record of swing probes: 0.9 V at 5 us in the rail ramp, peak at 60% of the run."""
+    time = grid(stop, 0.5)
+    late = round(0.6 * stop)
+    ramp = [(0, -1.0), (4.5, -1.0), (5, 0.9 if early else -1.0), (5.5, -1.0), (stop, -1.0)]
+    names = ["time", "swing_xbiasgood", "swing_xpin_rng1", "swing_xpull_trim0", "time", "vdd"]
+    columns = [time, waveform(time, ramp),
+               waveform(time, [(0, -0.5), (late - 0.5, -0.5), (late, peak), (late + 0.5, -0.5),
+                               (stop, -0.5)]),
+               np.full_like(time, -0.2), time, np.full_like(time, 2.7)]
+    np.savetxt(path, np.column_stack(columns), header=" ".join(names), comments="")
+
+
+# Driver currents in the idle window: pd held high, then the seven other pins
+DRIVERS = (-120e-9, 3e-9, -4e-9, 5e-9, -6e-9, 7e-9, 8e-9, -9e-9)
+
+
 def powerdown_record(tmp_path, slow_output=None, lead=0.015):
-    time = np.arange(0, 100.0005, 0.001) * US
+    # Sample every 1 ns around the pd edges and every 50 ns elsewhere, to keep the file small
+    fine = [np.round(first + np.arange(count) * 0.001, 6)
+            for first, count in ((14.9, 5101), (49.9, 5101), (84.9, 1101))]
+    time = np.union1d(np.round(np.arange(2001) * 0.05, 6), np.concatenate(fine)) * US
     on = [(0, 0), (15.005, 0), (17.005, 5e-6), (50.005, 5e-6), (50.105, 0), (51.005, 0),
           (53.005, 5e-6), (85.005, 5e-6), (85.105, 0), (95, 0.5e-9), (100, 0.5e-9)]
     slow = [(0, 0), (15.005, 0), (19.005, 5e-6), (50.005, 5e-6), (50.105, 0), (51.005, 0),
@@ -187,7 +212,9 @@ def powerdown_record(tmp_path, slow_output=None, lead=0.015):
                          (54.001, 3.6), (85.025 - lead, 3.6), (85.026 - lead, 0), (100, 0)])
     rail_current = np.where(time < 85.2 * US, -70e-6, -50e-9)
     pd = np.zeros_like(time)
-    write_pairs(tmp_path / "powerdown.txt", time, *outputs, bg, rail_current, rail, pd)
+    drivers = [np.where(time < 95 * US, 2e-6, value) for value in DRIVERS]
+    write_pairs(tmp_path / "powerdown.txt", time, *outputs, bg, rail_current, rail, pd, *drivers)
+    write_swing(tmp_path / "powerdown_swing.txt", 100.0)
 
 
 def test_powerdown_known_answers(tmp_path):
@@ -203,6 +230,14 @@ def test_powerdown_known_answers(tmp_path):
     assert values["idle_na"] == pytest.approx(50.0, rel=1e-6)
     leakage = [value for name, value in figures if name == "out_na"]
     assert leakage == pytest.approx([0.5] * 4, abs=1e-6)
+
+
+def test_powerdown_idle_total_adds_every_driver_to_the_rail(tmp_path):
+    powerdown_record(tmp_path)
+    values = dict(load("powerdown").figures(tmp_path))
+    assert values["idle_total_na"] == pytest.approx(50.0 + 120 + 3 + 4 + 5 + 6 + 7 + 8 + 9, rel=1e-6)
+    assert values["pd_pin_na"] == pytest.approx(120.0, rel=1e-6)
+    assert values["swing_v"] == pytest.approx(0.12, abs=1e-9)
 
 
 @pytest.mark.parametrize("slow_output", [0, 3])
@@ -223,12 +258,27 @@ def test_powerdown_late_bg_fall_gives_a_negative_lead(tmp_path):
 def test_powerdown_rejects_a_short_record(tmp_path):
     time = np.linspace(0, 50 * US, 501)
     flat = np.zeros_like(time)
+    write_pairs(tmp_path / "powerdown.txt", time, *[flat] * 16)
+    with pytest.raises(MeasureError):
+        load("powerdown").figures(tmp_path)
+
+
+def test_powerdown_rejects_the_record_without_drivers(tmp_path):
+    time = np.linspace(0, 100 * US, 1001)
+    flat = np.zeros_like(time)
     write_pairs(tmp_path / "powerdown.txt", time, *[flat] * 8)
     with pytest.raises(MeasureError):
         load("powerdown").figures(tmp_path)
 
 
 def test_powerdown_rejects_a_missing_record(tmp_path):
+    with pytest.raises(OSError):
+        load("powerdown").figures(tmp_path)
+
+
+def test_powerdown_rejects_a_missing_swing_record(tmp_path):
+    powerdown_record(tmp_path)
+    (tmp_path / "powerdown_swing.txt").unlink()
     with pytest.raises(OSError):
         load("powerdown").figures(tmp_path)
 
@@ -242,6 +292,7 @@ def dip_record(tmp_path, bg_points, out_points):
     output = waveform(time, out_points)
     bg = waveform(time, bg_points)
     write_pairs(tmp_path / "dip.txt", time, output, output, output * 1.0, output, bg, rail)
+    write_swing(tmp_path / "dip_swing.txt", 120.0)
 
 
 DIP_OUTPUT = [(0, 0), (8, 5e-6), (40, 5e-6), (41, 3e-6), (50.2, 3e-6), (51, 6.5e-6), (52, 5e-6),
@@ -259,6 +310,7 @@ def test_dip_known_answers(tmp_path):
     assert values["dip_tbg_us"] == pytest.approx(3.0, abs=0.02)
     assert values["bg_over"] == pytest.approx(1.0, abs=1e-6)
     assert values["dip12_least"] == pytest.approx(0.2, abs=1e-6)
+    assert values["swing_v"] == pytest.approx(0.12, abs=1e-9)
 
 
 def test_dip_bg_held_high_sees_the_collapse_and_overshoot(tmp_path):
@@ -277,33 +329,114 @@ def test_dip_bg_that_never_returns(tmp_path):
     assert values["dip_tbg_us"] == pytest.approx(120 - 90.2)
 
 
-def step_record(tmp_path, bg_points):
-    time = np.arange(0, 130.0005, 0.01) * US
-    rail = waveform(time, [(0, 0), (10, 5.5), (40, 5.5), (40.1, 2.7), (70, 2.7), (70.1, 3.6),
-                           (100, 3.6), (100.1, 2.7), (130, 2.7)])
-    output = waveform(time, [(0, 0), (8, 5e-6), (40.1, 5e-6), (40.3, 2e-6), (40.8, 5e-6),
-                             (130, 5e-6)])
-    write_pairs(tmp_path / "step.txt", time, output, output, output, output,
-                waveform(time, bg_points), rail)
+def test_dip_rejects_a_wrong_column_count_and_a_missing_swing_record(tmp_path):
+    bg = [(0, 0), (9, 0), (9.01, 2.7), (120, 2.7)]
+    dip_record(tmp_path, bg, DIP_OUTPUT)
+    (tmp_path / "dip_swing.txt").unlink()
+    with pytest.raises(OSError):
+        load("dip").figures(tmp_path)
+    time = np.arange(0, 120.0005, 0.01) * US
+    write_pairs(tmp_path / "dip.txt", time, *[np.full_like(time, 5e-6)] * 5)
+    with pytest.raises(MeasureError):
+        load("dip").figures(tmp_path)
+
+
+# Rail of benches/step.sp and the start of each plateau
+STEP_RAIL = [(0, 0), (10, 5.5), (40, 5.5), (40.1, 2.7), (70, 2.7), (70.1, 3.6), (100, 3.6),
+             (100.1, 2.7), (130, 2.7), (130.1, 5.5), (160, 5.5)]
+STEP_STARTS = (15.0, 40.0, 70.0, 100.0, 130.0)
+STEP_HIGH = [(0, 0), (9, 0), (9.01, 1), (160, 1)]
+
+# Outputs settle to a value of their own on each plateau, 0.5 us after each step
+STEP_LEVELS = (5.0, 4.8, 4.9, 4.8, 5.0)
+STEP_OUTPUT = [(0, 0), (8, 5e-6)] + [
+    point for start, before, after in zip(STEP_STARTS[1:], STEP_LEVELS, STEP_LEVELS[1:])
+    for point in ((start + 0.1, before * 1e-6), (start + 0.6, after * 1e-6))] + [(160, 5e-6)]
+
+
+def step_record(tmp_path, bg_points, out_points, factor_points=((0, 1), (160, 1))):
+    """bg follows the rail where bg_points give 1, and every output is scaled by factor_points."""
+    time = grid(160.0, 0.01)
+    rail = waveform(time, STEP_RAIL)
+    output = waveform(time, out_points) * waveform(time, factor_points)
+    write_pairs(tmp_path / "step.txt", time, output, output * 1.02, output * 0.98, output * 1.01,
+                rail * waveform(time, bg_points), rail)
+    write_swing(tmp_path / "step_swing.txt", 160.0)
 
 
 def test_step_counts_bg_low_while_outputs_valid(tmp_path):
     # bg drops from 40.2 to 42 us; the outputs are back within 10% from 40.7 us
-    step_record(tmp_path, [(0, 0), (9, 0), (9.01, 5.5), (40.2, 2.7), (40.21, 0), (42, 0),
-                           (42.01, 2.7), (130, 2.7)])
+    step_record(tmp_path, [(0, 0), (9, 0), (9.01, 1), (40.2, 1), (40.21, 0), (42, 0),
+                           (42.01, 1), (160, 1)],
+                [(0, 0), (8, 5e-6), (40.1, 5e-6), (40.3, 2e-6), (40.8, 5e-6), (160, 5e-6)])
     values = dict(load("step").figures(tmp_path))
     assert values["bg_low_us"] == pytest.approx(42.005 - 40.7, abs=0.03)
+    assert values["bg_low_up_us"] == 0.0
     assert values["step_least"] == pytest.approx(0.4, abs=1e-6)
+    # bg is still high at 40.2 us, when the outputs are at 3.5 uA
+    assert values["bg_level"] == pytest.approx(0.7, abs=1e-6)
+    assert values["swing_v"] == pytest.approx(0.12, abs=1e-9)
 
 
 def test_step_bg_high_throughout(tmp_path):
-    step_record(tmp_path, [(0, 0), (9, 0), (9.01, 5.5), (40, 5.5), (40.1, 2.7), (130, 2.7)])
-    assert dict(load("step").figures(tmp_path))["bg_low_us"] == 0.0
+    step_record(tmp_path, STEP_HIGH, STEP_OUTPUT)
+    values = dict(load("step").figures(tmp_path))
+    assert values["bg_low_us"] == 0.0
+    assert values["bg_low_up_us"] == 0.0
+
+
+@pytest.mark.parametrize("plateau, down, up", [(0, 0.0, 0.0), (1, 1.3, 0.0), (2, 0.0, 1.3),
+                                               (3, 1.3, 0.0), (4, 0.0, 1.3)])
+def test_step_bg_low_by_plateau(tmp_path, plateau, down, up):
+    # bg is low for 1.3 us, 5 us into the plateau, with every output at its value
+    start = STEP_STARTS[plateau]
+    step_record(tmp_path, [(0, 0), (9, 0), (9.01, 1), (start + 5, 1), (start + 5.01, 0),
+                           (start + 6.3, 0), (start + 6.31, 1), (160, 1)], STEP_OUTPUT)
+    values = dict(load("step").figures(tmp_path))
+    assert values["bg_low_us"] == pytest.approx(down, abs=1e-6)
+    assert values["bg_low_up_us"] == pytest.approx(up, abs=1e-6)
+
+
+@pytest.mark.parametrize("plateau", range(5))
+def test_step_bg_level_and_over_on_every_plateau(tmp_path, plateau):
+    # Outputs dip to 0.85 of their value on one plateau and rise to 1.15 on another, bg high
+    dip, rise = STEP_STARTS[plateau] + 10, STEP_STARTS[(plateau + 2) % 5] + 15
+    factor = sorted([(0, 1), (dip - 0.01, 1), (dip, 0.85), (dip + 0.5, 0.85), (dip + 0.51, 1),
+                     (rise - 0.01, 1), (rise, 1.15), (rise + 0.5, 1.15), (rise + 0.51, 1),
+                     (160, 1)])
+    step_record(tmp_path, STEP_HIGH, STEP_OUTPUT, factor)
+    values = dict(load("step").figures(tmp_path))
+    assert values["bg_level"] == pytest.approx(0.85, abs=1e-6)
+    assert values["bg_over"] == pytest.approx(1.15, abs=1e-6)
+
+    # The step figures leave out the first plateau. Without its dip the least is 4.8 uA at the
+    # start of the last plateau, and without its rise the greatest is 5 uA at the second
+    least = 0.85 if plateau else 4.8 / 5.0
+    greatest = 1.15 if (plateau + 2) % 5 else 5.0 / 4.8
+    assert values["step_least"] == pytest.approx(least, abs=1e-6)
+    assert values["step_greatest"] == pytest.approx(greatest, abs=1e-6)
+
+
+def test_step_rejects_bg_that_is_never_high(tmp_path):
+    step_record(tmp_path, [(0, 0), (160, 0)], STEP_OUTPUT)
+    with pytest.raises(MeasureError):
+        load("step").figures(tmp_path)
 
 
 def test_step_rejects_garbled_input(tmp_path):
     (tmp_path / "step.txt").write_text("0 1 0 x\n")
     with pytest.raises((ReadError, MeasureError)):
+        load("step").figures(tmp_path)
+
+
+def test_step_rejects_a_wrong_column_count_and_a_missing_swing_record(tmp_path):
+    step_record(tmp_path, STEP_HIGH, STEP_OUTPUT)
+    (tmp_path / "step_swing.txt").unlink()
+    with pytest.raises(OSError):
+        load("step").figures(tmp_path)
+    time = grid(160.0, 0.1)
+    write_pairs(tmp_path / "step.txt", time, *[np.full_like(time, 2.7)] * 7)
+    with pytest.raises(MeasureError):
         load("step").figures(tmp_path)
 
 
@@ -321,9 +454,11 @@ def test_transient_record_checks_its_count_and_end(tmp_path):
 
 
 def test_step_rejects_a_record_that_ends_before_its_last_step(tmp_path):
-    time = np.linspace(0, 100 * US, 1001)
+    # 130 us ends before the step back up to 5.5 V
+    time = np.linspace(0, 130 * US, 1301)
     flat = np.full_like(time, 2.7)
     write_pairs(tmp_path / "step.txt", time, *[flat] * 6)
+    write_swing(tmp_path / "step_swing.txt", 130.0)
     with pytest.raises(MeasureError):
         load("step").figures(tmp_path)
 
@@ -345,21 +480,133 @@ def test_pins_open_error_either_side(tmp_path):
         assert dict(values)["tbg_us"] == pytest.approx(8.0, abs=0.02)
 
 
-def test_pulls_known_currents(tmp_path):
-    time = np.linspace(0, 20 * US, 201)
-    currents = [1.2e-6, -1.1e-6, -1.0e-6, -0.9e-6, 1.3e-6, 1.25e-6, -1.05e-6, 1.5e-6]
-    write_pairs(tmp_path / "pulls.txt", time, *[np.full_like(time, value) for value in currents])
-    values = load("pulls").figures(tmp_path)
-    pulls = [value for name, value in values if name == "pull_ua"]
-    assert pulls == pytest.approx([abs(value) * 1e6 for value in currents], rel=1e-9)
-    assert dict(values)["pull_least_ua"] == pytest.approx(0.9, rel=1e-9)
+# Pins of benches/pins.sp in their order there, each default in rails
+PIN_RAIL = 3.3
+PIN_DEFAULTS = (0, 0, 1, 0, 1, 1, 1, 0)
+BASES = (5.0e-6, 5.1e-6, 4.9e-6, 5.2e-6)
+
+# Output scale at the other code: pd turns them off, rng1 goes from 01 to 11, rng0 to 00
+PIN_FACTORS = {0: 0.0, 1: 2.0, 2: 0.5}
 
 
-def test_pulls_rejects_a_missing_pin(tmp_path):
-    time = np.linspace(0, 20 * US, 201)
-    write_pairs(tmp_path / "pulls.txt", time, *[np.full_like(time, 1e-6)] * 7)
+def pins_record(tmp_path, ramp, vectors=26):
+    """Ramp one pin as benches/pins.sp does, with every event at a known time.
+
+    The ramped pin's driver carries 2 uA at the plateau and a 48 uA spike 0.11 us wide at 135 us.
+    Its input crosses half the rail at 2.0 V rising and 1.2 V falling, each edge 2 us long, so
+    another level would give another threshold. The outputs move to the other code
+    at 95 us and back at 205 us. out2 drops out of its band from 100 to 100.5 us with bg high,
+    out1 rises out of it from 110 to 111 us with bg low, and for pd bg falls 0.3 us late.
+    """
+    time_us = np.union1d(np.round(np.arange(5001) * 0.05, 6), [135.01, 135.11, 135.12])
+    time = time_us * US
+    rail = waveform(time, [(0, 0), (10, PIN_RAIL), (250, PIN_RAIL)])
+    shape = waveform(time, [(0, 0), (30, 0), (130, 1), (140, 1), (240, 0), (250, 0)])
+
+    # Pins and their drivers
+    pins, drivers = [], []
+    spike = waveform(time, [(0, 0), (135, 0), (135.01, 48e-6), (135.11, 48e-6), (135.12, 0),
+                            (250, 0)])
+    early = waveform(time, [(0, 0), (20, 0), (20.05, 100e-6), (22, 100e-6), (22.05, 0), (250, 0)])
+    for index, default in enumerate(PIN_DEFAULTS):
+        sign = -1.0 if default else 1.0
+        if index == ramp:
+            pins.append(rail * (1 - shape if default else shape))
+            drivers.append(sign * (2e-6 * shape + spike + early))
+        else:
+            pins.append(rail * default)
+            drivers.append(np.full_like(time, sign * 30e-6))
+
+    # Inputs with hysteresis behind pd, rng1 and rng0
+    inputs = []
+    for index in range(3):
+        default = PIN_DEFAULTS[index] * PIN_RAIL
+        if index != ramp:
+            inputs.append(np.full_like(time, default))
+            continue
+        if default:
+            first, second = 30 + 100 * (1 - 1.2 / PIN_RAIL), 140 + 100 * 2.0 / PIN_RAIL
+        else:
+            first, second = 30 + 100 * 2.0 / PIN_RAIL, 140 + 100 * (1 - 1.2 / PIN_RAIL)
+        other = PIN_RAIL - default
+        inputs.append(waveform(time, [(0, default), (first - 1, default), (first + 1, other),
+                                      (second - 1, other), (second + 1, default),
+                                      (250, default)]))
+
+    # Outputs, with one excursion while bg is high and one while it is low
+    factor = PIN_FACTORS.get(ramp, 1.1)
+    code = waveform(time, [(0, 0), (95, 0), (95.05, 1), (205, 1), (205.05, 0), (250, 0)])
+    outputs = [base * (1 + (factor - 1) * code) for base in BASES]
+    outputs[2] = outputs[2] * waveform(time, [(0, 1), (99.95, 1), (100, 0.3), (100.45, 0.3),
+                                              (100.5, 1), (250, 1)])
+    outputs[1] = outputs[1] * waveform(time, [(0, 1), (109.95, 1), (110, 3), (110.95, 3),
+                                              (111, 1), (250, 1)])
+    if ramp == 0:
+        high = [(0, 0), (9, 0), (9.05, 1), (95.3, 1), (95.35, 0), (215, 0), (215.05, 1), (250, 1)]
+    else:
+        high = [(0, 0), (9, 0), (9.05, 1), (109, 1), (109.05, 0), (112, 0), (112.05, 1), (250, 1)]
+    bg = rail * waveform(time, high)
+
+    # Rail current of 60 uA with 80 uA from 80 to 82 us, and 300 uA in the start-up
+    rail_current = waveform(time, [(0, -60e-6), (5, -60e-6), (5.05, -300e-6), (8, -300e-6),
+                                   (8.05, -60e-6), (79.95, -60e-6), (80, -80e-6), (82, -80e-6),
+                                   (82.05, -60e-6), (250, -60e-6)])
+    columns = [*outputs, bg, rail, rail_current, *drivers, *pins, *inputs]
+    write_pairs(tmp_path / "pins.txt", time, *columns[:vectors])
+    write_swing(tmp_path / "pins_swing.txt", 250.0)
+
+
+def pins_figures(folder, ramp):
+    return dict(load("pins").figures(folder, {"SIGNOFF_RAMP": str(ramp)}))
+
+
+@pytest.mark.parametrize("ramp", [0, 1, 2])
+def test_pins_with_hysteresis_known_answers(tmp_path, ramp):
+    pins_record(tmp_path, ramp)
+    values = pins_figures(tmp_path, ramp)
+    # The spike adds 48 uA over 0.11 us to the 2 uA plateau, not its full height
+    assert values["pull_ua"] == pytest.approx(2.0 + 48 * 0.11, rel=2e-3)
+    assert values["edge_idd_ua"] == pytest.approx(80.0, rel=1e-4)
+    assert values["edge_bg_us"] == pytest.approx(0.3 if ramp == 0 else 0.5, abs=1e-6)
+    assert values["rising_v"] == pytest.approx(2.0, abs=1e-3)
+    assert values["falling_v"] == pytest.approx(1.2, abs=1e-3)
+    assert values["hysteresis_v"] == pytest.approx(0.8, abs=2e-3)
+    assert values["swing_v"] == pytest.approx(0.12, abs=1e-9)
+
+
+@pytest.mark.parametrize("ramp", [3, 4])
+def test_pins_trim_ramp_has_no_thresholds(tmp_path, ramp):
+    pins_record(tmp_path, ramp)
+    values = pins_figures(tmp_path, ramp)
+    assert set(values) == {"pull_ua", "edge_idd_ua", "edge_bg_us", "swing_v"}
+    assert values["pull_ua"] == pytest.approx(2.0 + 48 * 0.11, rel=2e-3)
+    assert values["edge_bg_us"] == pytest.approx(0.5, abs=1e-6)
+
+
+def test_pins_accepts_a_ramp_written_as_a_float(tmp_path):
+    pins_record(tmp_path, 2)
+    values = pins_figures(tmp_path, "2.0")
+    assert values["rising_v"] == pytest.approx(2.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("environment", [{}, {"SIGNOFF_RAMP": "x"}, {"SIGNOFF_RAMP": ""},
+                                         {"SIGNOFF_RAMP": "8"}, {"SIGNOFF_RAMP": "-1"},
+                                         {"SIGNOFF_RAMP": "1.5"}, {"SIGNOFF_RAMP": "nan"}])
+def test_pins_rejects_a_bad_ramp(tmp_path, environment):
     with pytest.raises(MeasureError):
-        load("pulls").figures(tmp_path)
+        load("pins").figures(tmp_path, environment)
+
+
+def test_pins_rejects_a_missing_record_or_column(tmp_path):
+    with pytest.raises(OSError):
+        pins_figures(tmp_path, 1)
+    pins_record(tmp_path, 1, vectors=25)
+    with pytest.raises(MeasureError):
+        pins_figures(tmp_path, 1)
+    pins_record(tmp_path, 1)
+    (tmp_path / "pins_swing.txt").unlink()
+    with pytest.raises(OSError):
+        pins_figures(tmp_path, 1)
 
 
 def test_compliance_error_either_side(tmp_path):
@@ -450,3 +697,169 @@ def test_pd_open_part_that_stays_off(tmp_path):
     values = dict(load("pd_open").figures(tmp_path))
     assert values["release_t90_us"] == pytest.approx(80 - 50.005)
     assert values["release_tbg_us"] == pytest.approx(80 - 50.005)
+
+
+# pd pulses
+
+def pd_pulse_record(tmp_path, dipped=3, early=False):
+    """Outputs dip to 0.8 after the 10 ns pulse with bg high, collapse to 0.3 after the 100 ns
+    pulse with bg low, and one rises to 1.1 after the 200 ns pulse with bg high."""
+    time = grid(150.0, 0.01)
+    rail = waveform(time, [(0, 0), (10, 3.3), (150, 3.3)])
+    high = waveform(time, [(0, 0), (9, 0), (9.01, 1), (109.5, 1), (109.51, 0), (113, 0),
+                           (113.01, 1), (150, 1)])
+
+    def excursion(start, stop, factor):
+        return waveform(time, [(0, 1), (start - 0.01, 1), (start, factor), (stop, factor),
+                               (stop + 0.01, 1), (150, 1)])
+
+    # A dip before the first pulse is left out
+    ramp = waveform(time, [(0, 0), (8, 1), (150, 1)]) * excursion(20, 20.5, 0.1)
+    outputs = [base * ramp * excursion(110.2, 111.2, 0.3) for base in BASES]
+    outputs[dipped] = outputs[dipped] * excursion(50.2, 50.7, 0.8)
+    outputs[3 - dipped] = outputs[3 - dipped] * excursion(131, 131.5, 1.1)
+    write_pairs(tmp_path / "pd_pulse.txt", time, *outputs, rail * high, rail)
+    write_swing(tmp_path / "pd_pulse_swing.txt", 150.0, early=early)
+
+
+@pytest.mark.parametrize("dipped", [0, 3])
+def test_pd_pulse_known_answers(tmp_path, dipped):
+    pd_pulse_record(tmp_path, dipped)
+    values = dict(load("pd_pulse").figures(tmp_path))
+    assert values["pulse_bg_level"] == pytest.approx(0.8, abs=1e-6)
+    assert values["pulse_bg_over"] == pytest.approx(1.1, abs=1e-6)
+    least = {width: values[f"pulse{width}_least"] for width in (5, 10, 20, 50, 100, 200)}
+    assert least == pytest.approx({5: 1.0, 10: 0.8, 20: 1.0, 50: 1.0, 100: 0.3, 200: 1.0},
+                                  abs=1e-6)
+    assert values["swing_v"] == pytest.approx(0.12, abs=1e-9)
+
+
+def test_pd_pulse_swing_leaves_out_the_rail_ramp(tmp_path):
+    # Every other bench judges the swing once the rail has first reached its value
+    pd_pulse_record(tmp_path, early=True)
+    values = dict(load("pd_pulse").figures(tmp_path))
+    assert values["swing_v"] == pytest.approx(0.12, abs=1e-9)
+
+
+def test_pd_pulse_rejects_a_missing_record_or_column(tmp_path):
+    with pytest.raises(OSError):
+        load("pd_pulse").figures(tmp_path)
+    time = grid(150.0, 0.1)
+    write_pairs(tmp_path / "pd_pulse.txt", time, *[np.full_like(time, 5e-6)] * 5)
+    write_swing(tmp_path / "pd_pulse_swing.txt", 150.0)
+    with pytest.raises(MeasureError):
+        load("pd_pulse").figures(tmp_path)
+
+
+# Range changes
+
+RANGE_CODES = (1, 0, 2, 0, 3, 1, 2, 3, 0, 1, 3, 2, 1)
+
+
+def range_change_record(tmp_path, slow=None, excursions=(), low=None):
+    """Outputs follow the range codes of benches/range_change.sp with a 0.1 us time constant.
+
+    The slow output takes 0.5 us on the change from 00 to 11 at 38 us. Each excursion is an
+    (output, start, stop) span in us where that output is zero, and bg is low over the span low.
+    """
+    time = grid(92.0, 0.01)
+    since = time / US
+    rail = waveform(time, [(0, 0), (10, 3.6), (92, 3.6)])
+    outputs = []
+    for index, scale in enumerate((1.0, 1.02, 0.98, 1.01)):
+        value = np.full_like(time, 2.5 * (RANGE_CODES[0] + 1))
+        for segment, (old, new) in enumerate(zip(RANGE_CODES, RANGE_CODES[1:])):
+            start = 20 + 6 * segment
+            old, new = 2.5 * (old + 1), 2.5 * (new + 1)
+            tau = 0.5 if segment == 3 and index == slow else 0.1
+            decay = np.exp(-np.clip(since - start, 0, None) / tau)
+            value = np.where(since >= start, new + (old - new) * decay, value)
+        outputs.append(value * scale * 1e-6)
+    for index, start, stop in excursions:
+        outputs[index] = outputs[index] * waveform(time, [(0, 1), (start - 0.01, 1), (start, 0),
+                                                          (stop, 0), (stop + 0.01, 1), (92, 1)])
+    high = [(0, 0), (9, 0), (9.01, 1), (92, 1)]
+    if low:
+        high = [(0, 0), (9, 0), (9.01, 1), (low[0], 1), (low[0] + 0.01, 0), (low[1], 0),
+                (low[1] + 0.01, 1), (92, 1)]
+    write_pairs(tmp_path / "range_change.txt", time, *outputs, rail * waveform(time, high), rail)
+    write_swing(tmp_path / "range_change_swing.txt", 92.0)
+
+
+@pytest.mark.parametrize("slow", [0, 3])
+def test_range_change_settles_like_its_slowest_exponential(tmp_path, slow):
+    # The slow change is from 2.5 to 10 uA, so 1% of the new value is 1/75 of the step
+    range_change_record(tmp_path, slow)
+    values = dict(load("range_change").figures(tmp_path))
+    assert values["settle_us"] == pytest.approx(0.5 * np.log(75.0), rel=2e-3)
+    assert values["edge_bg_us"] == 0.0
+    assert values["swing_v"] == pytest.approx(0.12, abs=1e-9)
+
+
+def test_range_change_counts_bg_high_outside_the_band(tmp_path):
+    # out0 drops out for 0.3 us at 60 us with bg high, out1 for 1 us at 70 us with bg low
+    range_change_record(tmp_path, excursions=((0, 60.0, 60.29), (1, 70.0, 70.99)),
+                        low=(69.5, 72.0))
+    values = dict(load("range_change").figures(tmp_path))
+    assert values["edge_bg_us"] == pytest.approx(0.3, abs=1e-6)
+    # out0 is back within 1% 4.3 us after the change at 56 us
+    assert values["settle_us"] == pytest.approx(4.3, abs=2e-3)
+
+
+def test_range_change_rejects_a_missing_record_or_column(tmp_path):
+    with pytest.raises(OSError):
+        load("range_change").figures(tmp_path)
+    time = grid(92.0, 0.1)
+    write_pairs(tmp_path / "range_change.txt", time, *[np.full_like(time, 5e-6)] * 7)
+    write_swing(tmp_path / "range_change_swing.txt", 92.0)
+    with pytest.raises(MeasureError):
+        load("range_change").figures(tmp_path)
+
+
+# Long power-down
+
+def wake_long_record(tmp_path, slow=3, wakes=True, vectors=6):
+    """Outputs run until pd rises at 30 us and ramp back over 4 us from the wake at 1030.005 us,
+    the slow one over 8 us. bg comes back 6 us after the wake, while the slow output is at 0.75."""
+    coarse = np.round(np.arange(2051) * 0.5, 6)
+    fine = np.round(1025 + np.arange(7001) * 0.005, 6)
+    time = np.union1d(coarse, fine) * US
+    rail = waveform(time, [(0, 0), (10, 2.7), (1060, 2.7)])
+    outputs = []
+    for index, base in enumerate(BASES):
+        rise = 8.0 if index == slow else 4.0
+        outputs.append(base * waveform(time, [(0, 0), (8, 1), (30, 1), (30.1, 0), (1030.005, 0),
+                                              (1030.005 + rise, 1), (1060, 1)]))
+    over = 1 if slow == 3 else 2
+    outputs[over] = outputs[over] * waveform(time, [(0, 1), (1044.995, 1), (1045, 1.05),
+                                                    (1046, 1.05), (1046.005, 1), (1060, 1)])
+    high = [(0, 0), (9, 0), (9.01, 1), (30.2, 1), (30.21, 0)]
+    high += [(1036.0, 0), (1036.01, 1), (1060, 1)] if wakes else [(1060, 0)]
+    columns = [*outputs, rail * waveform(time, high), rail]
+    write_pairs(tmp_path / "wake_long.txt", time, *columns[:vectors])
+
+
+@pytest.mark.parametrize("slow", [0, 3])
+def test_wake_long_known_answers(tmp_path, slow):
+    wake_long_record(tmp_path, slow)
+    values = dict(load("wake_long").figures(tmp_path))
+    assert values["t90_us"] == pytest.approx(7.2, abs=2e-3)
+    assert values["tbg_us"] == pytest.approx(6.0, abs=2e-3)
+    assert values["bg_level"] == pytest.approx(0.75, abs=2e-3)
+    assert values["bg_over"] == pytest.approx(1.05, abs=1e-6)
+
+
+def test_wake_long_bg_that_never_returns(tmp_path):
+    wake_long_record(tmp_path, wakes=False)
+    values = dict(load("wake_long").figures(tmp_path))
+    assert values["t90_us"] == pytest.approx(7.2, abs=2e-3)
+    assert values["tbg_us"] == pytest.approx(1060 - 1030.005)
+    assert values["bg_level"] == 0.0
+
+
+def test_wake_long_rejects_a_missing_record_or_column(tmp_path):
+    with pytest.raises(OSError):
+        load("wake_long").figures(tmp_path)
+    wake_long_record(tmp_path, vectors=5)
+    with pytest.raises(MeasureError):
+        load("wake_long").figures(tmp_path)

@@ -444,3 +444,256 @@ def test_time_low_while_valid_bad_band(band):
     time = np.arange(0.0, 5.0, 1.0)
     with pytest.raises(MeasureError):
         time_low_while_valid(time, [np.ones(5)], [1.0], np.zeros(5), 1.5, band, 0.0)
+
+
+# Window peak
+
+from toprailbias.measure import (  # noqa: E402
+    settle_band, thresholds, time_high_outside, window_peak)
+
+US = 1e-6
+
+
+def pulses(*shapes, stop=6.0):
+    """Square pulses of (start, width, height) in us on zero, with 0.1 ns edges."""
+    points = [(0.0, 0.0)]
+    for start, width, height in shapes:
+        points += [(start, 0.0), (start + 1e-4, height), (start + width, height),
+                   (start + width + 1e-4, 0.0)]
+    points.append((stop, 0.0))
+    time, signal = zip(*points)
+    return np.array(time) * US, np.array(signal)
+
+
+@pytest.mark.parametrize("width, expected", [(0.5, 5.0), (0.25, 2.5), (2.0, 10.0)])
+def test_window_peak_of_a_square_pulse(width, expected):
+    time, signal = pulses((2.0, width, 10.0))
+    assert window_peak(time, signal, 1 * US) == pytest.approx(expected, rel=1e-3)
+
+
+def test_window_peak_takes_the_greater_pulse_in_either_order():
+    # A 4 high pulse 1.5 us wide beats a 6 high pulse 0.5 us wide
+    time, signal = pulses((1.0, 1.5, 4.0), (4.0, 0.5, 6.0), stop=6.0)
+    assert window_peak(time, signal, 1 * US) == pytest.approx(4.0, rel=1e-3)
+    time, signal = pulses((1.0, 0.5, 6.0), (3.0, 1.5, 4.0), stop=6.0)
+    assert window_peak(time, signal, 1 * US) == pytest.approx(4.0, rel=1e-3)
+
+
+def test_window_peak_counts_a_spike_by_its_share_of_the_window():
+    # A 0.1 us spike 50 above a baseline of 1 adds 5 to the 1 us mean
+    time = np.array([0.0, 1.0, 1.0001, 1.1, 1.1001, 3.0]) * US
+    signal = np.array([1.0, 1.0, 51.0, 51.0, 1.0, 1.0])
+    assert window_peak(time, signal, 1 * US) == pytest.approx(6.0, rel=1e-2)
+
+
+def test_window_peak_of_a_record_exactly_one_window_long():
+    time = np.linspace(0.0, 1.0, 11) * US
+    assert window_peak(time, np.full(11, 3.0), 1 * US) == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("centre", [0.5, 0.505, 0.5033])
+def test_window_peak_counts_a_spike_shorter_than_its_grid_by_its_charge(centre):
+    # A 1 ns triangle of 1 mA holds 0.5 pC, so its 1 us mean is 0.5 uA wherever it lies
+    time = np.array([0.0, centre - 5e-4, centre, centre + 5e-4, 2.0]) * US
+    signal = np.array([0.0, 0.0, 1e-3, 0.0, 0.0])
+    assert window_peak(time, signal, 1 * US) == pytest.approx(0.5e-6, rel=0.05)
+
+
+@pytest.mark.parametrize("time, signal, window", [
+    pytest.param([], [], 1.0, id="empty"),
+    pytest.param([0.0, 1.0, 2.0], [1.0, 1.0], 1.0, id="length"),
+    pytest.param([0.0, 1.0, 2.0], [1.0, NAN, 1.0], 1.0, id="nan"),
+    pytest.param([0.0, 2.0, 1.0], [1.0, 1.0, 1.0], 1.0, id="time-order"),
+    pytest.param([0.0, 1.0, 2.0], [1.0, 1.0, 1.0], 2.5, id="longer-than-record"),
+    pytest.param([0.0, 1.0, 2.0], [1.0, 1.0, 1.0], 0.0, id="zero-window"),
+    pytest.param([0.0, 1.0, 2.0], [1.0, 1.0, 1.0], -1.0, id="negative-window"),
+    pytest.param([0.0, 1.0, 2.0], [1.0, 1.0, 1.0], NAN, id="nan-window"),
+    pytest.param([0.0, 1.0, 2.0], [1.0, 1.0, 1.0], None, id="no-window"),
+])
+def test_window_peak_bad_input(time, signal, window):
+    with pytest.raises(MeasureError):
+        window_peak(time, signal, window)
+
+
+# Pin thresholds
+
+def hysteretic(down_first):
+    """A 3.3 V pin ramped over 100 us and back, and an output that switches at 2.0 V up and 1.2 V down."""
+    time = np.linspace(0.0, 200.0, 20001)
+    ramp = np.where(time <= 100.0, time / 100.0, 2.0 - time / 100.0)
+    pin = 3.3 * (1.0 - ramp if down_first else ramp)
+    if down_first:
+        falls, rises = 100.0 * (1.0 - 1.2 / 3.3), 100.0 + 100.0 * 2.0 / 3.3
+        points = [(0.0, 3.3), (falls - 0.05, 3.3), (falls + 0.05, 0.0), (rises - 0.05, 0.0),
+                  (rises + 0.05, 3.3), (200.0, 3.3)]
+    else:
+        rises, falls = 100.0 * 2.0 / 3.3, 100.0 + 100.0 * (1.0 - 1.2 / 3.3)
+        points = [(0.0, 0.0), (rises - 0.05, 0.0), (rises + 0.05, 3.3), (falls - 0.05, 3.3),
+                  (falls + 0.05, 0.0), (200.0, 0.0)]
+    xs, ys = zip(*points)
+    return time * US, pin, np.interp(time, xs, ys)
+
+
+@pytest.mark.parametrize("down_first", [False, True])
+def test_thresholds_in_either_time_order(down_first):
+    time, pin, output = hysteretic(down_first)
+    rising, falling = thresholds(time, pin, output, 1.65)
+    assert rising == pytest.approx(2.0, abs=1e-3)
+    assert falling == pytest.approx(1.2, abs=1e-3)
+
+
+def test_thresholds_take_the_first_crossing_each_way():
+    time = np.arange(9.0)
+    pin = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0])
+    output = np.array([0.0, 2.0, 2.0, 0.0, 0.0, 2.0, 2.0, 0.0, 0.0])
+    assert thresholds(time, pin, output, 1.0) == pytest.approx((0.5, 2.5))
+
+
+@pytest.mark.parametrize("pin, output, level", [
+    pytest.param([0.0, 1.0, 2.0, 3.0], [0.0, 0.0, 0.0, 0.0], 1.0, id="never-switches"),
+    pytest.param([0.0, 1.0, 2.0, 3.0], [0.0, 2.0, 2.0, 2.0], 1.0, id="never-falls"),
+    pytest.param([3.0, 2.0, 1.0, 0.0], [2.0, 0.0, 0.0, 0.0], 1.0, id="never-rises"),
+    pytest.param([0.0, 1.0, 2.0], [0.0, 2.0, 0.0, 0.0], 1.0, id="pin-length"),
+    pytest.param([0.0, 1.0, 2.0, 3.0], [0.0, 2.0, 0.0], 1.0, id="output-length"),
+    pytest.param([0.0, NAN, 2.0, 3.0], [0.0, 2.0, 0.0, 0.0], 1.0, id="nan-pin"),
+    pytest.param([0.0, 1.0, 2.0, 3.0], [0.0, 2.0, NAN, 0.0], 1.0, id="nan-output"),
+    pytest.param([0.0, 1.0, 2.0, 3.0], [0.0, 2.0, 0.0, 0.0], NAN, id="nan-level"),
+    pytest.param([], [], 1.0, id="empty"),
+])
+def test_thresholds_bad_input(pin, output, level):
+    with pytest.raises(MeasureError):
+        thresholds(np.arange(4.0), pin, output, level)
+
+
+# Time high outside a band
+
+OUTSIDE_TIME = np.arange(0.0, 11.0)
+# bg is high from 3 on, and exactly at the threshold at 8
+OUTSIDE_BG = np.array([0, 0, 0, 3, 3, 3, 3, 3, 1.5, 3, 3], dtype=float)
+# out0 has the band 0.9 to 1.1 and leaves it at 2, 3 and 8
+OUT0 = np.array([1.0, 1.0, 0.8, 1.2, 1.1, 1.0, 1.0, 1.0, 0.5, 0.9, 1.0])
+# out1 has the band 1.8 to 2.2 and leaves it at 6 only
+OUT1 = np.array([2.0, 2.0, 2.0, 2.0, 2.0, 2.0, 2.3, 1.8, 2.0, 2.2, 2.0])
+
+
+def test_time_high_outside_with_unequal_bands_in_either_order():
+    # Counted intervals start at 3, 6 and 8
+    counted = time_high_outside(OUTSIDE_TIME, [OUT0, OUT1], [0.9, 1.8], [1.1, 2.2], OUTSIDE_BG,
+                                1.5, 0.0)
+    assert counted == pytest.approx(3.0)
+    swapped = time_high_outside(OUTSIDE_TIME, [OUT1, OUT0], [1.8, 0.9], [2.2, 1.1], OUTSIDE_BG,
+                                1.5, 0.0)
+    assert swapped == pytest.approx(3.0)
+
+
+def test_time_high_outside_uses_each_output_its_own_band():
+    # Swapped bands put out0 outside throughout, so all seven intervals while bg is high count
+    counted = time_high_outside(OUTSIDE_TIME, [OUT0, OUT1], [1.8, 0.9], [2.2, 1.1], OUTSIDE_BG,
+                                1.5, 0.0)
+    assert counted == pytest.approx(7.0)
+
+
+def test_time_high_outside_counts_from_the_bg_edge_and_inside_the_window():
+    time = np.linspace(0.0, 10.0, 101)
+    out = np.where((time >= 2.0) & (time < 6.0), 3.0, 1.0)
+    bg = np.where(time >= 4.5, 3.0, 0.0)
+    assert time_high_outside(time, [out], [0.9], [1.1], bg, 1.5, 0.0) == pytest.approx(1.5)
+    assert time_high_outside(time, [out], [0.9], [1.1], bg, 1.5, 5.0, 10.0) == pytest.approx(1.0)
+    assert time_high_outside(time, [out], [0.9], [1.1], bg, 1.5, 0.0, 4.0) == 0.0
+
+
+@pytest.mark.parametrize("outputs, lows, highs", [
+    pytest.param([OUT0], [1.1], [0.9], id="inverted-band"),
+    pytest.param([OUT0, OUT1], [0.9], [1.1, 2.2], id="missing-low"),
+    pytest.param([OUT0, OUT1], [0.9, 1.8], [1.1], id="missing-high"),
+    pytest.param([OUT0], None, [1.1], id="no-lows"),
+    pytest.param([OUT0], [NAN], [1.1], id="nan-low"),
+    pytest.param([OUT0[:-1]], [0.9], [1.1], id="length"),
+    pytest.param([np.where(OUTSIDE_TIME == 4, NAN, OUT0)], [0.9], [1.1], id="nan-output"),
+    pytest.param([], [], [], id="no-outputs"),
+    pytest.param(None, [0.9], [1.1], id="outputs-none"),
+])
+def test_time_high_outside_bad_input(outputs, lows, highs):
+    with pytest.raises(MeasureError):
+        time_high_outside(OUTSIDE_TIME, outputs, lows, highs, OUTSIDE_BG, 1.5, 0.0)
+
+
+@pytest.mark.parametrize("start, stop", [(5.0, 20.0), (-1.0, 5.0), (6.0, 6.0), (6.0, 2.0)])
+def test_time_high_outside_rejects_a_window_off_the_record(start, stop):
+    with pytest.raises(MeasureError):
+        time_high_outside(OUTSIDE_TIME, [OUT0], [0.9], [1.1], OUTSIDE_BG, 1.5, start, stop)
+
+
+# Settling into a band
+
+def settling(final=5.0, tau=0.5, start=2.0, overshoot=False):
+    """From start the signal approaches final with the given time constant, in us."""
+    time = np.linspace(0.0, 12.0, 12001)
+    decay = np.exp(-np.clip(time - start, 0.0, None) / tau)
+    signal = final * (1.0 + 0.5 * decay) if overshoot else final * (1.0 - decay)
+    return time * US, signal
+
+
+@pytest.mark.parametrize("final, overshoot, expected", [
+    (5.0, False, math.log(100.0)),
+    (-5.0, False, math.log(100.0)),
+    (5.0, True, math.log(50.0)),
+])
+def test_settle_band_of_an_exponential(final, overshoot, expected):
+    time, signal = settling(final=final, overshoot=overshoot)
+    settled = settle_band(time, signal, final, 0.01, 2 * US, 12 * US)
+    assert settled == pytest.approx(0.5 * expected * US, rel=1e-3)
+
+
+def test_settle_band_wider_band_is_sooner():
+    time, signal = settling()
+    settled = settle_band(time, signal, 5.0, 0.1, 2 * US, 12 * US)
+    assert settled == pytest.approx(0.5 * math.log(10.0) * US, rel=1e-3)
+
+
+def test_settle_band_within_from_the_start_or_never():
+    time, signal = settling()
+    assert settle_band(time, signal, 5.0, 0.01, 8 * US, 12 * US) == 0.0
+    assert settle_band(time, signal, 5.0, 0.01, 0.0, 3 * US) is None
+
+
+def test_settle_band_interpolates_the_last_entry():
+    # The error is 2% at 2 s and 0 at 3 s, so it enters the 1% band at 2.5 s
+    time = np.arange(5.0)
+    assert settle_band(time, [0.0, 5.0, 4.9, 5.0, 5.0], 5.0, 0.01, 0.0, 4.0) == pytest.approx(2.5)
+    assert settle_band(time, [0.0, 5.0, 4.9, 5.0, 5.0], 5.0, 0.01, 1.0, 4.0) == pytest.approx(1.5)
+
+
+def test_settle_band_counts_a_late_excursion():
+    time, signal = settling()
+    signal = np.where((time > 9 * US) & (time < 9.5 * US), 4.0, signal)
+    settled = settle_band(time, signal, 5.0, 0.01, 2 * US, 12 * US)
+    assert settled == pytest.approx(7.5 * US, abs=2e-9)
+
+
+@pytest.mark.parametrize("final, band", [
+    pytest.param(0.0, 0.01, id="zero-final"),
+    pytest.param(NAN, 0.01, id="nan-final"),
+    pytest.param(None, 0.01, id="no-final"),
+    pytest.param(5.0, 0.0, id="zero-band"),
+    pytest.param(5.0, 1.0, id="unit-band"),
+    pytest.param(5.0, -0.01, id="negative-band"),
+    pytest.param(5.0, 1.5, id="wide-band"),
+    pytest.param(5.0, NAN, id="nan-band"),
+])
+def test_settle_band_bad_final_or_band(final, band):
+    time, signal = settling()
+    with pytest.raises(MeasureError):
+        settle_band(time, signal, final, band, 2 * US, 12 * US)
+
+
+@pytest.mark.parametrize("time, signal, start, stop", [
+    pytest.param([], [], 0.0, 1.0, id="empty"),
+    pytest.param([0.0, 1.0, 2.0], [5.0, 5.0], 0.0, 2.0, id="length"),
+    pytest.param([0.0, 1.0, 2.0], [5.0, NAN, 5.0], 0.0, 2.0, id="nan"),
+    pytest.param([0.0, 1.0, 2.0], [5.0, 5.0, 5.0], 1.0, 3.0, id="past-the-end"),
+    pytest.param([0.0, 1.0, 2.0], [5.0, 5.0, 5.0], 1.5, 1.0, id="inverted-window"),
+])
+def test_settle_band_bad_record(time, signal, start, stop):
+    with pytest.raises(MeasureError):
+        settle_band(time, signal, 5.0, 0.01, start, stop)

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from toprailbias.ngspice import (
-    ReadError, SimulationError, check_log, read_prints, read_table, run)
+    ReadError, SimulationError, check_log, read_named, read_prints, read_table, run)
 
 CASES = Path(__file__).parent / "cases" / "ngspice"
 
@@ -64,6 +64,55 @@ def test_read_table_garbled(tmp_path, text):
 def test_read_table_missing_file(tmp_path):
     with pytest.raises(OSError):
         read_table(tmp_path / "absent.txt")
+
+
+# Named tables
+
+NAMED = """\
+ time            swing_xa        Swing_XB        time            v1#branch       vdd
+ 0.00000000e+00  1.00000000e-01 -2.00000000e-01  5.00000000e+00 -1.00000000e-06  0.00000000e+00
+ 1.00000000e-06  3.00000000e-01 -4.00000000e-01  6.00000000e+00 -2.00000000e-06  2.70000000e+00
+"""
+
+
+def test_read_named_known_values(tmp_path):
+    path = tmp_path / "named.txt"
+    path.write_text(NAMED)
+    vectors = read_named(path)
+    assert list(vectors) == ["time", "swing_xa", "swing_xb", "v1#branch", "vdd"]
+    np.testing.assert_allclose(vectors["swing_xa"], [0.1, 0.3])
+    np.testing.assert_allclose(vectors["swing_xb"], [-0.2, -0.4])
+    np.testing.assert_allclose(vectors["vdd"], [0.0, 2.7])
+
+
+def test_read_named_keeps_the_first_of_a_repeated_name(tmp_path):
+    path = tmp_path / "named.txt"
+    path.write_text(NAMED)
+    np.testing.assert_allclose(read_named(path)["time"], [0.0, 1e-6])
+
+
+@pytest.mark.parametrize("text", [
+    pytest.param("", id="empty"),
+    pytest.param("\n \n", id="blank"),
+    pytest.param("time swing_xa\n", id="header-only"),
+    pytest.param(" 0.0 0.1\n 1e-6 0.3\n", id="no-header"),
+    pytest.param("time 1e-6\n 0.0 0.1\n", id="numeric-name"),
+    pytest.param("time swing_xa\n 0.0 0.1\n 1e-6\n", id="short-row"),
+    pytest.param("time swing_xa\n 0.0 0.1 0.2\n", id="long-row"),
+    pytest.param("time swing_xa\n 0.0 0.1\n 1e-6 0.3x\n", id="text-field"),
+    pytest.param("time swing_xa\n 0.0 0.1\n 1e-6 nan\n", id="nan"),
+    pytest.param("time swing_xa\n 0.0 -inf\n", id="infinite"),
+])
+def test_read_named_garbled(tmp_path, text):
+    path = tmp_path / "bad.txt"
+    path.write_text(text)
+    with pytest.raises(ReadError):
+        read_named(path)
+
+
+def test_read_named_missing_file(tmp_path):
+    with pytest.raises(OSError):
+        read_named(tmp_path / "absent.txt")
 
 
 # Printed values

@@ -14,7 +14,8 @@ from toprailbias.netlist import NetlistError
 ROOT = Path(__file__).resolve().parents[1]
 CIRCUITS = ROOT / "circuits"
 FLAT_CORE = Path(__file__).resolve().parent / "cases" / "core_flat.spice"
-BLOCKS = [CIRCUITS / f"{name}.spice" for name in ("trim_mirror", "output_legs", "biasgood", "toprailbias")]
+BLOCKS = [CIRCUITS / f"{name}.spice" for name in ("trim_mirror", "output_legs", "biasgood", "pin_input",
+                                                   "pull_down", "pull_up", "toprailbias")]
 
 
 def zerostate():

@@ -311,3 +311,87 @@ def time_low_while_valid(time, outputs, finals, bg, threshold, band, start, stop
     valid = np.all(np.abs(shares - 1) <= band, axis=0)
     counted = (inside & valid & (bg < threshold))[:-1] & inside[1:]
     return float(np.sum(np.diff(time)[counted]))
+
+
+def window_peak(time, signal, window):
+    """Greatest time-weighted mean of a signal over any window of the length given.
+
+    The signal is integrated sample to sample, so a short spike counts by its charge alone.
+    """
+    time, signal = _waveform(time, signal)
+    window = _number(window, "window")
+    if window <= 0:
+        raise MeasureError(f"window {window:.4g} s must be positive")
+    if time[-1] - time[0] < window:
+        raise MeasureError(f"record of {time[-1] - time[0]:.4g} s is shorter than the "
+                           f"{window:.4g} s window")
+
+    # Take the running charge at every sample and at every sample one window on or back
+    charge = np.concatenate(([0.0], np.cumsum((signal[1:] + signal[:-1]) / 2 * np.diff(time))))
+    starts = np.concatenate((time, time - window))
+    starts = starts[(starts >= time[0]) & (starts + window <= time[-1])]
+    means = (np.interp(starts + window, time, charge) - np.interp(starts, time, charge)) / window
+    return float(means.max())
+
+
+def thresholds(time, pin, output, level):
+    """Pin voltage at the first rising and at the first falling crossing of the output through level.
+
+    Returns (rising, falling) whatever their order in time, so a pin ramped down first works too.
+    """
+    time, pin = _waveform(time, pin, "pin")
+    _, output = _waveform(time, output, "output")
+    level = _number(level, "level")
+    result = []
+    for sign, word in ((1, "rises"), (-1, "falls")):
+        edges = _rising_edges(sign * output, sign * level)
+        if edges.size == 0:
+            raise MeasureError(f"output never {word} through {level:.4g}")
+        fraction, _ = _crossing(time, sign * output, edges[0], sign * level)
+        result.append(float(pin[edges[0]] + fraction * (pin[edges[0] + 1] - pin[edges[0]])))
+    return tuple(result)
+
+
+def time_high_outside(time, outputs, lows, highs, bg, threshold, start, stop=None):
+    """Time that bg is high while any output lies outside its band from low to high.
+
+    Each interval between samples counts by the state at its start.
+    """
+    time, bg = _waveform(time, bg, "bg")
+    threshold = _number(threshold, "threshold")
+    if outputs is None or len(outputs) == 0:
+        raise MeasureError("no outputs given")
+    if lows is None or highs is None or len(lows) != len(outputs) or len(highs) != len(outputs):
+        raise MeasureError("one low and one high bound are needed for every output")
+    inside = _window(time, start, stop)
+    outside = np.zeros(time.size, dtype=bool)
+    for number, (output, low, high) in enumerate(zip(outputs, lows, highs)):
+        _, output = _waveform(time, output, f"output {number}")
+        low, high = _number(low, f"low bound of output {number}"), _number(high, f"high bound of output {number}")
+        if high < low:
+            raise MeasureError(f"band of output {number} runs from {low:.4g} down to {high:.4g}")
+        outside |= (output < low) | (output > high)
+    counted = (inside & outside & (bg >= threshold))[:-1] & inside[1:]
+    return float(np.sum(np.diff(time)[counted]))
+
+
+def settle_band(time, signal, final, band, start, stop):
+    """Time from start until the signal stays within band of final up to stop, or None."""
+    time, signal = _waveform(time, signal)
+    final, band = _number(final, "final"), _number(band, "band")
+    if final == 0:
+        raise MeasureError("final value must not be zero")
+    if not 0 < band < 1:
+        raise MeasureError(f"band {band:.4g} must lie in (0, 1)")
+    inside = _window(time, start, stop)
+    part_time = time[inside]
+    error = np.abs(signal[inside] / final - 1)
+    if error[-1] > band:
+        return None
+    outside = np.flatnonzero(error > band)
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    fraction = (error[last] - band) / (error[last] - error[last + 1])
+    crossing = part_time[last] + fraction * (part_time[last + 1] - part_time[last])
+    return float(crossing - _number(start, "start"))

@@ -154,3 +154,31 @@ def read_prints(log_text, names=None):
         if missing:
             raise ReadError(f"log has no value for {', '.join(missing)}")
     return values
+
+
+def read_named(path):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames into named arrays.
+
+    The first column is the scale. A name that repeats keeps its first column.
+    """
+    path = Path(path)
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines()]
+    lines = [fields for fields in lines if fields]
+    if not lines or any(_numeric(field) for field in lines[0]):
+        raise ReadError(f"{path} has no header of vector names")
+    names, rows = lines[0], lines[1:]
+    if not rows:
+        raise ReadError(f"{path} holds no data")
+    for number, fields in enumerate(rows, 2):
+        if len(fields) != len(names):
+            raise ReadError(f"{path} line {number} has {len(fields)} columns, expected {len(names)}")
+    try:
+        table = np.array([[float(field) for field in fields] for fields in rows])
+    except ValueError:
+        raise ReadError(f"{path} holds a value that is not numeric") from None
+    if not np.all(np.isfinite(table)):
+        raise ReadError(f"{path} holds NaN or infinite values")
+    vectors = {}
+    for column, name in enumerate(names):
+        vectors.setdefault(name.lower(), table[:, column])
+    return vectors
