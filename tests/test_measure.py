@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from toprailbias.measure import (
-    MeasureError, box_drift_ppm, first_rise, least_share_while_high,
+    MeasureError, along_rail, box_drift_ppm, first_rise, least_share_while_high,
     settle_time, spread_pct, sweep_span, t90, window_mean, worst, escape_time)
 
 NAN = float("nan")
@@ -342,6 +342,56 @@ def test_sweep_span_rejects_a_sweep_short_at_either_end(scale):
 def test_sweep_span_rejects_garbled_input():
     with pytest.raises(MeasureError):
         sweep_span(np.array([2.7, np.nan, 5.5]), 2.7, 5.5)
+
+
+# Rail ramps
+
+def rail_ramp():
+    """Rail held at 2.7 V while the signal settles, ramped to 5.5 V, then held again."""
+    time = np.arange(0.0, 321.0)
+    rail = np.interp(time, [0.0, 20.0, 300.0, 320.0], [2.7, 2.7, 5.5, 5.5])
+    signal = 2 * rail + 1
+    signal[time < 20] *= 1 - np.exp(-time[time < 20])
+    return rail, signal
+
+
+def test_along_rail_reads_the_ramp_at_its_points():
+    rail, signal = rail_ramp()
+    points = np.array([2.7, 3.05, 4.1, 5.5])
+    assert along_rail(rail, signal, points) == pytest.approx(2 * points + 1, rel=1e-8)
+
+
+def test_along_rail_takes_the_settled_end_of_a_hold():
+    rail, signal = rail_ramp()
+    signal[rail >= 5.5] = 20.0
+    values = along_rail(rail, signal, [2.7, 5.5])
+    assert values[0] == pytest.approx(6.4, rel=1e-8)
+    assert values[1] == 20.0
+
+
+def test_along_rail_rejects_a_falling_rail():
+    rail, signal = rail_ramp()
+    with pytest.raises(MeasureError, match="falls"):
+        along_rail(rail[::-1], signal[::-1], [2.7, 5.5])
+
+
+@pytest.mark.parametrize("points", [[2.6, 4.0], [4.0, 5.6]])
+def test_along_rail_rejects_points_off_the_ramp(points):
+    rail, signal = rail_ramp()
+    with pytest.raises(MeasureError, match="covers"):
+        along_rail(rail, signal, points)
+
+
+def test_along_rail_rejects_garbled_input():
+    rail, signal = rail_ramp()
+    with pytest.raises(MeasureError):
+        along_rail(rail, signal[:-1], [3.0])
+    with pytest.raises(MeasureError):
+        along_rail(rail, np.where(rail > 4, NAN, signal), [3.0])
+    with pytest.raises(MeasureError):
+        along_rail(None, signal, [3.0])
+    with pytest.raises(MeasureError):
+        along_rail(rail, signal, [])
 
 
 # Transient windows

@@ -194,6 +194,30 @@ def sweep_span(scale, low, high):
     return (scale >= low - 1e-6) & (scale <= high + 1e-6)
 
 
+def along_rail(rail, signal, points):
+    """A signal of a rising rail ramp read at the given rail points.
+
+    The rail may hold still but must never fall. Where it holds, the last
+    sample counts, so a hold before the ramp gives its settled value.
+    """
+    rail = _array(rail, "rail")
+    signal = _array(signal, "signal")
+    points = _array(points, "points")
+    if signal.size != rail.size:
+        raise MeasureError(f"signal has {signal.size} samples but rail has {rail.size}")
+    if rail.size < 2:
+        raise MeasureError("rail holds fewer than two samples")
+    if np.any(np.diff(rail) < 0):
+        raise MeasureError("rail falls, so it is not a rising ramp")
+    if points.min() < rail[0] - 1e-6 or points.max() > rail[-1] + 1e-6:
+        raise MeasureError(f"ramp covers {rail[0]:.4g} to {rail[-1]:.4g}, not "
+                           f"{points.min():.4g} to {points.max():.4g}")
+
+    # Keep the last sample of every hold
+    kept = np.append(np.diff(rail) > 0, True)
+    return np.interp(points, rail[kept], signal[kept])
+
+
 def worst(figures, key=abs):
     """Return the figure with the largest key, the first one on a tie."""
     if figures is None or len(figures) == 0:
