@@ -17,6 +17,11 @@ UNTRIMMED = 14
 RANGES = (0, 1, 2, 3)
 UNIT_UA = 2.5
 
+# Box drift grid
+# Against 5 C steps it moves the drift by at most 0.2% at every corner and range. The drift
+# bench keeps 5 C steps, because some of its mismatch samples move by 1.3% on this grid.
+TEMPERATURES = (-40, 125, 15)
+
 
 def nominal_ua(range_code):
     return UNIT_UA * (range_code + 1)
@@ -59,13 +64,15 @@ def spreads(header, netlist, folder):
 
 
 def drifts(header, netlist, folder, code):
-    start, stop, step = fixture.TEMPERATURES
+    start, stop, step = TEMPERATURES
     expected = np.arange(start, stop + step / 2, step)
     result = {}
     for range_code in RANGES:
         workdir = folder / f"temperature{range_code}"
         fixture.run(fixture.temperature_deck(header, netlist, code, TRIM_VDD,
-                                             range_code=range_code), workdir, "temperature")
+                                             range_code=range_code,
+                                             temperatures=TEMPERATURES),
+                    workdir, "temperature")
         temps, *outputs = ngspice.read_table(workdir / "temperature.txt", single_scale=True)
         if temps.size != expected.size or not np.allclose(temps, expected, atol=1e-6):
             raise MeasureError(f"range {range_code} sweep holds {temps.size} points, expected "

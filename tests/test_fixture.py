@@ -181,6 +181,12 @@ def test_temperature_deck():
     assert "wrdata temperature.txt out0_ua out1_ua out2_ua out3_ua" in lines
 
 
+def test_temperature_deck_on_another_grid():
+    lines = fixture.temperature_deck("h.spice", "n.spice", 14, 3.6,
+                                     temperatures=(-40, 125, 15)).splitlines()
+    assert "dc temp -40 125 15" in lines
+
+
 def test_transient_deck():
     text = fixture.transient_deck("h.spice", "n.spice", 14, 2.7)
     lines = text.splitlines()

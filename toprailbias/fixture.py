@@ -135,9 +135,10 @@ def operating_deck(header, netlist, code, vdd, temp=None, range_code=NOMINAL_RAN
                      netlist, temp, harness(code, vdd, range_code=range_code), control)
 
 
-def temperature_deck(header, netlist, code, vdd, data="temperature.txt", range_code=NOMINAL_RANGE):
+def temperature_deck(header, netlist, code, vdd, data="temperature.txt", range_code=NOMINAL_RANGE,
+                     temperatures=TEMPERATURES):
     """Temperature sweep that writes out0_ua..out3_ua to data."""
-    start, stop, step = TEMPERATURES
+    start, stop, step = temperatures
     control = [
         "set wr_singlescale",
         "set wr_vecnames",
