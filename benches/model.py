@@ -12,7 +12,6 @@ from model import blocks  # noqa: E402
 from model import toprailbias as model  # noqa: E402
 from toprailbias import fixture  # noqa: E402
 from toprailbias.measure import MeasureError  # noqa: E402
-from toprailbias.ngspice import read_table  # noqa: E402
 from toprailbias.trim import TrimRangeError  # noqa: E402
 
 CODE = model.UNTRIMMED_CODE
@@ -26,36 +25,16 @@ DRIFT_TEMPS = tuple(range(-40, 126, 15))
 
 
 def rail_points():
-    start, stop, step = RAILS
-    return np.round(np.arange(start, stop + step / 2, step), 6)
-
-
-def rail_deck(header, netlist):
-    """Whole circuit against the rail at the untrimmed code and the corner's temperature."""
-    start, stop, step = RAILS
-    control = [
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "save " + " ".join(f"i(vmeas{index})" for index in range(len(fixture.OUTPUTS))),
-        f"dc vrail {start:g} {stop:g} {step:g}",
-    ] + [f"let {name} = i(vmeas{index})*1e6" for index, name in enumerate(fixture.CURRENTS)] + [
-        f"wrdata rail.txt {' '.join(fixture.CURRENTS)}"]
-    return fixture.deck_text(f"toprailbias outputs against the rail, code {CODE}", header,
-                             netlist, None, fixture.harness(CODE, follow_rail=True), control)
+    return fixture.grid(*RAILS)
 
 
 def circuit_rail(header, netlist, folder):
+    """Whole circuit on the supply ramp at the untrimmed code and the corner's temperature."""
     workdir = folder / "rail"
-    fixture.run(rail_deck(header, netlist), workdir, "rail")
-    rails, *outputs = read_table(workdir / "rail.txt", single_scale=True)
-    expected = rail_points()
-    if rails.size != expected.size or not np.allclose(rails, expected, atol=1e-6):
-        raise MeasureError(f"rail sweep holds {rails.size} points, expected {expected.size} "
-                           f"from {expected[0]:g} to {expected[-1]:g} V")
-    if len(outputs) != len(fixture.OUTPUTS):
-        raise MeasureError(f"rail sweep holds {len(outputs)} outputs, expected "
-                           f"{len(fixture.OUTPUTS)}")
-    return rails, np.array(outputs) * 1e-6
+    fixture.run(fixture.supply_deck(header, netlist, CODE, None, data="rail.txt"), workdir, "rail")
+    rails = rail_points()
+    outputs = fixture.supply_currents(workdir / "rail.txt", rails)
+    return rails, outputs * 1e-6
 
 
 def agreement_pct(modelled, outputs):

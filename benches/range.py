@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from toprailbias import fixture, ngspice  # noqa: E402
-from toprailbias.measure import MeasureError, box_drift_ppm, spread_pct, sweep_span  # noqa: E402
+from toprailbias.measure import MeasureError, box_drift_ppm, spread_pct  # noqa: E402
 
 TRIM_VDD = 3.6
 TRIM_TEMP = 27
@@ -49,15 +49,14 @@ def accuracy(header, netlist, folder, code):
 
 
 def spreads(header, netlist, folder):
-    low, high, _ = fixture.SUPPLY
+    rails = fixture.grid(*fixture.SUPPLY)
     result = {}
     for range_code in RANGES:
         workdir = folder / f"supply{range_code}"
         fixture.run(fixture.supply_deck(header, netlist, UNTRIMMED, TRIM_TEMP, range_code),
                     workdir, "supply")
-        rail, *outputs = ngspice.read_table(workdir / "supply.txt", single_scale=True)
-        span = sweep_span(rail, low, high)
-        result[range_code] = max(spread_pct(output[span]) for output in outputs)
+        outputs = fixture.supply_currents(workdir / "supply.txt", rails)
+        result[range_code] = max(spread_pct(output) for output in outputs)
         fixture.progress(f"range {range_code:02b}: supply spread {result[range_code]:.2f}% at "
                          f"{TRIM_TEMP} C, code {UNTRIMMED}")
     return result

@@ -1,8 +1,10 @@
 """Testbench harness tests."""
 
+import numpy as np
 import pytest
 
 from toprailbias import fixture, ngspice
+from toprailbias.measure import MeasureError
 
 PINS = {"trim4": 4, "trim3": 3, "trim2": 2, "trim1": 1, "trim0": 0}
 
@@ -185,6 +187,47 @@ def test_temperature_deck_on_another_grid():
     lines = fixture.temperature_deck("h.spice", "n.spice", 14, 3.6,
                                      temperatures=(-40, 125, 15)).splitlines()
     assert "dc temp -40 125 15" in lines
+
+
+def test_supply_deck_ramps_the_rail():
+    text = fixture.supply_deck("h.spice", "n.spice", 14, 27)
+    lines = text.splitlines()
+    table = elements(text)
+    hold, top = fixture.SUPPLY_HOLD_US, fixture.SUPPLY_HOLD_US + fixture.SUPPLY_RAMP_US
+    assert " ".join(table["vrail"][3:]) == f"PWL(0 2.7 {hold}u 2.7 {top}u 5.5)"
+    assert table["etrim3"][3:] == ["vin", "0", "1"]
+    assert not any(line.startswith("dc ") for line in lines)
+    assert any(line.startswith("tran ") and f" {top + hold}u " in line for line in lines)
+    assert "wrdata supply.txt rail out0_ua out1_ua out2_ua out3_ua" in lines
+
+
+def supply_table(path, stop_us, count=4):
+    """A supply deck's record: rail held at 2.7 V, ramped to 5.5 V and held, out_k = (k + 1) x rail."""
+    hold = fixture.SUPPLY_HOLD_US
+    time = np.linspace(0, stop_us, 1001)
+    rail = np.interp(time, [0, hold, stop_us - hold, stop_us], [2.7, 2.7, 5.5, 5.5])
+    columns = [(index + 1) * rail for index in range(count)]
+    header = "time rail " + " ".join(fixture.CURRENTS[:count])
+    np.savetxt(path, np.column_stack([time * 1e-6, rail] + columns), header=header, comments="")
+
+
+def test_supply_currents_read_the_ramp(tmp_path):
+    stop = 2 * fixture.SUPPLY_HOLD_US + fixture.SUPPLY_RAMP_US
+    supply_table(tmp_path / "supply.txt", stop)
+    rails = fixture.grid(*fixture.SUPPLY)
+    currents = fixture.supply_currents(tmp_path / "supply.txt", rails)
+    assert rails.size == 57
+    assert currents.shape == (4, 57)
+    assert currents[0] == pytest.approx(rails, rel=1e-9)
+    assert currents[3] == pytest.approx(4 * rails, rel=1e-9)
+
+
+@pytest.mark.parametrize("shorten, count", [(10, 4), (0, 3)])
+def test_supply_currents_reject_a_short_record(tmp_path, shorten, count):
+    stop = 2 * fixture.SUPPLY_HOLD_US + fixture.SUPPLY_RAMP_US - shorten
+    supply_table(tmp_path / "supply.txt", stop, count)
+    with pytest.raises(MeasureError):
+        fixture.supply_currents(tmp_path / "supply.txt", fixture.grid(*fixture.SUPPLY))
 
 
 def test_transient_deck():

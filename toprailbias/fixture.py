@@ -5,7 +5,10 @@ from pathlib import Path
 import re
 import sys
 
+import numpy as np
+
 from toprailbias import ngspice
+from toprailbias.measure import MeasureError, along_rail
 from toprailbias.trim import bits, search
 
 OUTPUTS = ("out0", "out1", "out2", "out3")
@@ -17,6 +20,15 @@ TEMPERATURES = (-40, 125, 5)
 SUPPLY = (2.7, 5.5, 0.05)
 RAMP_US = 10
 STOP_US = 60
+
+# Supply ramp
+# The supply decks ramp the rail in a transient, because under ngbehavior=hsa every point of a
+# .dc runs the whole operating-point search. The currents lag the ramp in proportion to its
+# rate, and at 0.05 V/ms they read within 0.001% of the .dc ones at every corner. The run time
+# follows the step count, not the ramp's length.
+SUPPLY_HOLD_US = 20
+SUPPLY_RAMP_US = 56000
+SUPPLY_STEP_US = 200
 
 SPICEINIT = """\
 set num_threads=1
@@ -50,13 +62,22 @@ def rail_source(vdd=None, ramp_us=None):
     return f"PWL(0 0 {_number(ramp_us)}u {level})"
 
 
-def harness(code, vdd=None, ramp_us=None, range_code=NOMINAL_RANGE, pd="0", follow_rail=False):
+def supply_ramp():
+    """Source value of the supply decks' rail, held at 2.7 V, ramped to 5.5 V and held."""
+    low, high, _ = SUPPLY
+    top = SUPPLY_HOLD_US + SUPPLY_RAMP_US
+    return f"PWL(0 {_number(low)} {SUPPLY_HOLD_US}u {_number(low)} {top}u {_number(high)})"
+
+
+def harness(code, vdd=None, ramp_us=None, range_code=NOMINAL_RANGE, pd="0", follow_rail=False,
+            rail=None):
     """Supply, pin drive, loads and bias-good inverter around xdut.
 
     pd is the source value of the pd drive, or None to leave the pin open. With follow_rail
-    the set pins follow vin through a unity VCVS, so they track a DC sweep of Vrail.
+    the set pins follow vin through a unity VCVS, so they track a sweep or ramp of Vrail.
+    rail, when given, is the whole source value of Vrail in place of vdd and ramp_us.
     """
-    rail = rail_source(vdd, ramp_us)
+    rail = rail_source(vdd, ramp_us) if rail is None else rail
 
     def drive(name, node, level):
         if not level:
@@ -150,16 +171,41 @@ def temperature_deck(header, netlist, code, vdd, data="temperature.txt", range_c
 
 
 def supply_deck(header, netlist, code, temp, range_code=NOMINAL_RANGE, data="supply.txt"):
-    """Rail sweep from 2.7 to 5.5 V that writes out0_ua..out3_ua to data."""
-    low, high, step = SUPPLY
+    """Slow rail ramp from 2.7 to 5.5 V that writes the rail and out0_ua..out3_ua to data."""
+    stop = 2 * SUPPLY_HOLD_US + SUPPLY_RAMP_US
     control = [
         "set wr_singlescale",
         "set wr_vecnames",
-        _saves(),
-        f"dc vrail {low} {high} {step}",
-    ] + _currents() + [f"wrdata {data} {' '.join(CURRENTS)}"]
-    return deck_text(f"toprailbias rail sweep, code {code}, range {range_code}", header, netlist,
-                     temp, harness(code, low, range_code=range_code, follow_rail=True), control)
+        _saves() + " v(vin)",
+        f"tran {SUPPLY_STEP_US}u {stop}u 0 {SUPPLY_STEP_US}u",
+    ] + _currents() + [
+        "let rail = v(vin)",
+        f"wrdata {data} rail {' '.join(CURRENTS)}",
+    ]
+    # Integrate with Gear, because trapezoidal steps far longer than the circuit's time
+    # constants can ring
+    body = harness(code, range_code=range_code, follow_rail=True, rail=supply_ramp())
+    body += "\n.option method=gear\n"
+    return deck_text(f"toprailbias rail ramp, code {code}, range {range_code}", header, netlist,
+                     temp, body, control)
+
+
+def grid(start, stop, step):
+    """Points from start to stop in steps, both ends included."""
+    return np.round(np.arange(start, stop + step / 2, step), 6)
+
+
+def supply_currents(path, points):
+    """Outputs of a supply deck's ramp read at the given rails, in uA, one row an output."""
+    time, rail, *outputs = ngspice.read_table(path, single_scale=True)
+    if len(outputs) != len(OUTPUTS):
+        raise MeasureError(f"{path} holds {len(outputs)} outputs, expected {len(OUTPUTS)}")
+
+    # Check the run reached the end of its last hold
+    stop = (2 * SUPPLY_HOLD_US + SUPPLY_RAMP_US) * 1e-6
+    if time[-1] < stop * (1 - 1e-6):
+        raise MeasureError(f"{path} ends at {time[-1] * 1e6:.4g} us, before {stop * 1e6:.4g} us")
+    return np.array([along_rail(rail, output, points) for output in outputs])
 
 
 def transient_deck(header, netlist, code, vdd, temp=None, ramp_us=RAMP_US, stop_us=STOP_US,
