@@ -1,15 +1,18 @@
 #!/usr/bin/env python3
-"""Output spread over the rail sweep."""
+"""Output spread over the rail ramp."""
 
 from pathlib import Path
 import sys
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from toprailbias import measure, post  # noqa: E402
+from toprailbias import fixture, measure, post  # noqa: E402
+
+STOP_US = 56040
 
 
 def figures(folder):
-    outputs = post.rail_sweep(folder / "supply.txt", 4)
+    rails = fixture.grid(*fixture.SUPPLY)
+    outputs = post.rail_ramp(folder / "supply.txt", 4, STOP_US, rails)
     return [("spread_pct", measure.spread_pct(output)) for output in outputs]
 
 

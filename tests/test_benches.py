@@ -57,21 +57,55 @@ def test_startup_rejects_a_missing_record(tmp_path):
 
 # Supply and untrimmed
 
+def supply_record(tmp_path, *currents, stop_us=None, top=5.5):
+    """Rail held at 2.7 V, ramped to top and held, with each current a function of the rail."""
+    stop_us = load("supply").STOP_US if stop_us is None else stop_us
+    corners = np.array([0, 20, stop_us - 20, stop_us]) * US
+    time = np.unique(np.concatenate([np.linspace(0, 20 * US, 21), np.linspace(0, stop_us * US, 2001)]))
+    rail = np.interp(time, corners, [2.7, 2.7, top, top])
+    columns = [current(rail) for current in currents]
+
+    # Start every current from zero so that only the settled end of the hold reads right
+    for column in columns:
+        column[time < 10 * US] = 0.0
+    write_pairs(tmp_path / "supply.txt", time, rail, *columns)
+
+
+def flat(rail):
+    return np.full_like(rail, 5e-6)
+
+
+def sloped(rail):
+    return 5e-6 * (1 + 0.02 * (rail - 2.7) / 2.8)
+
+
+def falling(rail):
+    return 5e-6 * (1.02 - 0.02 * (rail - 2.7) / 2.8)
+
+
 def test_supply_spread_of_a_known_slope(tmp_path):
-    rail = np.linspace(2.7, 5.5, 57)
-    flat = np.full_like(rail, 5e-6)
-    sloped = 5e-6 * (1 + 0.02 * (rail - 2.7) / 2.8)
-    write_pairs(tmp_path / "supply.txt", rail, flat, sloped, flat, sloped[::-1])
+    supply_record(tmp_path, flat, sloped, lambda rail: 2 * sloped(rail), falling)
     spreads = [value for _, value in load("supply").figures(tmp_path)]
     assert spreads[0] == pytest.approx(0.0, abs=1e-9)
     assert spreads[1] == pytest.approx(2.0 / 1.01, rel=1e-3)
+    assert spreads[2] == pytest.approx(spreads[1], rel=1e-9)
     assert spreads[3] == pytest.approx(spreads[1], rel=1e-9)
 
 
-def test_supply_rejects_a_short_sweep(tmp_path):
-    rail = np.linspace(2.7, 4.0, 27)
-    current = np.full_like(rail, 5e-6)
-    write_pairs(tmp_path / "supply.txt", rail, current, current, current, current)
+def test_supply_rejects_a_short_ramp(tmp_path):
+    supply_record(tmp_path, flat, flat, flat, flat, top=4.0)
+    with pytest.raises(MeasureError):
+        load("supply").figures(tmp_path)
+
+
+def test_supply_rejects_a_record_that_ends_early(tmp_path):
+    supply_record(tmp_path, flat, flat, flat, flat, stop_us=load("supply").STOP_US - 10)
+    with pytest.raises(MeasureError):
+        load("supply").figures(tmp_path)
+
+
+def test_supply_rejects_a_missing_current(tmp_path):
+    supply_record(tmp_path, flat, flat, flat)
     with pytest.raises(MeasureError):
         load("supply").figures(tmp_path)
 

@@ -16,6 +16,15 @@ def rail_sweep(path, count, low=2.7, high=5.5):
     return [column[span] * 1e6 for column in columns]
 
 
+def rail_ramp(path, count, stop_us, points):
+    """Currents of a rail ramp read at the given rails, in uA.
+
+    The record holds the rail and then count currents, and must reach stop_us.
+    """
+    _, (rail, *columns) = transient(path, count + 1, stop_us)
+    return [measure.along_rail(rail, column, points) * 1e6 for column in columns]
+
+
 def transient(path, count, stop_us):
     """Vectors of a transient record, once their count and its end are checked."""
     time, *columns = ngspice.read_table(path)
