@@ -430,19 +430,38 @@ def test_range_nominals():
 
 # Rail detector and open pd
 
-def detector_record(tmp_path, trip=2.2, settle=2.0):
-    setting = np.linspace(0, 1, 251)
+def detector_columns(setting, trip, settle):
     rail = 2.7 * setting
     output = 5e-6 * np.clip((rail - 1.0) / (settle - 1.0), 0, 1)
     rail_low = np.where(rail < trip, rail, 0.0)
-    write_pairs(tmp_path / "detector.txt", setting, output, output * 1.01, output, output,
-                rail_low, rail)
+    return [output, output * 1.01, output, output, rail_low, rail]
+
+
+def detector_record(tmp_path, trip=2.2, settle=2.0, shift=0, rearm=None):
+    """Ramp, .dc window and top of the rail detector deck, released at rail trip.
+
+    shift moves the window along the grid, and rearm is a band of settings, between two grid
+    points, in which the ramp holds bias-good again.
+    """
+    time = np.linspace(0, 290 * US, 2901)
+    setting = np.clip(time / (270 * US), 0, 1)
+    _, _, _, _, rail_low, rail = detector_columns(setting, trip, settle)
+    if rearm is not None:
+        rail_low = np.where((setting > rearm[0]) & (setting < rearm[1]), rail, rail_low)
+    write_pairs(tmp_path / "ramp.txt", time, setting, rail_low, rail)
+
+    centre = int(np.floor(min(trip / 2.7, 1) / 0.004)) + shift
+    window = np.arange(max(centre - 10, 0), min(centre + 10, 250) + 1) * 0.004
+    write_pairs(tmp_path / "window.txt", window, *detector_columns(window, trip, settle))
+    top = np.array([0.996, 1.0])
+    write_pairs(tmp_path / "top.txt", top, *detector_columns(top, trip, settle))
 
 
 def test_detector_known_trip(tmp_path):
     detector_record(tmp_path)
     values = dict(load("detector").figures(tmp_path))
-    assert values["trip_v"] == pytest.approx(2.2, abs=0.011)
+    first_above = np.ceil(2.2 / 2.7 / 0.004) * 0.004 * 2.7
+    assert values["trip_v"] == pytest.approx(first_above, abs=1e-9)
     assert values["trip_share"] == pytest.approx(1.0, abs=1e-9)
 
 
@@ -455,6 +474,35 @@ def test_detector_trip_below_the_outputs(tmp_path):
 def test_detector_that_never_releases(tmp_path):
     detector_record(tmp_path, trip=3.0)
     with pytest.raises(MeasureError):
+        load("detector").figures(tmp_path)
+
+
+@pytest.mark.parametrize("shift", [-12, 11])
+def test_detector_window_that_misses_the_release(tmp_path, shift):
+    detector_record(tmp_path, shift=shift)
+    with pytest.raises(MeasureError, match="outside"):
+        load("detector").figures(tmp_path)
+
+
+def test_detector_that_holds_bias_good_again_above_the_window(tmp_path):
+    detector_record(tmp_path, rearm=(0.9495, 0.9505))
+    with pytest.raises(MeasureError, match="again"):
+        load("detector").figures(tmp_path)
+
+
+def test_detector_rejects_a_window_off_the_grid(tmp_path):
+    detector_record(tmp_path)
+    table = np.loadtxt(tmp_path / "window.txt")
+    table[:, 0::2] += 0.001
+    np.savetxt(tmp_path / "window.txt", table)
+    with pytest.raises(MeasureError, match="grid"):
+        load("detector").figures(tmp_path)
+
+
+def test_detector_rejects_a_missing_record(tmp_path):
+    detector_record(tmp_path)
+    (tmp_path / "top.txt").unlink()
+    with pytest.raises(OSError):
         load("detector").figures(tmp_path)
 
 
