@@ -1082,3 +1082,147 @@ The range
    up to 0.3 V below the rail, so the cascode bias Rb stays at 0.4 V. The
    range inverters take their supply through a PMOS that pd turns off,
    because the pulls are released in power-down and a pin may then float.
+
+Bench run time
+--------------
+
+signoff's start-up file sets ``ngbehavior=hsa`` for the kit's models, and
+under it every point of a ``.dc`` starts from gmin stepping. The benches
+that swept the rail or the temperature point by point were therefore the
+longest of a sign-off run. They now ramp the rail in a transient, or sweep
+fewer points, where each figure is shown below to hold. The run times are
+ngspice wall time at one corner, from ``signoff sim`` with the three corners
+running at once on three cores.
+
+Rail ramps
+   The supply deck, the range bench's four supply decks and the model
+   bench's rail deck hold the rail at 2.7 V for 20 us, ramp it to 5.5 V and
+   hold it again, and the outputs are read at the rails of the former sweep.
+   The outputs lag a ramp in proportion to its rate, as the supply deck
+   shows against its ``.dc`` over the three corners. Because the run time
+   follows the step count, the ramp was made slow and its steps long (200 us
+   at 0.05 V/ms, with Gear integration, since trapezoidal steps far longer
+   than the circuit's time constants can ring).
+
+   .. list-table:: Supply deck on a ramp against its ``.dc``, worst of tt, slow_cold and fast_hot
+      :header-rows: 1
+
+      * - Ramp rate (V/ms)
+        - Steps
+        - Worst output difference (%)
+        - Worst spread change (%)
+      * - 10
+        - 334
+        - 0.104
+        - -4.97
+      * - 2.5
+        - 304
+        - 0.026
+        - -1.24
+      * - 0.31
+        - 297
+        - 0.0033
+        - -0.15
+      * - 0.078
+        - 299
+        - 0.0009
+        - -0.036
+      * - 0.05
+        - 299
+        - 0.0006
+        - -0.022
+
+   At 0.05 V/ms every output of every range and of the model's rail deck
+   reads within 0.001% of the ``.dc``.
+
+Temperature grid
+   On a 15 C grid from -40 to 125 C, the grid of the model's drift, the
+   range bench's box drift moves by at most 0.2% against 5 C steps at every
+   corner and range. The drift bench keeps its 5 C steps, because 2 of the
+   80 values of its 20 mismatch samples move by more than 1% on the coarser
+   grid (out0 of sample 8 from 52.03 to 51.33 ppm/C).
+
+Rail detector
+   In a transient the detector oscillates while the rail lies within a few
+   millivolts of its trip. On a ramp of 0.16 V/ms, rail_low swings between
+   the rail and ground about every 0.3 us from 2.2387 to 2.2453 V at tt,
+   from 2.4385 to 2.4507 V at slow_cold and from 1.9457 to 1.9581 V at
+   fast_hot, and out0 moves by up to 3% meanwhile. The ``.dc`` shows none of
+   this. A ramp slow enough to read trip_v and trip_share as the ``.dc`` does
+   took 165 to 305 s against its 89 to 98 s, and at 1.25 V/ms trip_v came out
+   one grid step low at slow_cold. The deck therefore ramps the rail in
+   270 us only to find the last release, and sweeps ten grid points either
+   side of it and the top of the rail with ``.dc``. Because every ``.dc``
+   point starts from gmin stepping, a point gives the same solution whether
+   the sweep starts at 0 or inside the window (within 2e-10 from 0.8 to 0.86
+   at tt).
+
+.. list-table:: Figures and run times before and after, ``signoff sim`` with ``--samples 0``
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - supply.spread_pct (%), ``.dc``
+     - 2.74031
+     - 1.98294
+     - 3.62826
+   * - supply.spread_pct (%), ramp
+     - 2.73996
+     - 1.98251
+     - 3.62799
+   * - range.spread_pct (%), ``.dc``
+     - 2.77484
+     - 2.02210
+     - 3.65794
+   * - range.spread_pct (%), ramp
+     - 2.77448
+     - 2.02165
+     - 3.65765
+   * - range.drift_ppm (ppm/C), 5 C steps
+     - 74.349
+     - 61.087
+     - 163.211
+   * - range.drift_ppm (ppm/C), 15 C steps
+     - 74.205
+     - 61.111
+     - 163.237
+   * - model.error_pct (%), ``.dc``
+     - 0.0385621
+     - 0.131294
+     - 0.0344678
+   * - model.error_pct (%), ramp
+     - 0.0385620
+     - 0.131292
+     - 0.0344674
+   * - detector.trip_v (V), both
+     - 2.24580
+     - 2.45111
+     - 1.95408
+   * - detector.trip_share, both
+     - 1.00105
+     - 1.00654
+     - 0.943708
+   * - Supply bench, before and after (s)
+     - 52 and 4
+     - 54 and 4
+     - 47 and 4
+   * - Range bench, before and after (s)
+     - 362 and 77
+     - 352 and 80
+     - 348 and 85
+   * - Model bench, before and after (s)
+     - 297 and 228
+     - 288 and 244
+     - 233 and 204
+   * - Detector bench, before and after (s)
+     - 95 and 25
+     - 98 and 29
+     - 89 and 26
+
+The range bench's error_pct, its worst ranges and every other figure of the
+model bench are unchanged. The model bench's block runs remain its main
+cost (194 to 235 s), most of it the trim mirror's nested sweep at 13
+temperatures, and sweeping that block's output voltage fastest in place of
+its input current took the same 12.5 s a temperature.

@@ -234,9 +234,10 @@ gives, so the bench rebuilds the core's blocks from kit devices at their
 drawn sizes (the nagata unit and cascode, the ctat device, the resistor
 units and the summing mirror, in model/blocks.py). It takes trim_mirror and
 output_legs from signoff's netlist, where they are subcircuits. It probes
-nothing inside the extracted core. It then sweeps the whole circuit, with
-the extracted core, from 2.7 to 5.5 V at code 14 and prints the worst
-difference as model.error_pct. Mismatch comes from the kit's matching
+nothing inside the extracted core. It then ramps the rail of the whole
+circuit, with the extracted core, slowly from 2.7 to 5.5 V at code 14, reads
+the outputs at every 0.1 V and prints the worst difference as
+model.error_pct. Mismatch comes from the kit's matching
 coefficients carried through the same equations. The noise bench
 (benches/noise.py) composes the blocks' `.noise` densities through the
 mirror ratios in model/noise.py and compares them with `.noise` of the
@@ -334,7 +335,12 @@ whole-circuit rows took 500 and 595 s of them and the planted faults about
 200 s. Note that signoff runs ngspice in its HSPICE compatibility mode, in
 which a `.dc` sweep runs the whole operating-point search at every point,
 so a rail sweep takes six to fifteen times as long as the same deck run by
-hand (the supply and detector decks at tt).
+hand (the supply and detector decks at tt). The supply, range and model
+benches therefore ramp the rail slowly in a transient and read the outputs
+at the sweep's rails, the detector bench sweeps only a window that a fast
+ramp places around its trip, and the range bench judges its drift on a 15 C
+grid. The design notes (Bench run time) show that each of these keeps its
+figures.
 
 ## Layout of the project
 
