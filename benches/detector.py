@@ -27,7 +27,7 @@ def sweep(path):
 
 
 def figures(folder):
-    time, (setting, ramp_low, ramp_rail) = post.transient(folder / "ramp.txt", 3, STOP_US)
+    _, (setting, ramp_low, ramp_rail) = post.transient(folder / "ramp.txt", 3, STOP_US)
     if setting[0] > 1e-6:
         raise measure.MeasureError("the ramp must rise from 0 V")
     indices, outputs, rail_low, rail = sweep(folder / "window.txt")

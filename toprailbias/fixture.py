@@ -182,6 +182,7 @@ def supply_deck(header, netlist, code, temp, range_code=NOMINAL_RANGE, data="sup
         "let rail = v(vin)",
         f"wrdata {data} rail {' '.join(CURRENTS)}",
     ]
+
     # Integrate with Gear, because trapezoidal steps far longer than the circuit's time
     # constants can ring
     body = harness(code, range_code=range_code, follow_rail=True, rail=supply_ramp())
