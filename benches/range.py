@@ -9,13 +9,18 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from toprailbias import fixture, ngspice  # noqa: E402
-from toprailbias.measure import MeasureError, box_drift_ppm, spread_pct, sweep_span  # noqa: E402
+from toprailbias.measure import MeasureError, box_drift_ppm, spread_pct  # noqa: E402
 
 TRIM_VDD = 3.6
 TRIM_TEMP = 27
 UNTRIMMED = 14
 RANGES = (0, 1, 2, 3)
 UNIT_UA = 2.5
+
+# Box drift grid
+# Against 5 C steps it moves the drift by at most 0.2% at every corner and range. The drift
+# bench keeps 5 C steps, because some of its mismatch samples move by 1.3% on this grid.
+TEMPERATURES = (-40, 125, 15)
 
 
 def nominal_ua(range_code):
@@ -44,28 +49,29 @@ def accuracy(header, netlist, folder, code):
 
 
 def spreads(header, netlist, folder):
-    low, high, _ = fixture.SUPPLY
+    rails = fixture.grid(*fixture.SUPPLY)
     result = {}
     for range_code in RANGES:
         workdir = folder / f"supply{range_code}"
         fixture.run(fixture.supply_deck(header, netlist, UNTRIMMED, TRIM_TEMP, range_code),
                     workdir, "supply")
-        rail, *outputs = ngspice.read_table(workdir / "supply.txt", single_scale=True)
-        span = sweep_span(rail, low, high)
-        result[range_code] = max(spread_pct(output[span]) for output in outputs)
+        outputs = fixture.supply_currents(workdir / "supply.txt", rails)
+        result[range_code] = max(spread_pct(output) for output in outputs)
         fixture.progress(f"range {range_code:02b}: supply spread {result[range_code]:.2f}% at "
                          f"{TRIM_TEMP} C, code {UNTRIMMED}")
     return result
 
 
 def drifts(header, netlist, folder, code):
-    start, stop, step = fixture.TEMPERATURES
+    start, stop, step = TEMPERATURES
     expected = np.arange(start, stop + step / 2, step)
     result = {}
     for range_code in RANGES:
         workdir = folder / f"temperature{range_code}"
         fixture.run(fixture.temperature_deck(header, netlist, code, TRIM_VDD,
-                                             range_code=range_code), workdir, "temperature")
+                                             range_code=range_code,
+                                             temperatures=TEMPERATURES),
+                    workdir, "temperature")
         temps, *outputs = ngspice.read_table(workdir / "temperature.txt", single_scale=True)
         if temps.size != expected.size or not np.allclose(temps, expected, atol=1e-6):
             raise MeasureError(f"range {range_code} sweep holds {temps.size} points, expected "

@@ -57,21 +57,55 @@ def test_startup_rejects_a_missing_record(tmp_path):
 
 # Supply and untrimmed
 
+def supply_record(tmp_path, *currents, stop_us=None, top=5.5):
+    """Rail held at 2.7 V, ramped to top and held, with each current a function of the rail."""
+    stop_us = load("supply").STOP_US if stop_us is None else stop_us
+    corners = np.array([0, 20, stop_us - 20, stop_us]) * US
+    time = np.unique(np.concatenate([np.linspace(0, 20 * US, 21), np.linspace(0, stop_us * US, 2001)]))
+    rail = np.interp(time, corners, [2.7, 2.7, top, top])
+    columns = [current(rail) for current in currents]
+
+    # Start every current from zero so that only the settled end of the hold reads right
+    for column in columns:
+        column[time < 10 * US] = 0.0
+    write_pairs(tmp_path / "supply.txt", time, rail, *columns)
+
+
+def flat(rail):
+    return np.full_like(rail, 5e-6)
+
+
+def sloped(rail):
+    return 5e-6 * (1 + 0.02 * (rail - 2.7) / 2.8)
+
+
+def falling(rail):
+    return 5e-6 * (1.02 - 0.02 * (rail - 2.7) / 2.8)
+
+
 def test_supply_spread_of_a_known_slope(tmp_path):
-    rail = np.linspace(2.7, 5.5, 57)
-    flat = np.full_like(rail, 5e-6)
-    sloped = 5e-6 * (1 + 0.02 * (rail - 2.7) / 2.8)
-    write_pairs(tmp_path / "supply.txt", rail, flat, sloped, flat, sloped[::-1])
+    supply_record(tmp_path, flat, sloped, lambda rail: 2 * sloped(rail), falling)
     spreads = [value for _, value in load("supply").figures(tmp_path)]
     assert spreads[0] == pytest.approx(0.0, abs=1e-9)
     assert spreads[1] == pytest.approx(2.0 / 1.01, rel=1e-3)
+    assert spreads[2] == pytest.approx(spreads[1], rel=1e-9)
     assert spreads[3] == pytest.approx(spreads[1], rel=1e-9)
 
 
-def test_supply_rejects_a_short_sweep(tmp_path):
-    rail = np.linspace(2.7, 4.0, 27)
-    current = np.full_like(rail, 5e-6)
-    write_pairs(tmp_path / "supply.txt", rail, current, current, current, current)
+def test_supply_rejects_a_short_ramp(tmp_path):
+    supply_record(tmp_path, flat, flat, flat, flat, top=4.0)
+    with pytest.raises(MeasureError):
+        load("supply").figures(tmp_path)
+
+
+def test_supply_rejects_a_record_that_ends_early(tmp_path):
+    supply_record(tmp_path, flat, flat, flat, flat, stop_us=load("supply").STOP_US - 10)
+    with pytest.raises(MeasureError):
+        load("supply").figures(tmp_path)
+
+
+def test_supply_rejects_a_missing_current(tmp_path):
+    supply_record(tmp_path, flat, flat, flat)
     with pytest.raises(MeasureError):
         load("supply").figures(tmp_path)
 
@@ -643,19 +677,38 @@ def test_range_nominals():
 
 # Rail detector and open pd
 
-def detector_record(tmp_path, trip=2.2, settle=2.0):
-    setting = np.linspace(0, 1, 251)
+def detector_columns(setting, trip, settle):
     rail = 2.7 * setting
     output = 5e-6 * np.clip((rail - 1.0) / (settle - 1.0), 0, 1)
     rail_low = np.where(rail < trip, rail, 0.0)
-    write_pairs(tmp_path / "detector.txt", setting, output, output * 1.01, output, output,
-                rail_low, rail)
+    return [output, output * 1.01, output, output, rail_low, rail]
+
+
+def detector_record(tmp_path, trip=2.2, settle=2.0, shift=0, rearm=None):
+    """Ramp, .dc window and top of the rail detector deck, released at rail trip.
+
+    shift moves the window along the grid, and rearm is a band of settings, between two grid
+    points, in which the ramp holds bias-good again.
+    """
+    time = np.linspace(0, 290 * US, 2901)
+    setting = np.clip(time / (270 * US), 0, 1)
+    _, _, _, _, rail_low, rail = detector_columns(setting, trip, settle)
+    if rearm is not None:
+        rail_low = np.where((setting > rearm[0]) & (setting < rearm[1]), rail, rail_low)
+    write_pairs(tmp_path / "ramp.txt", time, setting, rail_low, rail)
+
+    centre = int(np.floor(min(trip / 2.7, 1) / 0.004)) + shift
+    window = np.arange(max(centre - 10, 0), min(centre + 10, 250) + 1) * 0.004
+    write_pairs(tmp_path / "window.txt", window, *detector_columns(window, trip, settle))
+    top = np.array([0.996, 1.0])
+    write_pairs(tmp_path / "top.txt", top, *detector_columns(top, trip, settle))
 
 
 def test_detector_known_trip(tmp_path):
     detector_record(tmp_path)
     values = dict(load("detector").figures(tmp_path))
-    assert values["trip_v"] == pytest.approx(2.2, abs=0.011)
+    first_above = np.ceil(2.2 / 2.7 / 0.004) * 0.004 * 2.7
+    assert values["trip_v"] == pytest.approx(first_above, abs=1e-9)
     assert values["trip_share"] == pytest.approx(1.0, abs=1e-9)
 
 
@@ -668,6 +721,35 @@ def test_detector_trip_below_the_outputs(tmp_path):
 def test_detector_that_never_releases(tmp_path):
     detector_record(tmp_path, trip=3.0)
     with pytest.raises(MeasureError):
+        load("detector").figures(tmp_path)
+
+
+@pytest.mark.parametrize("shift", [-12, 11])
+def test_detector_window_that_misses_the_release(tmp_path, shift):
+    detector_record(tmp_path, shift=shift)
+    with pytest.raises(MeasureError, match="outside"):
+        load("detector").figures(tmp_path)
+
+
+def test_detector_that_holds_bias_good_again_above_the_window(tmp_path):
+    detector_record(tmp_path, rearm=(0.9495, 0.9505))
+    with pytest.raises(MeasureError, match="again"):
+        load("detector").figures(tmp_path)
+
+
+def test_detector_rejects_a_window_off_the_grid(tmp_path):
+    detector_record(tmp_path)
+    table = np.loadtxt(tmp_path / "window.txt")
+    table[:, 0::2] += 0.001
+    np.savetxt(tmp_path / "window.txt", table)
+    with pytest.raises(MeasureError, match="grid"):
+        load("detector").figures(tmp_path)
+
+
+def test_detector_rejects_a_missing_record(tmp_path):
+    detector_record(tmp_path)
+    (tmp_path / "top.txt").unlink()
+    with pytest.raises(OSError):
         load("detector").figures(tmp_path)
 
 
