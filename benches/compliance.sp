@@ -18,7 +18,7 @@ Vhold3 out3_h 0 2.2
 
 .control
 save i(vmeas0) i(vmeas1) i(vmeas2) i(vmeas3) i(vhold0) i(vhold1) i(vhold2) i(vhold3)
-tran 10n 40u
+tran 10n 40u 0 50n
 wrdata compliance.txt i(vmeas0) i(vmeas1) i(vmeas2) i(vmeas3) i(vhold0) i(vhold1) i(vhold2) i(vhold3)
 .endc
 .end

@@ -11,7 +11,7 @@ Vrail vin 0 PWL(0 0 10u {vdd} 40u {vdd} 40.1u 1.6 50.1u 1.6 50.2u {vdd} 80u {vdd
 
 .control
 save i(vmeas0) i(vmeas1) i(vmeas2) i(vmeas3) v(bg) v(vdd)
-tran 10n 120u 0 10n
+tran 10n 120u 0 50n
 wrdata dip.txt i(vmeas0) i(vmeas1) i(vmeas2) i(vmeas3) v(bg) v(vdd)
 set wr_singlescale
 set wr_vecnames

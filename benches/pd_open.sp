@@ -14,7 +14,7 @@ Sdrive drive pd connect 0 driver
 
 .control
 save i(vmeas0) i(vmeas1) i(vmeas2) i(vmeas3) v(bg) v(vdd)
-tran 10n 80u 0 10n
+tran 10n 80u 0 50n
 wrdata pd_open.txt i(vmeas0) i(vmeas1) i(vmeas2) i(vmeas3) v(bg) v(vdd)
 .endc
 .end

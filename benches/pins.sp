@@ -46,6 +46,7 @@ Rtrim0 atrim0 trim0 1k
 
 .control
 save i(vmeas0) i(vmeas1) i(vmeas2) i(vmeas3) v(bg) v(vdd) i(vrail) i(vapd) i(varng1) i(varng0) i(vatrim4) i(vatrim3) i(vatrim2) i(vatrim1) i(vatrim0) v(pd) v(rng1) v(rng0) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xdut.off) v(xdut.range1) v(xdut.range0)
+option trtol=1
 tran 20n 250u 0 200n
 wrdata pins.txt i(vmeas0) i(vmeas1) i(vmeas2) i(vmeas3) v(bg) v(vdd) i(vrail) i(vapd) i(varng1) i(varng0) i(vatrim4) i(vatrim3) i(vatrim2) i(vatrim1) i(vatrim0) v(pd) v(rng1) v(rng0) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xdut.off) v(xdut.range1) v(xdut.range0)
 set wr_singlescale

@@ -24,7 +24,7 @@ Xbgn_o bgn_o bg_o 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=
 
 .control
 save i(vmeas0_o) i(vmeas1_o) i(vmeas2_o) i(vmeas3_o) v(bg_o) v(vdd_o) i(vmeas0) i(vmeas1) i(vmeas2) i(vmeas3)
-tran 10n 40u
+tran 10n 40u 0 50n
 wrdata pins_open.txt i(vmeas0_o) i(vmeas1_o) i(vmeas2_o) i(vmeas3_o) v(bg_o) v(vdd_o) i(vmeas0) i(vmeas1) i(vmeas2) i(vmeas3)
 .endc
 .end

@@ -12,7 +12,7 @@ Rpd ppd pd 1k
 
 .control
 save i(vmeas0) i(vmeas1) i(vmeas2) i(vmeas3) v(bg) i(vrail) v(vdd) v(ppd) i(vpd) i(vtrim4) i(etrim3) i(etrim2) i(etrim1) i(vtrim0) i(vrng1) i(erng0)
-tran 10n 100u 0 10n
+tran 10n 100u 0 50n
 wrdata powerdown.txt i(vmeas0) i(vmeas1) i(vmeas2) i(vmeas3) v(bg) i(vrail) v(vdd) v(ppd) i(vpd) i(vtrim4) i(etrim3) i(etrim2) i(etrim1) i(vtrim0) i(vrng1) i(erng0)
 set wr_singlescale
 set wr_vecnames

@@ -7,7 +7,7 @@ Vrail vin 0 PWL(0 0 10u {vdd})
 
 .control
 save i(vmeas0) i(vmeas1) i(vmeas2) i(vmeas3) v(bg) i(vrail) v(vdd)
-tran 10n 40u
+tran 10n 40u 0 50n
 wrdata startup.txt i(vmeas0) i(vmeas1) i(vmeas2) i(vmeas3) v(bg) i(vrail) v(vdd)
 .endc
 .end

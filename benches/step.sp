@@ -12,7 +12,7 @@ Vrail vin 0 PWL(0 0 10u 5.5 40u 5.5 40.1u {vdd} 70u {vdd} 70.1u 3.6 100u 3.6 100
 
 .control
 save i(vmeas0) i(vmeas1) i(vmeas2) i(vmeas3) v(bg) v(vdd)
-tran 10n 160u 0 10n
+tran 10n 160u 0 50n
 wrdata step.txt i(vmeas0) i(vmeas1) i(vmeas2) i(vmeas3) v(bg) v(vdd)
 set wr_singlescale
 set wr_vecnames

@@ -36,6 +36,8 @@ XQc delay vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * delay falls slowly, so L=8 bounds the crowbar current
 XPp present delay vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XPn present delay vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.21 as=0.21 pd=1.84 ps=1.84
+* present rests at the rail once bg is up, so its capacitor goes there and a rail step carries it
+XPc present vdd sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * Knee inverter
 * Minimum width with L=1 limits the crowbar current while the comparator nodes move slowly
@@ -68,7 +70,7 @@ XOx bg change vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 p
 * Change line
 * Every pin block pulls steady low while its level moves to its outputs. The load is weak, so a
 * pin block wins, and it draws current only during that pulse
-XWl steady vss vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XWl steady vss vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XWp change steady vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XWn change steady vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
 

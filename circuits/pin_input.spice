@@ -2,8 +2,9 @@
 .subckt pin_input vdd vss pin en enb out outb steady
 
 * Schmitt trigger
-* Long input devices hold the crowbar current of a pin parked mid-rail to 5 uA at 5.5 V. The
-* feedback devices set thresholds of about 1.8 and 1.0 V at 2.7 V and 3.4 and 2.2 V at 5.5 V.
+* A long device in each input pair holds the crowbar current of a pin parked mid-rail to a few
+* microamperes, and the short one sits at y, where its gate capacitance kicks y least. The
+* feedback devices set thresholds of about 1.6 and 1.1 V at 2.7 V and 3.1 and 2.5 V at 5.5 V.
 * en and enb cut it off with y parked high when the pin may float in power-down
 XSp1 sp1 pin top vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=5 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XSp2 y pin sp1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
@@ -14,7 +15,8 @@ XSfn sn1 y vdd vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1
 XSh top enb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XSf foot en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XSy y en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84
-XSc y vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* y rests at the rail in the running state of pd, so its capacitor goes there
+XSc y vdd sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * Pin level
 * y moves slowly through its switching point, so the first inverter has L=4 to bound its crowbar
@@ -24,14 +26,15 @@ XFp fastb fast vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21
 XFn fastb fast vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
 
 * Delay
-* The outputs follow the pin 30 to 80 ns after it rises and 55 to 180 ns after it falls, so
-* steady is low before any switch moves, and a shorter pulse never reaches them. Long devices
-* limit the current into 0.1 pF
+* late follows the pin level through long limiters into 0.1 pF, tens of nanoseconds behind, so
+* steady is low before any switch moves and a shorter pulse never reaches the outputs. late takes
+* the level itself and its capacitor goes to vss, so the running state of pd (pin low) is the one
+* that a rising rail and an operating point's gmin stepping both start from
 XLpl late_u vss vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
-XLps late fast late_u vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
-XLns late fast late_d vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XLps late fastb late_u vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XLns late fastb late_d vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XLnl late_d vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
-XLc late vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XLc late vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * Outputs
 * L=8 bounds the crowbar while late slews, then two stages square the edge
@@ -39,10 +42,10 @@ XHp held late vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.21 as=0.21 pd
 XHn held late vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XGp heldb held vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XGn heldb held vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
-XRp out heldb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=4 ps=4
-XRn out heldb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-XQp outb out vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=4 ps=4
-XQn outb out vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XRp outb heldb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.42 as=0.42 pd=2.84 ps=2.84
+XRn outb heldb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XQp out outb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.42 as=0.42 pd=2.84 ps=2.84
+XQn out outb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 
 * Change
 * differ is the exclusive OR of the pin level and the outputs, from two transmission gates, so no

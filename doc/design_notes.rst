@@ -1226,3 +1226,122 @@ model bench are unchanged. The model bench's block runs remain its main
 cost (194 to 235 s), most of it the trim mirror's nested sweep at 13
 temperatures, and sweeping that block's output voltage fastest in place of
 its input current took the same 12.5 s a temperature.
+
+Pin inputs, the range switch and a presence that drops fast
+-----------------------------------------------------------
+
+A review of the modes found that a pin's level reached several devices with
+different thresholds, that a range change kicked itrim, that short pd pulses
+and collapsing legs left bg high, and that the pd driver paid microamperes in
+power-down. pd and the range pins now go through one input with hysteresis
+(circuits/pin_input.spice), every pin has a pull of its own (pull_down,
+pull_up), the range is switched between each group's main and its cascode,
+and the presence of bias-good drops with the sense current. The figures
+below are from ``signoff sim`` of the bench named at the three corners
+(schematic blocks, extracted core) while the design was settled, and the
+final figures are those of the run that the README names.
+
+itrim kicked by a range change
+   Switching a group at its cascode gate moved the gate charge of up to 42
+   cascode units from vdd onto itrim, about 1 V, and every output fell to a
+   few percent for up to 0.3 us with bg high. Each group is now switched by
+   a PMOS of W=0.8 um a unit between its main and its cascode, so no gate
+   moves. The range bench gives a settling time of 0.69 to 0.78 us to 1%
+   and bg never high with an output out of its band (range_change, 3.6 V).
+
+A level read by many thresholds
+   pd drove NMOS clamps, an inverter and the head switch directly, each
+   switching at its own level, and a mid-rail pd drew up to 386 uA. The
+   input block is a Schmitt trigger whose delayed, buffered output and its
+   complement drive everything the pin controls. A pin between its
+   thresholds switches every device once, and the trigger draws at most
+   about 8 uA in a 1 us mean while a pin is parked mid-rail at 5.5 V.
+
+bg behind the switches
+   A change of range must make bg fall before any output moves. The block
+   compares the pin level with its outputs and pulls a shared line (steady)
+   low while they differ. bg is the NOR of that line with the comparators,
+   and the outputs follow the pin only after a current-starved delay of a
+   few tens of nanoseconds. A pulse shorter than the delay never reaches the
+   outputs, and one that does also resets the presence delay.
+
+The trim pins
+   Eight full input blocks (61 devices each) made every transient 2.5 times
+   slower (the start-up deck at tt, 43.5 s against 17.6 s with the earlier
+   pins, one run alone). A trim pin drives one switch gate, so it takes no
+   input of its own, and the pulls became cells of their own, one a pin.
+
+pd's pull-down
+   A driver that holds pd high pays its pull-down in power-down, and a pd
+   that it releases must still fall to wake the part. Twenty-four W=0.42
+   L=20 devices over a diode of the same size draw 68 nA from pd at 3.6 V
+   (tt). Near the diode's knee the pull nearly stops, and a released pd
+   crawled from 1.24 to 1.02 V over 8 us at slow_cold before the trigger
+   read it low (release to bg 19.5 us). A 20-device stack gave 18.6 us. An
+   inverter on the pin that shorted the diode gave 14.5 us but was kicked
+   0.8 V beyond the rail by the pin's own edges. The kept fix raises the
+   trigger's falling threshold (PMOS inputs of L=3 and then L=5 over L=1)
+   and shorts the diode from the block's own output once pd reads low,
+   which gives 14.4 us at slow_cold.
+
+pd read high while the rail ramps
+   With its delay capacitor to vss, the pd block's late node sat low below
+   about 1.6 V, where the limiters pass nanoamperes, and the part stayed
+   powered down: start-up went from 6.9 to 8.65 us at tt. A capacitor on
+   y to vss did the same with pd open (start-up 12.4 us at slow_cold). The
+   delay now takes the pin level itself, so late is low in the running
+   state of pd, its capacitor is to vss, and y's capacitor is to vdd, both
+   toward the state the part must come up in.
+
+Operating points that would not converge
+   signoff's HSPICE mode runs the whole operating-point search at every
+   point of a ``.dc``, and the temperature sweeps of the drift and range
+   benches slowed five times: dynamic gmin stepping failed at half the
+   points and true gmin stepping took over. Replacing the pd block's output
+   by an ideal source cured it. Along the gmin homotopy the weak delay node
+   is pulled to ground, and with the delay fed by the inverted level that
+   read as power-down, so the path had to jump from an all-off solution to
+   a running one. With the delay fed by the level itself (above), four
+   temperature points take 3,822 iterations and 8.9 s against 5,036 and
+   22.6 s, with no failed gmin stepping.
+
+Integration method
+   The trapezoidal rule rang on nodes between two devices in series that
+   are both off, and put them 5 to 20 V beyond the rails at a fast edge,
+   which no junction allows. The benches now run with Gear integration,
+   which changes the start-up figures by less than 0.2% at tt. The pin bench
+   runs with trtol=1, because with the default a 200 ns step could jump over
+   the whole change pulse of a slowly ramped pin (a ramp of rng1 at ff with
+   high R, 125 C, read 0.05 us of bg high with an output out of its band
+   that a 5 ns step showed was not there).
+
+Nodes beyond the rails
+   The row node_swing counts every node of bias-good and of the pin blocks
+   that reaches a gate, a capacitor or a resistor, or leaves the block.
+   Diffusion nodes between two channels alone are left out, because ngspice
+   leaves them undetermined when both devices are off (up to 11 V on a pull
+   stack with Gear). Attempts, in order: the detector's speed-up capacitor
+   removed (U6); a change detector of transmission gates, so no node floats;
+   the presence resets of L=2.5, because a faster edge kicked present 0.93 V
+   beyond the rail through the long inverter's gate capacitance; a
+   capacitor on bgn; short trigger inputs at y and a capacitor on y to vdd;
+   weaker output buffers on the trigger; a slower device parking y. An input
+   filter of 50 kohm and 0.1 pF kept the trigger inside the rails but slowed
+   pd's release past 20 us (30 us at slow_cold), and 250 kohm without the
+   capacitor left the filter node itself kicked 1.2 V. A keeper on the delay
+   node, released by differ during a change, held it inside the rails
+   through the rail steps (0.22 V in the step bench), but it made the delay
+   a latch with a metastable point. Operating points found that point in the
+   drift bench's temperature sweep (out0 read 0 uA at 35 C at fast_hot, a
+   drift of 6,313 ppm/C, and every drift sample failed), so it was removed.
+   The remaining excursions are listed in signoff/pending: y of a range
+   input when pd's edge enables it (0.33 V), the delay node of rng0's input
+   on rail steps and dips (0.7 to 1.0 V), and y of pd's input on pd pulses
+   with 1 ns edges at 5.5 V (0.6 V).
+
+Headroom bench masked by the detector
+   benches/headroom.sp now takes bias-good and the trim mirror from their
+   own netlists instead of copying their sizes. With the whole bias-good
+   the rail detector held the headroom copy low up to its own trip (2.246 V
+   at tt), which hid the replica. The bench holds the detector released, and
+   gives the same trip as before (2.166 V, share 0.99992 at tt).

@@ -3,6 +3,7 @@
 
 from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
+from functools import partial
 import importlib.util
 import os
 from pathlib import Path
@@ -109,6 +110,20 @@ MODE_LIMITS = {
     "idle_na": (None, 1000), "out_na": (None, 1),
 }
 
+# Bench decks run whole at the sheet extremes
+DECK_BENCHES = ("pins", "pd_pulse", "range_change")
+DECK_RAILS = {"pins": (LOW_RAIL, HIGH_RAIL), "pd_pulse": (LOW_RAIL, HIGH_RAIL),
+              "range_change": (NOMINAL_RAIL,)}
+PIN_RAMPS = tuple(range(8))
+DECK_LIMITS = {
+    "pins": {"pull_ua": (None, 2), "edge_idd_ua": (None, 120), "edge_bg_us": (None, 0),
+             "hysteresis_v": (0.2, None), "swing_v": (None, 0.3)},
+    "pd_pulse": {"pulse_bg_level": (0.8, None), "swing_v": (None, 0.3)},
+    "range_change": {"settle_us": (None, 2), "edge_bg_us": (None, 0), "swing_v": (None, 0.3)},
+}
+TOP_INCLUDE = re.compile(r"\s*\.inc\w*\s+([\"']?)circuits/toprailbias\.spice\1\s*",
+                         re.IGNORECASE)
+
 # Branch tracking
 NAGATA = "xdut.xcore.xnagata"
 BRANCH_DEVICES = ("xm1", "xb1", "xb2", "xb3", "xb4", "xmcas")
@@ -127,6 +142,8 @@ SECTIONS = {
            "bg high above half the rail at each instant",
     "modes": "Rail dips and steps and pd toggles of the benches dip, step and powerdown at the "
              "sheet extremes, code 14, every range",
+    "pins": "Pin ramps, pd pulses and range changes of the benches pins, pd_pulse and "
+            "range_change at the sheet extremes (schematic)",
     "tracking": "Nagata branch tracking at 3.6 V, 27 C and code 14, nominal sheet resistance",
 }
 
@@ -508,13 +525,18 @@ def bench_control(name):
     return match.group(1).strip().splitlines()
 
 
-def bench_figures(name):
-    """The figures function of a bench's post script."""
+def bench_module(name):
+    """A bench's post script, loaded as a module."""
     path = ROOT / "benches" / f"{name}.py"
     spec = importlib.util.spec_from_file_location(f"bench_{name}", path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
-    return module.figures
+    return module
+
+
+def bench_figures(name):
+    """The figures function of a bench's post script."""
+    return bench_module(name).figures
 
 
 def mode(header, name, combination, temp, range_code, vdd):
@@ -532,6 +554,57 @@ def mode(header, name, combination, temp, range_code, vdd):
     rows = []
     for figure, value in bench_figures(name)(folder):
         low, high = MODE_LIMITS.get(figure, (None, None))
+        rows.append(figure_row(case, f"{name}.{figure}", value, 3, low, high))
+    return rows
+
+
+# Bench decks
+
+def bench_deck(source, header, temp, parameters):
+    """A bench deck's own text at one crossing, with the cell netlists in place of the top one."""
+    title, *body = source.splitlines()
+    tops = [number for number, line in enumerate(body) if TOP_INCLUDE.fullmatch(line)]
+    if len(tops) != 1:
+        raise RunError(f"deck '{title}' has {len(tops)} includes of circuits/toprailbias.spice, "
+                       "expected one")
+    del body[tops[0]]
+
+    # Integrate with Gear, as sign-off does, because the trapezoidal rule rings on the nodes
+    # between two devices in series that are both off and puts them volts beyond the rails
+    lines = [title, f".include {header}", ".option method=gear", f".temp {temp:g}"]
+    lines += [f".param {name}={value:g}" for name, value in parameters.items()]
+    lines += [f".include {path}" for path in NETLIST]
+    return "\n".join(lines + body) + "\n"
+
+
+def deck_run(header, name, combination, temp, vdd, ramp=None):
+    case = f"{label(combination)}, {temp_label(temp)}, {vdd:g} V"
+    folder_name = f"{name}_{combination}_{temp_folder(temp)}_{vdd:g}"
+    parameters = {"vdd": vdd}
+    environment = None
+    module = bench_module(name)
+    if ramp is not None:
+        case += f", ramp {ramp} ({module.PINS[ramp]})"
+        folder_name += f"_ramp{ramp}"
+        parameters["ramp"] = ramp
+        environment = {"SIGNOFF_RAMP": str(ramp)}
+    folder = RUN_DIR / "pins" / folder_name.replace(".", "v")
+    text = bench_deck((ROOT / "benches" / f"{name}.sp").read_text(), header, temp, parameters)
+
+    # Link the benches into the run folder, because the decks and their includes name
+    # benches/*.inc from the project root and ngspice runs in the folder
+    folder.mkdir(parents=True, exist_ok=True)
+    link = folder / "benches"
+    if link.is_symlink():
+        link.unlink()
+    link.symlink_to(ROOT / "benches", target_is_directory=True)
+    fixture.run(text, folder, name)
+
+    # Judge the bench's figures against the crossing limits
+    found = module.figures(folder) if environment is None else module.figures(folder, environment)
+    rows = []
+    for figure, value in found:
+        low, high = DECK_LIMITS[name].get(figure, (None, None))
         rows.append(figure_row(case, f"{name}.{figure}", value, 3, low, high))
     return rows
 
@@ -628,6 +701,16 @@ def jobs(headers):
                                                f"range {range_code:02b}, {vdd:g} V",
                                       lambda n=name, c=combination, t=temp, r=range_code, v=vdd:
                                           mode(headers[c], n, c, t, r, v)))
+    for name in DECK_BENCHES:
+        for combination, temp in MODE_CASES:
+            for vdd in DECK_RAILS[name]:
+                ramps = PIN_RAMPS if name == "pins" else (None,)
+                for ramp in ramps:
+                    case = f"{name}, {label(combination)}, {temp_label(temp)}, {vdd:g} V"
+                    if ramp is not None:
+                        case += f", ramp {ramp}"
+                    listed.append(Job("pins", case, partial(deck_run, headers[combination], name,
+                                                            combination, temp, vdd, ramp)))
     listed.append(Job("tracking", "tt, ss, ff", lambda: tracking(headers)))
     return listed
 
