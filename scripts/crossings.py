@@ -219,7 +219,7 @@ def write_headers():
         key = f"crossing_{name}"
         core_sweep.CORNERS.setdefault(key, corner)
         path = folder / f"{name}.spice"
-        lines = [f"* {name}"] + core_sweep.models(key) + [".option seed=1 rshunt=1e12"]
+        lines = [f"* {name}"] + core_sweep.models(key) + [".option seed=1 rshunt=1e12 method=gear"]
         path.write_text("\n".join(lines) + "\n")
         headers[name] = path
     return headers
@@ -571,7 +571,7 @@ def bench_deck(source, header, temp, parameters):
 
     # Integrate with Gear, as sign-off does, because the trapezoidal rule rings on the nodes
     # between two devices in series that are both off and puts them volts beyond the rails
-    lines = [title, f".include {header}", ".option method=gear", f".temp {temp:g}"]
+    lines = [title, f".include {header}", f".temp {temp:g}"]
     lines += [f".param {name}={value:g}" for name, value in parameters.items()]
     lines += [f".include {path}" for path in NETLIST]
     return "\n".join(lines + body) + "\n"
