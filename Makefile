@@ -5,7 +5,7 @@ VENV := .venv
 BIN := $(abspath $(VENV))/bin
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUN := PATH=$(BIN):$$PATH
-RESULTS_MINUTES := 9
+RESULTS_MINUTES := 35
 
 .PHONY: results test pytest signoff layout core-sweep crossings plots classic-shift resistor-noise records clean
 

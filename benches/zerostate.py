@@ -30,13 +30,12 @@ RAIL_NODES += tuple(f"xdut.xlegs.{node}{leg}_r0" for leg in range(4) for node in
 RAIL_NODES += tuple(f"xdut.xlegs.mid{leg}_r1" for leg in range(4))
 
 # Pin inputs in their running state at range 01
-# A pin read low holds y, fastb, the even nodes of its delay and held at the rail, a pin read high
-# holds fast, the odd nodes, late and heldb there
+# late takes the pin level, so a pin read low holds y, fastb and held at the rail, and a pin read
+# high holds fast, late and heldb there
 PIN_LEVELS = {"pd": 0, "rng1": 0, "rng0": 1}
 for pin, level in PIN_LEVELS.items():
     RAIL_NODES += tuple(f"xdut.xpin_{pin}.{node}"
-                        for node in (("fast", "d1", "d3", "d5", "d7", "late", "heldb") if level
-                                     else ("y", "fastb", "d2", "d4", "d6", "d8", "held")))
+                        for node in (("fast", "late", "heldb") if level else ("y", "fastb", "held")))
 RAIL_NODES += ("xdut.on", "xdut.range1b", "xdut.range0")
 
 

@@ -24,10 +24,9 @@ XHs room refa vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=5 ad=0.5 as=0.5 pd=3 ps
 * delay is reset to vdd within about 40 ns when sense falls, while steady is low, in power-down and
 * on a low rail, and an I_IN/64 sink discharges its 0.2 pF, so bg waits about 1 us of steady
 * presence. The resets are L=2.5, because a faster edge kicks present beyond the rail through the
-* long inverter's gate capacitance. steady's is twice as wide, so that it resets delay within the
-* shortest low pulse of steady that a pin change gives, the pin input's delay
+* long inverter's gate capacitance
 XTs delay sense vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
-XTc delay steady vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=2.5 ad=0.42 as=0.42 pd=2.84 ps=2.84
+XTc delay steady vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XTp delay pdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XTr delay rail_good vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XQs delay refa vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=16 ad=0.5 as=0.5 pd=3 ps=3
@@ -106,7 +105,7 @@ XDs rail_good detect vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.8 l=1.2 ad=0.4 as=
 XDr rail_good detect sink vss sky130_fd_pr__nfet_g5v0d10v5 w=1.68 l=1.5 ad=0.84 as=0.84 pd=3.68 ps=3.68
 XRs sink vss vss sky130_fd_pr__res_high_po_0p35 l=100
 * pdb's edge reaches detect through Do and Dd and Dr's gate; 50 fF holds sink, and so rail_good,
-* within 0.15 V of vss through it, where they fell 0.42 V below (slow_cold, 5.5 V)
+* within 0.15 V of vss through it, where they fell 0.42 V below (powerdown, slow_cold, 5.5 V)
 XSk sink vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * Drive rail_low

@@ -1337,7 +1337,8 @@ Nodes beyond the rails
    The remaining excursions are listed in signoff/pending: y of a range
    input when pd's edge enables it (0.33 V), the delay node of rng0's input
    on rail steps and dips (0.7 to 1.0 V), and y of pd's input on pd pulses
-   with 1 ns edges at 5.5 V (0.6 V).
+   with 1 ns edges at 5.5 V (0.6 V). The attempts after them are the next
+   entry.
 
 Headroom bench masked by the detector
    benches/headroom.sp now takes bias-good and the trim mirror from their
@@ -1345,3 +1346,76 @@ Headroom bench masked by the detector
    the rail detector held the headroom copy low up to its own trip (2.246 V
    at tt), which hid the replica. The bench holds the detector released, and
    gives the same trip as before (2.166 V, share 0.99992 at tt).
+
+Attempts on the delay node and the kicks of the pin block
+   A delay node with a time constant tau to its drive sits about tau times
+   the rail's slew beyond the rail, and the step bench's 28 V/us allows
+   0.3 V only for a tau near 10 ns. The delay of L=20 limiters into 0.1 pF
+   sat 0.92 V above the rail (standalone deck of the block, slow_cold, 5.5
+   to 2.7 V in 0.1 us). Each attempt below was run with ``signoff sim`` of
+   the named bench at one corner at a time (schematic blocks, extracted
+   core). None was kept, and the block is as described above.
+
+   - A chain of five, then nine, inverters of L=4 with 18 fF a node shared
+     the delay among nodes of their own drive. With nine stages, y parked by
+     an L=0.5 device, y's capacitance split between the rails (18 fF each),
+     32 fF on fast and 50 fF on the first chain node, node_swing read
+     0.25 to 0.27 V in the dip bench, 0.19 to 0.22 V in the step bench,
+     0.25 to 0.28 V in the powerdown bench and 0.23 to 0.27 V in the pin
+     bench at the three corners, and pin_edge_bg and pin_edge_bg_range were
+     0. Without the node capacitors the chain kicked its own nodes 0.25 to
+     0.5 V, and the L=8 inverter after it kicked held 1 V. With five stages
+     the presence reset was not complete when the outputs moved (pin_edge_bg
+     0.08 to 0.10 us at tt and slow_cold).
+   - The chains failed the drift bench: its temperature sweep at fast_hot
+     fell back to a transient operating point, the bench's error, and
+     dynamic gmin stepping failed at 30 of 34 temperatures. On a 12-point
+     sweep of the whole circuit at fast_hot, a chain of three, five or nine
+     inverters, a single plain inverter of L=4 and current-starved inverters
+     with limiters of L=2 and L=4 failed dynamic gmin stepping at 2 to 12
+     points (a chain of seven at none), where the limiters of L=20 and of
+     L=8 fail none. A larger iteration limit (itl1=1000) took the nine-stage
+     sweep through without a transient operating point, in 212 s against
+     91 s for the present block.
+   - Limiters of L=8 into 18 fF converge and hold late within about 0.2 V
+     of the rails, but they delay the outputs by only a few nanoseconds.
+     The presence reset was then too short, and a capacitor on steady, then
+     a stretch of steady's pulse on a node of bias-good's own (0.4 pF to
+     vdd, recharged through an L=10 device, with change the NAND of steady
+     and stretch) brought pin_edge_bg_range to 0 at slow_cold and fast_hot.
+     With the short delay, pd's edge clamps the comparators while the
+     presence delay is still being reset, and bgn's edge kicked present
+     0.62 V above the rail through the NAND (powerdown, fast_hot, 5.5 V);
+     a 50 fF capacitor on present, four presence resets behind one shared
+     L=2.5 limiter, a room clamp of W=1.68 and 18 fF on room brought the
+     powerdown and pin benches to 0.22 to 0.28 V. It still failed
+     pin_edge_bg (an output 0.4% below its band with bg high for under
+     0.1 ps at tt, 5.5 V, rng0 ramped): the transmission gates of the change
+     detector share outb with the gate of the W=1.68 device that pulls
+     steady low, and outb sagged 0.7 V before late moved, so the range
+     switch of rng0 half opened. node_swing_dip read 0.33 V with the room
+     capacitor, and y of pd's input stayed 0.42 to 0.48 V below vss on pd
+     pulses with 1 ns edges at 5.5 V.
+   - A 1 Mohm filter at the pin (ten 100 um res_high_po units) held y within
+     0.2 V of the rails on the pin's edges (standalone deck, fast_hot, 5.5
+     V), but a pin held at the rail by its driver lagged a 28 V/us step by
+     0.97 V at the filter's output (tt), and the trigger's own nodes kicked
+     the high-impedance input 2.4 V above the rail when en moved.
+
+   The delay therefore stays as it is. The pieces that held (the chain with
+   its node capacitors, the parked y, the split capacitors) need a delay
+   whose operating point converges in the temperature sweeps at every
+   corner, and that is still open with the node_swing rows in
+   signoff/pending.
+
+Detector sink on pd's edge
+   pdb's edge reaches the detector node through Do and Dd, and Dr's gate
+   carried it onto sink, which fell 0.42 V below vss with rail_good after it
+   (powerdown, slow_cold, 5.5 V, with the chain above). A 50 fF capacitor on
+   sink holds both within 0.15 V there, and it is kept.
+
+The zero-state bench's pin nodes
+   Since the delay takes the pin level itself, late and heldb of a pin read
+   low sit at vss, but the zero-state bench still forced them to the rail,
+   and left late and heldb of a pin read high free. It now forces y, fastb
+   and held of a pin read low and fast, late and heldb of a pin read high.
