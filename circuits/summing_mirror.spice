@@ -2,7 +2,8 @@
 .subckt summing_mirror vdd vss pdb sum feed copy is knee
 
 * Cascode bias
-* S*Rb of 0.2 V or more keeps the mains saturated down to the 0.7 uA sum at slow and cold
+* S*Rb is the mains' margin over saturation: 0.189 V at the least sum, 0.686 uA at slow and cold
+* (as the review of the modes measured), and more at every larger sum
 * Twelve units of the R_V unit, drawn in the same rows as R_V
 XRb1 gate b_1 vss sky130_fd_pr__res_high_po_0p69 l=43.41
 XRb2 b_1 b_2 vss sky130_fd_pr__res_high_po_0p69 l=43.41

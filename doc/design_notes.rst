@@ -399,14 +399,16 @@ Branch tracking
    within 1%. One W/L unit removes the geometry term of the threshold shift,
    but the branches run 2 to 200 times deeper in weak inversion than M1, so
    the same shift moves them by other amounts. The fit included ss and ff,
-   so the sum still holds its rows (supply spread 1.99 to 3.65% at the CI
-   corners, 1.83 and 4.11% at the crossings at 27 C). The miss stays listed
-   in signoff/pending.
+   so the sum still holds its rows (supply spread 1.98 to 3.63% at the CI
+   corners, 1.81 and 4.10% at the crossings at 27 C, the runs that the
+   datasheet names). The miss stays listed in signoff/pending.
 
 Supply spread when hot
-   The supply spread is held at 27 C only. At 125 C it is 9.51% at ff with
-   high R and 5.70% at ss with low R (``make crossings``), and 6.03% at tt and
-   8.24% at ff with low R (scratch sweeps of the same bench at code 14).
+   The supply spread is held at 27 C only. At 125 C it is 9.50% at ff with
+   high R and 5.69% at ss with low R (``make crossings``), and 6.01% at tt and
+   8.22% at fast_hot (``make records``, model), the figures that the
+   datasheet quotes. Earlier scratch sweeps of the same bench at code 14
+   read 6.03% and 8.24%.
    The output climbs from about 4 V up. In the core sweep at tt and 125 C
    the nagata share rises by 12% from 3.6 to 5.5 V while the ctat share
    rises by 2%, which points at the first branch, still short of its peak
@@ -551,8 +553,12 @@ net across the cell. The ports are labelled on their columns.
        mains and the replica's 5 in a 27 by 3 common-centroid array with a
        dummy at each row end. N-tap strips lie between the rows.
 
-A substrate tap ring encloses the cell. The cell is 109.9 um by 289.3 um
-(31,794 um², the figure core.area_um2 of ``signoff run signoff/core.toml``).
+A substrate tap ring encloses the cell. This first drawing measured 109.9 um
+by 289.3 um (31,794 um²). With the head switch and the power-down clamps
+drawn in (below, and Power-down, range and the rail detector) the cell is
+111.7 um by 297.6 um, as ``make layout`` prints, and 33,240 um², the figure
+core.area_um2 of ``signoff run signoff/core.toml`` in ``.ci/run``
+(2026-12-25).
 
 DRC: tap contacts at the ring corners
    The first layout drew contacts and li on the ring sides as well as on the
