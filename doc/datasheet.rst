@@ -17,11 +17,13 @@ Features
 - Static 5-bit trim, (28 + c)/43 of the core current, 0.65 to 1.37 of
   nominal.
 - Output range of 2.5, 5, 7.5 or 10 uA a leg, set after the trim.
-- Power-down that draws nanoamperes, with a defined wake-up.
+- Power-down that draws nanoamperes from the rail and the pin drivers
+  together, with a defined wake-up.
 - Weak pulls on every digital pin, so an open pin gives the default code,
-  range and "on".
+  range and "on", and an input with hysteresis on pd and the range pins.
 - A bias-good output that is high once every output has passed its knee,
-  and low in power-down and below the rail that the core needs.
+  and low in power-down, below the rail that the core needs, while a pin
+  changes, and within about 0.15 us of the legs losing their current.
 - g5v0d10v5 MOS devices and res_high_po resistors only. The core is drawn
   in 111.7 by 297.6 um (``signoff run signoff/core.toml``).
 
@@ -65,10 +67,10 @@ Pins
      - supply
      - ground
    * - pd
-     - input, pulled low
+     - input with hysteresis, pulled low
      - power-down at rail levels, high turns the reference off, open leaves it on
    * - rng1 rng0
-     - static input, pulled to 01
+     - static inputs with hysteresis, pulled to 01
      - output range at rail levels, (r + 1) x 2.5 uA a leg
    * - trim4..trim0
      - static input, pulled to 01110
@@ -80,16 +82,71 @@ Pins
      - output
      - bias-good, rail to rail, high once the outputs are valid
 
+.. list-table:: Digital pins, least to greatest over tt, slow_cold and fast_hot
+   :header-rows: 1
+
+   * - Pin
+     - Open default
+     - Pull
+     - Pull current, 2.7 / 5.5 V (uA)
+     - Rising threshold, 2.7 / 5.5 V (V)
+     - Falling threshold, 2.7 / 5.5 V (V)
+     - Hysteresis, 2.7 / 5.5 V (V)
+   * - pd
+     - low (on)
+     - to vss, always on
+     - 0.11-0.14 / 0.49-0.77
+     - 1.59-1.70 / 3.06-3.14
+     - 1.07-1.23 / 2.49-2.62
+     - 0.36-0.64 / 0.43-0.65
+   * - rng1
+     - low
+     - to vss, released in power-down
+     - 0.11-0.14 / 0.49-0.77
+     - 1.59-1.70 / 3.06-3.14
+     - 1.07-1.23 / 2.49-2.62
+     - 0.36-0.64 / 0.43-0.65
+   * - rng0
+     - high
+     - to vdd, released in power-down
+     - 0.21-0.24 / 1.07-1.43
+     - 1.59-1.70 / 3.06-3.14
+     - 1.07-1.23 / 2.49-2.62
+     - 0.36-0.64 / 0.43-0.65
+   * - trim4, trim0
+     - low
+     - to vss, released in power-down
+     - 0.10-0.13 / 0.50-0.77
+     - no input block, drive rail to rail
+     -
+     -
+   * - trim3, trim2, trim1
+     - high
+     - to vdd, released in power-down
+     - 0.21-0.24 / 1.07-1.43
+     - no input block, drive rail to rail
+     -
+     -
+
+The thresholds, the hysteresis and the pull currents are from the pin bench
+of ``signoff run signoff/toprailbias.toml`` in ``.ci/run`` on a clean clone (2026-12-25) (schematic blocks,
+extracted core): each pin is ramped over 100 us from its default to the
+other rail and back at 2.7 and 5.5 V, and the pull current is the greatest
+1 us mean from its driver. Drive the pins rail to rail through up to
+1 kohm; a level between the thresholds switches every device that the pin
+controls once, and a pin parked there draws the trigger's crowbar current
+from the rail (row pin_edge_idd).
+
 Operation
 ---------
 
 Apply the rail and the trim code together. The outputs reach 90% of their
-final value within 7.9 us of the start of a 10 us ramp to 2.7 V, and bg is
-asserted within 10.5 us (``signoff run signoff/toprailbias.toml``, extracted
+final value within 8.2 us of the start of a 10 us ramp to 2.7 V, and bg is
+asserted within 10.8 us (``signoff run signoff/toprailbias.toml``, extracted
 core). bg is asserted when three comparators agree: a replica of the summing
 stack conducts, the nagata sum has passed its knee, and the sense leg has
-carried current long enough to charge 1 pF. bg stays low while the outputs
-carry no current.
+carried current for about a microsecond. bg stays low while the outputs
+carry no current, and falls within about 0.15 us when they lose it.
 
 The pins may be left open while whatever drives them comes up. Each has a
 weak pull to its default that needs no current of the core: pd low (on),
@@ -98,15 +155,21 @@ part starts as with those codes driven (row pins_open below).
 
 Power-down. pd high opens a switch at the head of R_IN, clamps every mirror
 gate to its off rail and holds bias-good at "not good". bg is the NOR of
-the comparators and pd, so it falls within nanoseconds of pd, before any
-output falls below 80%. When pd falls the part starts as on a rail ramp,
-and every part of bias-good qualifies again before bg rises. The same holds
-after a pd pulse of 1 us. In power-down the trim and range pulls are
-released, so drive those pins or accept that they float.
+the comparators, pd's input and the change line, so it falls within
+nanoseconds of pd, before any output falls below 80%. When pd falls the
+part starts as on a rail ramp, and every part of bias-good qualifies again
+before bg rises. The same holds after a pd pulse of 1 us and after 1 ms in
+power-down. Pulses of 5 to 200 ns either never reach the outputs or hold bg
+low until the outputs are back. In power-down the part draws 76 nA at tt, 15 nA at slow_cold and 279 nA at fast_hot from
+the rail and the pin drivers together, most of it into pd's pull-down; the
+trim and range pulls are released, so drive those pins or accept that they
+float.
 
 Output range. The range code r sets every output to (r + 1) x 2.5 uA. The
 range is switched in the output legs after the trim, so trim once at range
-01 and the trim holds at every range. At range 11, with the rail at 2.7 V,
+01 and the trim holds at every range. The switches join each group's main
+and cascode, so no mirror gate moves: bg falls before the switches move, and
+the outputs settle within 1% of their new value within 0.78 us. At range 11, with the rail at 2.7 V,
 an output held at 2.2 V stays within 0.059% of its value into the
 diode load (row range_compliance, slow_cold).
 
@@ -140,9 +203,9 @@ An output leg is a cascoded PMOS mirror. At slow_cold and the least rail of
 at 2.2 V stays within 0.059% of its value into the diode load (row
 range_compliance of ``signoff run signoff/toprailbias.toml``). You can
 therefore load an output with any node from ground to 2.2 V at 2.7 V. A
-digital pin driven against its pull draws at most 1.55 uA at 5.5 V (row
-pin_pull, slow_cold) and
-nothing when driven to its default. Drive the pins through a resistance of
+digital pin driven against its pull draws at most 1.43 uA at 5.5 V (row
+pin_pull, slow_cold, greatest 1 us mean through a 100 us ramp) and nothing
+when driven to its default. Drive the pins through a resistance of
 up to 1 kohm to the rail or ground. bg drives one g5v0d10v5 inverter.
 
 Electrical characteristics
@@ -158,8 +221,13 @@ dips, and runs the dip, step and power-down benches at ss with low R and ff
 with high R, -40 and 125 C, at every range. Extracted figures are from
 ``signoff run signoff/toprailbias.toml`` in ``.ci/run`` on a clean clone
 (2026-12-25), which simulates the drawn core from its extraction and the
-other three blocks from their schematics. Crossing figures are from ``make
-crossings`` of the same commit's circuits (2026-12-25) on the schematic.
+other blocks from their schematics. Crossing figures are from ``make
+crossings`` on the schematic (2026-12-25) of the circuits before the pin
+input blocks were added, and were not run again since, except the pin, pulse
+and range-change cases, which the section Pins and modes at the crossings
+gives; a crossing figure of a row whose definition has changed since
+(the power-down current, now with the pin drivers, and bg's fall after pd)
+is left out.
 
 .. list-table::
    :header-rows: 1
@@ -187,7 +255,7 @@ crossings`` of the same commit's circuits (2026-12-25) on the schematic.
      - 4.17 to 5.83
      - 4.825
      - 4.979
-     - 5.067
+     - 5.066
      - crossing ff, high R (schematic); fast_hot (extracted)
    * - Untrimmed output, code 14, 3.6 V (uA)
      - 3.5 to 6.5
@@ -232,7 +300,7 @@ crossings`` of the same commit's circuits (2026-12-25) on the schematic.
      - 515
      - slow_cold and fast_hot processes, make records (model)
    * - Output at code 0 and code 31, 3.6 V, 27 C (uA)
-     - 0.65 to 1.35 of nominal
+     - none (gain 28/43 = 0.651 and 59/43 = 1.372 of the core current)
      - 2.931 and 6.127
      - 3.292 and 6.883
      - 3.843 and 8.039
@@ -252,32 +320,32 @@ crossings`` of the same commit's circuits (2026-12-25) on the schematic.
    * - Drift over 20 samples, each trimmed (ppm/C)
      - 400
      -
-     - 173
+     - 163
      -
      - worst of 20 samples at tt (extracted)
    * - Start-up, 90% of final, 10 us ramp to 2.7 V (us)
      - 20
-     - 6.8
-     - 6.9
-     - 7.9
+     - 6.85
+     - 7.05
+     - 8.19
      - fast_hot and slow_cold (extracted)
    * - bg asserted, same ramp (us)
      - 20
-     - 8.0
-     - 9.4
-     - 10.5
+     - 8.45
+     - 9.75
+     - 10.78
      - fast_hot and slow_cold (extracted)
    * - Least output while bg is high (share of final)
      - 0.8
      - 0.889
-     - 0.995
+     - 1.000
      - 1.00
      - crossing 1 ms ramp to 5.5 V, ff, high R, 125 C (schematic)
    * - From a forced zero state at 2.7 V, 90% of final (us)
      - 20
-     - 1.9
-     - 2.7
-     - 4.0
+     - 2.0
+     - 2.8
+     - 4.1
      - fast_hot and slow_cold (extracted)
    * - Rail at which bg first rises, DC sweep (V)
      - none
@@ -294,13 +362,13 @@ crossings`` of the same commit's circuits (2026-12-25) on the schematic.
    * - Supply current, 3.6 V, 27 C, all outputs delivering (uA)
      - 120
      -
-     - 74.0
+     - 74.2
      -
      - tt (extracted), mean of the last 5 us of a ramp
    * - Supply current at range 11, 3.6 V, 27 C (uA)
      - 120
      -
-     - 93.6
+     - 93.8
      -
      - tt (extracted), from a transient
    * - Every output at every range after the range-01 trim, 3.6 V, 27 C (% from nominal)
@@ -312,21 +380,21 @@ crossings`` of the same commit's circuits (2026-12-25) on the schematic.
    * - Mismatch of out0 at range 00, code 14, one sigma over the mean
      - 0.04
      -
-     - 0.023
+     - 0.022
      -
      - 40 seeded samples at tt (extracted)
    * - Current into a digital pin driven against its pull, 5.5 V (uA)
      - 2
-     - 1.01
-     - 1.30
-     - 1.55
-     - fast_hot and slow_cold (extracted)
+     - 1.07
+     - 1.24
+     - 1.43
+     - fast_hot and slow_cold (extracted), greatest 1 us mean through a 100 us ramp
    * - Supply current with pd high (nA)
      - 100 (1000 hot)
-     - 0.69
-     - 6.5
-     - 15.2
-     - crossing ss, low R, -40 C (schematic); fast_hot (extracted)
+     - 15.1
+     - 76.3
+     - 279
+     - slow_cold and fast_hot (extracted), from the rail and every pin driver together, pd held high included
    * - Every output with pd high (nA)
      - 1
      - 0.089
@@ -336,31 +404,31 @@ crossings`` of the same commit's circuits (2026-12-25) on the schematic.
    * - After pd falls, 90% of final, at 2.7 and 5.5 V (us)
      - 20
      - 1.54
-     - 2.9
-     - 4.66
+     - 3.05
+     - 4.72
      - crossing ss, low R, 125 C (schematic); slow_cold (extracted)
    * - After pd falls, bg asserted (us)
      - 20
      - 1.82
-     - 4.7
+     - 4.30
      - 11.0
      - crossings ss, low R, 125 C and ff, high R, -40 C, range 00, 5.5 V (schematic)
    * - bg low after pd rises (ns)
      - 200
-     - 0.0
-     - 1.0
-     - 2.0
-     - crossing ff, high R, -40 C (schematic); slow_cold (extracted)
+     - 30.3
+     - 32.1
+     - 34.0
+     - slow_cold and fast_hot (extracted), through the pd input block
    * - Least output while bg is high, rail dips to 1.6 and 1.2 V, 0.1 us edges
      - 0.8
      - 0.705
-     - 0.855
+     - 0.882
      - 0.926
      - crossings ff, high R, 125 C, range 00 and ss, low R, -40 C, range 11 (schematic)
    * - bg back after the rail returns from a dip (us)
      - 20
      - 0.47
-     - 1.18
+     - 1.56
      - 3.48
      - crossings ss, low R, 125 C and ff, high R, -40 C (schematic)
    * - Least output through rail steps to 2.7 V, 0.1 us edges (share of its value)
@@ -393,13 +461,85 @@ the outputs fall to as little as 0.050 of their value while bg stays high,
 because the mirror gates lag the rail. Do
 not rely on bg to flag a fast step of the rail.
 
+Pins and modes at the crossings
+-------------------------------
+
+``python scripts/crossings.py pins`` (the pin section of ``make
+crossings``, schematic, 2026-12-25, 658 s on four workers) runs the pin
+ramps, the pd pulses and the range changes
+of the sign-off benches at ss with low R and ff with high R, -40 and 125 C:
+286 figures met and 22 missed, with no failed run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Least
+     - Greatest
+     - Misses
+   * - Current from a pin's driver through its ramp, 2.7 and 5.5 V (uA)
+     - 2
+     - 0.075
+     - 1.76
+     - none
+   * - Rising threshold of pd and the range pins, 2.7 to 5.5 V (V)
+     - none
+     - 1.589
+     - 3.138
+     -
+   * - Falling threshold (V)
+     - none
+     - 1.070
+     - 2.630
+     -
+   * - Hysteresis (V)
+     - 0.2
+     - 0.364
+     - 0.643
+     - none
+   * - bg high with an output out of its band, pin ramps and range changes (us)
+     - 0
+     - 0
+     - 0
+     - none
+   * - Settling within 1% after a range change (us)
+     - 2
+     - 0.597
+     - 0.945
+     - none
+   * - Least output while bg is high through pd pulses of 5 to 200 ns
+     - 0.8
+     - 0.941
+     - 0.998
+     - none
+   * - Supply current through the pin ramps, greatest 1 us mean (uA)
+     - 120
+     - 48.6
+     - 172.4
+     - 14 of 64 cases, at 125 C and at 5.5 V, -40 C with ss, low R
+   * - Node beyond the rails, pin ramps (V)
+     - 0.3
+     - 0.000
+     - 0.400
+     - pd ramped at 2.7 V, -40 C (0.354 and 0.400)
+   * - Node beyond the rails, pd pulses (V)
+     - 0.3
+     - 0.287
+     - 0.672
+     - 6 of 8 cases
+
+The supply current and pulse misses are those of the rows pin_edge_idd and
+node_swing_pulse at the sign-off corners; with the pin-ramp swing they are
+listed in signoff/pending as pin_crossings.
+
 Model
 -----
 
 model/toprailbias.py is the circuit's equations with parameters fitted from
 block runs that ``signoff run`` makes at every corner. It follows the whole
-circuit (extracted core) within 0.039% at tt, 0.131% at slow_cold and
-0.034% at fast_hot from 2.7 to 5.5 V at the corner's own temperature, where
+circuit (extracted core) within 0.49% at tt, 0.13% at slow_cold and
+0.035% at fast_hot from 2.7 to 5.5 V at the corner's own temperature, where
 the specification allows 2%.
 
 Error budget
@@ -423,17 +563,17 @@ at 3.6 V and 27 C.
      - slow_cold
      - fast_hot
    * - Supply, 27 C
-     - 2.70
+     - 2.78
      - 1.93
      - 3.61
    * - Supply at the corner's own temperature (no row)
-     - 2.70
+     - 2.78
      - 3.37
      - 8.23
    * - Temperature
      - 1.23
      - 1.04
-     - 2.61
+     - 2.62
    * - Process, untrimmed
      - -1.62
      - -13.32
@@ -445,7 +585,7 @@ at 3.6 V and 27 C.
    * - Trim residual
      - 0.72
      - 0.10
-     - 1.21
+     - 1.20
 
 Each share has a row that holds it to the limit of the specification's row
 it stands for: 6% of supply spread, 6.6% of temperature (400 ppm/C over
@@ -455,7 +595,7 @@ mismatch at tt is 0.0209, against 0.022 over the 40 seeded samples.
 Output noise
 ------------
 
-.. list-table:: ``signoff run`` noise bench, tt, 3.6 V, 27 C, code 14, extracted core
+.. list-table:: ``signoff run`` noise bench in ``.ci/run`` (2026-12-25), tt, 3.6 V, 27 C, code 14, extracted core
    :header-rows: 1
 
    * - Figure
@@ -463,21 +603,29 @@ Output noise
      - Model
    * - out0 density at 1 Hz (pA/sqrt(Hz))
      - 176.6
-     - 179.9
+     - not printed
+   * - at 10 Hz
+     - 63.5
+     - not printed
    * - at 1 kHz
      - 8.62
-     - 8.78
+     - not printed
    * - at 100 kHz
-     - 2.92
-     - 2.97
+     - 2.90
+     - not printed
    * - out0 rms, 0.1 Hz to 10 kHz (pA)
-     - 798
-     - 813
+     - 797.4
+     - 812.2 (1.86% above)
+
+The bench prints the model's rms alone; its composition of the blocks'
+densities is drawn in the noise plot below (``make plots``). The rms splits
+into 649.1 pA from the core's current into the trim mirror, 481.4 pA from
+the trim mirror and 127.0 pA from the legs.
 
 Flicker noise of the ctat pair and the trim mirror dominates below 10 kHz.
 The trim mirror's fully-on switches get negative thermal noise from the
-kit's model, so their terms (-1.16 pA together) are left out of the total
-and bounded by hand at 0.92 pA from each switch's channel resistance under
+kit's model, so their terms (-1.16 pA together in that run) are left out of
+the total and bounded at 0.92 pA from each switch's channel resistance under
 its cascode.
 
 Curves

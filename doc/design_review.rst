@@ -482,3 +482,105 @@ Figures in the last column are from the same run as the table above.
      - ``make results``
      - met: it runs ``signoff run --only lock,spec``, prints the table
        whatever the verdict and returns signoff's exit code
+
+Review of the modes
+-------------------
+
+The landing of power-down, the range, the pin pulls and the rail detector was
+rerun and probed with decks of schematic blocks (code 14, range 01, pins
+through 1 kohm). Figures in the last column are from ``signoff run
+signoff/toprailbias.toml`` in ``.ci/run`` on a clean clone (2026-12-25) (schematic blocks, extracted core).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 24 20 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Row or run that covers it
+     - Where it stands
+   * - U1
+     - pd held at 5.5 V: the rail draws 4.1 nA, but pd's driver sources
+       1.30 uA into the always-on pull-down; pd_idd counted the rail alone.
+     - power-down costs several times its stated figure
+     - pd's pull-down is 24 long devices over a diode, as weak as pd_release
+       allows; the power-down rows count the rail and every pin driver.
+     - pd_idd, pd_idd_hot (rail and pin drivers, from a transient),
+       pd_release
+     - met: 76 nA at tt, 15 nA at slow_cold and 279 nA at fast_hot, from the rail and every pin driver together; a released pd wakes the part within 12.8 us
+   * - U2
+     - A keeper sank 30 to 96 uA from pd's driver on its edge; pd had three
+       thresholds and no hysteresis, and a mid-rail pd drew up to 386 uA.
+     - a weak driver cannot turn the part off
+     - One input block with hysteresis whose buffered output and complement
+       drive every device that the pin controls; no keeper.
+     - pin_pull, pin_hysteresis, pin_edge_idd over 100 us pin ramps
+     - pin_pull (at most 1.43 uA) and pin_hysteresis (at least 0.36 V) met; pin_edge_idd
+       open at 169 (fast_hot) and 128 (tt) uA, listed: the part's own current at 5.5 V and
+       range 11 is over 120 uA, the whole-box work's idd_box
+   * - U3
+     - rng0 between its thresholds put the rail on itrim and every output at
+       0.001 uA with bg high; a range change kicked itrim.
+     - every output lost while bg says good
+     - The input block on the range pins; each group switched between its
+       main and its cascode, so no gate moves; bg low before the switches.
+     - pin_edge_bg, pin_edge_bg_range, range_settle, node_swing_range
+     - met: bg is never high with an output out of its band through the
+       pin ramps and every range change; the outputs settle within
+       0.78 us
+   * - U4
+     - pd pulses of 8 to 16 ns collapsed the outputs while bg came back 0.3 us
+       later, 1.1 us before them.
+     - bg asserts on dead outputs
+     - A presence that is reset within about 40 ns when the sense current
+       goes, a pin changes or pd is high; the planted fault
+       presence_drop_removed removes that reset.
+     - pd_pulse_bg (5 to 200 ns at 2.7 and 5.5 V), the fault
+     - met: least share while bg is high 0.954 or more; the fault is caught
+   * - U5
+     - A collapse of every leg read good for about 30 us; the 5.5 to 2.7 V
+       step gave a least share of 0.106 with bg high.
+     - bg blind to the legs
+     - The same fast-dropping presence, and the step bench judged down and
+       up and on its plateaus.
+     - step_bg_level, step_bg_over
+     - open, listed: the presence now falls within about 0.15 us of the
+       legs, but the legs collapse within the 0.1 us edge (0.11 to 0.70 least,
+       1.22 to 1.54 greatest share with bg high); the whole-box work decouples
+       the gates
+   * - U6
+     - The detector's speed-up capacitor kicked its node 1.04 V above a
+       5.5 V rail on every pd assertion.
+     - gate oxide over its rating
+     - The capacitor removed; every node of bias-good and the pin blocks
+       held to 0.3 V beyond the rails.
+     - node_swing over the power-down, dip, step, pin, range and pulse
+       benches
+     - every node of bias-good, the detector's among them, stays within
+       0.3 V of the rails in every bench; node_swing_range and
+       node_swing_pins met (0.27 V at most); node_swing_powerdown (0.33 V),
+       node_swing_pulse (0.62 V), node_swing_dip (0.99 V) and
+       node_swing_step (1.03 V) open on nodes of the pin inputs, listed with
+       the attempts in the design notes
+   * - U7
+     - Pull stacks repeated at eight pins; up-steps not judged; no long
+       power-down; headroom.sp copied bias-good; three comments overstated.
+     - drawing eight copies; rows blind; comments not true
+     - One input block and one pull cell a kind; up-steps and plateaus
+       judged; wake_long; headroom.sp includes the netlists; the comments
+       restated from runs.
+     - wake_long, step_bg_over, the netlists
+     - met: after 1 ms in power-down every output is at 90% within 4.95 us
+       and bg within 6.17 us, least share 0.99999; the head switch's and
+       the summing cascode's comments quote the figures that this review
+       measured, and the branch cascode's its voltages from operating
+       points of the whole circuit
+   * - U8
+     - The nagata row puts a B4 unit at the centre slot and B1 and B2 either
+       side of M1's centroid.
+     - minor: an offset over temperature gradients
+     - B1 takes the centre slot when the core is redrawn for the refit.
+     - the redraw's LVS and every extracted row
+     - open: the core is not redrawn yet; it lands with the whole-box refit

@@ -62,20 +62,46 @@ shows that the outputs leave it by themselves.
 | out0..out3 | output | | 5.00 uA at range 01, sourced into the NMOS diode of the stage fed |
 | bg | output | | bias-good, high once every output is valid, rail to rail |
 
-Code c sets the output to (28 + c)/43 of the core current, from 0.65 to 1.37
-of nominal. The untrimmed code is 14. bg is asserted when three comparators
-agree: the summing stack has headroom (a replica of it conducts), the nagata
-sum has passed its knee, and the sense leg has carried current for about a
-microsecond (it charges 1 pF), so that bg waits for the legs on a fast rail
-ramp.
+Code c sets the output to (28 + c)/43 of the core current, from 0.65 (code
+0) to 1.37 (code 31) of nominal. The untrimmed code is 14. bg is asserted
+when three comparators agree: the summing stack has headroom (a replica of it
+conducts), the nagata sum has passed its knee, and the sense leg has carried
+current for about a microsecond (an I_IN/64 sink discharges the 0.2 pF
+presence delay), so that bg waits for the legs on a fast rail ramp. The
+presence delay is reset within about 40 ns whenever the sense current goes,
+a pin changes, pd is high or the rail is low, so bg falls with the legs and
+qualifies again from their current.
+
+### Pins
 
 Whatever drives the digital pins (fuses or a controller) is not alive when the
 rail first ramps, so every digital pin has a weak pull to its default that
-needs no current of the core. Each pull is a stack of long thick-oxide
-devices with its gates on the rails, and a pin driven against its pull draws
-at most 1.55 uA at 5.5 V (row pin_pull). The trim and range pulls are released in
-power-down, where the pins are driven, and the pull-down of pd is always on,
-so an open pd leaves the reference running.
+needs no current of the core (circuits/pull_down.spice and pull_up.spice,
+one a pin). pd and the range pins each go through one input block
+(circuits/pin_input.spice): a Schmitt trigger whose delayed, buffered output
+and its complement drive every switch, clamp and gate that the pin controls,
+so a pin anywhere between the rails switches each of them once. While the
+block's output differs from the pin's level it pulls a shared line low,
+which holds bg low and resets the presence delay. The trim pins drive one
+switch gate each and take no input block.
+
+| Pin | Open default | Pull | Pull current, 2.7 / 5.5 V (uA) | Rising threshold, 2.7 / 5.5 V (V) | Falling threshold, 2.7 / 5.5 V (V) | Hysteresis, 2.7 / 5.5 V (V) |
+|---|---|---|---|---|---|---|
+| pd | low (on) | to vss, always on | 0.11-0.14 / 0.49-0.77 | 1.59-1.70 / 3.06-3.14 | 1.07-1.23 / 2.49-2.62 | 0.36-0.64 / 0.43-0.65 |
+| rng1 | low | to vss, released in power-down | 0.11-0.14 / 0.49-0.77 | 1.59-1.70 / 3.06-3.14 | 1.07-1.23 / 2.49-2.62 | 0.36-0.64 / 0.43-0.65 |
+| rng0 | high | to vdd, released in power-down | 0.21-0.24 / 1.07-1.43 | 1.59-1.70 / 3.06-3.14 | 1.07-1.23 / 2.49-2.62 | 0.36-0.64 / 0.43-0.65 |
+| trim4, trim0 | low | to vss, released in power-down | 0.10-0.13 / 0.50-0.77 | no input block: drive rail to rail | | |
+| trim3, trim2, trim1 | high | to vdd, released in power-down | 0.21-0.24 / 1.07-1.43 | no input block: drive rail to rail | | |
+
+Each range is the least and greatest over tt, slow_cold and fast_hot.
+
+Thresholds and hysteresis are read from the pin bench, which ramps each pin
+over 100 us from its default to the other rail and back at 2.7 and 5.5 V
+(the run under Results, schematic blocks). The pull current is the greatest
+1 us mean from the pin's driver through that ramp. The trim and range pulls
+are released in power-down, where the pins are driven, and the pull-down of
+pd is always on, so an open pd leaves the reference running. Drive the pins
+through up to 1 kohm from rail to rail.
 
 ### Output range
 
@@ -83,18 +109,33 @@ The range code r scales every output, and the sense leg with it, by
 (r + 1)/2: 2.5, 5, 7.5 and 10 uA at codes 00, 01, 10 and 11. The range is
 switched in the output legs, after the trim, so the trim is searched once at
 range 01 and holds at every range, and a trim step stays 1/43 of the output.
-Each leg is a base group of five units with groups of five and ten units
-switched at their cascode gates, all of one W=4 L=8 unit at one current
-density, so every range moves with process and temperature alike.
+Each leg is a base group of five units with groups of five and ten units,
+all of one W=4 L=8 unit at one current density, so every range moves with
+process and temperature alike. Each switched group is joined by PMOS
+switches between its main and its cascode, so no mirror gate moves when the
+range changes and itrim keeps its level. A change of range pulls bg low
+before any switch moves, and the outputs settle within 1% of their new value
+within 0.78 us (row range_settle).
 
 ### Power-down
 
 pd high opens a PMOS switch at the head of R_IN, clamps every mirror gate to
 its off rail (NMOS gates to vss, PMOS gates to vdd), and clamps bias-good's
-decision nodes to "not good". bg is the NOR of bias-good's comparator and pd,
-so it falls within nanoseconds of pd, ahead of the outputs. When pd falls the
-circuit leaves the all-off state as it does on a rail ramp, and every part of
-bias-good must qualify again from its own current before bg rises.
+decision nodes to "not good". bg is the NOR of bias-good's comparators, pd's
+input and the change line, so it falls within 35 ns of pd (row
+shutdown_tbg), at least 62 ns ahead of the first output below 80% (row
+shutdown_lead). When pd falls the circuit leaves the all-off state as it does on a
+rail ramp, and every part of bias-good must qualify again from its own
+current before bg rises.
+
+The power-down current as the chip sees it is the rail's current plus what
+every pin driver pays, pd's driver holding pd high included: 76 nA at tt,
+15 nA at slow_cold and 279 nA at fast_hot (rows pd_idd and pd_idd_hot, from
+a transient). At tt most of it flows into pd's own pull-down, 24 long
+devices over a diode, which is as weak as a released pd allows: a driver
+that lets go of pd high wakes the part within 12.8 us, bg within 14.5 us
+(rows pd_release and pd_release_tbg). After 1 ms in power-down the part
+wakes as after a short one (rows wake_long).
 
 ### Rail detector
 
@@ -105,7 +146,7 @@ res_high_po units feed about 1 uA at 2.7 V into a diode of M1's unit, and a
 PMOS sensor from the rail to that diode's node reads "rail low" when the rail
 is less than about an NMOS and a PMOS gate voltage above ground, the rail that
 the headroom replica needs. Below it the detector clamps the comparators'
-decision nodes to "not good", as pd does, so bg falls and the 1 pF presence
+decision nodes to "not good", as pd does, so bg falls and the presence
 delay runs again when the rail comes back. In the run below the detector
 releases at 2.246 V at tt, 2.451 V at slow_cold and 1.954 V at fast_hot
 (row rail_trip, DC sweep, the run named under Results), and over the process and
@@ -114,106 +155,171 @@ sheet crossings of `make crossings` (schematic blocks) its trip lies between
 50 mV of ripple, so no allowed rail trips it. pd cuts the diode, so the
 detector draws nothing in power-down.
 
+### What bg promises
+
+bg high means that every output is within its band: at least 0.8 of its
+settled value and at most 1.2 times it. The rows below hold that promise on
+the schematic blocks with the extracted core (the run under Results):
+
+- on a 10 us rail ramp, after a forced zero state, after pd falls, after a
+  long power-down and with every pin open (the start-up, wake and pins_open
+  rows);
+- through pd pulses of 5 to 200 ns at 2.7 and 5.5 V: the least output share
+  while bg is high is 0.954 or more (row pd_pulse_bg);
+- through every change between two range codes with 0.1 us pin edges, and
+  through pin ramps of 100 us: bg is never high with an output outside its
+  band (rows pin_edge_bg, pin_edge_bg_range);
+- through rail dips to 1.6 and 1.2 V with 0.1 us edges (row dip_bg_level)
+  and on rail steps within 2.7 to 5.5 V, where bg never falls with every
+  output within 10% (row step_bg).
+
+It does not yet hold through fast rail steps. On steps of the rail between
+2.7, 3.6 and 5.5 V with 0.1 us edges the mirror gates lag the rail, and
+within the edge the outputs collapse to 0.11 (slow_cold) to 0.70 (fast_hot)
+of their value or overshoot to 1.54 (slow_cold) of it, faster than the
+sense node and the presence reset pull bg low (about 0.15 us). These are
+rows step_bg_level and step_bg_over, listed in signoff/pending until the
+gates are decoupled to their rails. For the same reason, on dips from 2.7 V
+at ff with high R (`make crossings`) five of the cases read a least share of
+0.705 to 0.800 while bg is high (biasgood_dip in signoff/pending).
+
 ## Results
 
 Every figure below is from `signoff run signoff/toprailbias.toml` in
-`.ci/run` on a clean clone (2026-12-25, the run of `make test`), whose table
-`make results` prints, over the corners tt
-(3.6 V, 27 C), slow_cold (ss, high sheet resistance, 2.7 V, -40 C) and
-fast_hot (ff, low sheet resistance, 5.5 V, 125 C). The core is simulated from
-its extracted layout (capacitance only), and the trim mirror, the output legs
-and bias-good from their schematics, which are not drawn yet. Because of those
-three blocks signoff's own table reads "met on the schematic" for every row. A
-row with its own supply or temperature states it. Every bench drives pd low
-and range 01 through 1 kohm unless its row says otherwise.
+`.ci/run` on a clean clone with an empty HOME (2026-12-25, the run of
+`make test`), over the corners tt (3.6 V, 27 C), slow_cold (ss, high sheet
+resistance, 2.7 V, -40 C) and fast_hot (ff, low sheet resistance, 5.5 V,
+125 C). The core is simulated from its extracted layout (capacitance only),
+and the trim mirror, the output legs, bias-good and the pin cells from their
+schematics, which are not drawn yet, so signoff's own table reads "met on the
+schematic" for every row. A row with its own supply or temperature states it.
+Every bench drives the pins through 1 kohm (pd low and range 01 unless its
+row says otherwise). The table is what `make results` prints from that run
+(`python scripts/results.py`): each row's worst value at each corner, blank
+where the row does not run at that corner. Mismatch rows run over seeded
+samples at tt.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Output after trim at 3.6 V, 27 C (uA) | 4.8 to 5.2 | 5.035 | 4.997 | 5.066 |
-| Whole circuit at the corner's own rail and temperature (uA) | 4.17 to 5.83 | 5.035 | 5.027 | 5.509 |
-| Whole circuit at 5.5 V and -40 C (uA) | 4.17 to 5.83 | 4.979 | 4.873 | 5.067 |
-| Untrimmed output, code 14, 3.6 V (uA) | 3.5 to 6.5 | 4.919 | 4.334 | 5.814 |
-| Supply spread, 2.7 to 5.5 V, 27 C (%) | 6 | 2.74 | 1.98 | 3.63 |
-| Drift, -40 to 125 C, 3.6 V, box method (ppm/C) | 400 | 74 | 61 | 163 |
-| Start-up, 90% of final, 10 us ramp to 2.7 V (us) | 20 | 6.9 | 7.9 | 6.8 |
-| Bias-good asserted, same ramp (us) | 20 | 9.4 | 10.5 | 8.0 |
-| Least output while bg is high (share of final) | 0.8 | 0.995 | 0.995 | 0.976 |
-| From a forced zero state at 2.7 V, 90% of final (us) | 20 | 2.7 | 4.0 | 1.9 |
-| Supply current, 3.6 V, 27 C (uA) | 120 | 74.0 | | |
-| Mismatch of out0, 40 seeds, code 14 (sigma/mean) | 0.04 | 0.022 | | |
-| Drift over 20 seeds, each trimmed, 3.6 V (ppm/C) | 400 | 173 | | |
-| Mismatch of out0 at 125 C, 20 seeds, code 14 (sigma/mean) | 0.04 | 0.029 | | |
-| Least output while bg is high, 20 seeds, 2.7 V | 0.8 | | 0.995 | 0.968 |
-| Bias-good asserted, 20 seeds, 2.7 V (us) | 20 | | 10.5 | 8.1 |
-| Each leg's deviation from the mean of the four, 40 seeds, code 14 (sigma) | 0.01 | 0.0047 to 0.0054 | | |
+| Whole circuit at typical, trimmed, every output into its load (uA) | 4.8 to 5.2 | 5.035 |  |  |
+| Whole circuit at each corner's own supply and temperature, trimmed at 3.6 V and 27 C, every output (uA) | 4.17 to 5.83 | 5.035 | 5.027 | 5.509 |
+| Output current after trim at 3.6 V and 27 C, every output (uA) | 4.8 to 5.2 | 5.035 | 4.997 | 5.066 |
+| Output current at the reset trim code and 3.6 V, every output (uA) | 3.5 to 6.5 | 4.919 | 4.334 | 5.814 |
+| Mismatch at typical and the reset trim code, one sigma over the mean, output 0 (sigma/mean of 40 samples) | at most 0.04 | 0.02239 |  |  |
+| Output spread from 2.7 to 5.5 V at 27 C, as a share of its mean, every output (%) | at most 6 | 2.74 | 1.982 | 3.628 |
+| Drift from -40 to 125 C at 3.6 V after trim, box method, every output (ppm/C) | at most 400 | 74.38 | 61.1 | 163.3 |
+| Time for every output to reach 90% of its final value, 10 us rail ramp to 2.7 V (us) | at most 20 | 7.055 | 8.189 | 6.851 |
+| Time for bias-good to assert, 10 us rail ramp to 2.7 V (us) | at most 20 | 9.75 | 10.78 | 8.45 |
+| Least output at the first assertion of bias-good, as a share of its final value | at least 0.8 | 1 | 1 | 0.9911 |
+| Time for every output to reach 90% of its final value from a forced zero-current state at 2.7 V (us) | at most 20 | 2.788 | 4.106 | 2.014 |
+| Total supply current at 3.6 V and 27 C with all outputs delivering (uA) | at most 120 | 74.15 |  |  |
+| Model against transistors, output current from 2.7 to 5.5 V, worst point (%) | at most 2 | 0.4903 | 0.1313 | 0.0345 |
+| Output spread from 2.7 to 5.5 V at 27 C, typical (%) | at most 3 (stretch) | 2.74 |  |  |
+| Drift from -40 to 125 C at 3.6 V after trim, typical (ppm/C) | at most 150 (stretch) | 74.38 |  |  |
+| Settled output with every digital pin open against code 14 at range 01 with the pins driven, every output (%) | at most 0.1 | 0.0008042 | 0.000757 | 0.001091 |
+| Time for every output to reach 90% of its final value with every digital pin open, 10 us ramp to 2.7 V (us) | at most 20 | 6.921 | 8.081 | 6.115 |
+| Time for bias-good to assert with every digital pin open, same ramp (us) | at most 20 | 9.739 | 10.77 | 8.463 |
+| Least output while bias-good is high with every digital pin open, as a share of its final value | at least 0.8 | 1 | 1 | 1 |
+| Greatest 1 us mean of the current from a pin's driver while the pin is ramped over 100 us from its default to the other rail and back, every digital pin (uA) | at most 2 | 1.238 | 1.431 | 1.075 |
+| Greatest 1 us mean of the supply current through those pin ramps (uA) | at most 120 | 127.9 | 105.8 | 168.8 |
+| Rising less falling threshold of pd and of each range pin (V) | at least 0.2 | 0.5041 | 0.6365 | 0.3582 |
+| Time bias-good is high while an output lies outside 0.8 of the lesser and 1.2 of the greater of its values at the codes before and after, through those pin ramps (for pd, its running value) (us) | at most 0 | 0 | 0 | 0 |
+| Current drawn with pd high after a shut-down from running, from the rail and from every pin driver together (pd held high included), from a transient (nA) | at most 100 | 76.27 | 15.1 |  |
+| Current drawn with pd high after a shut-down from running, from the rail and from every pin driver together, from a transient, hot and fast (nA) | at most 1000 |  |  | 279.3 |
+| Every output in power-down (nA) | at most 1 | 0.4889 | 0.108 | 0.5196 |
+| Time for every output to reach 90% of its final value after pd falls, rail held, after a long power-down and after a 1 us pd pulse (us) | at most 20 | 3.052 | 4.724 | 2.225 |
+| Time for bias-good to assert after pd falls, rail held, after a long power-down and after a 1 us pd pulse (us) | at most 20 | 4.297 | 6.129 | 3.132 |
+| Least output while bias-good is high through both wake-ups, as a share of its final value | at least 0.8 | 0.9999 | 0.9998 | 0.9985 |
+| Greatest output while bias-good is high through both wake-ups, as a share of its final value | at most 1.2 | 1.001 | 1.001 | 1.001 |
+| Time for bias-good to fall after pd rises, at the 1 us pulse and at the final shut-down (us) | at most 0.2 | 0.03208 | 0.03034 | 0.03403 |
+| Time from the fall of bias-good after pd rises to the first output below 80% of its value (us) | at least 0 | 0.0626 | 0.06211 | 0.06253 |
+| Time for every output to reach 90% of its final value with pd open, 10 us ramp to 2.7 V (us) | at most 20 | 7.054 | 8.187 | 6.851 |
+| Time for bias-good to assert with pd open, same ramp (us) | at most 20 | 9.758 | 10.78 | 8.465 |
+| Time for every output to reach 90% of its start-up value after a driver that held pd high lets it float (us) | at most 20 | 7.605 | 12.84 | 5.253 |
+| Time for bias-good to assert after a driver that held pd high lets it float (us) | at most 20 | 8.852 | 14.47 | 6.151 |
+| Least output while bias-good is high with pd open, as a share of its final value | at least 0.8 | 1 | 1 | 0.9913 |
+| Least output while bias-good is high from the first of pd pulses of 5, 10, 20, 50, 100 and 200 ns to 20 us after the last, as a share of its value before them | at least 0.8 | 0.968 | 0.9542 | 0.9806 |
+| Time for every output to reach 90% of its running value after pd falls, 1 ms after it rose from running (us) | at most 20 | 3.142 | 4.954 | 2.281 |
+| Time for bias-good to assert after pd falls, 1 ms after it rose from running (us) | at most 20 | 4.376 | 6.168 | 3.132 |
+| Least output while bias-good is high after that wake-up, as a share of its running value | at least 0.8 | 1 | 1 | 1 |
+| Every output at every range after the trim at range 01, 3.6 V and 27 C, against its nominal, worst range (%) | at most 4 | 0.6961 | 0.05794 | 1.324 |
+| Output spread from 2.7 to 5.5 V at 27 C and code 14, every output, worst range (%) | at most 6 | 2.774 | 2.021 | 3.657 |
+| Drift from -40 to 125 C at 3.6 V after the trim at range 01, box method, every output, worst range (ppm/C) | at most 400 | 74.24 | 61.12 | 163.5 |
+| Time for every output to reach 90% of its final value at range 00, 10 us ramp to 2.7 and to 5.5 V (us) | at most 20 | 7.082 | 8.214 | 6.853 |
+| Time for bias-good to assert at range 00, same ramp (us) | at most 20 | 9.8 | 10.85 | 8.506 |
+| Least output while bias-good is high at range 00, as a share of its final value | at least 0.8 | 1 | 1 | 0.95 |
+| Mismatch at range 00 and the reset trim code, one sigma over the mean, output 0 (sigma/mean of 40 samples) | at most 0.04 | 0.02168 |  |  |
+| Total supply current at range 11, 3.6 V and 27 C with all outputs delivering, from a transient (uA) | at most 120 | 93.82 |  |  |
+| Every output at range 11 with its node held at 2.2 V against its value into the diode load, 2.7 V (%) | at most 1 |  | 0.0595 |  |
+| Least output while bias-good is high through rail dips from 2.7 V to 1.6 V and to 1.2 V, 0.1 us edges, held 10 us | at least 0.8 | 0.8815 | 0.8466 | 0.8799 |
+| Time for bias-good to assert again after the rail returns from each dip (us) | at most 20 | 1.557 | 2.017 | 1.04 |
+| Greatest output while bias-good is high through the start-up ramp and both dips, as a share of its value at 2.7 V | at most 1.2 | 1.025 | 1.005 | 1.014 |
+| Rail at which the rail detector releases bias-good, DC sweep from 0 to 2.7 V (V) | at most 2.65 | 2.246 | 2.451 | 1.954 |
+| Least output at the rail where the rail detector releases, as a share of its value at 2.7 V | at least 0.8 | 1.001 | 1.007 | 0.9437 |
+| Greatest output while bias-good is high through the 10 us ramp to 2.7 V, as a share of its final value | at most 1.2 | 1.025 | 1.005 | 1.014 |
+| Time bias-good is low while every output is within 10% of its value, rail steps from 5.5 V and from 3.6 V to 2.7 V with 0.1 us edges (us) | at most 0 | 0 | 0 | 0 |
+| Time bias-good is high while an output lies outside 0.8 of the lesser and 1.2 of the greater of its values at the codes before and after, every change between two range codes with 0.1 us pin edges (us) | at most 0 | 0 | 0 | 0 |
+| Time for every output to settle within 1% of its new value after every change between two range codes (us) | at most 2 | 0.7347 | 0.6995 | 0.7779 |
+| Least output while bias-good is high through every rail step of the step bench, down and up, 0.1 us edges, and on its plateaus, as a share of each plateau's value | at least 0.8 | 0.3199 | 0.1111 | 0.7013 |
+| Greatest output while bias-good is high through every rail step of the step bench, down and up, and on its plateaus, as a share of each plateau's value | at most 1.2 | 1.372 | 1.538 | 1.224 |
+| Greatest excursion of a node of bias-good or of a pin block beyond vdd or below vss, through the power-down bench (V) | at most 0.3 | 0.314 | 0.2744 | 0.3344 |
+| Greatest excursion of a node of bias-good or of a pin block beyond vdd or below vss, through the dip bench (V) | at most 0.3 | 0.8904 | 0.9907 | 0.6864 |
+| Greatest excursion of a node of bias-good or of a pin block beyond vdd or below vss, through the step bench (V) | at most 0.3 | 0.9111 | 1.027 | 0.7156 |
+| Greatest excursion of a node of bias-good or of a pin block beyond vdd or below vss, through the pin ramps (V) | at most 0.3 | 0.2456 | 0.2534 | 0.2746 |
+| Greatest excursion of a node of bias-good or of a pin block beyond vdd or below vss, through the range changes (V) | at most 0.3 | 0.1134 | 0.113 | 0.1376 |
+| Greatest excursion of a node of bias-good or of a pin block beyond vdd or below vss, through the pd pulses (V) | at most 0.3 | 0.5928 | 0.6218 | 0.485 |
+| Deviation of out0 from the mean of the four outputs, one sigma over mismatch samples, code 14 (sigma of 40 samples) | at most 0.01 | 0.005172 |  |  |
+| Deviation of out1 from the mean of the four outputs, one sigma over mismatch samples, code 14 (sigma of 40 samples) | at most 0.01 | 0.004696 |  |  |
+| Deviation of out2 from the mean of the four outputs, one sigma over mismatch samples, code 14 (sigma of 40 samples) | at most 0.01 | 0.004088 |  |  |
+| Deviation of out3 from the mean of the four outputs, one sigma over mismatch samples, code 14 (sigma of 40 samples) | at most 0.01 | 0.004216 |  |  |
+| Whole circuit at 5.5 V and -40 C, trimmed at 3.6 V and 27 C, every output (uA) | 4.17 to 5.83 | 4.979 | 4.873 | 5.066 |
+| Least output while bias-good is high, 2.7 V ramp at fast_hot, over mismatch samples (worst of 20 samples) | at least 0.8 |  |  | 0.9872 |
+| Time for bias-good to assert, 2.7 V ramp at fast_hot, over mismatch samples (us, worst of 20 samples) | at most 20 |  |  | 8.634 |
+| Least output while bias-good is high, 2.7 V ramp at slow_cold, over mismatch samples (worst of 20 samples) | at least 0.8 |  | 1 |  |
+| Time for bias-good to assert, 2.7 V ramp at slow_cold, over mismatch samples (us, worst of 20 samples) | at most 20 |  | 10.98 |  |
+| Drift from -40 to 125 C at 3.6 V after each sample's own trim, box method, every output, over mismatch samples (ppm/C, worst of 20 samples) | at most 400 | 163.2 |  |  |
+| Mismatch at 125 C and the reset trim code, one sigma over the mean, output 0 (sigma/mean of 20 samples) | at most 0.04 | 0.0265 |  |  |
+| Model's output at the reset trim code and 3.6 V, at the corner's temperature (uA) | 3.5 to 6.5 | 4.919 | 4.334 | 5.814 |
+| Model's output spread from 2.7 to 5.5 V at 27 C and the reset trim code, as a share of its mean (%) | at most 6 | 2.785 | 1.932 | 3.607 |
+| Model's drift from -40 to 125 C at 3.6 V after its own trim at 27 C, box method, 15 C grid (ppm/C) | at most 400 | 74.82 | 63.22 | 158.6 |
+| Model's one-sigma output error at the reset trim code and 3.6 V from the kit's matching coefficients | at most 0.04 | 0.02091 |  |  |
+| Model's temperature share, box drift at 3.6 V after trim times the 165 C range (%) | at most 6.6 | 1.235 | 1.043 | 2.616 |
+| Model's process share, untrimmed output at 3.6 V against 5.00 uA (%) | -30 to 30 | -1.624 | -13.32 | 16.28 |
+| Model's trim share, output after its own trim at 3.6 V and 27 C against 5.00 uA (%) | at most 4 | 0.7176 | 0.1024 | 1.204 |
+| Model's output at the corner's own rail and temperature, trimmed at 3.6 V and 27 C (uA) | 4.17 to 5.83 | 5.036 | 5.034 | 5.504 |
+| Noise model from the block runs against whole-circuit .noise, out0 rms from 0.1 Hz to 10 kHz, code 14, fully-on trim switch terms left out (%) | at most 20 | 1.856 |  |  |
 
-The rows of the modes and of the rail detector are the project's own. Where
-a row runs at 2.7 and 5.5 V, or after a long power-down and a 1 us pd
-pulse, the worst of them is given.
+The run ends SIGNOFF OPEN: 78 of 85 spec items pass, and every item that
+fails is on signoff/pending, which CI prints: pin_edge_idd, step_bg_level, step_bg_over, node_swing_powerdown, node_swing_dip, node_swing_step and node_swing_pulse. All
+three planted faults of that configuration are caught (a trim switch fixed
+on, pd's pull-down released in power-down, and the presence reset on a
+falling sense node removed, which fails pd_pulse_bg). `signoff run
+signoff/core.toml` in the same CI run ends SIGNOFF PASS. The supply spread at
+tt (2.74%) meets its 3% stretch goal and the drift at tt (74 ppm/C)
+its 150 ppm/C stretch goal.
 
-| Row | Limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| Every pin open: settled outputs against code 14, range 01 driven (%) | 0.1 | 2.3e-6 | 1.0e-6 | 1.2e-5 |
-| Every pin open: 90% of final, 10 us ramp to 2.7 V (us) | 20 | 6.9 | 8.6 | 7.2 |
-| Every pin open: bg asserted, same ramp (us) | 20 | 9.4 | 10.5 | 7.9 |
-| Every pin open: least output while bg is high | 0.8 | 0.995 | 0.995 | 1.000 |
-| Pin driven against its pull, 5.5 V (uA) | 2 | 1.30 | 1.55 | 1.09 |
-| Supply current with pd high, from a transient (nA) | 100 (1000 at fast_hot) | 6.5 | 5.1 | 15.2 |
-| Every output in power-down (nA) | 1 | 0.44 | 0.37 | 0.54 |
-| Wake-up after pd falls, 90% of final (us) | 20 | 2.9 | 4.7 | 2.1 |
-| Wake-up, bg asserted (us) | 20 | 4.7 | 7.2 | 3.1 |
-| Wake-up, least output while bg is high | 0.8 | 0.993 | 0.993 | 0.993 |
-| Wake-up, greatest output while bg is high | 1.2 | 1.002 | 1.003 | 1.003 |
-| bg low after pd rises (ns) | 200 | 0.98 | 1.97 | 1.27 |
-| bg low ahead of the first output below 80% (ns) | at least 0 | 7.7 | 7.0 | 7.6 |
-| pd open: 90% of final, 10 us ramp to 2.7 V (us) | 20 | 7.3 | 8.8 | 6.8 |
-| pd open: bg asserted (us) | 20 | 9.4 | 10.5 | 8.0 |
-| pd open: least output while bg is high | 0.8 | 0.995 | 0.995 | 0.976 |
-| pd released from a driver that held it high: 90% (us) | 20 | 6.0 | 7.2 | 5.6 |
-| pd released: bg asserted (us) | 20 | 7.0 | 8.5 | 6.2 |
-| Every range after the range-01 trim, against nominal, worst range (%) | 4 | 0.70 | 0.06 | 1.32 |
-| Supply spread, every range, 27 C (%) | 6 | 2.77 | 2.02 | 3.66 |
-| Drift, every range, 3.6 V (ppm/C) | 400 | 74 | 61 | 163 |
-| Range 00: 90% of final, ramp to 2.7 and 5.5 V (us) | 20 | 6.9 | 7.9 | 6.8 |
-| Range 00: bg asserted (us) | 20 | 10.7 | 12.05 | 8.9 |
-| Range 00: least output while bg is high | 0.8 | 0.998 | 0.998 | 0.957 |
-| Range 00: mismatch of out0, 40 seeds (sigma/mean) | 0.04 | 0.023 | | |
-| Range 11: supply current, 3.6 V, 27 C (uA) | 120 | 93.6 | | |
-| Range 11: output held at 2.2 V against the diode load, 2.7 V (%) | 1 | | 0.059 | |
-| Rail dips to 1.6 and 1.2 V, 0.1 us edges: least output while bg is high | 0.8 | 0.855 | 0.827 | 0.840 |
-| bg back after the rail returns from a dip (us) | 20 | 1.18 | 1.53 | 0.91 |
-| Greatest output while bg is high, ramp and dips | 1.2 | 1.025 | 1.010 | 1.013 |
-| Rail at which the rail detector releases, DC sweep (V) | 2.65 | 2.246 | 2.451 | 1.954 |
-| Least output at that rail, share of its value at 2.7 V | 0.8 | 1.001 | 1.007 | 0.944 |
-| bg low while every output is within 10%, steps to 2.7 V (us) | 0 | 0 | 0 | 0 |
+The misses are these. pin_edge_idd: the greatest 1 us mean of the supply
+current through the pin ramps is the part's own current at 5.5 V (over
+120 uA at 125 C at every range, and at range 11 at tt) with a few
+microamperes of the input's crowbar; the supply current over the whole box
+is the whole-box work's. step_bg_level and step_bg_over: on rail steps with
+0.1 us edges the legs collapse or overshoot within the edge, before bg can
+fall (What bg promises, above). node_swing_powerdown, node_swing_dip,
+node_swing_step and node_swing_pulse: nodes of the pin inputs go 0.33 to
+1.03 V beyond the rails (the delay node of rng0's input on rail steps and
+dips, and y of pd's input on pd's own edges), while every node of bias-good
+stays within 0.28 V; the attempts are in doc/design_notes.rst (Nodes beyond
+the rails, and Attempts on the delay node and the kicks of the pin
+block).
 
-Every row of that run is met and it ends SIGNOFF PASS, with both planted
-circuit faults of that configuration caught (a trim switch fixed on, which
-moves model_untrimmed, and a pd pull-down biased from refa, which fails
-pd_release). `signoff run signoff/core.toml` in the same CI run ends SIGNOFF
-PASS. Against the run before power-down and the range were added, the start-up
-at slow_cold moved from 7.1 to 7.9 us and bias-good from 9.1 to 10.5 us (the
-pulls and the presence sink), and the supply current from 70.9 to 74.0 uA
-(the rail detector and the pulls). The supply spread at tt (2.74%) meets its
-3% stretch goal and the drift at tt (74 ppm/C) its 150 ppm/C stretch goal.
-What is still open (the undrawn blocks and the listed crossing misses) is in
-signoff/pending, which CI prints.
-
-The same run holds the model and the noise rows. The model follows the whole
-circuit within the figures below, and its own figures (the model's rows
-below the line) hold the same limits as the transistors' rows.
-
-| Row | Limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| Model against the circuit, 2.7 to 5.5 V at the corner's temperature (%) | 2 | 0.039 | 0.131 | 0.034 |
-| Model's untrimmed output, code 14, 3.6 V (uA) | 3.5 to 6.5 | 4.919 | 4.334 | 5.814 |
-| Model's supply spread, 2.7 to 5.5 V, 27 C (%) | 6 | 2.70 | 1.93 | 3.61 |
-| Model's drift, -40 to 125 C on a 15 C grid, 3.6 V (ppm/C) | 400 | 75 | 63 | 158 |
-| Model's mismatch of an output, one sigma | 0.04 | 0.021 | | |
-| Noise model against `.noise`, out0 rms 0.1 Hz to 10 kHz (%) | 20 | 1.9 | | |
+The model follows the whole circuit within 0.49% at tt, 0.13% at slow_cold and 0.035% at fast_hot from 2.7 to 5.5 V at
+the corner's own temperature (row model_agreement), and its own rows hold
+the same limits as the transistors' rows. The noise model meets `.noise`
+within 1.9% at tt.
 
 The datasheet (doc/datasheet.rst) gives the electrical table over the
-corners and the crossings, the error budget, the noise and the curves.
+corners and the crossings, the pins, the error budget, the noise and the
+curves.
 
 ## The model
 
@@ -319,28 +425,35 @@ failed is on the pending list.
 | Command | What it does |
 |---|---|
 | `make layout` | draws the core into build/layout/core.gds |
-| `make results` | sets up the Python environment, runs the whole circuit at every corner and prints the results table |
+| `make results` | sets up the Python environment, runs every row of the whole circuit at every corner (`signoff run --only lock,spec`), prints the per-corner table of the README and ends with signoff's verdict line |
 | `make test` | sets up the Python environment, runs the unit tests, then `signoff run` on every configuration in signoff/ |
 | `make core-sweep` | sweeps the core alone at tt over temperature and rail |
-| `make crossings` | runs the crossings that CI leaves out (sheet against process, 1 us and 1 ms rail ramps, rail sweep of bg, ripple, branch tracking) |
+| `make crossings` | runs the crossings that CI leaves out (sheet against process, 1 us and 1 ms rail ramps, rail sweep of bg, ripple, branch tracking, and the pin ramps, pd pulses and range changes at the sheet extremes); `python scripts/crossings.py pins` runs the last section alone |
 | `make plots` | redraws the plots in doc/plots, the drawn core among them |
 | `make records` | writes the model's trim transfer, trimmed drift at 2.7 and 5.5 V and supply spread at -40 and 125 C at the three corners, each spot-checked on the schematic, to build/records/records.txt |
 | `make resistor-noise` | checks that res_high_po makes thermal noise in ngspice |
 | `make classic-shift` | runs the whole circuit at tt on the combined models and on the classic ngspice library and writes the shift to build/classic_shift.txt |
 
-`make test` is what CI (`.ci/run`) calls. Two whole CI runs on 8 cores from
-a clean clone with an empty HOME (2026-12-25), the Python environment and
-the layout included, took 13 minutes 16 s and 14 minutes 32 s. The
-whole-circuit rows took 500 and 595 s of them and the planted faults about
-200 s. Note that signoff runs ngspice in its HSPICE compatibility mode, in
-which a `.dc` sweep runs the whole operating-point search at every point,
-so a rail sweep takes six to fifteen times as long as the same deck run by
-hand (the supply and detector decks at tt). The supply, range and model
-benches therefore ramp the rail slowly in a transient and read the outputs
-at the sweep's rails, the detector bench sweeps only a window that a fast
-ramp places around its trip, and the range bench judges its drift on a 15 C
-grid. The design notes (Bench run time) show that each of these keeps its
-figures.
+`make results` leaves the planted faults out, so its last line reads
+SIGNOFF PARTIAL when every row it ran is met or listed: PARTIAL means that
+`--only` left checks out, not that anything failed (a failed row that is not
+listed ends SIGNOFF FAIL and the target fails). `make test` runs every check
+and gives the full verdict.
+
+`make test` is what CI (`.ci/run`) calls. A whole CI run on 8 cores from a
+clean clone with an empty HOME (2026-12-25), the Python environment and the
+layout included, on the same circuits and benches as the figures above, took
+30 minutes 12 s: the whole-circuit rows took 1360 s and the planted faults
+322 s. That is over the 20 minutes that CI should stay under. The time goes
+into operating points: signoff runs ngspice in its HSPICE compatibility
+mode, in which a `.dc` sweep runs the whole operating-point search at every
+point, and the drift bench sweeps the temperature of the whole circuit, with
+its three pin inputs, at every corner and over 20 seeded samples. The
+supply, range and model benches ramp the rail slowly in a transient and read
+the outputs at the sweep's rails, the detector bench sweeps only a window
+that a fast ramp places around its trip, and the range bench judges its
+drift on a 15 C grid. The design notes (Bench run time) show that each of
+these keeps its figures.
 
 ## Layout of the project
 
