@@ -23,9 +23,11 @@ Features
   range and "on", and an input with hysteresis on pd and the range pins.
 - A bias-good output that is high once every output has passed its knee,
   and low in power-down, below the rail that the core needs, while a pin
-  changes, and within about 0.15 us of the legs losing their current.
+  changes, and soon after the legs lose their current (rows pd_pulse_bg and
+  step_bg_level below).
 - g5v0d10v5 MOS devices and res_high_po resistors only. The core is drawn
-  in 111.7 by 297.6 um (``signoff run signoff/core.toml``).
+  in 111.7 by 297.6 um (``make layout``; 33,240 um² in ``signoff run
+  signoff/core.toml`` in ``.ci/run``, 2026-12-25, drawn layout).
 
 Block diagram
 -------------
@@ -142,11 +144,16 @@ Operation
 
 Apply the rail and the trim code together. The outputs reach 90% of their
 final value within 8.2 us of the start of a 10 us ramp to 2.7 V, and bg is
-asserted within 10.8 us (``signoff run signoff/toprailbias.toml``, extracted
-core). bg is asserted when three comparators agree: a replica of the summing
+asserted within 10.8 us (``signoff run signoff/toprailbias.toml`` in
+``.ci/run`` on a clean clone, 2026-12-25, extracted core; "the same run"
+below is this one). bg is asserted when three comparators agree: a replica of the summing
 stack conducts, the nagata sum has passed its knee, and the sense leg has
 carried current for about a microsecond. bg stays low while the outputs
-carry no current, and falls within about 0.15 us when they lose it.
+carry no current, and falls after them when they lose it: through pd pulses
+of 5 to 200 ns the least output while bg is high is 0.954 (row pd_pulse_bg),
+but on 0.1 us rail steps the outputs fall to 0.11 of their value before bg
+does (row step_bg_level, listed in signoff/pending), both from the same
+run, extracted core.
 
 The pins may be left open while whatever drives them comes up. Each has a
 weak pull to its default that needs no current of the core: pd low (on),
@@ -160,8 +167,9 @@ nanoseconds of pd, before any output falls below 80%. When pd falls the
 part starts as on a rail ramp, and every part of bias-good qualifies again
 before bg rises. The same holds after a pd pulse of 1 us and after 1 ms in
 power-down. Pulses of 5 to 200 ns either never reach the outputs or hold bg
-low until the outputs are back. In power-down the part draws 76 nA at tt, 15 nA at slow_cold and 279 nA at fast_hot from
-the rail and the pin drivers together, most of it into pd's pull-down; the
+low until the outputs are back. In power-down the part draws 76 nA at tt,
+15 nA at slow_cold and 279 nA at fast_hot from the rail and the pin drivers
+together (rows pd_idd and pd_idd_hot of the same run, extracted core), most of it into pd's pull-down; the
 trim and range pulls are released, so drive those pins or accept that they
 float.
 
@@ -169,15 +177,17 @@ Output range. The range code r sets every output to (r + 1) x 2.5 uA. The
 range is switched in the output legs after the trim, so trim once at range
 01 and the trim holds at every range. The switches join each group's main
 and cascode, so no mirror gate moves: bg falls before the switches move, and
-the outputs settle within 1% of their new value within 0.78 us. At range 11, with the rail at 2.7 V,
+the outputs settle within 1% of their new value within 0.78 us (row
+range_settle of the same run, extracted core). At range 11, with the rail at 2.7 V,
 an output held at 2.2 V stays within 0.059% of its value into the
 diode load (row range_compliance, slow_cold).
 
 Rail detector. A detector keyed to the rail's level holds bias-good at "not
 good" while the rail is below the need of the headroom replica, so bg falls
 on a dip of the rail and qualifies again when it returns. It releases at
-1.95 to 2.45 V at the three corners (row rail_trip) and bg first rises at
-1.83 to 2.54 V over the crossings, below the least rail less 50 mV of
+1.95 to 2.45 V at the three corners (row rail_trip, ``.ci/run`` of
+2026-12-25, extracted core) and bg first rises at 1.83 to 2.54 V over the
+crossings (``make crossings``, schematic, before the pin input blocks), below the least rail less 50 mV of
 ripple, and draws nothing in power-down.
 
 Trim procedure
@@ -189,19 +199,23 @@ compare the codes either side and keep the one whose worst output is nearer
 5.00 uA. Code c gives (28 + c)/43 of the core current, one step of 1/43 of
 nominal. The untrimmed code is 01110b (14, gain 0.977), which centres the
 untrimmed spread. The trim search of ``signoff run
-signoff/toprailbias.toml`` finds codes 15 (tt), 20 (slow_cold) and 9
-(fast_hot) on the extracted core, and ``make crossings`` finds 5 to 25 at
-the crossings on the schematic.
+signoff/toprailbias.toml`` in ``.ci/run`` (2026-12-25) finds codes 15
+(tt), 20 (slow_cold) and 9 (fast_hot) on the extracted core, and ``make
+crossings`` finds 5 to 25 at the crossings on the schematic (before the pin
+input blocks, which do not touch the trim path).
 
 Load and compliance
 -------------------
 
 Each output is specified into the 1.8 V NMOS diode of the stage fed
-(nfet_01v8, W = 2 um, L = 1 um), which sits at 0.77 V at 5 uA at slow_cold.
+(nfet_01v8, W = 2 um, L = 1 um), which sits at 0.77 V at 5 uA at slow_cold
+(an operating point of the diode alone on signoff's slow_cold header, -40 C,
+2026-12-25).
 An output leg is a cascoded PMOS mirror. At slow_cold and the least rail of
 2.7 V, at range 11 (10 uA, the least headroom in the legs), an output held
 at 2.2 V stays within 0.059% of its value into the diode load (row
-range_compliance of ``signoff run signoff/toprailbias.toml``). You can
+range_compliance of ``signoff run signoff/toprailbias.toml`` in ``.ci/run``,
+2026-12-25, extracted core). You can
 therefore load an output with any node from ground to 2.2 V at 2.7 V. A
 digital pin driven against its pull draws at most 1.43 uA at 5.5 V (row
 pin_pull, slow_cold, greatest 1 us mean through a 100 us ramp) and nothing
@@ -537,7 +551,8 @@ Model
 -----
 
 model/toprailbias.py is the circuit's equations with parameters fitted from
-block runs that ``signoff run`` makes at every corner. It follows the whole
+block runs that ``signoff run`` makes at every corner. In ``signoff run
+signoff/toprailbias.toml`` in ``.ci/run`` (2026-12-25) it follows the whole
 circuit (extracted core) within 0.49% at tt, 0.13% at slow_cold and
 0.035% at fast_hot from 2.7 to 5.5 V at the corner's own temperature, where
 the specification allows 2%.
@@ -632,7 +647,9 @@ Curves
 ------
 
 The curves are drawn by ``make plots`` from the schematic with the kit's
-combined continuous models.
+combined continuous models. They are from its last run (2026-12-25), before
+the pin input blocks were added, and were not redrawn since; the pins touch
+neither the output against the rail and temperature nor the trim.
 
 .. image:: plots/output_rail.png
 

@@ -68,9 +68,11 @@ when three comparators agree: the summing stack has headroom (a replica of it
 conducts), the nagata sum has passed its knee, and the sense leg has carried
 current for about a microsecond (an I_IN/64 sink discharges the 0.2 pF
 presence delay), so that bg waits for the legs on a fast rail ramp. The
-presence delay is reset within about 40 ns whenever the sense current goes,
-a pin changes, pd is high or the rail is low, so bg falls with the legs and
-qualifies again from their current.
+presence delay is reset whenever the sense current goes, a pin changes, pd
+is high or the rail is low, so bg falls with the legs and qualifies again
+from their current. The reset takes about 40 ns (the sizing comment in
+circuits/biasgood.spice, from the schematic); the start-up rows under
+Results give the microsecond of qualification as it is run.
 
 ### Pins
 
@@ -97,7 +99,7 @@ Each range is the least and greatest over tt, slow_cold and fast_hot.
 
 Thresholds and hysteresis are read from the pin bench, which ramps each pin
 over 100 us from its default to the other rail and back at 2.7 and 5.5 V
-(the run under Results, schematic blocks). The pull current is the greatest
+(the CI run under Results, schematic blocks with the extracted core). The pull current is the greatest
 1 us mean from the pin's driver through that ramp. The trim and range pulls
 are released in power-down, where the pins are driven, and the pull-down of
 pd is always on, so an open pd leaves the reference running. Drive the pins
@@ -115,7 +117,7 @@ process and temperature alike. Each switched group is joined by PMOS
 switches between its main and its cascode, so no mirror gate moves when the
 range changes and itrim keeps its level. A change of range pulls bg low
 before any switch moves, and the outputs settle within 1% of their new value
-within 0.78 us (row range_settle).
+within 0.78 us (row range_settle, the CI run under Results, schematic blocks with the extracted core).
 
 ### Power-down
 
@@ -124,14 +126,14 @@ its off rail (NMOS gates to vss, PMOS gates to vdd), and clamps bias-good's
 decision nodes to "not good". bg is the NOR of bias-good's comparators, pd's
 input and the change line, so it falls within 35 ns of pd (row
 shutdown_tbg), at least 62 ns ahead of the first output below 80% (row
-shutdown_lead). When pd falls the circuit leaves the all-off state as it does on a
+shutdown_lead; both the CI run under Results, schematic blocks with the extracted core). When pd falls the circuit leaves the all-off state as it does on a
 rail ramp, and every part of bias-good must qualify again from its own
 current before bg rises.
 
 The power-down current as the chip sees it is the rail's current plus what
 every pin driver pays, pd's driver holding pd high included: 76 nA at tt,
 15 nA at slow_cold and 279 nA at fast_hot (rows pd_idd and pd_idd_hot, from
-a transient). At tt most of it flows into pd's own pull-down, 24 long
+a transient, the CI run under Results, schematic blocks with the extracted core). At tt most of it flows into pd's own pull-down, 24 long
 devices over a diode, which is as weak as a released pd allows: a driver
 that lets go of pd high wakes the part within 12.8 us, bg within 14.5 us
 (rows pd_release and pd_release_tbg). After 1 ms in power-down the part
@@ -176,11 +178,14 @@ the schematic blocks with the extracted core (the run under Results):
 It does not yet hold through fast rail steps. On steps of the rail between
 2.7, 3.6 and 5.5 V with 0.1 us edges the mirror gates lag the rail, and
 within the edge the outputs collapse to 0.11 (slow_cold) to 0.70 (fast_hot)
-of their value or overshoot to 1.54 (slow_cold) of it, faster than the
-sense node and the presence reset pull bg low (about 0.15 us). These are
+of their value or overshoot to 1.54 (slow_cold) of it (the CI run under Results, schematic blocks with the extracted core),
+faster than the sense node and the presence reset pull bg low (about 0.1 us
+and 40 ns, read from the step bench's waveforms with ``signoff sim`` at
+slow_cold, schematic blocks with the extracted core). These are
 rows step_bg_level and step_bg_over, listed in signoff/pending until the
 gates are decoupled to their rails. For the same reason, on dips from 2.7 V
-at ff with high R (`make crossings`) five of the cases read a least share of
+at ff with high R (`make crossings`, schematic, before the pin input
+blocks) five of the cases read a least share of
 0.705 to 0.800 while bg is high (biasgood_dip in signoff/pending).
 
 ## Results
@@ -353,7 +358,8 @@ The IP has no logic. The trim pins are static and bg is a comparator
 output, so no Verilog model, Icarus reset test or OpenROAD flow applies.
 
 The plots in doc/plots come from `make plots` on the schematic with the
-combined continuous models. The core is plotted against the rail and
+combined continuous models, from its last run (2026-12-25), before the pin
+input blocks were added; they were not redrawn since. The core is plotted against the rail and
 temperature at tt. At the processes of the three corners the outputs are
 plotted against the rail at code 14, against temperature at 3.6 V once
 trimmed at 3.6 V and 27 C, and through a 10 us ramp to 2.7 V at code 14 and
