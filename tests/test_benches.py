@@ -945,3 +945,101 @@ def test_wake_long_rejects_a_missing_record_or_column(tmp_path):
     wake_long_record(tmp_path, vectors=5)
     with pytest.raises(MeasureError):
         load("wake_long").figures(tmp_path)
+
+
+# Whole box
+
+def box_grid(cold_tilt=0.0, hot_tilt=0.0):
+    """5 uA over the box but for a row at -40 C and one at 125 C that run linearly along the rail.
+
+    The cold row moves by cold_tilt at 2.7 V and none at 5.5 V, the hot row none at 2.7 V and
+    hot_tilt at 5.5 V.
+    """
+    box = load("box")
+    share = (box.RAILS - 2.7) / 2.8
+    grid = np.full((box.TEMPERATURES.size, box.RAILS.size), 5.0)
+    grid[0] += cold_tilt * (1 - share)
+    grid[-1] += hot_tilt * share
+    return grid
+
+
+def box_outputs(order):
+    # Hot output: 6% at 125 C and 5.5 V. Cold output: -8% at -40 C and 2.7 V
+    named = {"hot": box_grid(hot_tilt=0.3), "cold": box_grid(cold_tilt=-0.4), "flat": box_grid()}
+    return [named[name] for name in order]
+
+
+def test_box_figures_of_one_hot_output():
+    box = load("box")
+    values = dict(box.figures(box.TEMPERATURES, box.RAILS, box_outputs(["hot", "flat", "flat", "flat"])))
+    assert values["error_pct"] == pytest.approx(6.0, rel=1e-9)
+    assert values["spread_cold_pct"] == pytest.approx(0.0, abs=1e-12)
+    assert values["spread_hot_pct"] == pytest.approx(0.3 / 5.15 * 100, rel=1e-9)
+    assert values["drift_low_ppm"] == pytest.approx(0.0, abs=1e-12)
+    assert values["drift_high_ppm"] == pytest.approx(0.3 / ((11 * 5.0 + 5.3) / 12 * 165) * 1e6, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [
+    ["hot", "cold", "flat", "flat"],
+    ["cold", "flat", "flat", "hot"],
+    ["flat", "flat", "hot", "cold"],
+])
+def test_box_figures_take_the_worst_output_in_any_order(order, capsys):
+    box = load("box")
+    values = dict(box.figures(box.TEMPERATURES, box.RAILS, box_outputs(order)))
+    assert values["error_pct"] == pytest.approx(8.0, rel=1e-9)
+    assert values["spread_cold_pct"] == pytest.approx(0.4 / 4.8 * 100, rel=1e-9)
+    assert values["spread_hot_pct"] == pytest.approx(0.3 / 5.15 * 100, rel=1e-9)
+    assert values["drift_low_ppm"] == pytest.approx(0.4 / ((11 * 5.0 + 4.6) / 12 * 165) * 1e6, rel=1e-9)
+    assert values["drift_high_ppm"] == pytest.approx(0.3 / ((11 * 5.0 + 5.3) / 12 * 165) * 1e6, rel=1e-9)
+
+    # The worst point is named on stderr
+    cold = f"out{order.index('cold')}"
+    assert f"worst error -8.000% from 5.00 uA: {cold} at 2.70 V and -40 C" in capsys.readouterr().err
+
+
+def test_box_figures_reject_a_missing_output_or_temperature():
+    box = load("box")
+    with pytest.raises(MeasureError):
+        box.figures(box.TEMPERATURES, box.RAILS, box_outputs(["hot", "flat", "flat"]))
+    short = [grid[:-1] for grid in box_outputs(["hot", "flat", "flat", "flat"])]
+    with pytest.raises(MeasureError):
+        box.figures(box.TEMPERATURES[:-1], box.RAILS, short)
+
+
+def box_records(folder, temps):
+    """One supply record a temperature, output k at (k + 1) x 5 uA plus 1 nA per degree."""
+    hold = 20
+    stop = load("supply").STOP_US
+    time = np.linspace(0, stop, 1001)
+    rail = np.interp(time, [0, hold, stop - hold, stop], [2.7, 2.7, 5.5, 5.5])
+    for temp in temps:
+        path = load("box").record(folder, temp)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        columns = [np.full_like(rail, (index + 1) * 5.0 + temp * 1e-3) for index in range(4)]
+        np.savetxt(path, np.column_stack([time * 1e-6, rail] + columns),
+                   header="time rail out0_ua out1_ua out2_ua out3_ua", comments="")
+
+
+def test_box_reads_every_temperature(tmp_path):
+    box = load("box")
+    box_records(tmp_path, box.TEMPERATURES)
+    grids = box.read_grids(tmp_path)
+    assert len(grids) == 4
+    assert grids[0].shape == (12, 57)
+    assert grids[2][:, 0] == pytest.approx(15.0 + box.TEMPERATURES * 1e-3, rel=1e-12)
+    assert grids[3][-1] == pytest.approx(np.full(57, 20.125), rel=1e-12)
+
+
+def test_box_rejects_a_missing_or_garbled_record(tmp_path):
+    box = load("box")
+    box_records(tmp_path, box.TEMPERATURES[:-1])
+    with pytest.raises(OSError):
+        box.read_grids(tmp_path)
+    box_records(tmp_path, box.TEMPERATURES)
+    path = box.record(tmp_path, 125)
+    lines = path.read_text().splitlines()
+    lines[500] = lines[500].rsplit(" ", 1)[0] + " twenty"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ReadError):
+        box.read_grids(tmp_path)

@@ -6,8 +6,9 @@ import numpy as np
 import pytest
 
 from toprailbias.measure import (
-    MeasureError, along_rail, box_drift_ppm, first_rise, least_share_while_high,
-    settle_time, spread_pct, sweep_span, t90, window_mean, worst, escape_time)
+    MeasureError, along_rail, box_drift_ppm, deviation_pct, first_rise, grid_index,
+    least_share_while_high, settle_time, spread_pct, sweep_span, t90, window_mean, worst,
+    escape_time)
 
 NAN = float("nan")
 
@@ -209,6 +210,66 @@ def test_spread(values):
 def test_spread_bad_input(values):
     with pytest.raises(MeasureError):
         spread_pct(values)
+
+
+# Box grid
+
+BOX_TEMPS = [-40.0, 27.0, 125.0]
+BOX_RAILS = [2.7, 4.1, 5.5]
+
+
+def test_grid_index_finds_the_point():
+    assert grid_index(BOX_TEMPS, 125) == 2
+    assert grid_index(np.round(np.arange(2.7, 5.5001, 0.05), 6), 5.5) == 56
+
+
+@pytest.mark.parametrize("scale, value", [
+    (BOX_TEMPS, 110.0),
+    ([-40.0, 125.0, 125.0], 125.0),
+    (None, 27.0),
+    ([-40.0, NAN], -40.0),
+    (BOX_TEMPS, "hot"),
+])
+def test_grid_index_rejects_a_missing_or_garbled_point(scale, value):
+    with pytest.raises(MeasureError):
+        grid_index(scale, value)
+
+
+def test_deviation_known_answer():
+    currents = np.full((3, 3), 5.0)
+    currents[2, 1] = 5.3
+    assert deviation_pct(BOX_TEMPS, BOX_RAILS, currents, 5.0) == pytest.approx((6.0, 125.0, 4.1))
+
+
+@pytest.mark.parametrize("low_first", [True, False])
+def test_deviation_takes_the_larger_magnitude_in_either_order(low_first):
+    # A 7% fall at one corner of the box against a 5% rise at the other
+    currents = np.full((3, 3), 5.0)
+    low, high = ((0, 0), (2, 2)) if low_first else ((2, 2), (0, 0))
+    currents[low], currents[high] = 4.65, 5.25
+    deviation, temp, rail = deviation_pct(BOX_TEMPS, BOX_RAILS, currents, 5.0)
+    assert deviation == pytest.approx(-7.0)
+    assert (temp, rail) == (BOX_TEMPS[low[0]], BOX_RAILS[low[1]])
+
+
+def test_deviation_tie_keeps_the_first_point():
+    currents = np.full((3, 3), 5.0)
+    currents[0, 2], currents[1, 0] = 5.5, 4.5
+    assert deviation_pct(BOX_TEMPS, BOX_RAILS, currents, 5.0) == pytest.approx((10.0, -40.0, 5.5))
+
+
+@pytest.mark.parametrize("currents, nominal", [
+    (np.full((3, 2), 5.0), 5.0),
+    (np.full((2, 3), 5.0), 5.0),
+    ([[5.0, 5.0, 5.0], [5.0, NAN, 5.0], [5.0, 5.0, 5.0]], 5.0),
+    ([["5.0", "five", "5.0"]] * 3, 5.0),
+    (None, 5.0),
+    (np.full((3, 3), 5.0), 0.0),
+    (np.full((3, 3), 5.0), None),
+])
+def test_deviation_rejects_a_missing_or_garbled_grid(currents, nominal):
+    with pytest.raises(MeasureError):
+        deviation_pct(BOX_TEMPS, BOX_RAILS, currents, nominal)
 
 
 # Worst figure

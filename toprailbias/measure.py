@@ -185,6 +185,43 @@ def spread_pct(values):
     return float((values.max() - values.min()) / mean * 100)
 
 
+def grid_index(scale, value, name="sweep"):
+    """Index of the point of a sweep at value, or MeasureError when the sweep does not hold it."""
+    scale = _array(scale, name)
+    value = _number(value, f"{name} point")
+    matches = np.flatnonzero(np.abs(scale - value) <= 1e-6)
+    if matches.size != 1:
+        raise MeasureError(f"{name} holds {matches.size} points at {value:g}, expected one")
+    return int(matches[0])
+
+
+def deviation_pct(temps, rails, currents, nominal):
+    """Greatest deviation of a grid of currents from nominal, in percent, and where it lies.
+
+    currents holds one row a temperature and one column a rail. Returns (deviation, temp, rail),
+    the deviation signed and the first point in row order on a tie of magnitude.
+    """
+    temps = _array(temps, "temps")
+    rails = _array(rails, "rails")
+    nominal = _number(nominal, "nominal")
+    if nominal <= 0:
+        raise MeasureError(f"nominal {nominal:.4g} must be positive")
+    try:
+        grid = np.asarray(currents, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"currents are not numeric: {error}") from None
+    if grid.shape != (temps.size, rails.size):
+        raise MeasureError(f"currents have shape {grid.shape}, expected "
+                           f"{temps.size} temperatures by {rails.size} rails")
+    if not np.all(np.isfinite(grid)):
+        raise MeasureError("currents hold NaN or infinite values")
+
+    # Take the largest magnitude, keeping its sign
+    deviations = (grid / nominal - 1) * 100
+    row, column = np.unravel_index(np.argmax(np.abs(deviations)), deviations.shape)
+    return float(deviations[row, column]), float(temps[row]), float(rails[column])
+
+
 def sweep_span(scale, low, high):
     """Mask of the sweep points from low to high, once the sweep is seen to reach both."""
     scale = _array(scale, "scale")
