@@ -6,6 +6,7 @@ BIN := $(abspath $(VENV))/bin
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUN := PATH=$(BIN):$$PATH
 RESULTS_MINUTES := 35
+REJECTION := build/crossings/rejection/rail_rejection.csv
 
 .PHONY: results test pytest signoff layout core-sweep crossings plots classic-shift resistor-noise records clean
 
@@ -61,10 +62,15 @@ records: $(VENV)/ready
 resistor-noise: $(VENV)/ready
 	$(RUN) python scripts/resistor_noise.py
 
+# Run the rail rejection crossings when their curves are missing
+$(REJECTION): $(VENV)/ready
+	$(RUN) python scripts/crossings.py rejection
+
 # Draw the plots in doc/plots
-plots: layout core-sweep
+plots: layout core-sweep $(REJECTION)
 	$(RUN) python scripts/plots.py
 	$(RUN) python scripts/plot_noise.py
+	$(RUN) python scripts/plot_rejection.py
 	$(RUN) python scripts/plot_layout.py build/layout/core.gds doc/plots/core_layout.png
 
 clean:

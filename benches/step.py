@@ -5,36 +5,27 @@ from pathlib import Path
 import sys
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from toprailbias import measure, post, swing  # noqa: E402
+from toprailbias import measure, post, steps, swing  # noqa: E402
 
 US = 1e-6
-
-# Plateaus of benches/step.sp: each starts at a step (the first at the end of the ramp) and ends
-# at the next, and each output's value is taken over its last microseconds
-PLATEAUS = ((15.0, 40.0), (40.0, 70.0), (70.0, 100.0), (100.0, 130.0), (130.0, 160.0))
-DOWN = (1, 3)
-SETTLED_US = 5
 BAND = 0.1
+OUTSIDE_BAND = 0.2
 SWING_FROM_US = 12.0
 
 
 def figures(folder):
-    time, columns = post.transient(folder / "step.txt", 6, PLATEAUS[-1][-1])
-    outputs = [column * 1e6 for column in columns[:4]]
-    margin = columns[4] - columns[5] / 2
+    time, outputs, margin = steps.record(folder / "step.txt")
+    plateau_finals = steps.finals(time, outputs)
 
     # Judge each plateau against its own settled values
     low_down, low_up, least, greatest, lows, highs = 0.0, 0.0, [], [], [], []
-    for index, (start, stop) in enumerate(PLATEAUS):
-        before = time <= stop * US
-        finals = [measure.window_mean(time[before], output[before], (stop - SETTLED_US) * US)
-                  for output in outputs]
+    for index, ((start, stop), finals) in enumerate(zip(steps.PLATEAUS, plateau_finals)):
 
         # Count the time bg is low while every output is within 10% of its value
         if index:
             low = measure.time_low_while_valid(time, outputs, finals, margin, 0.0, BAND,
                                                start * US, stop * US)
-            if index in DOWN:
+            if index in steps.DOWN:
                 low_down += low
             else:
                 low_up += low
@@ -52,11 +43,16 @@ def figures(folder):
     if not lows:
         raise measure.MeasureError("bg is never high through the steps")
 
+    # Take the deviation from each step on and the time bg is high outside the wider band
+    deviation = steps.deviation(time, outputs, plateau_finals)
+    outside = steps.high_outside(time, outputs, plateau_finals, margin, OUTSIDE_BAND)
+
     peak, probe = swing.worst(folder / "step_swing.txt", SWING_FROM_US * US)
     print(f"step: largest swing {peak:.3f} V at {probe}", file=sys.stderr)
     return [("bg_low_us", low_down / US), ("bg_low_up_us", low_up / US),
             ("step_least", min(least[1:])), ("step_greatest", max(greatest[1:])),
-            ("bg_level", min(lows)), ("bg_over", max(highs)), ("swing_v", peak)]
+            ("bg_level", min(lows)), ("bg_over", max(highs)), ("swing_v", peak),
+            ("deviation", deviation), ("bg_outside_us", outside / US)]
 
 
 if __name__ == "__main__":

@@ -4,6 +4,7 @@
 from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
 from functools import partial
+import csv
 import importlib.util
 import os
 from pathlib import Path
@@ -121,6 +122,31 @@ DECK_LIMITS = {
     "pd_pulse": {"pulse_bg_level": (0.8, None), "swing_v": (None, 0.3)},
     "range_change": {"settle_us": (None, 2), "edge_bg_us": (None, 0), "swing_v": (None, 0.3)},
 }
+
+# Rail steps and ripple of the step, rail_step and ripple benches at the sheet extremes
+RIPPLE_RAIL = 2.8
+TIME_RUNS = (
+    ("step", {"vdd": LOW_RAIL}),
+    ("rail_step", {"vdd": LOW_RAIL}),
+    ("ripple", {"vdd": RIPPLE_RAIL, "freq": 1e5}),
+    ("ripple", {"vdd": RIPPLE_RAIL, "freq": 1e6}),
+)
+TIME_LIMITS = {
+    "step": {"deviation": (None, 0.2), "bg_outside_us": (None, 0)},
+    "rail_step": {"deviation": (None, 0.1)},
+    "ripple": {"pp_pct": (None, 1), "bg_low_us": (None, 0)},
+}
+
+# Rail rejection of out0, 1 V of AC on the rail about each rail's operating point
+REJECTION_RAILS = (LOW_RAIL, NOMINAL_RAIL, HIGH_RAIL)
+REJECTION_CASES = (("tt", ROOM), ("ss_high", -40), ("ff_low", 125)) + MODE_CASES
+REJECTION_DECADE = 10
+REJECTION_SPAN = (10, 100e6)
+REJECTION_POINTS = (1e3, 1e5, 1e6)
+REJECTION_CSV = RUN_DIR / "rejection" / "rail_rejection.csv"
+REJECTION_FIELDS = ("combination", "process", "sheet", "temp_c", "rail_v", "frequency_hz",
+                    "out0_pct_per_v")
+
 TOP_INCLUDE = re.compile(r"\s*\.inc\w*\s+([\"']?)circuits/toprailbias\.spice\1\s*",
                          re.IGNORECASE)
 
@@ -145,6 +171,10 @@ SECTIONS = {
     "pins": "Pin ramps, pd pulses and range changes of the benches pins, pd_pulse and "
             "range_change at the sheet extremes (schematic)",
     "tracking": "Nagata branch tracking at 3.6 V, 27 C and code 14, nominal sheet resistance",
+    "time": "Rail steps with 0.1 and 1 us edges and 100 mV of ripple on 2.8 V of the benches "
+            "step, rail_step and ripple at the sheet extremes (schematic)",
+    "rejection": "Rail rejection of out0 from 10 Hz to 100 MHz at code 14, 1 V of AC on the "
+                 "rail at 2.7, 3.6 and 5.5 V (schematic)",
 }
 
 Row = namedtuple("Row", ["case", "figure", "value", "limit", "verdict"])
@@ -577,18 +607,9 @@ def bench_deck(source, header, temp, parameters):
     return "\n".join(lines + body) + "\n"
 
 
-def deck_run(header, name, combination, temp, vdd, ramp=None):
-    case = f"{label(combination)}, {temp_label(temp)}, {vdd:g} V"
-    folder_name = f"{name}_{combination}_{temp_folder(temp)}_{vdd:g}"
-    parameters = {"vdd": vdd}
-    environment = None
+def whole_deck(header, name, temp, parameters, folder):
+    """Run a bench deck whole at one crossing and return its post script's figures."""
     module = bench_module(name)
-    if ramp is not None:
-        case += f", ramp {ramp} ({module.PINS[ramp]})"
-        folder_name += f"_ramp{ramp}"
-        parameters["ramp"] = ramp
-        environment = {"SIGNOFF_RAMP": str(ramp)}
-    folder = RUN_DIR / "pins" / folder_name.replace(".", "v")
     text = bench_deck((ROOT / "benches" / f"{name}.sp").read_text(), header, temp, parameters)
 
     # Link the benches into the run folder, because the decks and their includes name
@@ -600,13 +621,178 @@ def deck_run(header, name, combination, temp, vdd, ramp=None):
     link.symlink_to(ROOT / "benches", target_is_directory=True)
     fixture.run(text, folder, name)
 
-    # Judge the bench's figures against the crossing limits
-    found = module.figures(folder) if environment is None else module.figures(folder, environment)
+    environment = parameter_environment(parameters)
+    return module.figures(folder, environment) if environment else module.figures(folder)
+
+
+def parameter_environment(parameters):
+    """Every parameter but vdd as the environment signoff gives a post script."""
+    return {f"SIGNOFF_{key.upper()}": f"{value:g}" for key, value in parameters.items()
+            if key != "vdd"}
+
+
+def judged(case, name, found, limits):
+    """Table rows of a bench's figures against the crossing limits."""
     rows = []
     for figure, value in found:
-        low, high = DECK_LIMITS[name].get(figure, (None, None))
+        low, high = limits.get(figure, (None, None))
         rows.append(figure_row(case, f"{name}.{figure}", value, 3, low, high))
     return rows
+
+
+def deck_run(header, name, combination, temp, vdd, ramp=None):
+    case = f"{label(combination)}, {temp_label(temp)}, {vdd:g} V"
+    folder_name = f"{name}_{combination}_{temp_folder(temp)}_{vdd:g}"
+    parameters = {"vdd": vdd}
+    if ramp is not None:
+        case += f", ramp {ramp} ({bench_module(name).PINS[ramp]})"
+        folder_name += f"_ramp{ramp}"
+        parameters["ramp"] = ramp
+    folder = RUN_DIR / "pins" / folder_name.replace(".", "v")
+    found = whole_deck(header, name, temp, parameters, folder)
+    return judged(case, name, found, DECK_LIMITS[name])
+
+
+# Rail steps and ripple
+
+def time_case(name, combination, temp, parameters):
+    case = f"{name}, {label(combination)}, {temp_label(temp)}, {parameters['vdd']:g} V"
+    if "freq" in parameters:
+        case += f", {frequency_label(parameters['freq'])}"
+    return case
+
+
+def time_run(header, name, combination, temp, parameters):
+    folder_name = f"{name}_{combination}_{temp_folder(temp)}_{parameters['vdd']:g}"
+    if "freq" in parameters:
+        folder_name += f"_{parameters['freq']:.0f}"
+    folder = RUN_DIR / "time" / folder_name.replace(".", "v")
+    found = whole_deck(header, name, temp, parameters, folder)
+    return judged(time_case(name, combination, temp, parameters), name, found, TIME_LIMITS[name])
+
+
+# Rail rejection
+
+def rejection_pct(frequency, magnitude, operating):
+    """Rail rejection in percent of the output per volt of rail.
+
+    magnitude is the output's AC current in A for 1 V on the rail, operating its DC value in uA.
+    """
+    frequency, magnitude = sweep(frequency, magnitude)
+    if magnitude.min() < 0:
+        raise measure.MeasureError("a magnitude is negative")
+    try:
+        operating = float(operating)
+    except (TypeError, ValueError):
+        raise measure.MeasureError(f"operating current {operating!r} is not a number") from None
+    if not np.isfinite(operating) or operating <= 0:
+        raise measure.MeasureError(f"operating current {operating:.4g} uA must be positive")
+    return magnitude * 1e6 / operating * 100
+
+
+def sweep(frequency, values):
+    """Frequencies and values of one sweep, checked for length, order and finite values."""
+    frequency = measure.series(frequency, "frequency")
+    values = measure.series(values, "values")
+    if frequency.size != values.size:
+        raise measure.MeasureError(f"{values.size} values but {frequency.size} frequencies")
+    if frequency.min() <= 0 or np.any(np.diff(frequency) <= 0):
+        raise measure.MeasureError("frequencies must be positive and rising")
+    return frequency, values
+
+
+def value_at(frequency, values, points):
+    """Values read at the given frequencies, interpolated on a log frequency axis."""
+    frequency, values = sweep(frequency, values)
+    points = measure.series(points, "points")
+    if points.min() < frequency[0] * (1 - 1e-9) or points.max() > frequency[-1] * (1 + 1e-9):
+        raise measure.MeasureError(f"sweep covers {frequency[0]:.4g} to {frequency[-1]:.4g} Hz, "
+                                   f"not {points.min():.4g} to {points.max():.4g} Hz")
+    return np.interp(np.log10(points), np.log10(frequency), values)
+
+
+def rejection_folder(combination, temp, vdd):
+    return RUN_DIR / "rejection" / f"{combination}_{temp_folder(temp)}_{vdd:g}".replace(".", "v")
+
+
+def rejection(header, combination, temp, vdd):
+    case = f"{label(combination)}, {temp_label(temp)}, {vdd:g} V"
+    folder = rejection_folder(combination, temp, vdd)
+    curve = folder / "curve.csv"
+    curve.unlink(missing_ok=True)
+
+    # Read out0 at the operating point, then its AC current for 1 V on the rail
+    start, stop = REJECTION_SPAN
+    control = analysis_control("", "op", "let out0_ua = i(vmeas0)*1e6", "print out0_ua",
+                               f"ac dec {REJECTION_DECADE} {start:g} {stop:g}",
+                               "let magnitude = mag(i(vmeas0))", "wrdata rejection.txt magnitude")
+    body = fixture.harness(UNTRIMMED, follow_rail=True, rail=f"DC {vdd:g} AC 1")
+    log = fixture.run(deck(f"toprailbias rail rejection {case}", header, temp, body, control),
+                      folder, "rejection")
+    operating = ngspice.read_prints(log, ["out0_ua"])["out0_ua"]
+    frequency, (magnitude,) = read(folder / "rejection.txt", 1)
+    if frequency[0] > start * (1 + 1e-9) or frequency[-1] < stop * (1 - 1e-9):
+        raise measure.MeasureError(f"sweep covers {frequency[0]:.4g} to {frequency[-1]:.4g} Hz")
+    values = rejection_pct(frequency, magnitude, operating)
+
+    # Keep the curve for the file of every case
+    process, sheet, _ = COMBINATIONS[combination]
+    write_rejection([(combination, process, sheet, temp, vdd, frequency, values)], curve)
+    return [
+        figure_row(case, "out0 at the operating point (uA)", operating, 3),
+        figure_row(case, "rail rejection at 1 kHz, 100 kHz, 1 MHz (%/V)",
+                   value_at(frequency, values, REJECTION_POINTS), 4),
+    ]
+
+
+def write_rejection(curves, path):
+    """Write rail rejection curves as CSV, one row a case and frequency."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(REJECTION_FIELDS)
+        for combination, process, sheet, temp, vdd, frequency, values in curves:
+            for hertz, value in zip(frequency, values):
+                writer.writerow([combination, process, sheet, f"{temp:g}", f"{vdd:g}",
+                                 f"{hertz:.6e}", f"{value:.6e}"])
+
+
+def read_rejection(path):
+    """Curves of a rail rejection CSV, keyed by (combination, temp, rail), in file order."""
+    path = Path(path)
+    if not path.is_file():
+        raise OSError(f"{path} is missing; run python scripts/crossings.py rejection first")
+    with open(path, newline="") as stream:
+        rows = list(csv.reader(stream))
+    if not rows or tuple(rows[0]) != REJECTION_FIELDS:
+        raise measure.MeasureError(f"{path} does not begin with {','.join(REJECTION_FIELDS)}")
+    points = {}
+    for number, row in enumerate(rows[1:], 2):
+        if len(row) != len(REJECTION_FIELDS):
+            raise measure.MeasureError(f"{path} line {number} has {len(row)} fields")
+        combination, process, sheet, temp, vdd, hertz, value = row
+        if COMBINATIONS.get(combination, (None, None))[:2] != (process, sheet):
+            raise measure.MeasureError(f"{path} line {number} names no known combination")
+        try:
+            key = (combination, float(temp), float(vdd))
+            point = (float(hertz), float(value))
+        except ValueError:
+            raise measure.MeasureError(f"{path} line {number} is not numeric") from None
+        points.setdefault(key, []).append(point)
+    if not points:
+        raise measure.MeasureError(f"{path} holds no curve")
+    return {key: sweep(*zip(*pairs)) for key, pairs in points.items()}
+
+
+def gather_rejection(cases):
+    """Join the curve of every case into REJECTION_CSV and read it back."""
+    lines = []
+    for combination, temp, vdd in cases:
+        text = (rejection_folder(combination, temp, vdd) / "curve.csv").read_text().splitlines()
+        lines += text[1:] if lines else text
+    REJECTION_CSV.write_text("\n".join(lines) + "\n")
+    read_rejection(REJECTION_CSV)
+    progress(f"rail rejection curves in {REJECTION_CSV.relative_to(ROOT)}")
 
 
 # Branch tracking
@@ -712,6 +898,15 @@ def jobs(headers):
                     listed.append(Job("pins", case, partial(deck_run, headers[combination], name,
                                                             combination, temp, vdd, ramp)))
     listed.append(Job("tracking", "tt, ss, ff", lambda: tracking(headers)))
+    for name, parameters in TIME_RUNS:
+        for combination, temp in MODE_CASES:
+            listed.append(Job("time", time_case(name, combination, temp, parameters),
+                              partial(time_run, headers[combination], name, combination, temp,
+                                      parameters)))
+    for combination, temp in REJECTION_CASES:
+        for vdd in REJECTION_RAILS:
+            listed.append(Job("rejection", f"{label(combination)}, {temp_label(temp)}, {vdd:g} V",
+                              partial(rejection, headers[combination], combination, temp, vdd)))
     return listed
 
 
@@ -780,12 +975,22 @@ def main():
                    for number, job in enumerate(listed, 1)]
         results = [(job, future.result()) for job, future in zip(listed, futures)]
 
+    # Join the rail rejection curves once every case has one
+    rejections = [(job, failed) for job, (_, failed) in results if job.section == "rejection"]
+    joined = True
+    if rejections and not any(failed for _, failed in rejections):
+        try:
+            gather_rejection([job.work.args[1:] for job, _ in rejections])
+        except FAILURES as error:
+            progress(f"rail rejection curves FAILED: {error}")
+            joined = False
+
     # Tabulate
     text = summary(results, time.monotonic() - started)
     (RUN_DIR / "summary.txt").write_text(text)
     print()
     print(text, end="")
-    if any(failed for _, (_, failed) in results):
+    if not joined or any(failed for _, (_, failed) in results):
         sys.exit(1)
 
 

@@ -497,6 +497,162 @@ def test_step_rejects_a_record_that_ends_before_its_last_step(tmp_path):
         load("step").figures(tmp_path)
 
 
+# Deviation from each plateau's value and bg outside the wider band
+
+# The outputs leave the level of the plateau before each step for that of the plateau after it,
+# so the deviation without any dip is 5.0/4.8 - 1, at the step down from 5.5 V
+STEP_BASE_DEVIATION = 5.0 / 4.8 - 1
+
+
+def excursions(dip, dip_share, rise, rise_share):
+    """Output factor with a dip at dip and a rise at rise, each 0.5 us long, times in us."""
+    return sorted([(0, 1), (dip - 0.01, 1), (dip, dip_share), (dip + 0.5, dip_share),
+                   (dip + 0.51, 1), (rise - 0.01, 1), (rise, rise_share), (rise + 0.5, rise_share),
+                   (rise + 0.51, 1), (160, 1)])
+
+
+def test_step_deviation_and_bg_outside_without_excursions(tmp_path):
+    step_record(tmp_path, STEP_HIGH, STEP_OUTPUT)
+    values = dict(load("step").figures(tmp_path))
+    assert values["deviation"] == pytest.approx(STEP_BASE_DEVIATION, abs=1e-9)
+    assert values["bg_outside_us"] == 0.0
+
+
+@pytest.mark.parametrize("plateau", range(5))
+@pytest.mark.parametrize("dip_share, rise_share, greater", [(0.7, 1.25, 0.3), (0.75, 1.3, 0.3)])
+def test_step_deviation_takes_the_greater_excursion_after_the_steps(tmp_path, plateau, dip_share,
+                                                                    rise_share, greater):
+    dip, rise = STEP_STARTS[plateau] + 10, STEP_STARTS[(plateau + 2) % 5] + 15
+    step_record(tmp_path, STEP_HIGH, STEP_OUTPUT, excursions(dip, dip_share, rise, rise_share))
+    values = dict(load("step").figures(tmp_path))
+
+    # The first plateau ends in the first step, so an excursion there is left out
+    if plateau == 0:
+        expected = rise_share - 1
+    elif (plateau + 2) % 5 == 0:
+        expected = 1 - dip_share
+    else:
+        expected = greater
+    assert values["deviation"] == pytest.approx(expected, abs=1e-9)
+
+    # bg is high through both excursions, each outside 20% from its first sample for 0.51 us
+    assert values["bg_outside_us"] == pytest.approx(1.02, abs=1e-6)
+
+
+def test_step_bg_outside_counts_only_while_bg_is_high(tmp_path):
+    # bg falls 0.2 us into the dip at 50 us and is back 0.2 us into the rise at 85 us
+    factor = excursions(50.0, 0.7, 85.0, 1.25)
+    bg = [(0, 0), (9, 0), (9.01, 1), (50.2, 1), (50.21, 0), (85.2, 0), (85.21, 1), (160, 1)]
+    step_record(tmp_path, bg, STEP_OUTPUT, factor)
+    values = dict(load("step").figures(tmp_path))
+    assert values["deviation"] == pytest.approx(0.3, abs=1e-9)
+    assert values["bg_outside_us"] == pytest.approx(0.21 + 0.3, abs=1e-6)
+
+
+def test_step_bg_outside_ignores_excursions_inside_the_band(tmp_path):
+    # 0.85 and 1.15 are outside 10% but inside 20%
+    step_record(tmp_path, STEP_HIGH, STEP_OUTPUT, excursions(50.0, 0.85, 85.0, 1.15))
+    values = dict(load("step").figures(tmp_path))
+    assert values["deviation"] == pytest.approx(0.15, abs=1e-9)
+    assert values["bg_outside_us"] == 0.0
+
+
+# Rail steps with 1 us edges, as benches/rail_step.sp makes them
+
+def rail_step_record(tmp_path, factor_points=((0, 1), (160, 1)), stop=160.0):
+    time = grid(stop, 0.01)
+    rail = waveform(time, STEP_RAIL)
+    output = waveform(time, STEP_OUTPUT) * waveform(time, factor_points)
+    write_pairs(tmp_path / "rail_step.txt", time, output, output * 1.02, output * 0.98,
+                output * 1.01, rail, rail)
+
+
+def test_rail_step_deviation_known_answers(tmp_path):
+    rail_step_record(tmp_path)
+    assert dict(load("rail_step").figures(tmp_path)) == pytest.approx(
+        {"deviation": STEP_BASE_DEVIATION}, abs=1e-9)
+    rail_step_record(tmp_path, excursions(80.0, 0.92, 140.0, 1.12))
+    assert dict(load("rail_step").figures(tmp_path))["deviation"] == pytest.approx(0.12, abs=1e-9)
+    rail_step_record(tmp_path, excursions(80.0, 0.88, 140.0, 1.08))
+    assert dict(load("rail_step").figures(tmp_path))["deviation"] == pytest.approx(0.12, abs=1e-9)
+
+
+def test_rail_step_rejects_a_missing_short_or_garbled_record(tmp_path):
+    with pytest.raises(OSError):
+        load("rail_step").figures(tmp_path)
+    rail_step_record(tmp_path, stop=130.0)
+    with pytest.raises(MeasureError):
+        load("rail_step").figures(tmp_path)
+    (tmp_path / "rail_step.txt").write_text("0 1 0 x\n")
+    with pytest.raises((ReadError, MeasureError)):
+        load("rail_step").figures(tmp_path)
+    time = grid(160.0, 0.1)
+    write_pairs(tmp_path / "rail_step.txt", time, *[np.full_like(time, 2.7)] * 5)
+    with pytest.raises(MeasureError):
+        load("rail_step").figures(tmp_path)
+
+
+# Ripple on the rail, as benches/ripple.sp makes it from 50 us
+
+RIPPLE_MEANS = (5.0, 5.1, 4.9, 5.2)
+
+
+def ripple_record(tmp_path, frequency, shares, bg_points=((0, 1), (110, 1)), stop=110.0,
+                  before=None):
+    """Each output carries its share of ripple as amplitude; before steps output 2 at 55 us."""
+    time = grid(stop, 0.01)
+    phase = np.where(time >= 50 * US, np.sin(2 * np.pi * frequency * (time - 50 * US)), 0.0)
+    rail = 2.8 + 0.05 * phase
+    outputs = [mean * 1e-6 * (1 + share * phase) for mean, share in zip(RIPPLE_MEANS, shares)]
+    if before is not None:
+        outputs[2] = outputs[2] * np.where((time > 55 * US) & (time < 58 * US), before, 1.0)
+    write_pairs(tmp_path / "ripple.txt", time, *outputs, rail * waveform(time, bg_points), rail)
+
+
+@pytest.mark.parametrize("frequency", [1e5, 1e6])
+@pytest.mark.parametrize("shares", [(0.004, 0.0075, 0.002, 0.001), (0.001, 0.002, 0.0075, 0.004)])
+def test_ripple_takes_the_worst_output_in_either_order(tmp_path, frequency, shares):
+    ripple_record(tmp_path, frequency, shares, before=1.2)
+    values = dict(load("ripple").figures(tmp_path, {"SIGNOFF_FREQ": f"{frequency:g}"}))
+    assert values["pp_pct"] == pytest.approx(1.5, rel=1e-6)
+    assert values["bg_low_us"] == 0.0
+    assert values["rail_pp_mv"] == pytest.approx(100.0, rel=1e-6)
+
+
+def test_ripple_counts_bg_low_from_the_start_of_the_ripple(tmp_path):
+    # Low for 5 us in the ramp, which does not count, then 0.3 us at 55 us and 0.5 us at 80 us
+    bg = [(0, 0), (5, 0), (5.01, 1), (55, 1), (55.01, 0), (55.3, 0), (55.31, 1), (80, 1),
+          (80.01, 0), (80.5, 0), (80.51, 1), (110, 1)]
+    ripple_record(tmp_path, 1e6, (0.004,) * 4, bg)
+    values = dict(load("ripple").figures(tmp_path, {"SIGNOFF_FREQ": "1e6"}))
+    assert values["bg_low_us"] == pytest.approx(0.3 + 0.5, abs=0.011)
+    assert values["pp_pct"] == pytest.approx(0.8, rel=1e-6)
+
+
+@pytest.mark.parametrize("environment", [{}, {"SIGNOFF_FREQ": "fast"}, {"SIGNOFF_FREQ": "0"},
+                                         {"SIGNOFF_FREQ": "-1e5"}, {"SIGNOFF_FREQ": "5e4"}])
+def test_ripple_rejects_a_missing_or_bad_frequency(tmp_path, environment):
+    ripple_record(tmp_path, 1e5, (0.004,) * 4)
+    with pytest.raises(MeasureError):
+        load("ripple").figures(tmp_path, environment)
+
+
+def test_ripple_rejects_a_missing_short_or_garbled_record(tmp_path):
+    environment = {"SIGNOFF_FREQ": "1e5"}
+    with pytest.raises(OSError):
+        load("ripple").figures(tmp_path, environment)
+    ripple_record(tmp_path, 1e5, (0.004,) * 4, stop=100.0)
+    with pytest.raises(MeasureError):
+        load("ripple").figures(tmp_path, environment)
+    (tmp_path / "ripple.txt").write_text("0 1 0 x\n")
+    with pytest.raises((ReadError, MeasureError)):
+        load("ripple").figures(tmp_path, environment)
+    time = grid(110.0, 0.1)
+    write_pairs(tmp_path / "ripple.txt", time, *[np.full_like(time, 2.8)] * 5)
+    with pytest.raises(MeasureError):
+        load("ripple").figures(tmp_path, environment)
+
+
 # Pins and compliance
 
 def test_pins_open_error_either_side(tmp_path):

@@ -146,3 +146,161 @@ def test_deck_limits_cover_every_judged_figure():
         "pd_pulse": {"pulse_bg_level": (0.8, None), "swing_v": (None, 0.3)},
         "range_change": {"settle_us": (None, 2), "edge_bg_us": (None, 0), "swing_v": (None, 0.3)},
     }
+
+
+@pytest.mark.parametrize("parameters, expected", [
+    ({"vdd": 2.7}, {}),
+    ({"vdd": 2.7, "ramp": 3}, {"SIGNOFF_RAMP": "3"}),
+    ({"vdd": 2.8, "freq": 1e6}, {"SIGNOFF_FREQ": "1e+06"}),
+])
+def test_parameter_environment_passes_all_but_the_rail(parameters, expected):
+    assert CROSSINGS.parameter_environment(parameters) == expected
+
+
+# Rail steps and ripple at the sheet extremes
+
+def test_time_section_lists_every_bench_and_case():
+    listed = [job for job in CROSSINGS.jobs(HEADERS) if job.section == "time"]
+    expected = []
+    for name, parameters in (("step", {"vdd": 2.7}), ("rail_step", {"vdd": 2.7}),
+                             ("ripple", {"vdd": 2.8, "freq": 1e5}),
+                             ("ripple", {"vdd": 2.8, "freq": 1e6})):
+        for combination, temp in EXTREMES:
+            expected.append((HEADERS[combination], name, combination, temp, parameters))
+    assert "time" in CROSSINGS.SECTIONS
+    assert all(job.work.func is CROSSINGS.time_run for job in listed)
+    assert [job.work.args for job in listed] == expected
+    assert len({job.case for job in listed}) == len(expected) == 16
+
+
+def test_time_limits_hold_the_row_limits():
+    assert CROSSINGS.TIME_LIMITS == {
+        "step": {"deviation": (None, 0.2), "bg_outside_us": (None, 0)},
+        "rail_step": {"deviation": (None, 0.1)},
+        "ripple": {"pp_pct": (None, 1), "bg_low_us": (None, 0)},
+    }
+
+
+def test_time_figures_are_judged_against_their_limits():
+    found = [("deviation", 0.25), ("bg_outside_us", 0.0), ("step_least", 0.4)]
+    rows = CROSSINGS.judged("ss, low R, -40 C, 2.7 V", "step", found, CROSSINGS.TIME_LIMITS["step"])
+    assert [row.verdict for row in rows] == ["MISSED", "met", "-"]
+    assert [row.figure for row in rows] == ["step.deviation", "step.bg_outside_us", "step.step_least"]
+
+
+@pytest.mark.parametrize("name, parameters", [
+    ("step", {"vdd": 2.7}),
+    ("rail_step", {"vdd": 2.7}),
+    ("ripple", {"vdd": 2.8, "freq": 1e5}),
+])
+def test_time_decks_take_their_parameters(name, parameters):
+    lines = CROSSINGS.bench_deck(deck_source(name), HEADERS["ff_high"], 125, parameters).splitlines()
+    for key, value in parameters.items():
+        assert f".param {key}={value:g}" in lines
+    assert any(line.startswith("tran ") for line in lines)
+    assert TOP not in lines
+
+
+# Rail rejection
+
+def test_rejection_section_lists_every_condition_and_rail():
+    listed = [job for job in CROSSINGS.jobs(HEADERS) if job.section == "rejection"]
+    conditions = (("tt", 27), ("ss_high", -40), ("ff_low", 125)) + EXTREMES
+    expected = [(HEADERS[combination], combination, temp, vdd)
+                for combination, temp in conditions for vdd in (2.7, 3.6, 5.5)]
+    assert all(job.work.func is CROSSINGS.rejection for job in listed)
+    assert [job.work.args for job in listed] == expected
+    assert len({job.case for job in listed}) == 21
+
+
+def test_rejection_pct_of_a_known_magnitude():
+    # 50 nA for each volt on a 5 uA output is 1 %/V, and 0.1 uA on 2.5 uA is 4 %/V
+    frequency = np.array([10.0, 100.0, 1000.0])
+    values = CROSSINGS.rejection_pct(frequency, [50e-9, 100e-9, 25e-9], 5.0)
+    assert values == pytest.approx([1.0, 2.0, 0.5])
+    assert CROSSINGS.rejection_pct(frequency, [0.1e-6] * 3, 2.5) == pytest.approx([4.0] * 3)
+
+
+@pytest.mark.parametrize("frequency, magnitude, operating", [
+    pytest.param([10.0, 100.0], [1e-8], 5.0, id="length"),
+    pytest.param([100.0, 10.0], [1e-8, 1e-8], 5.0, id="falling"),
+    pytest.param([0.0, 10.0], [1e-8, 1e-8], 5.0, id="zero-frequency"),
+    pytest.param([10.0, 100.0], [1e-8, np.nan], 5.0, id="nan"),
+    pytest.param([10.0, 100.0], [1e-8, -1e-8], 5.0, id="negative"),
+    pytest.param([10.0, 100.0], [1e-8, 1e-8], 0.0, id="dead-output"),
+    pytest.param([10.0, 100.0], [1e-8, 1e-8], -5.0, id="reversed-output"),
+    pytest.param([10.0, 100.0], [1e-8, 1e-8], np.nan, id="nan-output"),
+    pytest.param([10.0, 100.0], [1e-8, 1e-8], None, id="no-output"),
+    pytest.param(None, [1e-8, 1e-8], 5.0, id="missing"),
+])
+def test_rejection_pct_rejects_garbled_input(frequency, magnitude, operating):
+    with pytest.raises(MeasureError):
+        CROSSINGS.rejection_pct(frequency, magnitude, operating)
+
+
+def test_value_at_interpolates_on_a_log_axis():
+    frequency = np.array([10.0, 100.0, 1e4, 1e6])
+    values = np.array([1.0, 1.0, 3.0, 7.0])
+    read = CROSSINGS.value_at(frequency, values, [1e3, 1e4, 1e5, 10.0, 1e6])
+    assert read == pytest.approx([2.0, 3.0, 5.0, 1.0, 7.0])
+
+
+@pytest.mark.parametrize("points", [[5.0], [1e7], [1e3, np.nan]])
+def test_value_at_rejects_points_off_the_sweep(points):
+    with pytest.raises(MeasureError):
+        CROSSINGS.value_at([10.0, 1e6], [1.0, 2.0], points)
+
+
+FREQUENCY = np.logspace(1, 8, 71)
+
+
+def curves():
+    return [("tt", "tt", "nom", 27, 3.6, FREQUENCY, np.linspace(1.0, 8.0, 71)),
+            ("ss_low", "ss", "low", -40, 2.7, FREQUENCY, np.linspace(2.0, 9.0, 71))]
+
+
+def test_rejection_csv_reads_back_what_was_written(tmp_path):
+    path = tmp_path / "rail_rejection.csv"
+    CROSSINGS.write_rejection(curves(), path)
+    read = CROSSINGS.read_rejection(path)
+    assert list(read) == [("tt", 27.0, 3.6), ("ss_low", -40.0, 2.7)]
+    frequency, values = read[("ss_low", -40.0, 2.7)]
+    assert frequency == pytest.approx(FREQUENCY, rel=1e-6)
+    assert values == pytest.approx(np.linspace(2.0, 9.0, 71), rel=1e-6)
+
+
+@pytest.mark.parametrize("change", [
+    pytest.param(lambda lines: lines[:1], id="no-curve"),
+    pytest.param(lambda lines: ["frequency,value"] + lines[1:], id="header"),
+    pytest.param(lambda lines: lines + ["tt,tt,nom,27,3.6,1e9"], id="short-line"),
+    pytest.param(lambda lines: lines + ["tt,tt,nom,27,3.6,1e9,x"], id="not-numeric"),
+    pytest.param(lambda lines: lines + ["tt,ss,nom,27,3.6,1e9,1.0"], id="wrong-process"),
+    pytest.param(lambda lines: lines + ["tt,tt,nom,27,3.6,1e3,1.0"], id="falling"),
+    pytest.param(lambda lines: lines + ["tt,tt,nom,27,3.6,1e9,nan"], id="nan"),
+])
+def test_rejection_csv_rejects_a_garbled_file(tmp_path, change):
+    path = tmp_path / "rail_rejection.csv"
+    CROSSINGS.write_rejection(curves()[:1], path)
+    path.write_text("\n".join(change(path.read_text().splitlines())) + "\n")
+    with pytest.raises(MeasureError):
+        CROSSINGS.read_rejection(path)
+
+
+def test_rejection_csv_missing_fails(tmp_path):
+    with pytest.raises(OSError, match="crossings.py rejection"):
+        CROSSINGS.read_rejection(tmp_path / "rail_rejection.csv")
+
+
+def test_gather_rejection_joins_every_case_and_needs_each(tmp_path, monkeypatch):
+    monkeypatch.setattr(CROSSINGS, "RUN_DIR", tmp_path)
+    monkeypatch.setattr(CROSSINGS, "ROOT", tmp_path)
+    monkeypatch.setattr(CROSSINGS, "REJECTION_CSV", tmp_path / "rejection" / "rail_rejection.csv")
+    for curve in curves():
+        combination, _, _, temp, vdd = curve[:5]
+        CROSSINGS.write_rejection([curve], CROSSINGS.rejection_folder(combination, temp, vdd) /
+                                  "curve.csv")
+    CROSSINGS.gather_rejection([("tt", 27, 3.6), ("ss_low", -40, 2.7)])
+    read = CROSSINGS.read_rejection(CROSSINGS.REJECTION_CSV)
+    assert list(read) == [("tt", 27.0, 3.6), ("ss_low", -40.0, 2.7)]
+    with pytest.raises(OSError):
+        CROSSINGS.gather_rejection([("tt", 27, 3.6), ("ff_high", 125, 5.5)])

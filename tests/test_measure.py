@@ -747,3 +747,143 @@ def test_settle_band_bad_final_or_band(final, band):
 def test_settle_band_bad_record(time, signal, start, stop):
     with pytest.raises(MeasureError):
         settle_band(time, signal, 5.0, 0.01, start, stop)
+
+
+# Deviation from a final value
+
+from toprailbias.measure import deviation, peak_to_peak_pct, time_below, whole_periods  # noqa: E402
+
+DEVIATION_TIME = np.arange(0.0, 11.0)
+# out0 dips to 0.7 of its final value at 3, out1 rises to 1.25 of its own at 6
+DIPPING = np.array([2.0, 2.0, 2.0, 1.4, 2.0, 2.0, 2.0, 2.0, 2.0, 2.0, 2.0])
+RISING = np.array([4.0, 4.0, 4.0, 4.0, 4.0, 4.0, 5.0, 4.0, 4.0, 4.0, 4.0])
+
+
+def test_deviation_takes_the_dip_or_the_rise_whichever_is_greater():
+    assert deviation(DEVIATION_TIME, [DIPPING, RISING], [2.0, 4.0], 0.0) == pytest.approx(0.3)
+    assert deviation(DEVIATION_TIME, [RISING, DIPPING], [4.0, 2.0], 0.0) == pytest.approx(0.3)
+
+    # A rise to 1.4 outweighs a dip to 0.8, in either order
+    rising = np.where(DEVIATION_TIME == 6, 5.6, 4.0)
+    dipping = np.where(DEVIATION_TIME == 3, 1.6, 2.0)
+    assert deviation(DEVIATION_TIME, [dipping, rising], [2.0, 4.0], 0.0) == pytest.approx(0.4)
+    assert deviation(DEVIATION_TIME, [rising, dipping], [4.0, 2.0], 0.0) == pytest.approx(0.4)
+
+
+def test_deviation_keeps_to_its_window_and_its_own_finals():
+    assert deviation(DEVIATION_TIME, [DIPPING, RISING], [2.0, 4.0], 4.0, 10.0) == pytest.approx(0.25)
+    assert deviation(DEVIATION_TIME, [DIPPING, RISING], [2.0, 4.0], 7.0) == pytest.approx(0.0)
+    # Swapped finals read each output against the other's value
+    assert deviation(DEVIATION_TIME, [DIPPING, RISING], [4.0, 2.0], 7.0) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("outputs, finals, start, stop", [
+    pytest.param([DIPPING], [2.0, 4.0], 0.0, None, id="finals-count"),
+    pytest.param([DIPPING], [0.0], 0.0, None, id="zero-final"),
+    pytest.param([DIPPING], [NAN], 0.0, None, id="nan-final"),
+    pytest.param([DIPPING[:-1]], [2.0], 0.0, None, id="length"),
+    pytest.param([np.where(DEVIATION_TIME == 5, NAN, DIPPING)], [2.0], 0.0, None, id="nan-output"),
+    pytest.param(None, [2.0], 0.0, None, id="no-outputs"),
+    pytest.param([DIPPING], [2.0], 5.0, 20.0, id="past-the-record"),
+    pytest.param([DIPPING], [2.0], 6.0, 6.0, id="empty-window"),
+])
+def test_deviation_bad_input(outputs, finals, start, stop):
+    with pytest.raises(MeasureError):
+        deviation(DEVIATION_TIME, outputs, finals, start, stop)
+
+
+# Time below a level
+
+def test_time_below_counts_each_interval_by_its_start():
+    time = np.arange(0.0, 11.0)
+    signal = np.array([1, -1, -1, 1, 1, -2, 1, 1, 1, -1, 1], dtype=float)
+    assert time_below(time, signal, 0.0, 0.0) == pytest.approx(4.0)
+    assert time_below(time, signal, 0.0, 3.0, 8.0) == pytest.approx(1.0)
+    assert time_below(time, signal, -1.5, 0.0) == pytest.approx(1.0)
+    assert time_below(time, signal, -3.0, 0.0) == 0.0
+
+
+@pytest.mark.parametrize("signal, start, stop", [
+    ([1.0, 2.0], 0.0, None),
+    ([1.0, NAN, 1.0], 0.0, None),
+    ([1.0, 1.0, 1.0], 1.0, 5.0),
+    (None, 0.0, None),
+])
+def test_time_below_bad_input(signal, start, stop):
+    with pytest.raises(MeasureError):
+        time_below([0.0, 1.0, 2.0], signal, 0.0, start, stop)
+
+
+# Ripple over whole periods
+
+@pytest.mark.parametrize("start, stop, frequency, expected", [
+    (60e-6, 110e-6, 1e5, (110e-6, 5)),
+    (60e-6, 110e-6, 1e6, (110e-6, 50)),
+    (60e-6, 108e-6, 1e5, (100e-6, 4)),
+    (0.0, 1.0, 3.0, (1.0, 3)),
+])
+def test_whole_periods_known(start, stop, frequency, expected):
+    end, count = whole_periods(start, stop, frequency)
+    assert count == expected[1]
+    assert end == pytest.approx(expected[0], rel=1e-12)
+
+
+@pytest.mark.parametrize("start, stop, frequency, least", [
+    (60e-6, 108e-6, 1e5, 5),
+    (60e-6, 61e-6, 1e5, 1),
+    (60e-6, 110e-6, 0.0, 1),
+    (60e-6, 110e-6, -1e5, 1),
+    (60e-6, 110e-6, NAN, 1),
+    (60e-6, 110e-6, None, 1),
+    (60e-6, "x", 1e5, 1),
+])
+def test_whole_periods_bad_input(start, stop, frequency, least):
+    with pytest.raises(MeasureError):
+        whole_periods(start, stop, frequency, least)
+
+
+def ripple_signal(mean=5.0, amplitude=0.05, frequency=1e6, step=1e-8):
+    time = np.round(np.arange(0.0, 10e-6 + step / 2, step) / step) * step
+    return time, mean + amplitude * np.sin(2 * np.pi * frequency * time)
+
+
+def test_peak_to_peak_of_a_sine():
+    time, signal = ripple_signal()
+    assert peak_to_peak_pct(time, signal, 2e-6, 7e-6) == pytest.approx(2.0, rel=1e-9)
+    time, signal = ripple_signal(mean=2.5, amplitude=0.1)
+    assert peak_to_peak_pct(time, signal, 2e-6, 7e-6) == pytest.approx(8.0, rel=1e-9)
+
+
+def test_peak_to_peak_keeps_to_its_window():
+    # A spike before the window and a step after it count for nothing
+    time, signal = ripple_signal()
+    signal = np.where((time > 0.95e-6) & (time < 1.05e-6), 9.0, signal)
+    signal = np.where(time > 8.5e-6, 1.0, signal)
+    assert peak_to_peak_pct(time, signal, 2e-6, 7e-6) == pytest.approx(2.0, rel=1e-9)
+
+
+def test_peak_to_peak_takes_the_mean_by_time():
+    # 4 for 1 s and 6 for 3 s, sampled unevenly: the time-weighted mean is 5.5, the sample mean 5
+    time = np.array([0.0, 1.0, 1.0, 1.5, 2.0, 4.0])
+    signal = np.array([4.0, 4.0, 6.0, 6.0, 6.0, 6.0])
+    assert peak_to_peak_pct(time, signal, 0.0, 4.0) == pytest.approx(2.0 / 5.5 * 100)
+
+
+def test_peak_to_peak_reads_the_window_ends_between_samples():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    signal = np.array([4.0, 6.0, 6.0, 4.0])
+    # From 0.5 to 2.5 the signal runs 5, 6, 6, 5 with a mean of 5.75
+    assert peak_to_peak_pct(time, signal, 0.5, 2.5) == pytest.approx(1.0 / 5.75 * 100)
+
+
+@pytest.mark.parametrize("signal, start, stop", [
+    pytest.param(-ripple_signal()[1], 2e-6, 7e-6, id="negative-mean"),
+    pytest.param(np.where(ripple_signal()[0] > 5e-6, NAN, ripple_signal()[1]), 2e-6, 7e-6,
+                 id="nan"),
+    pytest.param(ripple_signal()[1][:-1], 2e-6, 7e-6, id="length"),
+    pytest.param(ripple_signal()[1], 2e-6, 20e-6, id="past-the-record"),
+    pytest.param(ripple_signal()[1], 7e-6, 2e-6, id="reversed-window"),
+])
+def test_peak_to_peak_bad_input(signal, start, stop):
+    with pytest.raises(MeasureError):
+        peak_to_peak_pct(ripple_signal()[0], signal, start, stop)

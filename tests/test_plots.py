@@ -127,3 +127,30 @@ def test_worst_step_reports_a_falling_step():
 def test_worst_step_rejects_missing_or_garbled_input(codes, currents):
     with pytest.raises(MeasureError):
         PLOTS.worst_step(codes, currents, REFERENCE)
+
+
+# Rail rejection
+
+REJECTION = load("scripts/plot_rejection.py")
+
+
+def rejection_curves(rails=(2.7, 3.6, 5.5)):
+    frequency = np.logspace(1, 8, 71)
+    return {(combination, temp, vdd): (frequency, np.full(71, vdd) * (1 + frequency / 1e6))
+            for combination, temp in (("tt", 27.0), ("ss_high", -40.0), ("ff_high", 125.0))
+            for vdd in rails}
+
+
+def test_rejection_plot_is_drawn_small(tmp_path, monkeypatch):
+    monkeypatch.setattr(REJECTION.plots, "PLOT_DIR", tmp_path)
+    monkeypatch.setattr(REJECTION.plots, "ROOT", tmp_path)
+    REJECTION.draw(rejection_curves())
+    path = tmp_path / "rail_rejection.png"
+    assert 0 < path.stat().st_size < 100_000
+
+
+def test_rejection_plot_rejects_a_rail_without_a_style(tmp_path, monkeypatch):
+    monkeypatch.setattr(REJECTION.plots, "PLOT_DIR", tmp_path)
+    with pytest.raises(MeasureError):
+        REJECTION.draw(rejection_curves((2.7, 4.0)))
+    assert not (tmp_path / "rail_rejection.png").exists()

@@ -419,3 +419,54 @@ def settle_band(time, signal, final, band, start, stop):
     fraction = (error[last] - band) / (error[last] - error[last + 1])
     crossing = part_time[last] + fraction * (part_time[last + 1] - part_time[last])
     return float(crossing - _number(start, "start"))
+
+
+def deviation(time, outputs, finals, start, stop=None):
+    """Greatest distance of any output from its final value, as a share of it, from start to stop."""
+    time = _array(time, "time")
+    inside = _window(time, start, stop)
+    shares = _shares(time, outputs, finals)
+    return float(np.abs(shares[:, inside] - 1).max())
+
+
+def time_below(time, signal, level, start, stop=None):
+    """Time that the signal is below level from start to stop.
+
+    Each interval between samples counts by the state at its start.
+    """
+    time, signal = _waveform(time, signal)
+    level = _number(level, "level")
+    inside = _window(time, start, stop)
+    counted = (inside & (signal < level))[:-1] & inside[1:]
+    return float(np.sum(np.diff(time)[counted]))
+
+
+def whole_periods(start, stop, frequency, least=1):
+    """End of the most whole periods of frequency that fit from start to stop, and their count."""
+    start, stop = _number(start, "start"), _number(stop, "stop")
+    frequency = _number(frequency, "frequency")
+    if frequency <= 0:
+        raise MeasureError(f"frequency {frequency:.4g} Hz must be positive")
+
+    # Allow for rounding, so that a window of exactly five periods holds five
+    count = math.floor((stop - start) * frequency * (1 + 1e-9))
+    if count < least:
+        raise MeasureError(f"{(stop - start) * 1e6:.4g} us holds {max(count, 0)} periods of "
+                           f"{frequency:.4g} Hz, fewer than {least}")
+    return start + count / frequency, count
+
+
+def peak_to_peak_pct(time, signal, start, stop):
+    """Peak to peak of a signal from start to stop as a percentage of its time-weighted mean there."""
+    time, signal = _waveform(time, signal)
+    inside = _window(time, start, stop)
+    start, stop = _number(start, "start"), _number(stop, "stop")
+
+    # Close the window on values read at its ends
+    ends = np.interp([start, stop], time, signal)
+    times = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(([ends[0]], signal[inside], [ends[1]]))
+    mean = np.sum((values[1:] + values[:-1]) / 2 * np.diff(times)) / (stop - start)
+    if mean <= 0:
+        raise MeasureError(f"mean {mean:.4g} from {start:.4g} s to {stop:.4g} s must be positive")
+    return float((values.max() - values.min()) / mean * 100)

@@ -188,6 +188,46 @@ at ff with high R (`make crossings`, schematic, before the pin input
 blocks) five of the cases read a least share of
 0.705 to 0.800 while bg is high (biasgood_dip in signoff/pending).
 
+### Rail steps and ripple
+
+The rail of a power-management chip moves fast, so the outputs are judged
+through steps and ripple of the rail. Two benches step the rail from 5.5 V
+down to 2.7 V, up to 3.6 V, down to 2.7 V and up to 5.5 V, 30 us apart:
+benches/rail_step.sp with 1 us edges and benches/step.sp with 0.1 us edges.
+Each output is compared with the value it settles to on the plateau after a
+step, at every instant from that step to the next. The ripple bench
+(benches/ripple.sp) adds 100 mV peak to peak at 100 kHz or 1 MHz to a 2.8 V
+rail from 50 us, after the 10 us ramp and 40 us of settling, and takes each
+output's peak to peak over the whole periods from 60 to 110 us.
+
+| Row | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Greatest distance of an output from its plateau's value, 1 us edges (share) | at most 0.1 | 0.343 | 0.812 | 0.159 |
+| Greatest distance of an output from its plateau's value, 0.1 us edges (share) | at most 0.2 | 0.708 | 0.897 | 0.299 |
+| Time bg is high with an output outside 20% of its plateau's value, 0.1 us edges (us) | at most 0 | 1.08 | 2.59 | 0.47 |
+| Output peak to peak for 100 mV at 100 kHz on 2.8 V (% of its mean) | at most 1 | 0.543 | 0.892 | 0.445 |
+| Output peak to peak for 100 mV at 1 MHz on 2.8 V (% of its mean) | at most 1 | 2.003 | 3.568 | 1.449 |
+| Time bg is low under that ripple (us) | at most 0 | 0 | 0 | 0 |
+
+The figures are from `signoff sim signoff/toprailbias.toml BENCH --corner
+CORNER` for the benches rail_step, step and ripple, on the schematic blocks
+with the extracted core (rows rail_step, rail_step_fast, rail_step_fast_bg,
+ripple and ripple_bg). Every row but ripple_bg is listed in signoff/pending
+until the mirror gates are decoupled to their rails. At fast_hot the outputs
+settle 8.4% lower at 2.7 V than at 5.5 V, so the value before a step already
+takes most of the 1 us row's band.
+
+The rail rejection of out0 comes from an AC source of 1 V on the rail about
+each rail's operating point, on the schematic (`python scripts/crossings.py
+rejection`, which writes build/crossings/rejection/rail_rejection.csv). From
+2.7 to 5.5 V over the sign-off corners' processes, sheets and temperatures
+and the sheet extremes, it is 0.06 to 14.7 %/V at 1 kHz, 1.8 to 14.6 %/V at
+100 kHz and 7.6 to 27.7 %/V at 1 MHz. Note that the extracted core about
+doubles the ripple of the schematic at 100 kHz (0.54% against 0.27% at tt,
+2.8 V), so the schematic curves read low there.
+
+![Rail rejection of out0](doc/plots/rail_rejection.png)
+
 ## Results
 
 Every figure below is from `signoff run signoff/toprailbias.toml` in
@@ -434,8 +474,8 @@ failed is on the pending list.
 | `make results` | sets up the Python environment, runs every row of the whole circuit at every corner (`signoff run --only lock,spec`), prints the per-corner table of the README and ends with signoff's verdict line |
 | `make test` | sets up the Python environment, runs the unit tests, then `signoff run` on every configuration in signoff/ |
 | `make core-sweep` | sweeps the core alone at tt over temperature and rail |
-| `make crossings` | runs the crossings that CI leaves out (sheet against process, 1 us and 1 ms rail ramps, rail sweep of bg, ripple, branch tracking, and the pin ramps, pd pulses and range changes at the sheet extremes); `python scripts/crossings.py pins` runs the last section alone |
-| `make plots` | redraws the plots in doc/plots, the drawn core among them |
+| `make crossings` | runs the crossings that CI leaves out (sheet against process, 1 us and 1 ms rail ramps, rail sweep of bg, ripple, branch tracking, the pin ramps, pd pulses and range changes at the sheet extremes, the rail steps and ripple of the benches step, rail_step and ripple at the sheet extremes, and the rail rejection of out0); `python scripts/crossings.py pins` runs one section alone (pins, time or rejection among them) |
+| `make plots` | redraws the plots in doc/plots, the drawn core among them, and runs the rail rejection crossings first when their CSV is missing |
 | `make records` | writes the model's trim transfer, trimmed drift at 2.7 and 5.5 V and supply spread at -40 and 125 C at the three corners, each spot-checked on the schematic, to build/records/records.txt |
 | `make resistor-noise` | checks that res_high_po makes thermal noise in ngspice |
 | `make classic-shift` | runs the whole circuit at tt on the combined models and on the classic ngspice library and writes the shift to build/classic_shift.txt |
