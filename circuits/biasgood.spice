@@ -22,15 +22,15 @@ XHs room refa vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=5 ad=0.5 as=0.5 pd=3 ps
 
 * Presence delay
 * delay is reset to vdd within about 40 ns when sense falls, while steady is low, in power-down and
-* on a low rail, and an I_IN/64 sink discharges its 0.2 pF, so bg waits about 1 us of steady
-* presence. The resets are L=2.5, because a faster edge kicks present beyond the rail through the
-* long inverter's gate capacitance
+* on a low rail, and an I_IN/64 sink discharges its 0.29 pF, so bg waits about 1.4 us of steady
+* presence, time for the decoupled mirror gates to settle after a dip. The resets are L=2.5,
+* because a faster edge kicks present beyond the rail through the long inverter's gate capacitance
 XTs delay sense vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XTc delay steady vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XTp delay pdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XTr delay rail_good vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XQs delay refa vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=16 ad=0.5 as=0.5 pd=3 ps=3
-XQc delay vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XQc delay vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * Presence inverter
 * delay falls slowly, so L=8 bounds the crowbar current

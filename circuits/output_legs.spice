@@ -6,7 +6,8 @@
 * cascode and the leg cascodes then see less drain voltage at the top of the rail, where their
 * impact-ionization current grows steeply and adds to the output. Main and cascode still hold
 * the output within 1% up to 0.3 V below a 2.7 V rail at range 11, slow and cold
-XRb gate itrim vss sky130_fd_pr__res_high_po w=0.69 l=170
+* Rb lies in the legs' n-well, so its body capacitance follows the rail with the gate
+XRb gate itrim vdd sky130_fd_pr__res_high_po w=0.69 l=170
 
 * Diode
 * Ten units of W=4 L=8 at 0.5 uA, the current density of a W=8 L=8 unit at 1 uA. The 320 um2
@@ -76,6 +77,14 @@ XCsr0 sense itrim join_s_r0 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1 as=1 p
 XMsr1 mid_s_r1 gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 m=2 mult=2 ad=2 as=2 pd=6 ps=6
 XSsr1 join_s_r1 rng1b mid_s_r1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.6 l=0.5 ad=0.8 as=0.8 pd=3.6 ps=3.6
 XCsr1 sense itrim join_s_r1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 m=2 mult=2 ad=1 as=1 pd=4 ps=4
+
+* Rail decoupling
+* The leg cascodes' gate-drain overlap ties itrim to the outputs, tens of femtofarads on the vss
+* side, which a falling rail would discharge through the diode. Capacitors to vdd of 15 and 8 units
+* of W=10 L=10 (about 3.3 and 1.8 pF, slow and cold) make itrim and the gate follow the rail. Larger
+* ones hold a 0.1 us step closer but recharge slower after a dip, which bias-good must wait out
+XCitrim vdd itrim vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=10 m=15 mult=15 ad=5 as=5 pd=11 ps=11
+XCgate vdd gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=10 m=8 mult=8 ad=5 as=5 pd=11 ps=11
 
 * Power-down clamp
 * Holds the mirror gate at vdd so that nothing in the stage floats while the core is off

@@ -4,19 +4,19 @@
 * Cascode bias
 * S*Rb is the mains' margin over saturation: 0.189 V at the least sum, 0.686 uA at slow and cold
 * (as the review of the modes measured), and more at every larger sum
-* Twelve units of the R_V unit, drawn in the same rows as R_V
-XRb1 gate b_1 vss sky130_fd_pr__res_high_po_0p69 l=43.41
-XRb2 b_1 b_2 vss sky130_fd_pr__res_high_po_0p69 l=43.41
-XRb3 b_2 b_3 vss sky130_fd_pr__res_high_po_0p69 l=43.41
-XRb4 b_3 b_4 vss sky130_fd_pr__res_high_po_0p69 l=43.41
-XRb5 b_4 b_5 vss sky130_fd_pr__res_high_po_0p69 l=43.41
-XRb6 b_5 b_6 vss sky130_fd_pr__res_high_po_0p69 l=43.41
-XRb7 b_6 b_7 vss sky130_fd_pr__res_high_po_0p69 l=43.41
-XRb8 b_7 b_8 vss sky130_fd_pr__res_high_po_0p69 l=43.41
-XRb9 b_8 b_9 vss sky130_fd_pr__res_high_po_0p69 l=43.41
-XRb10 b_9 b_10 vss sky130_fd_pr__res_high_po_0p69 l=43.41
-XRb11 b_10 b_11 vss sky130_fd_pr__res_high_po_0p69 l=43.41
-XRb12 b_11 sum vss sky130_fd_pr__res_high_po_0p69 l=43.41
+* Twelve units of the R_V unit, drawn in the n-well beside the decoupling
+XRb1 gate b_1 vdd sky130_fd_pr__res_high_po_0p69 l=43.41
+XRb2 b_1 b_2 vdd sky130_fd_pr__res_high_po_0p69 l=43.41
+XRb3 b_2 b_3 vdd sky130_fd_pr__res_high_po_0p69 l=43.41
+XRb4 b_3 b_4 vdd sky130_fd_pr__res_high_po_0p69 l=43.41
+XRb5 b_4 b_5 vdd sky130_fd_pr__res_high_po_0p69 l=43.41
+XRb6 b_5 b_6 vdd sky130_fd_pr__res_high_po_0p69 l=43.41
+XRb7 b_6 b_7 vdd sky130_fd_pr__res_high_po_0p69 l=43.41
+XRb8 b_7 b_8 vdd sky130_fd_pr__res_high_po_0p69 l=43.41
+XRb9 b_8 b_9 vdd sky130_fd_pr__res_high_po_0p69 l=43.41
+XRb10 b_9 b_10 vdd sky130_fd_pr__res_high_po_0p69 l=43.41
+XRb11 b_10 b_11 vdd sky130_fd_pr__res_high_po_0p69 l=43.41
+XRb12 b_11 sum vdd sky130_fd_pr__res_high_po_0p69 l=43.41
 
 * Diode
 * Main unit W=1 L=8 keeps 0.26 uA a unit out of deep weak inversion for matching
@@ -40,6 +40,13 @@ XCc copy sum mid_c vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 m=32 mult=32 ad=1 as
 * One unit, a fifth of the sum, to stay well below the I_IN/16 knee sink once past the knee
 XMk mid_k gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 m=1 mult=1 ad=0.5 as=0.5 pd=3 ps=3
 XCk knee sum mid_k vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 m=1 mult=1 ad=1 as=1 pd=4 ps=4
+
+* Rail decoupling
+* Rb is drawn in the n-well, so its body capacitance follows vdd with gate and sum. The drawn core
+* still puts about 8 fF (gate) and 40 fF (sum) on the vss side, which two W=20 L=10 units each to
+* vdd (about 0.9 pF, slow and cold) hold on the rail through a step
+XCgate vdd gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 m=2 mult=2 ad=10 as=10 pd=21 ps=21
+XCsum vdd sum vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 m=2 mult=2 ad=10 as=10 pd=21 ps=21
 
 * Power-down clamp
 * Holds the mirror gate, and through Rb the cascode gate, at vdd

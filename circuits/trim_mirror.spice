@@ -34,6 +34,13 @@ XS4 low4 trim4 joint vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=4 p
 * Holds the segment drains still while itrim follows the rail; twice the input cascode for code 31
 XCout itrim is joint vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=21 ps=21
 
+* Rail decoupling
+* The PMOS copies that feed is lose current for a moment on a fast rail fall, and the gate, with
+* little capacitance of its own, dropped 17 mV with them (0.1 us step, slow_cold, schematic).
+* Capacitors to vss of 7 and 4 units of W=10 L=10 (about 2 and 1.1 pF) hold gate and is
+XCgate vss gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 m=7 mult=7 ad=5 as=5 pd=11 ps=11
+XCis vss is vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 m=4 mult=4 ad=5 as=5 pd=11 ps=11
+
 * Power-down clamp
 * Holds the mirror gate at vss so that nothing in the stage floats while the core is off
 XKg gate pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3

@@ -274,21 +274,51 @@ def place(row, drawing, centre, y):
     return points, (centre - width / 2, centre + width / 2)
 
 
+# Nets that sit a gate voltage below vdd or switch with it; the rest sit on the vss side
+VDD_SIDE = {"vdd", "pdb", "in_0", "hdrm", "sum", "gate", "mid_d", "mid_i", "mid_f", "mid_c", "mid_k"}
+
+
+def track_order(lower, upper):
+    """Tracks of a channel: nets from below first, then from above.
+
+    A track on the vdd side beside one on the vss side would couple a PMOS gate to a node that
+    a rail step leaves behind, so each group keeps its vdd-side nets next to the other group's
+    and a vdd shield parts the two sides inside a group.
+    """
+    def sides(nets, vdd_last):
+        vss_side = sorted(net for net in nets if net not in VDD_SIDE)
+        vdd_side = sorted(net for net in nets if net in VDD_SIDE)
+        vss_side.sort(key=lambda net: net == "vss")
+        vdd_side.sort(key=lambda net: net != "vdd")
+        if not vdd_last:
+            vss_side.reverse()
+            vdd_side.reverse()
+        first, second = (vss_side, vdd_side) if vdd_last else (vdd_side, vss_side)
+        shield = [] if not first or not second or "vdd" in nets else [("vdd", "shield")]
+        return first, shield, second
+
+    below_first, below_shield, below_second = sides(lower, True)
+    above_first, above_shield, above_second = sides(upper, False)
+    return ([(net, "below") for net in below_first] + below_shield
+            + [(net, "below") for net in below_second]
+            + [(net, "above") for net in above_first] + above_shield
+            + [(net, "above") for net in above_second])
+
+
 def channel(drawing, y, below, above, spine):
     """Straps between two rows: nets reached from below first, then from above."""
-    lower = sorted({net for net, *_ in below})
-    upper = sorted({net for net, *_ in above})
-    tracks = [(net, points) for net, points in
-              [(net, [p for p in below if p[0] == net]) for net in lower]
-              + [(net, [p for p in above if p[0] == net]) for net in upper]]
-    height = max(len(tracks) * TRACK_PITCH + 2 * ROW_MARGIN, 1.6)
-    for index, (net, points) in enumerate(tracks):
+    order = track_order({net for net, *_ in below}, {net for net, *_ in above})
+    points = {"below": below, "above": above}
+    edge = max([x for _, x, _, _ in below + above], default=spine.right)
+    height = max(len(order) * TRACK_PITCH + 2 * ROW_MARGIN, 1.6)
+    for index, (net, source) in enumerate(order):
         level = y + ROW_MARGIN + (index + 0.5) * TRACK_PITCH
         column = spine.column(net, level)
-        right = max(x for _, x, _, _ in points)
+        reached = [p for p in points.get(source, []) if p[0] == net]
+        right = max([x for _, x, _, _ in reached], default=edge)
         drawing.box(MET1, column - PAD / 2, level - PAD / 2, right + PAD / 2, level + PAD / 2)
         drawing.via(column, level)
-        for _, x, start, _ in points:
+        for _, x, start, _ in reached:
             drawing.via(x, start)
             drawing.via(x, level)
             drawing.box(MET2, x - PAD / 2, min(start, level), x + PAD / 2, max(start, level))
@@ -326,10 +356,11 @@ CHAIN = (1.41, 1.715)
 INPUT = (1.41, 48.945)
 DIVIDER = (0.69, 43.41)
 
-NETS = ("vss", "vdd", "is", "knee", "refa", "hdrm", "pd", "pdb", "sum", "gate", "feed", "in_0",
-        "casc", "tap1", "tap2", "tap3", "bottom", "drain", "rep_b", "mid_d", "mid_i", "mid_f",
-        "mid_c", "mid_k", "rin_mid", "rc_mid", "a_mid", "b_mid", "d_mid", "e_mid", "v_mid", "rb_1",
-        "rb_2", "rb_3")
+# Spine columns: the nets on the vss side, then vss and vdd, then the nets that sit on vdd, so
+# that no column of a PMOS gate runs beside a column that a rail step leaves behind
+NETS = ("is", "knee", "refa", "feed", "casc", "tap1", "tap2", "tap3", "bottom", "drain", "rep_b",
+        "rc_mid", "a_mid", "b_mid", "d_mid", "e_mid", "v_mid", "rin_mid", "pd", "vss", "vdd", "pdb",
+        "in_0", "hdrm", "sum", "gate", "mid_d", "mid_i", "mid_f", "mid_c", "mid_k")
 
 
 def dummy_resistor(unit):
@@ -351,21 +382,19 @@ def chain_rows():
 
 
 def long_rows():
-    """R_IN halves beside the R_V and Rb pieces, mirrored about the centre."""
-    divider_width = 13 * (DIVIDER[0] + RES_GAP)
+    """R_IN halves beside the R_V pieces, mirrored about the centre."""
+    divider_width = 7 * (DIVIDER[0] + RES_GAP)
     input_width = 6 * (INPUT[0] + RES_GAP)
     gap = Gap(3.0)
-    r_in, r_v, r_b = ("in_0", "casc"), ("feed", "vss"), ("gate", "sum")
+    r_in, r_v = ("in_0", "casc"), ("feed", "vss")
     lower_input = [dummy_resistor(INPUT)] + serpentine(4, *INPUT, "in_0", "rin_mid", r_in) + [
         dummy_resistor(INPUT)]
     upper_input = [dummy_resistor(INPUT)] + serpentine(4, *INPUT, "rin_mid", "casc", r_in) + [
         dummy_resistor(INPUT)]
-    lower_divider = ([dummy_resistor(DIVIDER)] + serpentine(3, *DIVIDER, "gate", "rb_1", r_b)
-                     + serpentine(5, *DIVIDER, "feed", "v_mid", r_v)
-                     + serpentine(3, *DIVIDER, "rb_1", "rb_2", r_b) + [dummy_resistor(DIVIDER)])
-    upper_divider = ([dummy_resistor(DIVIDER)] + serpentine(3, *DIVIDER, "rb_2", "rb_3", r_b)
-                     + serpentine(5, *DIVIDER, "v_mid", "vss", r_v)
-                     + serpentine(3, *DIVIDER, "rb_3", "sum", r_b) + [dummy_resistor(DIVIDER)])
+    lower_divider = ([dummy_resistor(DIVIDER)] + serpentine(5, *DIVIDER, "feed", "v_mid", r_v)
+                     + [dummy_resistor(DIVIDER)])
+    upper_divider = ([dummy_resistor(DIVIDER)] + serpentine(5, *DIVIDER, "v_mid", "vss", r_v)
+                     + [dummy_resistor(DIVIDER)])
     assert abs(divider_width - sum(unit.width for unit in lower_divider)) < 1e-9
     assert abs(input_width - sum(unit.width for unit in lower_input)) < 1e-9
     return (lower_input + [gap] + lower_divider, upper_divider + [gap] + upper_input)
@@ -401,6 +430,12 @@ def ctat_rows():
 def cascode_row():
     return [nmos(10, 1, "drain", "casc", "sum"), nmos(4, 1, "rep_b", "hdrm", "hdrm"),
             nmos(1, 4, "vss", "refa", "rep_b"), nmos(0.42, 0.5, "vss", "pd", "refa")]
+
+
+def decap_row():
+    """Rb in the n-well, so that its body follows vdd, beside the decoupling of gate and sum."""
+    return (serpentine(12, *DIVIDER, "gate", "sum", ("gate", "sum")) + [Gap(3.0)]
+            + [pmos(20, 10, "vdd", net, "vdd") for net in ("gate", "sum", "sum", "gate")])
 
 
 def switch_row():
@@ -459,7 +494,7 @@ def floorplan(left, right, well_left, well_right):
         ("p", "vss", "up", (left, right + 0.41)),
         input_lower, chain_lower, chain_upper, input_upper,
         ground, cascode_row(), ground, ctat_lower, ground, ctat_upper, ground, nagata_row(), ground,
-        well, switch_row(), well, cascodes[0], cascodes[1], well, cascodes[2], cascodes[3], well,
+        well, decap_row(), well, switch_row(), well, cascodes[0], cascodes[1], well, cascodes[2], cascodes[3], well,
         mains[0], well, mains[1], well, mains[2], well,
         ground,
     ]
@@ -490,9 +525,9 @@ def build(path):
         return {net for unit in item for net, side in unit.terminals() if side == direction}
 
     def height(below, above):
-        count = len(nets(below, "up")) if below else 0
-        count += len(nets(above, "down")) if above else 0
-        return max(count * TRACK_PITCH + 2 * ROW_MARGIN, 1.6)
+        order = track_order(nets(below, "up") if below else set(),
+                            nets(above, "down") if above else set())
+        return max(len(order) * TRACK_PITCH + 2 * ROW_MARGIN, 1.6)
 
     y, placed = 0.0, []
     for index, item in enumerate(items):

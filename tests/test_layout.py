@@ -51,8 +51,37 @@ def test_long_pieces_mirror_about_the_centre():
     lower, upper = core.long_rows()
     widths = [[unit.width for unit in row] for row in (lower, upper)]
     assert widths[0] == widths[1][::-1]
-    for group, count in ((("in_0", "casc"), 8), (("feed", "vss"), 10), (("gate", "sum"), 12)):
+    for group, count in ((("in_0", "casc"), 8), (("feed", "vss"), 10)):
         assert sum(getattr(unit, "group", None) == group for row in (lower, upper) for unit in row) == count
+
+
+def test_decap_row_holds_rb_and_the_two_decoupling_pairs():
+    row = load().decap_row()
+    assert sum(getattr(unit, "group", None) == ("gate", "sum") for unit in row) == 12
+    caps = [unit for unit in row if getattr(unit, "kind", None) == "p"]
+    assert sorted(unit.nets[1] for unit in caps) == ["gate", "gate", "sum", "sum"]
+    assert all(unit.nets[0] == unit.nets[2] == "vdd" for unit in caps)
+
+
+# Channels
+
+def test_track_order_parts_the_two_sides_with_a_vdd_shield():
+    order = load().track_order({"is", "gate", "feed"}, set())
+    assert order == [("feed", "below"), ("is", "below"), ("vdd", "shield"), ("gate", "below")]
+
+
+def test_track_order_keeps_the_lower_group_below_the_upper_one():
+    order = load().track_order({"sum", "vss"}, {"gate", "is"})
+    sources = [source for _, source in order]
+    assert sources.index("above") > max(i for i, source in enumerate(sources) if source == "below")
+    assert order[:3] == [("vss", "below"), ("vdd", "shield"), ("sum", "below")]
+    assert order[3:] == [("gate", "above"), ("vdd", "shield"), ("is", "above")]
+
+
+def test_track_order_needs_no_shield_when_a_rail_is_already_there():
+    order = load().track_order({"vdd", "is", "gate"}, set())
+    assert ("vdd", "shield") not in order
+    assert [net for net, _ in order] == ["is", "vdd", "gate"]
 
 
 # Transistor rows
