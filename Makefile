@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUN := PATH=$(BIN):$$PATH
 RESULTS_MINUTES := 35
 
-.PHONY: results test pytest signoff layout core-sweep crossings plots classic-shift resistor-noise records clean
+.PHONY: results test pytest signoff layout core-sweep crossings plots classic-shift resistor-noise records fit clean
 
 # Set up the Python environment
 $(VENV)/ready: requirements.txt
@@ -56,6 +56,10 @@ classic-shift: $(VENV)/ready
 # Write the model records with their spot checks on the schematic
 records: $(VENV)/ready
 	$(RUN) python scripts/records.py
+
+# Search the core's sizes on the model and run the best on the schematic
+fit: $(VENV)/ready
+	$(RUN) python scripts/fit.py
 
 # Check that res_high_po makes thermal noise
 resistor-noise: $(VENV)/ready

@@ -21,15 +21,56 @@ DIODE_UNITS = 5
 SHARE_UNITS = 4                         # 0.8 of the sum to is
 FEED_UNITS = 32                         # 6.4 of the sum to the ctat diode
 COPY_UNITS = 32                         # 6.4 of the sum to is
+KNEE_UNITS = 1                          # 0.2 of the sum to bias-good
 TRIM_FIXED = 28
 TRIM_UNIT_COUNT = 43
 UNTRIMMED_CODE = 14
 
 RAIL_SOURCE = 10.0                      # ohm, from the bench harness
 
+# Drawn resistor units
+CHAIN_LENGTH = 1.715                    # 1p41 body, um
+INPUT_LENGTH = 48.945                   # 1p41 body of each R_IN unit, um
+INPUT_UNITS = 8
+RV_LENGTH = 43.41                       # 0p69 body of each R_V unit, um
+RV_UNITS = 10
+BODY_EXTENSION = 0.247                  # kit's added body length, um
+
+# The kit draws each head 0.1558 um wider than the body, which is 1 nm under w, so a 0p69 head
+# has this many times the resistance of a 1p41 head
+RV_HEAD_RATIO = (1.41 + 0.1548) / (0.69 + 0.1548)
+
 
 class ModelError(ValueError):
     pass
+
+
+@dataclass(frozen=True)
+class Design:
+    """Sizes of the core that the model solves; the default is the drawn core."""
+
+    taps: tuple = TAP_UNITS
+    branches: tuple = BRANCH_UNITS
+    m1: int = M1_UNITS
+    cascode: int = CASC_UNITS
+    input_length: float = INPUT_LENGTH
+    rv_length: float = RV_LENGTH
+    share: int = SHARE_UNITS
+    feed: int = FEED_UNITS
+    copy: int = COPY_UNITS
+
+    def __post_init__(self):
+        if len(self.taps) != 4 or len(self.branches) != 4:
+            raise ModelError("a design needs four taps and four branch counts")
+        if any(step <= 0 for step in np.diff((0,) + tuple(self.taps))):
+            raise ModelError(f"taps {self.taps} must rise from refa")
+        counts = tuple(self.branches) + (self.m1, self.cascode, self.share, self.feed,
+                                         self.copy)
+        if any(count < 1 for count in counts) or min(self.input_length, self.rv_length) <= 0:
+            raise ModelError(f"design {self} has a count below one or a length not positive")
+
+
+DRAWN = Design()
 
 
 def thermal_voltage(temp):
@@ -262,6 +303,8 @@ class Parameters:
     head_share: float = 0.0     # share of a chain unit in its heads
     input_head_share: float = 0.0
     rv_head_share: float = 0.0
+    input_per_length: float = 0.0   # body of one R_IN unit, ohm per um
+    rv_per_length: float = 0.0      # body of one R_V unit, ohm per um
 
 
 def parameters(block):
@@ -283,10 +326,13 @@ def parameters(block):
     legs = stage(tables.LEGS_INPUT, tables.TEST_RAIL - tables.LEGS_OUTPUT, block.legs_out, 1.0)
 
     # Split a 1p41 unit into heads and body from its two drawn lengths
-    short, long_ = 1.715, 48.945
     input_unit = block.input_unit / tables.INPUT_UNITS
-    per_length = (input_unit - block.chain_unit) / (long_ - short)
-    head = block.chain_unit - per_length * (short + 0.247)
+    per_length = (input_unit - block.chain_unit) / (INPUT_LENGTH - CHAIN_LENGTH)
+    head = block.chain_unit - per_length * (CHAIN_LENGTH + BODY_EXTENSION)
+
+    # Split an R_V unit alike, its heads scaled from the 1p41 heads by width
+    rv_unit = block.rv / RV_UNITS
+    rv_per_length = (rv_unit - head * RV_HEAD_RATIO) / (RV_LENGTH + BODY_EXTENSION)
 
     return Parameters(
         temp=block.temp, unit=unit, cascode=cascode, ctat=ctat,
@@ -299,6 +345,8 @@ def parameters(block):
         load=Curve(tables.LOAD_CURRENT, block.load),
         head_share=head / block.chain_unit,
         input_head_share=head / input_unit,
+        input_per_length=per_length,
+        rv_per_length=rv_per_length,
     )
 
 
@@ -324,9 +372,19 @@ NO_OFFSETS = Offsets()
 CHAIN_GROUPS = ("chain_a", "chain_b", "chain_d", "chain_e")
 
 
-def tap_resistances(r_unit, offsets=NO_OFFSETS):
+def input_resistance(p, design=DRAWN):
+    """R_IN of eight units of the design's length."""
+    return p.r_in + INPUT_UNITS * p.input_per_length * (design.input_length - INPUT_LENGTH)
+
+
+def rv_resistance(p, design=DRAWN):
+    """R_V of ten units of the design's length."""
+    return p.r_v + RV_UNITS * p.rv_per_length * (design.rv_length - RV_LENGTH)
+
+
+def tap_resistances(r_unit, offsets=NO_OFFSETS, taps=TAP_UNITS):
     """Cumulative chain resistance R_k from refa to each tap."""
-    groups = np.diff((0,) + TAP_UNITS)
+    groups = np.diff((0,) + tuple(taps))
     cumulative, total = [], 0.0
     for name, units in zip(CHAIN_GROUPS, groups):
         total += units * r_unit * offsets.r(name)
@@ -343,21 +401,21 @@ class Nagata:
     total: float
 
 
-def nagata(p, vdd, offsets=NO_OFFSETS):
+def nagata(p, vdd, offsets=NO_OFFSETS, design=DRAWN):
     """I_IN through R_IN, then the branches at the taps under their cascode."""
-    r_c = CASC_UNITS * p.r_unit * offsets.r("casc")
-    r_in = p.r_in * offsets.r("r_in")
-    taps = tap_resistances(p.r_unit, offsets)
+    r_c = design.cascode * p.r_unit * offsets.r("casc")
+    r_in = input_resistance(p, design) * offsets.r("r_in")
+    taps = tap_resistances(p.r_unit, offsets, design.taps)
     r_chain = taps[-1]
 
-    # I_IN = (vdd - V_refa)/(R_IN + R_c) must equal M1's 16 units at V_refa over the chain
+    # I_IN = (vdd - V_refa)/(R_IN + R_c) must equal M1's units at V_refa over the chain
     def i_in(v_refa):
         return (vdd - v_refa) / (r_in + r_c)
 
     def m1_error(v_refa):
         current = i_in(v_refa)
         v_bottom = v_refa - r_chain * current
-        return M1_UNITS * p.unit.current(v_refa, v_bottom, offsets.v("M1")) - current
+        return design.m1 * p.unit.current(v_refa, v_bottom, offsets.v("M1")) - current
 
     v_refa = brentq(m1_error, 0.05, vdd - 1e-6, xtol=1e-9)
     current = i_in(v_refa)
@@ -368,7 +426,7 @@ def nagata(p, vdd, offsets=NO_OFFSETS):
 
     def branches(v_drain):
         return [units * p.unit.current(gate, v_drain, offsets.v(f"B{index + 1}"))
-                for index, (units, gate) in enumerate(zip(BRANCH_UNITS, gates))]
+                for index, (units, gate) in enumerate(zip(design.branches, gates))]
 
     # The cascode carries the sum, which sets the shared drain
     def drain_error(v_drain):
@@ -410,27 +468,38 @@ def pmos_error(p, total, offsets, name):
     return 1 - gm_over_i * (offsets.v(name) - offsets.v("Md"))
 
 
-def solve(p, vdd, code=UNTRIMMED_CODE, offsets=NO_OFFSETS):
+def copy_scale(p, name, design=DRAWN):
+    """The design's copy ratio over the ratio of the simulated copy."""
+    return getattr(design, name) / DIODE_UNITS / p.copies[name].ratio
+
+
+def solve(p, vdd, code=UNTRIMMED_CODE, offsets=NO_OFFSETS, design=DRAWN):
     """Solve the whole circuit at a rail and code."""
-    core = nagata(p, vdd, offsets)
+    core = nagata(p, vdd, offsets, design)
     total = core.total
-    r_v = p.r_v * offsets.r("r_v")
+    r_v = rv_resistance(p, design) * offsets.r("r_v")
 
     # Ctat diode: the feed splits into the diode and R_V
     feed_gain = p.copies["feed"]
+    feed_scale = copy_scale(p, "feed", design)
 
     def feed_error(v_feed):
-        feed = total * feed_gain.gain(total, vdd - v_feed) * pmos_error(p, total, offsets, "Mf")
+        feed = total * feed_gain.gain(total, vdd - v_feed) * feed_scale * pmos_error(
+            p, total, offsets, "Mf")
         return feed - p.ctat.current(v_feed, v_feed, offsets.v("XD")) - v_feed / r_v
 
     v_feed = brentq(feed_error, 0.05, vdd - 0.05, xtol=1e-9)
-    feed = total * feed_gain.gain(total, vdd - v_feed) * pmos_error(p, total, offsets, "Mf")
+    feed = total * feed_gain.gain(total, vdd - v_feed) * feed_scale * pmos_error(
+        p, total, offsets, "Mf")
 
     # Node is: the share and the copy in, the ctat mirror and the trim input out
+    share_scale = copy_scale(p, "share", design)
+    copy_ratio = copy_scale(p, "copy", design)
+
     def node_currents(v_is):
-        share = total * p.copies["share"].gain(total, vdd - v_is) * pmos_error(
+        share = total * p.copies["share"].gain(total, vdd - v_is) * share_scale * pmos_error(
             p, total, offsets, "Mi")
-        copy = total * p.copies["copy"].gain(total, vdd - v_is) * pmos_error(
+        copy = total * p.copies["copy"].gain(total, vdd - v_is) * copy_ratio * pmos_error(
             p, total, offsets, "Mc")
         sink = p.ctat.current(v_feed, v_is, offsets.v("XM"))
         return share, copy, sink
@@ -472,12 +541,47 @@ def solve(p, vdd, code=UNTRIMMED_CODE, offsets=NO_OFFSETS):
                  output=output, v_output=p.load(output))
 
 
-def output(p, vdd, code=UNTRIMMED_CODE, offsets=NO_OFFSETS):
-    return solve(p, vdd, code, offsets).output
+def output(p, vdd, code=UNTRIMMED_CODE, offsets=NO_OFFSETS, design=DRAWN):
+    return solve(p, vdd, code, offsets, design).output
 
 
-def rail_sweep(p, rails, code=UNTRIMMED_CODE):
-    return np.array([output(p, rail, code) for rail in rails])
+def rail_sweep(p, rails, code=UNTRIMMED_CODE, design=DRAWN):
+    return np.array([output(p, rail, code, design=design) for rail in rails])
+
+
+def core_supply(p, point, design=DRAWN):
+    """Rail current of the core: I_IN, the headroom replica, the summing diode and its copies."""
+    core = point.nagata
+    replica = p.unit.current(core.v_refa, core.v_refa)
+    knee = core.total * KNEE_UNITS / DIODE_UNITS
+    return core.i_in + replica + core.total + knee + point.share + point.feed + point.copy
+
+
+def check_ranges(p, point, design=DRAWN):
+    """ModelError when a device of the solution sits outside the block tables it was fitted on."""
+    core = point.nagata
+    taps = tap_resistances(p.r_unit, NO_OFFSETS, design.taps)
+    v_casc = core.v_refa + design.cascode * p.r_unit * core.i_in
+    gates = [core.v_refa] + [core.v_refa - r_k * core.i_in for r_k in taps]
+    checks = [
+        ("nagata unit gate", min(gates), max(gates), p.unit.gate_range),
+        ("nagata unit drain", min(core.v_drain, gates[-1]), max(core.v_drain, gates[-1]),
+         p.unit.second_range),
+        ("cascode gate", v_casc, v_casc, p.cascode.gate_range),
+        ("cascode source", core.v_drain, core.v_drain, p.cascode.second_range),
+        ("ctat gate", point.v_feed, point.v_feed, p.ctat.gate_range),
+        ("ctat drain", min(point.v_feed, point.v_is), max(point.v_feed, point.v_is),
+         p.ctat.second_range),
+        ("summing mirror sum", core.total, core.total, p.copies["feed"].input_range),
+        ("summing mirror drop", point.vdd - max(point.v_feed, point.v_is),
+         point.vdd - min(point.v_feed, point.v_is), p.copies["feed"].output_range),
+        ("trim mirror input", point.i_is, point.i_is, p.trim.input_range),
+        ("output legs input", point.i_trim, point.i_trim, p.legs.input_range),
+    ]
+    for name, low, high, (least, greatest) in checks:
+        if low < least or high > greatest:
+            raise ModelError(f"{name} runs from {low:.4g} to {high:.4g}, outside the table's "
+                             f"{least:.4g} to {greatest:.4g} at {point.vdd:g} V")
 
 
 def spread_pct(values):
@@ -512,42 +616,46 @@ def resistor_sigma(width, length, units, head_share):
     return math.hypot(body, head) / math.sqrt(units)
 
 
-def mismatch_devices(p, code=UNTRIMMED_CODE):
+def mismatch_devices(p, code=UNTRIMMED_CODE, design=DRAWN):
     """One-sigma threshold shift or resistor error of every matched device group."""
     on_units = TRIM_FIXED + code
+
+    # Heads keep their value, so their share goes as one over the resistor
+    input_heads = p.input_head_share * (p.r_in / input_resistance(p, design))
+    rv_heads = 0.02 * (p.r_v / rv_resistance(p, design))
     devices = {
-        "M1": ("vt", vt_sigma(NMOS_VT_MATCH, 1, 4, M1_UNITS)),
+        "M1": ("vt", vt_sigma(NMOS_VT_MATCH, 1, 4, design.m1)),
         "Mcas": ("vt", vt_sigma(NMOS_VT_MATCH, 10, 1, 1)),
         "XD": ("vt", vt_sigma(NMOS_VT_MATCH, 6.75, 4, 8)),
         "XM": ("vt", vt_sigma(NMOS_VT_MATCH, 6.75, 4, 8)),
         "Md": ("vt", vt_sigma(PMOS_VT_MATCH, 1, 8, DIODE_UNITS)),
-        "Mi": ("vt", vt_sigma(PMOS_VT_MATCH, 1, 8, SHARE_UNITS)),
-        "Mf": ("vt", vt_sigma(PMOS_VT_MATCH, 1, 8, FEED_UNITS)),
-        "Mc": ("vt", vt_sigma(PMOS_VT_MATCH, 1, 8, COPY_UNITS)),
+        "Mi": ("vt", vt_sigma(PMOS_VT_MATCH, 1, 8, design.share)),
+        "Mf": ("vt", vt_sigma(PMOS_VT_MATCH, 1, 8, design.feed)),
+        "Mc": ("vt", vt_sigma(PMOS_VT_MATCH, 1, 8, design.copy)),
         "trim_in": ("vt", vt_sigma(NMOS_VT_MATCH, 2, 4, TRIM_UNIT_COUNT)),
         "trim_out": ("vt", vt_sigma(NMOS_VT_MATCH, 2, 4, on_units)),
         "legs_diode": ("vt", vt_sigma(PMOS_VT_MATCH, 4, 8, 10)),
         "leg": ("vt", vt_sigma(PMOS_VT_MATCH, 4, 8, 10)),
-        "r_in": ("r", resistor_sigma(1.41, 48.945, 8, p.input_head_share)),
-        "casc": ("r", resistor_sigma(1.41, 1.715, CASC_UNITS, p.head_share)),
-        "r_v": ("r", resistor_sigma(0.69, 43.41, 10, 0.02)),
+        "r_in": ("r", resistor_sigma(1.41, design.input_length, INPUT_UNITS, input_heads)),
+        "casc": ("r", resistor_sigma(1.41, CHAIN_LENGTH, design.cascode, p.head_share)),
+        "r_v": ("r", resistor_sigma(0.69, design.rv_length, RV_UNITS, rv_heads)),
     }
-    for index, units in enumerate(BRANCH_UNITS):
+    for index, units in enumerate(design.branches):
         devices[f"B{index + 1}"] = ("vt", vt_sigma(NMOS_VT_MATCH, 1, 4, units))
-    for name, units in zip(CHAIN_GROUPS, np.diff((0,) + TAP_UNITS)):
+    for name, units in zip(CHAIN_GROUPS, np.diff((0,) + tuple(design.taps))):
         devices[name] = ("r", resistor_sigma(1.41, 1.715, int(units), p.head_share))
     return devices
 
 
-def mismatch(p, vdd, code=UNTRIMMED_CODE):
+def mismatch(p, vdd, code=UNTRIMMED_CODE, design=DRAWN):
     """One-sigma output error (share) and each group's part, by central differences."""
-    nominal = output(p, vdd, code)
+    nominal = output(p, vdd, code, design=design)
     parts = {}
-    for name, (kind, sigma) in mismatch_devices(p, code).items():
+    for name, (kind, sigma) in mismatch_devices(p, code, design).items():
         def shifted(sign):
             offsets = Offsets(vt={name: sign * sigma}) if kind == "vt" else \
                 Offsets(resistor={name: sign * sigma})
-            return output(p, vdd, code, offsets)
+            return output(p, vdd, code, offsets, design)
         parts[name] = (shifted(1) - shifted(-1)) / (2 * nominal)
     total = math.sqrt(sum(part ** 2 for part in parts.values()))
     return total, parts
@@ -555,9 +663,10 @@ def mismatch(p, vdd, code=UNTRIMMED_CODE):
 
 # Trim
 
-def trim(p, vdd, target=5.0e-6):
+def trim(p, vdd, target=5.0e-6, design=DRAWN):
     """The code whose output is nearest the target, as the bench's search would choose."""
     from toprailbias.trim import search
 
-    result = search(lambda code: [output(p, vdd, code) * 1e6], target=target * 1e6)
+    result = search(lambda code: [output(p, vdd, code, design=design) * 1e6],
+                    target=target * 1e6)
     return result.code

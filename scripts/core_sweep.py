@@ -32,6 +32,11 @@ CORNERS = {
 
 BRANCH_TEMPERATURES = (-40, 27, 125)
 
+# Branches against the rail, swept in fine steps and tabulated in coarse ones
+BRANCH_SWEEP = (2.7, 5.5, 0.05)
+BRANCH_RAILS = (2.7, 2.9, 3.1, 3.3, 3.6, 3.9, 4.2, 4.5, 4.8, 5.1, 5.5)
+RAIL_BRANCHES = ("b1_ua", "b2_ua", "b3_ua", "b4_ua", "sum_ua", "m1_ua")
+
 SHARES = ("core_ua", "nagata_ua", "ctat_ua")
 VECTORS = SHARES + ("impact_ua",)
 LABELS = {"core_ua": "core", "nagata_ua": "nagata share", "ctat_ua": "ctat share"}
@@ -196,6 +201,62 @@ def branch_deck(title, rail, temp):
     return head + "\n".join(control) + "\n"
 
 
+def branch_rail_deck(title, temp, data):
+    """Rail sweep of the core that writes every branch, their cascode and M1 to data."""
+    deck = core_deck(title, NOMINAL_RAIL, temp, "op", "unused.txt")
+    head, _ = deck.split(".control\n")
+    low, high, step = BRANCH_SWEEP
+    devices = dict(BRANCH_DEVICES)
+    vectors = [f"{branch_vector(device)}[id]" for device in devices.values()] + [f"{CASCODE}[id]"]
+    control = [".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(vectors)}",
+               f"dc vrail {low:g} {high:g} {step:g}"]
+    control += [f"let {name} = abs({branch_vector(device)}[id])*1e6"
+                for name, device in devices.items()]
+    control += [f"let cascode_ua = abs({CASCODE}[id])*1e6",
+                f"wrdata {data} {' '.join(devices)} cascode_ua", ".endc", ".end"]
+    return head + "\n".join(control) + "\n"
+
+
+def read_branch_rail(path):
+    """Rail and the branch currents of a branch sweep, the branches checked against their cascode."""
+    names = list(BRANCH_DEVICES) + ["cascode_ua"]
+    rail, *columns = ngspice.read_table(path, single_scale=True)
+    if len(columns) != len(names):
+        raise ngspice.ReadError(f"{path} has {len(columns)} vectors, expected {len(names)}")
+    currents = dict(zip(names, columns))
+    for name, values in currents.items():
+        if np.any(values <= 0):
+            raise measure.MeasureError(f"{path}: {name} is not positive at every rail")
+    currents["sum_ua"] = sum(currents[name] for name in BRANCH_DEVICES if name != "m1_ua")
+    gap = float(np.max(np.abs(currents["sum_ua"] / currents["cascode_ua"] - 1)))
+    if gap > BRANCH_TOLERANCE:
+        raise measure.MeasureError(
+            f"{path}: branches miss their cascode's current by {gap * 100:.2f}%")
+    return rail, currents
+
+
+def branch_rail_table(sweeps, rails=BRANCH_RAILS):
+    """Each branch, their sum and I_IN at chosen rails, one block of rows a temperature."""
+    headings = ["temp (C)", "rail (V)"] + [BRANCH_LABELS[name] for name in RAIL_BRANCHES] + [
+        "sum / sum at 3.6 V"]
+    rows = []
+    for temp in sorted(sweeps):
+        rail, currents = sweeps[temp]
+        values = {name: measure.along_rail(rail, currents[name], rails) for name in RAIL_BRANCHES}
+        nominal = float(measure.along_rail(rail, currents["sum_ua"], [NOMINAL_RAIL])[0])
+        for index, point in enumerate(rails):
+            rows.append([f"{temp:g}", f"{point:.2f}"]
+                        + [f"{values[name][index]:.4f}" for name in RAIL_BRANCHES]
+                        + [f"{values['sum_ua'][index] / nominal:.4f}"])
+
+    widths = [max(len(text) for text in column) for column in zip(headings, *rows)]
+    lines = [f"Core branches against the rail at tt, schematic, {BRANCH_SWEEP[0]:g} to "
+             f"{BRANCH_SWEEP[1]:g} V at each temperature (uA)", ""]
+    for row in [headings] + rows:
+        lines.append("  ".join(text.rjust(width) for text, width in zip(row, widths)))
+    return "\n".join(lines) + "\n"
+
+
 def read_branches(log, source):
     """Branch and share currents of one operating point, checked for consistency."""
     values = ngspice.read_prints(log, list(BRANCH_LABELS) + ["impact_ua"])
@@ -352,8 +413,19 @@ def main():
         progress(f"  {name} done in {time.monotonic() - started_run:.1f} s")
         branches[temp] = read_branches(log, RUN_DIR / f"{name}.log")
 
+    # Sweep the branches over the rail at the same temperatures
+    sweeps = {}
+    for temp in BRANCH_TEMPERATURES:
+        name = f"branch_rail_{'m' if temp < 0 else ''}{abs(temp):g}"
+        progress(f"branch rail sweep {BRANCH_SWEEP[0]:g} to {BRANCH_SWEEP[1]:g} V at {temp:g} C")
+        deck = branch_rail_deck(f"core branches against the rail at {temp:g} C, tt", temp,
+                                f"{name}.txt")
+        simulate(deck, RUN_DIR, name)
+        sweeps[temp] = read_branch_rail(RUN_DIR / f"{name}.txt")
+
     # Tabulate
-    table = summary(rail, rail_shares, temperature_shares) + "\n" + branch_table(branches)
+    table = (summary(rail, rail_shares, temperature_shares) + "\n" + branch_table(branches)
+             + "\n" + branch_rail_table(sweeps))
     (RUN_DIR / "summary.txt").write_text(table)
     progress(f"all runs done in {time.monotonic() - started:.1f} s, data in {RUN_DIR}")
     print()

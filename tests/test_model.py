@@ -268,3 +268,145 @@ def test_agreement_rejects_bad_input():
         bench.agreement_pct(np.ones(3), np.ones((4, 2)))
     with pytest.raises(ValueError):
         bench.agreement_pct(np.ones(2), np.array([[1.0, 0.0]]))
+
+
+# Design as an argument
+
+def test_drawn_design_is_the_drawn_core():
+    drawn = model.DRAWN
+    assert drawn.taps == (8, 12, 22, 32) and drawn.branches == (1, 1, 4, 3)
+    assert (drawn.m1, drawn.cascode, drawn.share, drawn.feed, drawn.copy) == (16, 10, 4, 32, 32)
+    assert (drawn.input_length, drawn.rv_length) == (48.945, 43.41)
+
+
+def test_design_rejects_taps_that_do_not_rise_and_empty_counts():
+    with pytest.raises(model.ModelError, match="rise"):
+        model.Design(taps=(8, 8, 22, 32))
+    with pytest.raises(model.ModelError, match="four"):
+        model.Design(taps=(8, 12, 22))
+    with pytest.raises(model.ModelError, match="count"):
+        model.Design(branches=(1, 0, 4, 3))
+    with pytest.raises(model.ModelError, match="length"):
+        model.Design(rv_length=0.0)
+
+
+@pytest.mark.parametrize("m1", [8, 24])
+def test_design_m1_moves_the_textbook_peak(m1):
+    print(f"with {m1} M1 units the first branch peaks at 1/(4 R_1^2 {m1} K)")
+    parameters = square_parameters(K_UNIT, VT, R_UNIT, R_IN)
+    design = model.Design(m1=m1)
+    r_k = model.TAP_UNITS[0] * R_UNIT
+    expected = 1 / (4 * r_k ** 2 * m1 * K_UNIT)
+
+    def branch(rail):
+        return model.nagata(parameters, rail, design=design).branches[0]
+
+    values = [branch(rail) for rail in RAILS]
+    best = int(np.argmax(values))
+    found = minimize_scalar(lambda rail: -branch(rail), bounds=(RAILS[best - 1], RAILS[best + 1]),
+                            method="bounded", options={"xatol": 1e-7})
+    peak = model.nagata(parameters, found.x, design=design).i_in
+    assert peak == pytest.approx(expected, rel=0.01)
+
+
+def test_design_taps_and_counts_reach_the_branches():
+    print("a first tap twice as deep quarters the first branch's peak current")
+    parameters = square_parameters(K_UNIT, VT, R_UNIT, R_IN)
+    deeper = model.Design(taps=(16, 20, 24, 32), branches=(2, 1, 4, 3))
+    expected = 1 / (4 * (16 * R_UNIT) ** 2 * model.M1_UNITS * K_UNIT)
+
+    def branch(rail):
+        return model.nagata(parameters, rail, design=deeper).branches[0]
+
+    values = [branch(rail) for rail in RAILS]
+    best = int(np.argmax(values))
+    found = minimize_scalar(lambda rail: -branch(rail), bounds=(RAILS[best - 1], RAILS[best + 1]),
+                            method="bounded", options={"xatol": 1e-7})
+    assert model.nagata(parameters, found.x, design=deeper).i_in == pytest.approx(expected,
+                                                                                  rel=0.01)
+
+    # Two units on the first tap carry twice one unit's current at the same gate
+    point = model.nagata(parameters, 2.0, design=deeper)
+    gate = point.v_refa - 16 * R_UNIT * point.i_in
+    assert gate > VT + 0.05
+    assert point.branches[0] == pytest.approx(2 * K_UNIT * (gate - VT) ** 2, rel=1e-9)
+    assert model.tap_resistances(100.0, taps=deeper.taps) == pytest.approx((1600, 2000, 2400, 3200))
+
+
+def test_design_cascode_and_input_length_reach_i_in():
+    print("R_IN grows by eight units times the body per um, and R_c by its units")
+    parameters = square_parameters(K_UNIT, VT, R_UNIT, R_IN)
+    parameters.input_per_length = 2000.0
+    design = model.Design(cascode=4, input_length=model.INPUT_LENGTH + 1.5)
+    assert model.input_resistance(parameters, design) == pytest.approx(R_IN + 8 * 2000.0 * 1.5)
+    assert model.input_resistance(parameters) == R_IN
+    point = model.nagata(parameters, 3.6, design=design)
+    total = R_IN + 8 * 2000.0 * 1.5 + 4 * R_UNIT
+    assert point.i_in == pytest.approx((3.6 - point.v_refa) / total, rel=1e-9)
+
+
+def test_rv_resistance_grows_with_its_length():
+    parameters = square_parameters(K_UNIT, VT, R_UNIT, R_IN)
+    parameters.r_v, parameters.rv_per_length = 200e3, 500.0
+    assert model.rv_resistance(parameters) == 200e3
+    design = model.Design(rv_length=model.RV_LENGTH - 4.0)
+    assert model.rv_resistance(parameters, design) == pytest.approx(200e3 - 10 * 500.0 * 4.0)
+
+
+class Copy:
+    ratio = 32 / 5
+
+
+def test_copy_scale_is_one_for_the_drawn_counts_and_follows_the_design():
+    parameters = square_parameters(K_UNIT, VT, R_UNIT, R_IN)
+    parameters.copies = {"feed": Copy(), "copy": Copy()}
+    assert model.copy_scale(parameters, "feed") == 1.0
+    assert model.copy_scale(parameters, "copy", model.Design(copy=24)) == pytest.approx(0.75)
+    assert model.copy_scale(parameters, "feed", model.Design(feed=40)) == pytest.approx(1.25)
+
+
+def test_mismatch_devices_follow_the_design():
+    parameters = square_parameters(K_UNIT, VT, R_UNIT, R_IN)
+    parameters.r_v, parameters.rv_per_length, parameters.input_per_length = 2e5, 500.0, 2000.0
+    parameters.head_share, parameters.input_head_share = 0.3, 0.02
+    drawn = model.mismatch_devices(parameters)
+    design = model.Design(m1=4, branches=(4, 1, 4, 3), feed=8, taps=(2, 12, 22, 32))
+    moved = model.mismatch_devices(parameters, design=design)
+    print("a quarter of the units doubles the threshold sigma")
+    assert moved["M1"][1] == pytest.approx(2 * drawn["M1"][1])
+    assert moved["B1"][1] == pytest.approx(drawn["B1"][1] / 2)
+    assert moved["Mf"][1] == pytest.approx(2 * drawn["Mf"][1])
+    assert moved["chain_a"][1] == pytest.approx(2 * drawn["chain_a"][1])
+    assert moved["Mc"][1] == drawn["Mc"][1]
+
+
+class FlatLaw:
+    gate_range, second_range = (0.2, 2.2), (0.02, 2.0)
+
+    def current(self, vg, second, offset=0.0):
+        return 1e-6
+
+
+def test_check_ranges_passes_inside_and_names_what_lies_outside():
+    ranges = dict(gate_range=(0.3, 2.8), second_range=(0.0, 1.4))
+    stage = type("Stage", (), {"input_range": (1e-7, 5e-6), "output_range": (0.1, 5.5)})
+    trim = type("Stage", (), {"input_range": (1e-6, 12e-6)})
+    parameters = model.Parameters(
+        temp=27.0, unit=FlatLaw(), cascode=type("Law", (), ranges), ctat=FlatLaw(),
+        r_unit=700.0, r_in=R_IN, r_v=2e5, copies={"feed": stage}, pmos_gate=None, trim=trim,
+        trim_input=None, trim_gate=None, legs=trim, legs_drop=None, legs_gate=None, load=None)
+
+    def point(v_refa=1.1, i_in=20e-6, v_drain=0.4, total=1e-6, v_feed=0.8, v_is=1.1):
+        core = model.Nagata(i_in=i_in, v_refa=v_refa, v_drain=v_drain, branches=(), total=total)
+        return model.Point(vdd=3.6, code=14, nagata=core, feed=0, v_feed=v_feed, ctat_sink=0,
+                           share=0, copy=0, i_is=5e-6, v_is=v_is, i_trim=5e-6, v_itrim=2.0,
+                           output=5e-6, v_output=0.7)
+
+    model.check_ranges(parameters, point())
+    print("a deepest tap at 1.1 V - 32 x 700 ohm x 45 uA = 0.092 V is below the unit's 0.2 V gate")
+    with pytest.raises(model.ModelError, match="nagata unit gate"):
+        model.check_ranges(parameters, point(i_in=45e-6))
+    with pytest.raises(model.ModelError, match="summing mirror sum"):
+        model.check_ranges(parameters, point(total=6e-6))
+    with pytest.raises(model.ModelError, match="ctat gate"):
+        model.check_ranges(parameters, point(v_feed=0.1))
