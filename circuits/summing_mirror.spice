@@ -30,11 +30,11 @@ XMi mid_i gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 m=4 mult=4 ad=0.5 as
 XCi is sum mid_i vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 m=4 mult=4 ad=1 as=1 pd=4 ps=4
 
 * Ctat feed and copy
-* 32 units each give 6.4 times the sum, so the ctat diode keeps current at -40 C
-XMf mid_f gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 m=32 mult=32 ad=0.5 as=0.5 pd=3 ps=3
-XCf feed sum mid_f vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 m=32 mult=32 ad=1 as=1 pd=4 ps=4
-XMc mid_c gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 m=32 mult=32 ad=0.5 as=0.5 pd=3 ps=3
-XCc copy sum mid_c vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 m=32 mult=32 ad=1 as=1 pd=4 ps=4
+* 29 units each give 5.8 times the sum, so the ctat diode keeps current at -40 C
+XMf mid_f gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 m=29 mult=29 ad=0.5 as=0.5 pd=3 ps=3
+XCf feed sum mid_f vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 m=29 mult=29 ad=1 as=1 pd=4 ps=4
+XMc mid_c gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 m=29 mult=29 ad=0.5 as=0.5 pd=3 ps=3
+XCc copy sum mid_c vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 m=29 mult=29 ad=1 as=1 pd=4 ps=4
 
 * Knee copy
 * One unit, a fifth of the sum, to stay well below the I_IN/16 knee sink once past the knee

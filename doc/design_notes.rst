@@ -1425,3 +1425,66 @@ The zero-state bench's pin nodes
    low sit at vss, but the zero-state bench still forced them to the rail,
    and left late and heldb of a pin read high free. It now forces y, fastb
    and held of a pin read low and fast, late and heldb of a pin read high.
+
+Rail steps and ripple
+---------------------
+
+On a step of the rail from 5.5 to 2.7 V with a 0.1 us edge the outputs fell
+to 0.11 (slow_cold), 0.32 (tt) and 0.70 (fast_hot) of their value, and a step
+up overshot to 1.54 (step bench, extracted core). Every mirror gate is tied
+to its own rail through the gate capacitance of its mirror, but each also
+has some capacitance to the other side, and at microamperes that part
+decides. A falling rail of 28 V/us draws 1.4 uA from 50 fF, about twice the
+current of the summing mirror at slow_cold. The attempts below were run on
+the step bench at slow_cold unless they say otherwise. The scratch decks were
+the bench's own deck with devices added and are not kept.
+
+Ideal capacitors on every gate
+   2 pF from every PMOS gate to vdd and from every NMOS gate to vss (schematic)
+   gave a least share of 0.76 and a greatest of 1.22. Capacitors on the
+   legs alone gave 0.52, on the core alone 0.54. The NMOS gates of the core
+   (refa, casc, feed) changed the least share by under 0.01, because nothing
+   on the vdd side loads them. They were dropped.
+
+Shaping I_IN
+   A capacitor of about 2.8 pF from the middle of R_IN to vss (a time
+   constant near 0.2 us) moved the least share from 0.8377 to 0.8378. The sum
+   of the branches is flat in I_IN over the plateau, so I_IN may step with
+   the rail. It was dropped.
+
+Resistor bodies on the rail
+   The bodies of Rb in the summing mirror and in the legs put some 36 fF
+   (summing) of poly-to-substrate capacitance between the gate and sum nodes
+   and vss. With their bodies on vdd (drawn in an n-well) and no capacitor at
+   all, the least share rose from 0.17 to 0.47. Both are kept: the legs' Rb
+   will be drawn in the legs' n-well, and the core's Rb now lies in the
+   n-well beside its decoupling.
+
+MOS decoupling and what it costs
+   Decoupling of kit devices (PMOS with source, drain and well on vdd, 2.2 to
+   2.9 fF/um² at the gates' bias, and NMOS on vss) on itrim, the legs' gate,
+   the summing gate and sum, the trim mirror's gate and is gave 0.84 and 1.15
+   with 0.1 us edges and 0.91 with 1 us edges (schematic). Every such
+   capacitor must be charged by its mirror's own current after a start-up,
+   a wake-up or a dip, because it holds the gate at the rail until then.
+   With 30 and 12 units on itrim and the legs' gate and five and three W=20
+   L=20 units on the summing gate and sum, start-up at slow_cold took 18.2 us
+   against 8.2 us, and pd_release 18.2 us against 12.8 us. Removing the
+   summing mirror's capacitors gave 11.5 us. Bias-good then asserted at
+   0.713 of the output on the return from the 1.2 V dip (fast_hot), because
+   the legs recharge for some 2 us after the presence delay of about 1 us
+   has run out. The sizes kept are 15 and 8 units on itrim and the legs'
+   gate, two W=20 L=10 units each on the summing gate and sum, and 7 and 4
+   NMOS units on the trim mirror's gate and is, with the presence delay's
+   capacitor raised from 10 by 10 to 12 by 12 um (1 to about 1.4 us).
+
+Channel tracks beside the PMOS gates
+   With the decoupling drawn, the extracted core gave 0.265 on rail_step
+   (1 us edges) against 0.111 on the schematic. Extraction showed 77 fF from
+   the summing gate and 72 fF from sum to is, feed and vss, mostly from
+   tracks of those nets running beside each other in the channels between
+   the cascode and main rows. The channels now place the vdd-side nets (the
+   PMOS gates, their sources, pdb, in_0 and hdrm) apart from the vss-side
+   ones, with a vdd track between the two where no rail track is already
+   there. That cut the summing gate's capacitance to the vss side to 8 fF
+   and sum's to 41 fF, and rail_step to 0.122.

@@ -351,10 +351,11 @@ class Spine:
 
 
 # Floorplan
-# Resistor units: the chain and casc unit, R_IN's unit and the unit that R_V and Rb share
+# Resistor units: the chain and casc unit, R_IN's unit, R_V's unit and Rb's unit
 CHAIN = (1.41, 1.715)
-INPUT = (1.41, 48.945)
-DIVIDER = (0.69, 43.41)
+INPUT = (1.41, 67.945)
+DIVIDER = (0.69, 42.41)
+RB = (0.69, 43.41)
 
 # Spine columns: the nets on the vss side, then vss and vdd, then the nets that sit on vdd, so
 # that no column of a PMOS gate runs beside a column that a rail step leaves behind
@@ -368,16 +369,25 @@ def dummy_resistor(unit):
 
 
 def chain_rows():
-    """Two rows of chain units, each group split in halves that mirror about the centre."""
-    pieces = [("casc", "rc_mid", "refa", 5), ("refa", "a_mid", "tap1", 4),
-              ("tap1", "b_mid", "tap2", 2), ("tap2", "d_mid", "tap3", 5),
-              ("tap3", "e_mid", "bottom", 5)]
+    """Two rows of chain units, each group split in halves that mirror about the centre.
+
+    A group of odd count puts its extra unit in the lower row or the upper one by turns, so that
+    the centroids of the groups stay within half a unit of the centre.
+    """
+    groups = [("casc", "rc_mid", "refa", 15), ("refa", "a_mid", "tap1", 8),
+              ("tap1", "b_mid", "tap2", 3), ("tap2", "d_mid", "tap3", 13),
+              ("tap3", "e_mid", "bottom", 7)]
     lower = [dummy_resistor(CHAIN)]
     upper = [dummy_resistor(CHAIN)]
-    for first, middle, last, count in pieces:
-        lower += serpentine(count, *CHAIN, first, middle, (first, last))
-    for first, middle, last, count in reversed(pieces):
-        upper += serpentine(count, *CHAIN, middle, last, (first, last))
+    halves, extra_below = [], True
+    for first, middle, last, count in groups:
+        below = count // 2 + (count % 2 if extra_below else 0)
+        extra_below ^= bool(count % 2)
+        halves.append((first, middle, last, below, count - below))
+    for first, middle, last, below, _ in halves:
+        lower += serpentine(below, *CHAIN, first, middle, (first, last))
+    for first, middle, last, _, above in reversed(halves):
+        upper += serpentine(above, *CHAIN, middle, last, (first, last))
     return lower + [dummy_resistor(CHAIN)], upper + [dummy_resistor(CHAIN)]
 
 
@@ -409,14 +419,18 @@ def pmos(w, l, source, gate, drain):
 
 
 def nagata_row():
-    """M1 and the four branches in one row of the W=1 L=4 unit, symmetric about the centre."""
+    """M1 and the four branches in one row of the W=1 L=4 unit, B1 in the centre slot.
+
+    M1 and B3 mirror about the centre; B2 and one unit of B4 flank B1, so a gradient along the
+    row moves the largest branch least.
+    """
     devices = {
         "M": ("vss", "refa", "bottom"), "1": ("vss", "tap1", "drain"),
         "2": ("vss", "tap2", "drain"), "3": ("vss", "tap3", "drain"),
         "4": ("vss", "bottom", "drain"), "d": ("vss", "vss", "vss"),
     }
-    order = "dd" + "MMM3MM3MM4M14" + "2M4MM3MM3MMM" + "dd"
-    assert [order.count(key) for key in "M1234"] == [16, 1, 1, 4, 3]
+    order = "dd" + "MMM4M3MM4M3M4" + "1" + "2M3M4MM3M4MMM" + "dd"
+    assert [order.count(key) for key in "M1234"] == [16, 1, 1, 4, 5]
     return [nmos(1, 4, *devices[key]) for key in order]
 
 
@@ -434,7 +448,7 @@ def cascode_row():
 
 def decap_row():
     """Rb in the n-well, so that its body follows vdd, beside the decoupling of gate and sum."""
-    return (serpentine(12, *DIVIDER, "gate", "sum", ("gate", "sum")) + [Gap(3.0)]
+    return (serpentine(12, *RB, "gate", "sum", ("gate", "sum")) + [Gap(3.0)]
             + [pmos(20, 10, "vdd", net, "vdd") for net in ("gate", "sum", "sum", "gate")])
 
 
@@ -453,7 +467,7 @@ def main_array():
                     for slot in slots if slot != centre},
                    key=lambda pair: ((pair[0][0] - centre[0]) ** 2 + 4 * (pair[0][1] - centre[1]) ** 2,
                                      pair))
-    groups = ["d"] * 2 + ["i"] * 2 + ["r"] * 2 + ["kr"] + ["f", "c"] * 16 + ["x"]
+    groups = ["d"] * 2 + ["i"] * 2 + ["r"] * 2 + ["kr"] + ["fc"] + ["f", "c"] * 14 + ["x"] * 4
     assert len(groups) == len(pairs)
     grid = {centre: "d"}
     for pair, group in zip(pairs, groups):
@@ -464,16 +478,16 @@ def main_array():
         "x": ("vdd", "vdd", "vdd"),
     }
     counts = {key: list(grid.values()).count(key) for key in devices}
-    assert counts == {"d": 5, "i": 4, "f": 32, "c": 32, "k": 1, "r": 5, "x": 2}, counts
+    assert counts == {"d": 5, "i": 4, "f": 29, "c": 29, "k": 1, "r": 5, "x": 8}, counts
     return [[pmos(1, 8, *devices["x"])] + [pmos(1, 8, *devices[grid[(c, r)]]) for c in range(columns)]
             + [pmos(1, 8, *devices["x"])] for r in range(rows)]
 
 
 def cascode_array():
     """Summing mirror cascodes, each group spread evenly over four rows."""
-    groups = {"f": (32, ("mid_f", "sum", "feed")), "c": (32, ("mid_c", "sum", "is")),
+    groups = {"f": (29, ("mid_f", "sum", "feed")), "c": (29, ("mid_c", "sum", "is")),
               "d": (5, ("mid_d", "sum", "gate")), "i": (4, ("mid_i", "sum", "is")),
-              "k": (1, ("mid_k", "sum", "knee")), "x": (2, ("vdd", "vdd", "vdd"))}
+              "k": (1, ("mid_k", "sum", "knee")), "x": (8, ("vdd", "vdd", "vdd"))}
     keys = [key for _, key in sorted(((index + 0.5) / count, key) for key, (count, _)
                                      in groups.items() for index in range(count))]
     assert len(keys) == 76

@@ -28,15 +28,16 @@ MIRROR_MAIN = "w=1 l=8 ad=0.5 as=0.5 pd=3 ps=3"
 MIRROR_CASCODE = "w=2 l=1 ad=1 as=1 pd=4 ps=4"
 LOAD_DIODE = "w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
 CHAIN_UNIT = "sky130_fd_pr__res_high_po_1p41 l=1.715"
-INPUT_UNIT = "sky130_fd_pr__res_high_po_1p41 l=48.945"
-LONG_UNIT = "sky130_fd_pr__res_high_po_0p69 l=43.41"
+INPUT_UNIT = "sky130_fd_pr__res_high_po_1p41 l=67.945"
+RV_UNIT = "sky130_fd_pr__res_high_po_0p69 l=42.41"
+RB_UNIT = "sky130_fd_pr__res_high_po_0p69 l=43.41"
 INPUT_UNITS = 8
 RV_UNITS = 10
 RB_UNITS = 12
 
 # Summing mirror copies and their unit counts
 DIODE_UNITS = 5
-COPIES = {"share": 4, "feed": 32, "copy": 32, "knee": 1}
+COPIES = {"share": 4, "feed": 29, "copy": 29, "knee": 1}
 
 # Test rail of the PMOS blocks; their bulk is the rail, so a source-drain
 # voltage measured here holds at any rail
@@ -140,8 +141,8 @@ def circuits(code):
         f"Xr_chain r_chain 0 0 {CHAIN_UNIT}",
         "Vr_chain r_chain 0 1",
     ]
-    for name, units, unit in (("input", INPUT_UNITS, INPUT_UNIT), ("rv", RV_UNITS, LONG_UNIT),
-                              ("rb", RB_UNITS, LONG_UNIT)):
+    for name, units, unit in (("input", INPUT_UNITS, INPUT_UNIT), ("rv", RV_UNITS, RV_UNIT),
+                              ("rb", RB_UNITS, RB_UNIT)):
         nodes = [f"r_{name}"] + [f"r_{name}_{index}" for index in range(1, units)] + ["0"]
         for index in range(units):
             lines.append(f"Xr_{name}{index + 1} {nodes[index]} {nodes[index + 1]} 0 {unit}")
@@ -155,7 +156,7 @@ def circuits(code):
     ]
     gate_nodes = ["m_gate"] + [f"m_b_{index}" for index in range(1, RB_UNITS)] + ["m_sum"]
     for index in range(RB_UNITS):
-        lines.append(f"Xm_rb{index + 1} {gate_nodes[index]} {gate_nodes[index + 1]} 0 {LONG_UNIT}")
+        lines.append(f"Xm_rb{index + 1} {gate_nodes[index]} {gate_nodes[index + 1]} 0 {RB_UNIT}")
     lines.append(f"Xm_d m_mid_d m_gate m_vdd m_vdd {PFET} {MIRROR_MAIN} m={DIODE_UNITS} "
                  f"mult={DIODE_UNITS}")
     lines.append(f"Xm_cd m_gate m_sum m_mid_d m_vdd {PFET} {MIRROR_CASCODE} m={DIODE_UNITS} "

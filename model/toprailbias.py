@@ -12,15 +12,15 @@ CHARGE = 1.602176634e-19
 
 # Nagata mirror as drawn
 M1_UNITS = 16
-BRANCH_UNITS = (1, 1, 4, 3)             # B1..B4
-TAP_UNITS = (8, 12, 22, 32)             # chain units from refa to each tap
-CASC_UNITS = 10                         # R_c, chain units from casc to refa
+BRANCH_UNITS = (1, 1, 4, 5)             # B1..B4
+TAP_UNITS = (8, 11, 24, 31)             # chain units from refa to each tap
+CASC_UNITS = 15                         # R_c, chain units from casc to refa
 
 # Summing mirror, trim mirror and legs as drawn
 DIODE_UNITS = 5
 SHARE_UNITS = 4                         # 0.8 of the sum to is
-FEED_UNITS = 32                         # 6.4 of the sum to the ctat diode
-COPY_UNITS = 32                         # 6.4 of the sum to is
+FEED_UNITS = 29                         # 5.8 of the sum to the ctat diode
+COPY_UNITS = 29                         # 5.8 of the sum to is
 KNEE_UNITS = 1                          # 0.2 of the sum to bias-good
 TRIM_FIXED = 28
 TRIM_UNIT_COUNT = 43
@@ -30,9 +30,9 @@ RAIL_SOURCE = 10.0                      # ohm, from the bench harness
 
 # Drawn resistor units
 CHAIN_LENGTH = 1.715                    # 1p41 body, um
-INPUT_LENGTH = 48.945                   # 1p41 body of each R_IN unit, um
+INPUT_LENGTH = 67.945                   # 1p41 body of each R_IN unit, um
 INPUT_UNITS = 8
-RV_LENGTH = 43.41                       # 0p69 body of each R_V unit, um
+RV_LENGTH = 42.41                       # 0p69 body of each R_V unit, um
 RV_UNITS = 10
 BODY_EXTENSION = 0.247                  # kit's added body length, um
 

@@ -176,11 +176,11 @@ def test_nagata_without_a_chain_fails(tmp_path):
 # Search moves
 
 def test_moves_stay_inside_the_ranges():
-    assert FIT.moved(model.DRAWN, "taps", 0, 1).taps == (9, 12, 22, 32)
+    assert FIT.moved(model.DRAWN, "taps", 0, 1).taps == (9, 11, 24, 31)
     assert FIT.moved(model.DRAWN, "taps", 0, 4) is None
     assert FIT.moved(model.DRAWN, "feed", None, 1) is None
     assert FIT.moved(model.DRAWN, "input_length", None, -1.0) is None
-    assert FIT.moved(model.DRAWN, "input_length", None, 1.0).input_length == pytest.approx(49.945)
+    assert FIT.moved(model.DRAWN, "input_length", None, 1.0).input_length == pytest.approx(68.945)
     assert FIT.moved(model.DRAWN, "branches", 0, -1) is None
 
 
@@ -194,9 +194,9 @@ def test_perturbed_neighbours_repeat_with_the_seed():
 
 def test_moves_taken_together_shift_every_tap_or_hand_a_unit_on():
     shifted = FIT.moved_together(model.DRAWN, FIT.MOVES[len(FIT.STEPS)], -1)
-    assert shifted.taps == (7, 11, 21, 31)
+    assert shifted.taps == (7, 10, 23, 30)
     handed = FIT.moved_together(model.DRAWN, (("branches", 2, -1), ("branches", 3, 1)), 1)
-    assert handed.branches == (1, 1, 3, 4)
+    assert handed.branches == (1, 1, 3, 6)
     assert FIT.moved_together(model.DRAWN, (("feed", None, 1), ("copy", None, 1)), 1) is None
     lowered = FIT.moved_together(model.DRAWN, (("feed", None, 1), ("copy", None, 1)), -1)
-    assert (lowered.feed, lowered.copy) == (31, 31)
+    assert (lowered.feed, lowered.copy) == (28, 28)

@@ -21,13 +21,25 @@ def centroid(rows, select):
 # Resistor array
 
 @pytest.mark.parametrize("group, count", [
-    (("casc", "refa"), 10), (("refa", "tap1"), 8), (("tap1", "tap2"), 4),
-    (("tap2", "tap3"), 10), (("tap3", "bottom"), 10)])
-def test_chain_groups_have_their_counts_and_a_centred_centroid(group, count):
+    (("casc", "refa"), 15), (("refa", "tap1"), 8), (("tap1", "tap2"), 3),
+    (("tap2", "tap3"), 13), (("tap3", "bottom"), 7)])
+def test_chain_groups_have_their_counts_and_a_centroid_near_the_centre(group, count):
     rows = list(load().chain_rows())
     (x, y), found = centroid(rows, lambda unit: unit.group == group)
     assert found == count
-    assert (x, y) == pytest.approx((0, 0), abs=1e-9)
+    assert abs(x) <= 1.2
+    assert abs(y) == pytest.approx(0.5 / count if count % 2 else 0, abs=1e-9)
+
+
+def test_odd_chain_groups_take_their_extra_unit_in_turn():
+    lower, upper = load().chain_rows()
+    rows = {"lower": lower, "upper": upper}
+    extra = [name for group in (("casc", "refa"), ("tap1", "tap2"), ("tap2", "tap3"),
+                                ("tap3", "bottom"))
+             for name, row in rows.items()
+             if sum(unit.group == group for unit in row) * 2
+             > sum(unit.group == group for r in rows.values() for unit in r)]
+    assert extra == ["lower", "upper", "lower", "upper"]
 
 
 def test_chain_rows_end_in_dummies():
@@ -86,26 +98,25 @@ def test_track_order_needs_no_shield_when_a_rail_is_already_there():
 
 # Transistor rows
 
-def test_nagata_row_is_symmetric_with_the_plan_counts():
+def test_nagata_row_has_the_fitted_counts_and_b1_in_the_centre():
     row = load().nagata_row()
     gates = [unit.nets[1] for unit in row]
     counts = {net: gates.count(net) for net in ("refa", "tap1", "tap2", "tap3", "bottom")}
-    assert counts == {"refa": 16, "tap1": 1, "tap2": 1, "tap3": 4, "bottom": 3}
-    for gate in ("refa", "tap3", "bottom"):
+    assert counts == {"refa": 16, "tap1": 1, "tap2": 1, "tap3": 4, "bottom": 5}
+    for gate in ("refa", "tap1", "tap3"):
         (x, _), _ = centroid([row], lambda unit: unit.nets[1] == gate)
         assert x == pytest.approx(0, abs=1e-9)
-    (first, _), _ = centroid([row], lambda unit: unit.nets[1] == "tap1")
-    (second, _), _ = centroid([row], lambda unit: unit.nets[1] == "tap2")
-    assert first == pytest.approx(-second) and first != 0
-    assert [unit.nets for unit in row[:2] + row[-2:]] == [("vss", "vss", "vss")] * 4
+    (b2, _), _ = centroid([row], lambda unit: unit.nets[1] == "tap2")
+    (b4, _), _ = centroid([row], lambda unit: unit.nets[1] == "bottom")
+    assert b2 == pytest.approx(1) and b4 == pytest.approx(-0.2)
 
 
 def test_main_array_groups_centre_on_the_array():
     rows = load().main_array()
-    for drain, count in (("mid_d", 5), ("mid_i", 4), ("mid_f", 32), ("mid_c", 32)):
+    for drain, count in (("mid_d", 5), ("mid_i", 4), ("mid_f", 29), ("mid_c", 29)):
         (x, y), found = centroid(rows, lambda unit: unit.nets[2] == drain)
         assert found == count
-        assert (x, y) == pytest.approx((0, 0), abs=1e-9)
+        assert (x, y) == pytest.approx((0, 0), abs=0.11 if count % 2 and count > 5 else 1e-9)
 
 
 def test_ctat_rows_interleave_diode_and_mirror():

@@ -108,10 +108,10 @@ def test_m1_carries_i_in():
 
 
 def test_tap_resistances_accumulate():
-    print("tap resistances follow the 8, 12, 22 and 32 unit taps")
-    assert model.tap_resistances(100.0) == pytest.approx((800.0, 1200.0, 2200.0, 3200.0))
+    print("tap resistances follow the 8, 11, 24 and 31 unit taps")
+    assert model.tap_resistances(100.0) == pytest.approx((800.0, 1100.0, 2400.0, 3100.0))
     offsets = model.Offsets(resistor={"chain_b": 0.1})
-    assert model.tap_resistances(100.0, offsets) == pytest.approx((800.0, 1240.0, 2240.0, 3240.0))
+    assert model.tap_resistances(100.0, offsets) == pytest.approx((800.0, 1130.0, 2430.0, 3130.0))
 
 
 # EKV law
@@ -274,9 +274,9 @@ def test_agreement_rejects_bad_input():
 
 def test_drawn_design_is_the_drawn_core():
     drawn = model.DRAWN
-    assert drawn.taps == (8, 12, 22, 32) and drawn.branches == (1, 1, 4, 3)
-    assert (drawn.m1, drawn.cascode, drawn.share, drawn.feed, drawn.copy) == (16, 10, 4, 32, 32)
-    assert (drawn.input_length, drawn.rv_length) == (48.945, 43.41)
+    assert drawn.taps == (8, 11, 24, 31) and drawn.branches == (1, 1, 4, 5)
+    assert (drawn.m1, drawn.cascode, drawn.share, drawn.feed, drawn.copy) == (16, 15, 4, 29, 29)
+    assert (drawn.input_length, drawn.rv_length) == (67.945, 42.41)
 
 
 def test_design_rejects_taps_that_do_not_rise_and_empty_counts():
@@ -354,15 +354,15 @@ def test_rv_resistance_grows_with_its_length():
 
 
 class Copy:
-    ratio = 32 / 5
+    ratio = 29 / 5
 
 
 def test_copy_scale_is_one_for_the_drawn_counts_and_follows_the_design():
     parameters = square_parameters(K_UNIT, VT, R_UNIT, R_IN)
     parameters.copies = {"feed": Copy(), "copy": Copy()}
     assert model.copy_scale(parameters, "feed") == 1.0
-    assert model.copy_scale(parameters, "copy", model.Design(copy=24)) == pytest.approx(0.75)
-    assert model.copy_scale(parameters, "feed", model.Design(feed=40)) == pytest.approx(1.25)
+    assert model.copy_scale(parameters, "copy", model.Design(copy=24)) == pytest.approx(24 / 29)
+    assert model.copy_scale(parameters, "feed", model.Design(feed=40)) == pytest.approx(40 / 29)
 
 
 def test_mismatch_devices_follow_the_design():
@@ -375,7 +375,7 @@ def test_mismatch_devices_follow_the_design():
     print("a quarter of the units doubles the threshold sigma")
     assert moved["M1"][1] == pytest.approx(2 * drawn["M1"][1])
     assert moved["B1"][1] == pytest.approx(drawn["B1"][1] / 2)
-    assert moved["Mf"][1] == pytest.approx(2 * drawn["Mf"][1])
+    assert moved["Mf"][1] == pytest.approx((29 / 8) ** 0.5 * drawn["Mf"][1])
     assert moved["chain_a"][1] == pytest.approx(2 * drawn["chain_a"][1])
     assert moved["Mc"][1] == drawn["Mc"][1]
 
