@@ -1488,3 +1488,120 @@ Channel tracks beside the PMOS gates
    ones, with a vdd track between the two where no rail track is already
    there. That cut the summing gate's capacitance to the vss side to 8 fF
    and sum's to 41 fF, and rail_step to 0.122.
+
+Why the output climbed at 5.5 V and 125 C
+-----------------------------------------
+
+Trimmed at 3.6 V and 27 C, the first cut gave +6.4% at 5.5 V and 125 C at tt
+and +10.2% at fast_hot, and a supply spread of up to 9.2% at 125 C. ``make
+core-sweep`` now prints every branch against the rail at -40, 27 and 125 C.
+On the first cut (tt, schematic, taps 8, 12, 22 and 32 with counts 1, 1, 4
+and 3) it gave, in uA:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature
+     - Rail (V)
+     - B1
+     - B2
+     - B3
+     - B4
+     - Sum over its value at 3.6 V
+   * - -40 C
+     - 2.7 / 3.6 / 5.5
+     - 0.456 / 0.563 / 0.675
+     - 0.276 / 0.267 / 0.172
+     - 0.174 / 0.045 / 0.002
+     - 0.012 / 0.001 / 0.000
+     - 1.048 / 1 / 0.969
+   * - 27 C
+     - 2.7 / 3.6 / 5.5
+     - 0.527 / 0.683 / 0.938
+     - 0.360 / 0.399 / 0.391
+     - 0.391 / 0.190 / 0.022
+     - 0.048 / 0.008 / 0.000
+     - 1.036 / 1 / 1.056
+   * - 125 C
+     - 2.7 / 3.6 / 5.5
+     - 0.586 / 0.786 / 1.215
+     - 0.440 / 0.532 / 0.689
+     - 0.700 / 0.531 / 0.223
+     - 0.149 / 0.051 / 0.004
+     - 0.988 / 1 / 1.122
+
+Cold, B1 flattens and B2 already falls at 5.5 V, so the sum sags 3%. Hot,
+both B1 and B2 still rise all the way to 5.5 V (B1 by 1.55 times from 3.6 V),
+and nothing falls fast enough to offset them, so the sum climbs 12%. A
+branch in weak inversion peaks where R_k·I_IN is about n·kT/q, and n·kT/q
+grows 1.7 times from -40 to 125 C, so the peaks of B1 and B2 move to a
+larger I_IN than 5.5 V gives when hot. That is the humps' shape changing
+with temperature; moving the humps along x alone cannot hold all three
+temperatures, which is why the refit below searches taps, counts, R_IN and
+the mix together at every temperature. On the refitted core the same sweep
+gives a sum of 1.026, 1.012 and 0.976 times its 3.6 V value at 5.5 V and
+-40, 27 and 125 C.
+
+Refitting the core over the whole box
+-------------------------------------
+
+``make fit`` (scripts/fit.py) simulates the model's block tables at tt, ss
+and ff, each with high and low sheet resistance, at -40 to 125 C in 15 C
+steps, and searches candidate cores on the model: the four taps, the branch
+counts, M1, R_c, the length of the R_IN and R_V units and the share, feed and
+copy counts, with fixed seeds and a fixed number of steps. A candidate is
+scored by its worst shape error (greatest departure from its own value at
+3.6 V and 27 C) over every combination, rail and temperature, and must keep
+the branches' shared drain at 0.25 V or more, the supply current at 5.5 V
+and 125 C under 120 uA and the mismatch under 4%. Neither I_IN nor the feed
+and copy may rise above the drawn core's. The search prints its candidates,
+then runs the best three and the drawn core on the schematic at all six
+combinations, each trimmed at 3.6 V and 27 C. The run behind the table below
+ended with three candidates, and the figures are those of its schematic runs
+(worst output, box error against 5.00 uA over the rail at -40, 27 and 125 C
+and over temperature at 2.7, 3.6 and 5.5 V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core
+     - Box error (%)
+     - Supply spread at -40 / 27 / 125 C (%)
+     - Drift at 2.7 / 3.6 / 5.5 V (ppm/C)
+     - Supply current at 5.5 V and 125 C, ss and low R (uA)
+   * - before the refit
+     - 3.17 to 10.19 (ff, low R)
+     - up to 5.13 / 3.82 / 9.21
+     - up to 156 / 225 / 621
+     - 129.5
+   * - candidate 1 (kept)
+     - 1.85 to 3.22
+     - up to 2.43 / 2.35 / 2.46
+     - up to 165 / 196 / 177
+     - 108.0
+   * - candidate 2
+     - 1.86 to 3.33
+     - up to 2.88 / 2.68 / 2.92
+     - up to 171 / 187 / 184
+     - 113.9
+   * - candidate 3
+     - 2.16 to 4.68
+     - up to 2.60 / 2.94 / 3.05
+     - up to 151 / 205 / 154
+     - 122.0
+
+Candidate 1 was kept. It holds the whole box to 3.2% and the spread at
+every temperature under the 3% of the budget, and it has the lowest supply
+current, because R_IN rises by 39% (units of 67.945 um against 48.945 um),
+so I_IN falls from about 25 to 18 uA at 3.6 V, and the feed and copy fall
+from 32 to 29 units. Its taps sit at 8, 11, 24 and 31 units below refa with
+counts 1, 1, 4 and 5, R_c is 15 units, and the R_V unit is 42.41 um long.
+Candidate 3 keeps more I_IN and misses the 3% spread at 125 C.
+
+The core was redrawn with it. B1 now takes the centre slot of the nagata
+row, with B2 and one unit of B4 beside it; M1 and B3 mirror about the
+centre. Chain groups of odd count take their extra unit in the lower and
+upper rows by turns, so their centroids sit within 1.2 units of the centre.
+The core grew from 111.7 by 297.6 um to 138.5 by 389.1 um (53,890 um²),
+mostly from the longer R_IN units, the row of Rb and the decoupling in the
+n-well.

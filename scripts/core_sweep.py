@@ -11,6 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from toprailbias import measure, ngspice  # noqa: E402
+from model import toprailbias as model  # noqa: E402
 
 CIRCUITS = ROOT / "circuits"
 RUN_DIR = ROOT / "build" / "core_sweep"
@@ -63,10 +64,8 @@ BRANCH_DEVICES = {
 }
 BRANCH_LABELS = {
     "m1_ua": "M1 (I_IN)",
-    "b1_ua": "B1 (tap 8, 1 unit)",
-    "b2_ua": "B2 (tap 12, 1 unit)",
-    "b3_ua": "B3 (tap 22, 4 units)",
-    "b4_ua": "B4 (tap 32, 3 units)",
+    **{f"b{index + 1}_ua": f"B{index + 1} (tap {tap}, {units} unit{'s' if units > 1 else ''})"
+       for index, (tap, units) in enumerate(zip(model.TAP_UNITS, model.BRANCH_UNITS))},
     "sum_ua": "nagata sum",
     "feed_ua": "ctat feed",
     "diode_ua": "ctat diode",

@@ -13,19 +13,20 @@ one W/L unit take their gates from taps of a resistor chain below M1's gate,
 so each branch peaks at its own input current and their sum stays flat while
 the rail moves I_IN by a factor of three. The sum rises with heat, so it is
 mixed with a VGS/R_V branch (ctat) that falls with heat. The branch counts,
-the taps and the mix were fitted together over the rail, temperature and both
-sheet-resistance extremes. Because I_IN is forced by the rail through R_IN,
+the taps, R_IN and the mix were fitted together with `make fit` over the
+whole rail, -40 to 125 C, and tt, ss and ff with both sheet-resistance
+extremes. Because I_IN is forced by the rail through R_IN,
 the circuit has no zero-current state and needs no start-up circuit.
 
-Every nagata branch rises with heat (at 3.6 V, tt, B1 by 1.40 times and B4
-by 55 times from -40 to 125 C, `make core-sweep` on the schematic), so the
+Every nagata branch rises with heat (at 3.6 V, tt, B1 by 1.30 times and B4
+by 17 times from -40 to 125 C, `make core-sweep` on the schematic), so the
 ctat share, which carries 70 to 86% of the output, compensates the drift,
 and the branches do not cancel each other as in the paper's section 5. With
 one resistor material the sum is G(x)/(K1·R²) with x = R·sqrt(K1·I_IN)
 (from equation (8) of its section 2), and the humps keep G flat over the
 span of x that the rail sweeps. Heat moves x inside that span, so the
 branches' opposite slopes cancel the motion of x and nothing more, and the
-sum keeps the coefficient of 1/(K1·R²) (+4590 ppm/C here). Cancelling that inside the mirror would take a sum that rises with
+sum keeps the coefficient of 1/(K1·R²) (+4410 ppm/C here). Cancelling that inside the mirror would take a sum that rises with
 the rail, or a resistor of about +2800 ppm/C, against the +514 ppm/C
 (+0.514e-3/C) of res_high_po. The design notes give the branch table and the
 cases where a branch does fall with heat.
