@@ -752,6 +752,208 @@ threshold or resistor sigma taken from the kit's matching coefficients
 res_high_po body and 6.3% for its heads). At tt the largest parts are the
 trim mirror's output and input groups (0.81 and 0.80%) and the ctat sink and
 diode (0.75 and 0.70%).
+
+Refitting the core over the box
+-------------------------------
+
+The drawn core holds its rows at 3.6 V and at 27 C, but not over the whole
+box. Trimmed at 3.6 V and 27 C, its output at 5.5 V and 125 C lies 3 to 9%
+above its trimmed value (the model, below), because the nagata sum climbs
+at the top of the rail when hot. The
+branch table against the rail of ``make core-sweep`` (schematic, tt) shows
+why. At 125 C neither B1 nor B2 reaches its peak inside the rail, because
+every branch works in weak inversion, where a hump widens with n·kT/q, and
+heat lowers x at the same time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature
+     - B1, 5.5 V over 2.7 V
+     - B2, 5.5 V over 2.7 V
+     - Sum at 2.7 V over 3.6 V
+     - Sum at 5.5 V over 3.6 V
+   * - -40 C
+     - 1.48
+     - 0.62 (peak near 2.9 V)
+     - 1.048
+     - 0.969
+   * - 27 C
+     - 1.78
+     - 1.09 (peak near 3.9 V)
+     - 1.036
+     - 1.056
+   * - 125 C
+     - 2.07
+     - 1.57 (no peak)
+     - 0.988
+     - 1.122
+
+Moving the humps along x cannot cancel this, so ``make fit``
+(scripts/fit.py) refits the whole core against the shape at every
+temperature. It runs the model's blocks at tt, ss and ff, each with high and
+low sheet resistance, from -40 to 125 C in 15 C steps and at 27 C, into
+build/fit/blocks, and reuses them while the header, model/blocks.py and the
+block netlists are unchanged. Each candidate is a design of the model (the
+four taps, the branch counts, M1, R_c, the unit lengths of R_IN and R_V and
+the share, feed and copy counts). The model trims it at 3.6 V and 27 C at
+every combination and takes these figures:
+
+- box error, the greatest difference of the output from 5.00 uA;
+- shape error, the greatest difference from the output at 3.6 V and 27 C;
+- supply spread from 2.7 to 5.5 V at every temperature;
+- drift at every rail, as the spread over temperature;
+- the part's rail current at 5.5 V and 125 C;
+- mismatch at 3.6 V and 27 C at tt with both sheet extremes.
+
+The model gives the core's rail current (I_IN, the headroom replica, the
+summing diode and its copies). The rest of the part is taken as 5.2 times
+the output (four outputs, the sense leg and itrim) and a remainder of 6.8 to
+10.3 uA, which an operating point of today's whole circuit at 5.5 V and
+125 C gives at each combination.
+
+The figure of merit is the worst ratio of any figure to its budget plus a
+twentieth of the mean ratio, which only breaks ties. The budgets are a box
+error of 8%, a shape error of 6.6%, a spread of 3% at every temperature, a
+drift of 3.5% at every rail (212 ppm/C) and 120 uA, so a merit below one
+meets all of them. A candidate is rejected when the model leaves its block
+tables, the branches' shared drain falls below 0.25 V, a trim code lies
+within five codes of either end (today's design keeps five), I_IN at 5.5 V
+and 125 C rises above today's, or the mismatch reaches 0.04. R_IN's unit is
+never shorter than drawn, and the feed and copy never exceed 32 units.
+
+Three walks from the drawn core (seeds 1, 2 and 3, 900 moves each) take a
+worse candidate with a chance that falls as they cool, and each ends with a
+coordinate search from the best candidate it met. A move steps one size, or
+shifts every tap, hands a unit to the next branch, or changes the feed and
+copy together, and the moves are listed from the deepest hump (lowest x)
+up. The search grid is 2.7, 3.1, 3.6, 4.1, 4.6, 5.0 and 5.5 V at 125, 95,
+65, 27, -10 and -40 C, and a candidate is run from the hot, low-rail end and
+dropped as soon as its figures pass the limit of the walk. The printed
+figures use every 0.1 V and the whole temperature grid.
+
+The end of each walk is then run on the schematic beside today's design.
+The candidate's nagata, ctat and summing mirror netlists are written to
+build/fit/confirm from the drawn ones, with the chain in 673 ohm units,
+R_IN as eight equal units and R_V as ten. At each combination the whole
+circuit is trimmed at 3.6 V and 27 C, ramped from 2.7 to 5.5 V at -40, 27
+and 125 C, swept from -40 to 125 C in 5 C steps at 2.7, 3.6 and 5.5 V, and
+its rail current is read at 5.5 V and 125 C. The table gives the worst of
+the six combinations, spread and drift at the temperatures and rails that
+the schematic runs.
+
+.. list-table:: ``make fit``, worst of tt, ss and ff with high and low sheet resistance, trimmed at 3.6 V and 27 C (model / schematic)
+   :header-rows: 1
+
+   * - Design
+     - Box error (%)
+     - Shape error (%)
+     - Spread at -40, 27 or 125 C (%)
+     - Drift at 2.7, 3.6 or 5.5 V (ppm/C)
+     - Rail current at 5.5 V and 125 C (uA)
+     - Mismatch at tt (model)
+   * - Today
+     - 10.08 / 10.19
+     - 8.77 / 8.75
+     - 9.12 / 9.21
+     - 640 / 621
+     - 129.5 / 129.5
+     - 0.0213
+   * - Candidate 1
+     - 3.74 / 3.22
+     - 2.92 / 3.05
+     - 2.48 / 2.46
+     - 189 / 196
+     - 108.6 / 108.0
+     - 0.0205
+   * - Candidate 2
+     - 3.65 / 3.33
+     - 2.65 / 2.76
+     - 2.86 / 2.92
+     - 193 / 187
+     - 115.0 / 113.9
+     - 0.0216
+   * - Candidate 3
+     - 4.41 / 4.68
+     - 3.39 / 3.43
+     - 3.05 / 3.05
+     - 198 / 205
+     - 122.1 / 122.0
+     - 0.0216
+
+.. list-table:: Sizes of the candidates
+   :header-rows: 1
+
+   * - Design
+     - Taps (chain units)
+     - B1..B4 (units)
+     - M1
+     - R_c
+     - R_IN unit (um)
+     - R_V unit (um)
+     - Share, feed, copy
+   * - Today
+     - 8, 12, 22, 32
+     - 1, 1, 4, 3
+     - 16
+     - 10
+     - 48.945
+     - 43.41
+     - 4, 32, 32
+   * - Candidate 1
+     - 8, 11, 24, 31
+     - 1, 1, 4, 5
+     - 16
+     - 15
+     - 67.945
+     - 42.41
+     - 4, 29, 29
+   * - Candidate 2
+     - 8, 12, 24, 28
+     - 1, 1, 2, 5
+     - 15
+     - 11
+     - 59.945
+     - 42.41
+     - 4, 29, 29
+   * - Candidate 3
+     - 8, 12, 24, 29
+     - 1, 1, 3, 4
+     - 15
+     - 16
+     - 53.945
+     - 43.41
+     - 4, 32, 32
+
+The model follows the schematic in every figure: trim codes within one
+code, box errors within 0.9%, spreads within 0.25% and drifts within
+20 ppm/C. Candidates 1 and 2 meet every budget on both. At tt with nominal
+sheet resistance (a single run of the same schematic decks, not part of
+``make fit``), candidate 1 reads a spread of 1.98% at 27 C and a drift of
+54 ppm/C at 3.6 V, against 2.71% and 74 ppm/C for today's design.
+
+Today's design is limited at the hot, high-rail corner of every
+combination (125 C and 5.5 V), worst at ff with high R, and by its rail
+current at low R (127.9 to 129.5 uA). Candidate 1 lengthens R_IN's units
+from 48.945 to 67.945 um, which takes I_IN at 5.5 V and 125 C from 35.4 to
+26.2 uA at high R,
+deepens the third tap and gives the last branch five units, so a hump sits
+at the hot, low-x end, and needs 15 units of R_c to keep the shared drain
+up. Its figures now peak inside the box. The greatest spread is 2.74% at
+80 C and the greatest drift 193 ppm/C at 4.8 V, both at ff with high R on
+the model, from a dip of 2.9% at 125 C and 4.7 V, where B3 and B4 have
+passed their peaks and B1 and B2 have not reached theirs. The constraints bind before the figures do: ss with low R trims to
+code 5, the shared drain falls to 0.254 V at ss with high R, and R_IN's unit
+is within 2.1 um of the search's 70 um limit.
+
+The last ``make fit`` took 2723 s with the block tables of an earlier run
+reused (940 s of search and about 1700 s of schematic runs, two at a time).
+From an empty build/fit the block runs add 482 s.
+
+None of the candidates is in circuits/ or layout/core.py. A longer R_IN and
+a lower I_IN also move bias-good's I_IN/16 and I_IN/64 sinks, the start-up
+and the drawn area, and none of these was run on a candidate.
+
 Resistor thermal noise
 ----------------------
 

@@ -49,13 +49,13 @@ class ModelError(ValueError):
 class Design:
     """Sizes of the core that the model solves; the default is the drawn core."""
 
-    taps: tuple = TAP_UNITS
-    branches: tuple = BRANCH_UNITS
+    taps: tuple = TAP_UNITS             # chain units from refa to each tap
+    branches: tuple = BRANCH_UNITS      # B1..B4 units
     m1: int = M1_UNITS
-    cascode: int = CASC_UNITS
-    input_length: float = INPUT_LENGTH
-    rv_length: float = RV_LENGTH
-    share: int = SHARE_UNITS
+    cascode: int = CASC_UNITS           # R_c in chain units
+    input_length: float = INPUT_LENGTH  # body of each R_IN unit, um
+    rv_length: float = RV_LENGTH        # body of each R_V unit, um
+    share: int = SHARE_UNITS            # summing mirror units
     feed: int = FEED_UNITS
     copy: int = COPY_UNITS
 

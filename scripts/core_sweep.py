@@ -206,14 +206,14 @@ def branch_rail_deck(title, temp, data):
     deck = core_deck(title, NOMINAL_RAIL, temp, "op", "unused.txt")
     head, _ = deck.split(".control\n")
     low, high, step = BRANCH_SWEEP
-    devices = dict(BRANCH_DEVICES)
-    vectors = [f"{branch_vector(device)}[id]" for device in devices.values()] + [f"{CASCODE}[id]"]
+    vectors = [f"{branch_vector(device)}[id]" for device in BRANCH_DEVICES.values()]
+    vectors.append(f"{CASCODE}[id]")
     control = [".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(vectors)}",
                f"dc vrail {low:g} {high:g} {step:g}"]
     control += [f"let {name} = abs({branch_vector(device)}[id])*1e6"
-                for name, device in devices.items()]
+                for name, device in BRANCH_DEVICES.items()]
     control += [f"let cascode_ua = abs({CASCODE}[id])*1e6",
-                f"wrdata {data} {' '.join(devices)} cascode_ua", ".endc", ".end"]
+                f"wrdata {data} {' '.join(BRANCH_DEVICES)} cascode_ua", ".endc", ".end"]
     return head + "\n".join(control) + "\n"
 
 

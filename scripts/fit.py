@@ -54,7 +54,6 @@ FULL_RAILS = tuple(float(rail) for rail in np.round(np.arange(2.7, 5.5 + 0.05, 0
 FULL_TEMPS = TEMPS
 SEARCH_RAILS = (2.7, 3.1, 3.6, 4.1, 4.6, 5.0, 5.5)
 SEARCH_TEMPS = (125.0, 95.0, 65.0, 27.0, -10.0, -40.0)
-HOT_TEMPS = SEARCH_TEMPS[:2]
 SPREAD_TEMPS = (-40.0, 27.0, 125.0)
 DRIFT_RAILS = (2.7, 3.6, 5.5)
 MISMATCH_COMBINATIONS = ("tt_high", "tt_low")
@@ -64,6 +63,9 @@ BUDGET = {"box": 8.0, "shape": 6.6, "spread": 3.0, "drift": 3.5, "supply": 120.0
 TIE_WEIGHT = 0.05
 HEADROOM = 0.25
 MISMATCH_LIMIT = 0.04
+
+# Codes kept free at either end of the trim, as many as today's design keeps
+TRIM_MARGIN = 5
 
 # Rail current of the part outside the core, per uA of output: four outputs, the sense leg
 # at a fifth of one, and itrim
@@ -241,10 +243,13 @@ class Rejected(Exception):
     pass
 
 
+class Dropped(Rejected):
+    pass
+
+
+# Figures of one combination trimmed at 3.6 V and 27 C, in percent, ppm/C and uA
 @dataclass
 class Figures:
-    """Figures of one combination, trimmed at 3.6 V and 27 C (percent, ppm/C and uA)."""
-
     code: int = 0
     reference: float = 0.0
     outputs: dict = field(default_factory=dict)     # (temp, rail) -> uA
@@ -271,8 +276,8 @@ class Figures:
         values = self.values(temp=temp)
         return measure.spread_pct(values) if values.size > 1 else 0.0
 
+    # Drift over the temperatures held, as a share of the mean
     def drift(self, rail):
-        """Drift over the temperatures held, as a share of the mean (%)."""
         values = self.values(rail=rail)
         return float((values.max() - values.min()) / values.mean() * 100) if values.size > 1 \
             else 0.0
@@ -281,8 +286,8 @@ class Figures:
         temps = [temp for temp, point_rail in self.outputs if point_rail == rail]
         return measure.box_drift_ppm(temps, self.values(rail=rail))
 
+    # Each figure over its budget, the spread and drift at their worst temperature and rail
     def ratios(self):
-        """Each figure over its budget: the worst spread and drift of any temperature and rail."""
         temps = {temp for temp, _ in self.outputs}
         rails = {rail for _, rail in self.outputs}
         return [self.box / BUDGET["box"], self.shape / BUDGET["shape"],
@@ -291,22 +296,21 @@ class Figures:
                 self.part_supply / BUDGET["supply"]]
 
 
+# Worst ratio of a figure to its budget, and a little of the mean ratio to break ties
 def merit(figures):
-    """Worst ratio of any figure to its budget, plus a little of the mean ratio to break ties."""
     ratios = [ratio for combination in figures.values() for ratio in combination.ratios()]
     return max(ratios) + TIE_WEIGHT * sum(ratios) / len(ratios)
 
 
+# Today's I_IN and the part's rail current outside the core and legs, by combination (uA)
 @dataclass
 class Limits:
-    """By combination: today's I_IN and the part's rail current outside the core and legs (uA)."""
-
     i_in: dict
     rest: dict
 
 
-def solved(fit, rail, code, design, headroom=True):
-    """A checked solution of the model, or Rejected; headroom False lets a low drain pass."""
+# A checked solution of the model; strict False lets a low drain pass
+def solved(fit, rail, code, design, strict=True):
     try:
         # A sum beyond the mirror's table has no gate slope, which check_ranges then reports
         with np.errstate(divide="ignore", invalid="ignore"):
@@ -316,23 +320,26 @@ def solved(fit, rail, code, design, headroom=True):
         raise Rejected(f"{rail:g} V, {fit.temp:g} C: {error}") from None
     if not math.isfinite(point.output):
         raise Rejected(f"{rail:g} V, {fit.temp:g} C: output is not finite")
-    if headroom and point.nagata.v_drain < HEADROOM:
+    if strict and point.nagata.v_drain < HEADROOM:
         raise Rejected(f"shared drain at {point.nagata.v_drain:.3f} V, {rail:g} V, "
                        f"{fit.temp:g} C")
     return point
 
 
-def start(fits, design, name, limits=None, headroom=True):
-    """Trim at 3.6 V and 27 C, then the hot supply point: the part of a combination every grid needs."""
+# Trim at 3.6 V and 27 C and the hot supply point; strict False lets a low drain and an end code
+# pass
+def start(fits, design, name, limits=None, strict=True):
     try:
         with np.errstate(divide="ignore", invalid="ignore"):
             code = model.trim(fits[ROOM], TRIM_RAIL, TARGET, design)
     except (TrimRangeError, model.ModelError, ValueError) as error:
         raise Rejected(f"trim: {error}") from None
+    if strict and min(code, 31 - code) < TRIM_MARGIN:
+        raise Rejected(f"trim code {code} at {name} is within {TRIM_MARGIN} codes of its end")
     figures = Figures(code=code)
-    reference = solved(fits[ROOM], TRIM_RAIL, code, design, headroom)
+    reference = solved(fits[ROOM], TRIM_RAIL, code, design, strict)
     figures.reference = reference.output * 1e6
-    hot = solved(fits[HOT], HIGH_RAIL, code, design, headroom)
+    hot = solved(fits[HOT], HIGH_RAIL, code, design, strict)
     figures.i_in = hot.nagata.i_in * 1e6
     figures.core_supply = model.core_supply(fits[HOT], hot, design) * 1e6
     if limits is not None:
@@ -343,14 +350,14 @@ def start(fits, design, name, limits=None, headroom=True):
     return figures
 
 
-def add_point(figures, fit, rail, design, headroom=True):
-    point = solved(fit, rail, figures.code, design, headroom)
+def add_point(figures, fit, rail, design, strict=True):
+    point = solved(fit, rail, figures.code, design, strict)
     figures.outputs[(fit.temp, rail)] = point.output * 1e6
     figures.least_drain = min(figures.least_drain, point.nagata.v_drain)
 
 
+# Figures of every combination, dropped once the figures so far reach threshold
 def evaluate(design, fits, rails, temps, limits, threshold=math.inf, order=None):
-    """Figures of every combination, or Rejected once the figures so far reach threshold."""
     figures = {}
     for name in order or COMBINATIONS:
         figures[name] = start(fits[name], design, name, limits)
@@ -358,23 +365,23 @@ def evaluate(design, fits, rails, temps, limits, threshold=math.inf, order=None)
             for rail in rails:
                 add_point(figures[name], fits[name][temp], rail, design)
             if merit(figures) >= threshold:
-                raise Rejected(f"merit over {merit(figures):.4f} at {name}, {temp:g} C")
+                raise Dropped(f"merit over {merit(figures):.4f} at {name}, {temp:g} C")
     return figures
 
 
+# Figures of every combination on the whole grid, a low drain or an end code let pass
 def full_figures(design, fits, limits):
-    """Figures of every combination on the whole grid, a low drain noted but let pass."""
     figures = {}
     for name in COMBINATIONS:
-        figures[name] = start(fits[name], design, name, limits, headroom=False)
+        figures[name] = start(fits[name], design, name, limits, strict=False)
         for temp in FULL_TEMPS:
             for rail in FULL_RAILS:
-                add_point(figures[name], fits[name][temp], rail, design, headroom=False)
+                add_point(figures[name], fits[name][temp], rail, design, strict=False)
     return figures
 
 
+# Mismatch at 3.6 V and 27 C at both tt combinations
 def with_mismatch(figures, fits, design, limit=True):
-    """Mismatch at 3.6 V and 27 C at both tt combinations, or Rejected over the limit."""
     for name in MISMATCH_COMBINATIONS:
         try:
             with np.errstate(divide="ignore", invalid="ignore"):
@@ -390,10 +397,10 @@ def with_mismatch(figures, fits, design, limit=True):
 
 # Search
 
-SEED = 1
-RANDOM_COUNT = 400
+SEEDS = (1, 2, 3)
+WALK_STEPS = 900
+WALK_TEMPERATURES = (0.05, 0.002)
 PASSES = 10
-STARTS = 3
 KEPT = 3
 
 # Steps of single sizes, the deepest hump (lowest x) first
@@ -419,7 +426,6 @@ RANGES = {"taps": (3, 40), "branches": (1, 8), "m1": (8, 24), "cascode": (4, 16)
 
 
 def allowed(design):
-    """Inside the ranges, with the taps rising."""
     taps = design.taps
     if any(later <= earlier for earlier, later in zip(taps, taps[1:])):
         return False
@@ -432,7 +438,6 @@ def allowed(design):
 
 
 def moved(design, name, index, step):
-    """The design with one size moved by step, or None outside the ranges."""
     value = getattr(design, name)
     if index is None:
         value = round(value + step, 3)
@@ -447,24 +452,10 @@ def moved(design, name, index, step):
 
 
 def moved_together(design, move, sign):
-    """The design with every step of a move taken in the direction of sign, or None."""
     candidate = design
     for name, index, step in move:
         candidate = moved(candidate, name, index, sign * step) if candidate else None
     return candidate
-
-
-def perturbed(design, rng):
-    """A random neighbour of design: every size moved by a few of its steps."""
-    for _ in range(100):
-        candidate = design
-        for name, index, step in STEPS:
-            count = int(rng.integers(-2, 3))
-            if count:
-                candidate = moved(candidate, name, index, count * step) or candidate
-        if candidate != design:
-            return candidate
-    raise RuntimeError("no allowed neighbour found")
 
 
 def describe(design):
@@ -474,26 +465,15 @@ def describe(design):
             f"{design.copy}")
 
 
+# Merit of a candidate on the search grid, None when rejected or dropped over threshold
 class Search:
-    """Candidates on one grid of temperatures, each kept with its merit, or None when rejected."""
-
     def __init__(self, fits, limits, temps):
         self.fits, self.limits, self.temps = fits, limits, temps
         self.merits = {}
         self.order = list(COMBINATIONS)
         self.counts = {"evaluated": 0, "dropped": 0, "rejected": 0}
 
-    def best(self, count):
-        kept = sorted((value, design) for design, value in self.merits.items()
-                      if value is not None)
-        return kept[:count]
-
-    def threshold(self, count):
-        kept = self.best(count)
-        return kept[-1][0] if len(kept) == count else math.inf
-
     def __call__(self, design, threshold):
-        """Merit of design, or None when rejected or already over threshold."""
         if design in self.merits:
             return self.merits[design]
         self.counts["evaluated"] += 1
@@ -501,11 +481,12 @@ class Search:
             figures = evaluate(design, self.fits, SEARCH_RAILS, self.temps, self.limits,
                                threshold, self.order)
             with_mismatch(figures, self.fits, design)
-        except Rejected as reason:
-            dropped = str(reason).startswith("merit")
-            self.counts["dropped" if dropped else "rejected"] += 1
-            if not dropped:
-                self.merits[design] = None
+        except Dropped:
+            self.counts["dropped"] += 1
+            return None
+        except Rejected:
+            self.counts["rejected"] += 1
+            self.merits[design] = None
             return None
         value = merit(figures)
         self.merits[design] = value
@@ -517,53 +498,60 @@ class Search:
         return value
 
 
+# Coordinate search: each move in turn, kept when it lowers the merit
+def descend(run, design, value):
+    for _ in range(PASSES):
+        start = value
+        for move in MOVES:
+            for sign in (-1, 1):
+                candidate = moved_together(design, move, sign)
+                trial = run(candidate, value) if candidate else None
+                if trial is not None and trial < value:
+                    value, design = trial, candidate
+        if value == start:
+            break
+    return value, design
+
+
+# Seeded walk that takes a worse candidate less often as it cools, then a coordinate search
+def walk(run, seed):
+    rng = np.random.default_rng(seed)
+    value = best_value = run(model.DRAWN, math.inf)
+    design = best = model.DRAWN
+    high, low = WALK_TEMPERATURES
+    for step in range(WALK_STEPS):
+        temperature = high * (low / high) ** (step / (WALK_STEPS - 1))
+        move = MOVES[int(rng.integers(len(MOVES)))]
+        candidate = moved_together(design, move, int(rng.choice((-1, 1))))
+
+        # Draw the acceptance first, so a candidate drops as soon as it passes the limit
+        limit = value - temperature * math.log(1 - rng.random())
+        trial = run(candidate, limit) if candidate else None
+        if trial is not None and trial < limit:
+            value, design = trial, candidate
+        if value < best_value:
+            best_value, best = value, design
+        if (step + 1) % 150 == 0:
+            progress(f"  seed {seed}, step {step + 1}: merit {value:.4f}, best {best_value:.4f}")
+    return descend(run, best, best_value)
+
+
 def search(fits, limits):
-    """The hot end first: seeded random neighbours of the drawn core judged at 125 and 95 C, then
-    a coordinate search over the whole search grid from the best of them and from the drawn core.
-    """
-    rng = np.random.default_rng(SEED)
     started = time.monotonic()
-    hot = Search(fits, limits, HOT_TEMPS)
     run = Search(fits, limits, SEARCH_TEMPS)
     drawn = run(model.DRAWN, math.inf)
-    progress("search: drawn core merit " + (f"{drawn:.4f}" if drawn is not None else "rejected"))
-
-    # Random neighbours at the hot end, each judged against the best few so far
-    for index in range(RANDOM_COUNT):
-        candidate = perturbed(model.DRAWN, rng)
-        value = hot(candidate, hot.threshold(STARTS))
-        if value is not None and value <= hot.best(1)[0][0]:
-            progress(f"  random {index + 1}: merit {value:.4f} at {HOT_TEMPS[0]:g} and "
-                     f"{HOT_TEMPS[1]:g} C, {describe(candidate)}")
-    progress(f"search: {RANDOM_COUNT} random neighbours at the hot end in "
-             f"{time.monotonic() - started:.0f} s")
-
-    # Coordinate search: one move at a time, kept when it lowers the merit
-    starts = [design for _, design in hot.best(STARTS)] + [model.DRAWN]
-    for rank, design in enumerate(starts):
-        value = run(design, math.inf)
-        if value is None:
-            progress(f"search: start {rank + 1} rejected on the whole grid, {describe(design)}")
-            continue
-        progress(f"search: start {rank + 1} at merit {value:.4f}, {describe(design)}")
-        for number in range(PASSES):
-            improved = False
-            for move in MOVES:
-                for sign in (-1, 1):
-                    candidate = moved_together(design, move, sign)
-                    if candidate is None:
-                        continue
-                    trial = run(candidate, value)
-                    if trial is not None and trial < value:
-                        value, design, improved = trial, candidate, True
-            progress(f"  pass {number + 1}: merit {value:.4f}, {describe(design)}")
-            if not improved:
-                break
-    counts = {name: hot.counts[name] + run.counts[name] for name in run.counts}
-    progress(f"search: {counts['evaluated']} candidates, {counts['dropped']} dropped "
-             f"early, {counts['rejected']} outside the tables, headroom, trim, I_IN or "
-             f"mismatch, in {time.monotonic() - started:.0f} s")
-    return run
+    if drawn is None:
+        raise Rejected("the drawn core is rejected on the search grid")
+    progress(f"search: drawn core merit {drawn:.4f}")
+    ends = []
+    for seed in SEEDS:
+        value, design = walk(run, seed)
+        ends.append((value, design))
+        progress(f"search: seed {seed} ends at merit {value:.4f}, {describe(design)}")
+    progress(f"search: {run.counts['evaluated']} candidates, {run.counts['dropped']} dropped "
+             f"early, {run.counts['rejected']} outside the tables, the headroom, the trim's range "
+             f"and margin, I_IN or the mismatch, in {time.monotonic() - started:.0f} s")
+    return run, ends
 
 
 # Whole circuit on transistors
@@ -720,7 +708,7 @@ def calibrate(headers, fits):
         measured = {name: job.result()[1] for name, job in jobs.items()}
     i_in, rest = {}, {}
     for name in COMBINATIONS:
-        figures = start(fits[name], model.DRAWN, name, headroom=False)
+        figures = start(fits[name], model.DRAWN, name, strict=False)
         point = model.solve(fits[name][HOT], HIGH_RAIL, codes[name])
         i_in[name] = figures.i_in
         rest[name] = measured[name] - figures.core_supply - LEG_CURRENTS * point.output * 1e6
@@ -758,16 +746,24 @@ def main():
 
     # Today's design through the printed figures
     progress("today's design on the whole grid")
-    texts = {}
     today = with_mismatch(full_figures(model.DRAWN, fits, limits), fits, model.DRAWN, limit=False)
-    run = search(fits, limits)
-    texts["today"] = (model.DRAWN, today, run.merits.get(model.DRAWN))
+    try:
+        value = merit(evaluate(model.DRAWN, fits, SEARCH_RAILS, SEARCH_TEMPS, limits))
+    except Rejected as reason:
+        value = None
+        progress(f"today's design is rejected on the search grid: {reason}")
+    texts = {"today": (model.DRAWN, today, value)}
     print()
-    print(design_text("today", model.DRAWN, today, run.merits.get(model.DRAWN)))
+    print(design_text("today", model.DRAWN, today, value))
     print(worst_text(today))
+    print()
 
-    # The best candidates through the same figures
-    kept = [(value, design) for value, design in run.best(KEPT + 1) if design != model.DRAWN]
+    run, ends = search(fits, limits)
+
+    # The end of each walk through the same figures, best first
+    kept = sorted({design: value for value, design in ends if design != model.DRAWN}.items(),
+                  key=lambda item: item[1])
+    kept = [(value, design) for design, value in kept]
     for rank, (value, design) in enumerate(kept[:KEPT]):
         label = f"candidate {rank + 1}"
         figures = with_mismatch(full_figures(design, fits, limits), fits, design, limit=False)

@@ -188,3 +188,11 @@ def test_branch_rail_table_rejects_a_rail_outside_the_sweep(tmp_path):
     sweep = CORE_SWEEP.read_branch_rail(write_rail(tmp_path / "sweep.txt", rail_currents()))
     with pytest.raises(MeasureError):
         CORE_SWEEP.branch_rail_table({27: sweep}, rails=(2.7, 6.0))
+
+
+def test_branch_rail_deck_writes_the_columns_that_the_reader_expects(monkeypatch):
+    monkeypatch.setattr(CORE_SWEEP, "models", lambda corner="tt": ["* models"])
+    deck = CORE_SWEEP.branch_rail_deck("test", 125, "sweep.txt")
+    assert "dc vrail 2.7 5.5 0.05" in deck and ".temp 125" in deck
+    written = [line for line in deck.splitlines() if line.startswith("wrdata")]
+    assert written == ["wrdata sweep.txt m1_ua b1_ua b2_ua b3_ua b4_ua cascode_ua"]

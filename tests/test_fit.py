@@ -184,14 +184,6 @@ def test_moves_stay_inside_the_ranges():
     assert FIT.moved(model.DRAWN, "branches", 0, -1) is None
 
 
-def test_perturbed_neighbours_repeat_with_the_seed():
-    first = [FIT.perturbed(model.DRAWN, rng) for rng in [np.random.default_rng(1)] for _ in range(5)]
-    rng = np.random.default_rng(1)
-    again = [FIT.perturbed(model.DRAWN, rng) for _ in range(5)]
-    assert first == again
-    assert all(FIT.allowed(design) and design != model.DRAWN for design in first)
-
-
 def test_moves_taken_together_shift_every_tap_or_hand_a_unit_on():
     shifted = FIT.moved_together(model.DRAWN, FIT.MOVES[len(FIT.STEPS)], -1)
     assert shifted.taps == (7, 11, 21, 31)
@@ -200,3 +192,108 @@ def test_moves_taken_together_shift_every_tap_or_hand_a_unit_on():
     assert FIT.moved_together(model.DRAWN, (("feed", None, 1), ("copy", None, 1)), 1) is None
     lowered = FIT.moved_together(model.DRAWN, (("feed", None, 1), ("copy", None, 1)), -1)
     assert (lowered.feed, lowered.copy) == (31, 31)
+
+
+# Constraints
+
+class Solution:
+    def __init__(self, drain=0.4, output=5e-6):
+        self.nagata = type("Nagata", (), {"v_drain": drain, "i_in": 30e-6})
+        self.output = output
+
+
+@pytest.fixture
+def fake_model(monkeypatch):
+    """A model whose trim code and shared drain the test sets."""
+    state = {"code": 14, "drain": 0.4}
+    monkeypatch.setattr(FIT.model, "trim", lambda *args, **kwargs: state["code"])
+    monkeypatch.setattr(FIT.model, "solve",
+                        lambda *args, **kwargs: Solution(drain=state["drain"]))
+    monkeypatch.setattr(FIT.model, "check_ranges", lambda *args, **kwargs: None)
+    monkeypatch.setattr(FIT.model, "core_supply", lambda *args, **kwargs: 60e-6)
+    fits = {FIT.ROOM: type("Fit", (), {"temp": FIT.ROOM}),
+            FIT.HOT: type("Fit", (), {"temp": FIT.HOT})}
+    return state, fits
+
+
+@pytest.mark.parametrize("code, kept", [(5, True), (4, False), (26, True), (27, False)])
+def test_start_keeps_five_codes_free_at_either_end(fake_model, code, kept):
+    state, fits = fake_model
+    state["code"] = code
+    if kept:
+        assert FIT.start(fits, model.DRAWN, "tt_high").code == code
+    else:
+        with pytest.raises(FIT.Rejected, match="trim code"):
+            FIT.start(fits, model.DRAWN, "tt_high")
+    assert FIT.start(fits, model.DRAWN, "tt_high", strict=False).code == code
+
+
+def test_start_rejects_a_drain_under_a_quarter_volt_and_a_rise_of_i_in(fake_model):
+    state, fits = fake_model
+    state["drain"] = 0.249
+    with pytest.raises(FIT.Rejected, match="shared drain"):
+        FIT.start(fits, model.DRAWN, "tt_high")
+    state["drain"] = 0.251
+    limits = FIT.Limits(i_in={"tt_high": 29.0}, rest={"tt_high": 8.0})
+    with pytest.raises(FIT.Rejected, match="I_IN"):
+        FIT.start(fits, model.DRAWN, "tt_high", limits)
+    limits.i_in["tt_high"] = 31.0
+    figures = FIT.start(fits, model.DRAWN, "tt_high", limits)
+    print("the part is the core, 5.2 outputs and the rest: 60 + 26 + 8 uA")
+    assert figures.part_supply == pytest.approx(94.0)
+
+
+# Search
+
+class Bowl:
+    """A merit that is least at one design and grows with the steps away from it."""
+
+    def __init__(self, target):
+        self.target, self.calls = target, 0
+
+    def __call__(self, design, threshold):
+        self.calls += 1
+        value = (sum(abs(a - b) for a, b in zip(design.taps, self.target.taps))
+                 + abs(design.m1 - self.target.m1) + abs(design.feed - self.target.feed) * 0.5)
+        return value if value < threshold else None
+
+
+def test_descend_reaches_the_least_design_of_a_bowl():
+    target = model.Design(taps=(7, 13, 21, 30), m1=15, feed=30)
+    run = Bowl(target)
+    value, design = FIT.descend(run, model.DRAWN, run(model.DRAWN, math.inf))
+    assert value == 0
+    assert (design.taps, design.m1, design.feed) == (target.taps, target.m1, target.feed)
+
+
+def test_walks_repeat_with_their_seed_and_differ_between_seeds(monkeypatch):
+    print("every walk ends in the bowl's floor, by its own path")
+    monkeypatch.setattr(FIT, "WALK_STEPS", 60)
+    target = model.Design(taps=(7, 13, 21, 30), m1=15, feed=30)
+    first = FIT.walk(Bowl(target), 1)
+    again = FIT.walk(Bowl(target), 1)
+    other = FIT.walk(Bowl(target), 2)
+    assert first == again and first[0] == 0
+    assert first[1] != other[1]
+
+
+def test_search_caches_a_rejection_but_tries_a_dropped_candidate_again(monkeypatch):
+    outcome = {}
+
+    def evaluate(design, fits, rails, temps, limits, threshold, order):
+        if outcome["raise"] is not None:
+            raise outcome["raise"]("reason")
+        return {"tt_high": figures(GRID)}
+
+    monkeypatch.setattr(FIT, "evaluate", evaluate)
+    monkeypatch.setattr(FIT, "with_mismatch", lambda figures, fits, design: figures)
+    run = FIT.Search({}, None, FIT.SEARCH_TEMPS)
+    dropped, rejected = model.Design(m1=15), model.Design(m1=17)
+    outcome["raise"] = FIT.Dropped
+    assert run(dropped, 1.0) is None and dropped not in run.merits
+    outcome["raise"] = FIT.Rejected
+    assert run(rejected, 1.0) is None and run.merits[rejected] is None
+    outcome["raise"] = None
+    assert run(rejected, 1.0) is None
+    assert run(dropped, 9.0) == pytest.approx(FIT.merit({"tt_high": figures(GRID)}))
+    assert run.counts == {"evaluated": 3, "dropped": 1, "rejected": 1}

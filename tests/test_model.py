@@ -410,3 +410,16 @@ def test_check_ranges_passes_inside_and_names_what_lies_outside():
         model.check_ranges(parameters, point(total=6e-6))
     with pytest.raises(model.ModelError, match="ctat gate"):
         model.check_ranges(parameters, point(v_feed=0.1))
+
+
+def test_core_supply_adds_i_in_the_replica_the_diode_and_every_copy():
+    print("20 uA of I_IN, 1 uA of replica, a 1 uA sum with its knee fifth, 0.8 + 6.4 + 6.4 uA")
+    parameters = square_parameters(K_UNIT, VT, R_UNIT, R_IN)
+    parameters.unit = FlatLaw()
+    core = model.Nagata(i_in=20e-6, v_refa=1.1, v_drain=0.4, branches=(), total=1e-6)
+    point = model.Point(vdd=5.5, code=14, nagata=core, feed=6.4e-6, v_feed=0.8, ctat_sink=3e-6,
+                        share=0.8e-6, copy=6.4e-6, i_is=5e-6, v_is=1.1, i_trim=5e-6,
+                        v_itrim=2.0, output=5e-6, v_output=0.7)
+    assert model.core_supply(parameters, point) == pytest.approx(35.8e-6)
+    point.copy = 3.2e-6
+    assert model.core_supply(parameters, point) == pytest.approx(32.6e-6)

@@ -335,7 +335,10 @@ is the summing mirror's feed less the diode's law through R_V, the summing
 mirror gives 0.8 and 6.4 of the sum, the trim mirror (28 + c)/43 and the
 legs one to one, each times its stage's own simulated error and output
 conductance. The unit law is an EKV fit, weak to strong inversion, with its
-residual kept on the sweep grid.
+residual kept on the sweep grid. The core's sizes (taps, branch counts, M1, R_c, the unit
+lengths of R_IN and R_V and the summing mirror's counts) are an argument of
+the model, whose default is the drawn core, so `make fit` can solve other
+sizings from the same block runs.
 
 The model bench (benches/model.py, `model` in signoff/toprailbias.toml)
 fits every parameter from block runs that it makes at its corner through
@@ -433,10 +436,11 @@ failed is on the pending list.
 | `make layout` | draws the core into build/layout/core.gds |
 | `make results` | sets up the Python environment, runs every row of the whole circuit at every corner (`signoff run --only lock,spec`), prints the per-corner table of the README and ends with signoff's verdict line |
 | `make test` | sets up the Python environment, runs the unit tests, then `signoff run` on every configuration in signoff/ |
-| `make core-sweep` | sweeps the core alone at tt over temperature and rail |
+| `make core-sweep` | sweeps the core alone at tt over temperature and rail, and tabulates each nagata branch, their sum and I_IN against the rail at -40, 27 and 125 C |
 | `make crossings` | runs the crossings that CI leaves out (sheet against process, 1 us and 1 ms rail ramps, rail sweep of bg, ripple, branch tracking, and the pin ramps, pd pulses and range changes at the sheet extremes); `python scripts/crossings.py pins` runs the last section alone |
 | `make plots` | redraws the plots in doc/plots, the drawn core among them |
 | `make records` | writes the model's trim transfer, trimmed drift at 2.7 and 5.5 V and supply spread at -40 and 125 C at the three corners, each spot-checked on the schematic, to build/records/records.txt |
+| `make fit` | searches the core's taps, branch counts, M1, R_c, R_IN, R_V and summing mirror counts on the model over tt, ss and ff with both sheet extremes, prints today's figures and the best candidates', and runs them on the schematic beside the model |
 | `make resistor-noise` | checks that res_high_po makes thermal noise in ngspice |
 | `make classic-shift` | runs the whole circuit at tt on the combined models and on the classic ngspice library and writes the shift to build/classic_shift.txt |
 
