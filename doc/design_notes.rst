@@ -752,6 +752,243 @@ threshold or resistor sigma taken from the kit's matching coefficients
 res_high_po body and 6.3% for its heads). At tt the largest parts are the
 trim mirror's output and input groups (0.81 and 0.80%) and the ctat sink and
 diode (0.75 and 0.70%).
+
+Why the output climbed at 5.5 V and 125 C
+-----------------------------------------
+
+Trimmed at 3.6 V and 27 C, the first cut gave +6.4% at 5.5 V and 125 C at tt
+and +10.2% at fast_hot, and a supply spread of up to 9.2% at 125 C. ``make
+core-sweep`` now prints every branch against the rail at -40, 27 and 125 C.
+On the first cut (tt, schematic, taps 8, 12, 22 and 32 with counts 1, 1, 4
+and 3) it gave, in uA:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature
+     - Rail (V)
+     - B1
+     - B2
+     - B3
+     - B4
+     - Sum over its value at 3.6 V
+   * - -40 C
+     - 2.7 / 3.6 / 5.5
+     - 0.456 / 0.563 / 0.675
+     - 0.276 / 0.267 / 0.172
+     - 0.174 / 0.045 / 0.002
+     - 0.012 / 0.001 / 0.000
+     - 1.048 / 1 / 0.969
+   * - 27 C
+     - 2.7 / 3.6 / 5.5
+     - 0.527 / 0.683 / 0.938
+     - 0.360 / 0.399 / 0.391
+     - 0.391 / 0.190 / 0.022
+     - 0.048 / 0.008 / 0.000
+     - 1.036 / 1 / 1.056
+   * - 125 C
+     - 2.7 / 3.6 / 5.5
+     - 0.586 / 0.786 / 1.215
+     - 0.440 / 0.532 / 0.689
+     - 0.700 / 0.531 / 0.223
+     - 0.149 / 0.051 / 0.004
+     - 0.988 / 1 / 1.122
+
+Cold, B1 flattens and B2 already falls at 5.5 V, so the sum sags 3%. Hot,
+both B1 and B2 still rise all the way to 5.5 V (B1 by 1.55 times from 3.6 V),
+and nothing falls fast enough to offset them, so the sum climbs 12%. A
+branch in weak inversion peaks where R_k·I_IN is about n·kT/q, and n·kT/q
+grows 1.7 times from -40 to 125 C, so the peaks of B1 and B2 move to a
+larger I_IN than 5.5 V gives when hot. That is the humps' shape changing
+with temperature; moving the humps along x alone cannot hold all three
+temperatures, which is why the refit below searches taps, counts, R_IN and
+the mix together at every temperature. On the refitted core the same sweep
+gives a sum of 1.026, 1.012 and 0.976 times its 3.6 V value at 5.5 V and
+-40, 27 and 125 C.
+
+Refitting the core over the box
+-------------------------------
+
+``make fit`` (scripts/fit.py) refits the whole core against the shape at
+every temperature. It runs the model's blocks at tt, ss and ff, each with high and
+low sheet resistance, from -40 to 125 C in 15 C steps and at 27 C, into
+build/fit/blocks, and reuses them while the header, model/blocks.py and the
+block netlists are unchanged. Each candidate is a design of the model (the
+four taps, the branch counts, M1, R_c, the unit lengths of R_IN and R_V and
+the share, feed and copy counts). The model trims it at 3.6 V and 27 C at
+every combination and takes these figures:
+
+- box error, the greatest difference of the output from 5.00 uA;
+- shape error, the greatest difference from the output at 3.6 V and 27 C;
+- supply spread from 2.7 to 5.5 V at every temperature;
+- drift at every rail, as the spread over temperature;
+- the part's rail current at 5.5 V and 125 C;
+- mismatch at 3.6 V and 27 C at tt with both sheet extremes.
+
+The model gives the core's rail current (I_IN, the headroom replica, the
+summing diode and its copies). The rest of the part is taken as 5.2 times
+the output (four outputs, the sense leg and itrim) and a remainder of 6.8 to
+10.3 uA, which an operating point of the first cut's whole circuit at 5.5 V and
+125 C gives at each combination.
+
+The figure of merit is the worst ratio of any figure to its budget plus a
+twentieth of the mean ratio, which only breaks ties. The budgets are a box
+error of 8%, a shape error of 6.6%, a spread of 3% at every temperature, a
+drift of 3.5% at every rail (212 ppm/C) and 120 uA, so a merit below one
+meets all of them. A candidate is rejected when the model leaves its block
+tables, the branches' shared drain falls below 0.25 V, a trim code lies
+within five codes of either end (the first cut kept five), I_IN at 5.5 V
+and 125 C rises above the drawn core's, or the mismatch reaches 0.04. R_IN's unit is
+never shorter than drawn, and the feed and copy never exceed the drawn counts.
+
+Three walks from the drawn core (seeds 1, 2 and 3, 900 moves each) take a
+worse candidate with a chance that falls as they cool, and each ends with a
+coordinate search from the best candidate it met. A move steps one size, or
+shifts every tap, hands a unit to the next branch, or changes the feed and
+copy together, and the moves are listed from the deepest hump (lowest x)
+up. The search grid is 2.7, 3.1, 3.6, 4.1, 4.6, 5.0 and 5.5 V at 125, 95,
+65, 27, -10 and -40 C, and a candidate is run from the hot, low-rail end and
+dropped as soon as its figures pass the limit of the walk. The printed
+figures use every 0.1 V and the whole temperature grid.
+
+The end of each walk is then run on the schematic beside the drawn design.
+The candidate's nagata, ctat and summing mirror netlists are written to
+build/fit/confirm from the drawn ones, with the chain in 673 ohm units,
+R_IN as eight equal units and R_V as ten. At each combination the whole
+circuit is trimmed at 3.6 V and 27 C, ramped from 2.7 to 5.5 V at -40, 27
+and 125 C, swept from -40 to 125 C in 5 C steps at 2.7, 3.6 and 5.5 V, and
+its rail current is read at 5.5 V and 125 C. The table gives the worst of
+the six combinations, spread and drift at the temperatures and rails that
+the schematic runs.
+
+.. list-table:: ``make fit``, worst of tt, ss and ff with high and low sheet resistance, trimmed at 3.6 V and 27 C (model / schematic)
+   :header-rows: 1
+
+   * - Design
+     - Box error (%)
+     - Shape error (%)
+     - Spread at -40, 27 or 125 C (%)
+     - Drift at 2.7, 3.6 or 5.5 V (ppm/C)
+     - Rail current at 5.5 V and 125 C (uA)
+     - Mismatch at tt (model)
+   * - First cut
+     - 10.08 / 10.19
+     - 8.77 / 8.75
+     - 9.12 / 9.21
+     - 640 / 621
+     - 129.5 / 129.5
+     - 0.0213
+   * - Candidate 1
+     - 3.74 / 3.22
+     - 2.92 / 3.05
+     - 2.48 / 2.46
+     - 189 / 196
+     - 108.6 / 108.0
+     - 0.0205
+   * - Candidate 2
+     - 3.65 / 3.33
+     - 2.65 / 2.76
+     - 2.86 / 2.92
+     - 193 / 187
+     - 115.0 / 113.9
+     - 0.0216
+   * - Candidate 3
+     - 4.41 / 4.68
+     - 3.39 / 3.43
+     - 3.05 / 3.05
+     - 198 / 205
+     - 122.1 / 122.0
+     - 0.0216
+
+.. list-table:: Sizes of the candidates
+   :header-rows: 1
+
+   * - Design
+     - Taps (chain units)
+     - B1..B4 (units)
+     - M1
+     - R_c
+     - R_IN unit (um)
+     - R_V unit (um)
+     - Share, feed, copy
+   * - First cut
+     - 8, 12, 22, 32
+     - 1, 1, 4, 3
+     - 16
+     - 10
+     - 48.945
+     - 43.41
+     - 4, 32, 32
+   * - Candidate 1
+     - 8, 11, 24, 31
+     - 1, 1, 4, 5
+     - 16
+     - 15
+     - 67.945
+     - 42.41
+     - 4, 29, 29
+   * - Candidate 2
+     - 8, 12, 24, 28
+     - 1, 1, 2, 5
+     - 15
+     - 11
+     - 59.945
+     - 42.41
+     - 4, 29, 29
+   * - Candidate 3
+     - 8, 12, 24, 29
+     - 1, 1, 3, 4
+     - 15
+     - 16
+     - 53.945
+     - 43.41
+     - 4, 32, 32
+
+The model follows the schematic in every figure: trim codes within one
+code, box errors within 0.9%, spreads within 0.25% and drifts within
+20 ppm/C. Candidates 1 and 2 meet every budget on both. At tt with nominal
+sheet resistance (a single run of the same schematic decks, not part of
+``make fit``), candidate 1 reads a spread of 1.98% at 27 C and a drift of
+54 ppm/C at 3.6 V, against 2.71% and 74 ppm/C for the first cut.
+
+The first cut was limited at the hot, high-rail corner of every
+combination (125 C and 5.5 V), worst at ff with high R, and by its rail
+current at low R (127.9 to 129.5 uA). Candidate 1 lengthens R_IN's units
+from 48.945 to 67.945 um, which takes I_IN at 5.5 V and 125 C from 35.4 to
+26.2 uA at high R,
+deepens the third tap and gives the last branch five units, so a hump sits
+at the hot, low-x end, and needs 15 units of R_c to keep the shared drain
+up. Its figures now peak inside the box. The greatest spread is 2.74% at
+80 C and the greatest drift 193 ppm/C at 4.8 V, both at ff with high R on
+the model, from a dip of 2.9% at 125 C and 4.7 V, where B3 and B4 have
+passed their peaks and B1 and B2 have not reached theirs. The constraints bind before the figures do: ss with low R trims to
+code 5, the shared drain falls to 0.254 V at ss with high R, and R_IN's unit
+is within 2.1 um of the search's 70 um limit.
+
+The last ``make fit`` took 2723 s with the block tables of an earlier run
+reused (940 s of search and about 1700 s of schematic runs, two at a time).
+From an empty build/fit the block runs add 482 s.
+
+Candidate 1 was kept. It holds the whole box to 3.2% and the spread at
+every temperature under the 3% of the budget, and it has the lowest supply
+current, because R_IN rises by 39% (units of 67.945 um against 48.945 um),
+so I_IN falls from about 25 to 18 uA at 3.6 V, and the feed and copy fall
+from 32 to 29 units. Its taps sit at 8, 11, 24 and 31 units below refa with
+counts 1, 1, 4 and 5, R_c is 15 units, and the R_V unit is 42.41 um long.
+Candidate 3 keeps more I_IN and misses the 3% spread at 125 C.
+
+The core was redrawn with it. B1 now takes the centre slot of the nagata
+row, with B2 and one unit of B4 beside it; M1 and B3 mirror about the
+centre. Chain groups of odd count take their extra unit in the lower and
+upper rows by turns, so their centroids sit within 1.2 units of the centre.
+The core grew from 111.7 by 297.6 um to 138.5 by 389.1 um (53,890 um²),
+mostly from the longer R_IN units, the row of Rb and the decoupling in the
+n-well.
+
+A longer R_IN and a lower I_IN also move bias-good's I_IN/16 and I_IN/64
+sinks and the start-up; the whole circuit's rows were rerun on the
+redrawn core (see the README's results).
+
 Resistor thermal noise
 ----------------------
 
@@ -1489,119 +1726,3 @@ Channel tracks beside the PMOS gates
    there. That cut the summing gate's capacitance to the vss side to 8 fF
    and sum's to 41 fF, and rail_step to 0.122.
 
-Why the output climbed at 5.5 V and 125 C
------------------------------------------
-
-Trimmed at 3.6 V and 27 C, the first cut gave +6.4% at 5.5 V and 125 C at tt
-and +10.2% at fast_hot, and a supply spread of up to 9.2% at 125 C. ``make
-core-sweep`` now prints every branch against the rail at -40, 27 and 125 C.
-On the first cut (tt, schematic, taps 8, 12, 22 and 32 with counts 1, 1, 4
-and 3) it gave, in uA:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Temperature
-     - Rail (V)
-     - B1
-     - B2
-     - B3
-     - B4
-     - Sum over its value at 3.6 V
-   * - -40 C
-     - 2.7 / 3.6 / 5.5
-     - 0.456 / 0.563 / 0.675
-     - 0.276 / 0.267 / 0.172
-     - 0.174 / 0.045 / 0.002
-     - 0.012 / 0.001 / 0.000
-     - 1.048 / 1 / 0.969
-   * - 27 C
-     - 2.7 / 3.6 / 5.5
-     - 0.527 / 0.683 / 0.938
-     - 0.360 / 0.399 / 0.391
-     - 0.391 / 0.190 / 0.022
-     - 0.048 / 0.008 / 0.000
-     - 1.036 / 1 / 1.056
-   * - 125 C
-     - 2.7 / 3.6 / 5.5
-     - 0.586 / 0.786 / 1.215
-     - 0.440 / 0.532 / 0.689
-     - 0.700 / 0.531 / 0.223
-     - 0.149 / 0.051 / 0.004
-     - 0.988 / 1 / 1.122
-
-Cold, B1 flattens and B2 already falls at 5.5 V, so the sum sags 3%. Hot,
-both B1 and B2 still rise all the way to 5.5 V (B1 by 1.55 times from 3.6 V),
-and nothing falls fast enough to offset them, so the sum climbs 12%. A
-branch in weak inversion peaks where R_k·I_IN is about n·kT/q, and n·kT/q
-grows 1.7 times from -40 to 125 C, so the peaks of B1 and B2 move to a
-larger I_IN than 5.5 V gives when hot. That is the humps' shape changing
-with temperature; moving the humps along x alone cannot hold all three
-temperatures, which is why the refit below searches taps, counts, R_IN and
-the mix together at every temperature. On the refitted core the same sweep
-gives a sum of 1.026, 1.012 and 0.976 times its 3.6 V value at 5.5 V and
--40, 27 and 125 C.
-
-Refitting the core over the whole box
--------------------------------------
-
-``make fit`` (scripts/fit.py) simulates the model's block tables at tt, ss
-and ff, each with high and low sheet resistance, at -40 to 125 C in 15 C
-steps, and searches candidate cores on the model: the four taps, the branch
-counts, M1, R_c, the length of the R_IN and R_V units and the share, feed and
-copy counts, with fixed seeds and a fixed number of steps. A candidate is
-scored by its worst shape error (greatest departure from its own value at
-3.6 V and 27 C) over every combination, rail and temperature, and must keep
-the branches' shared drain at 0.25 V or more, the supply current at 5.5 V
-and 125 C under 120 uA and the mismatch under 4%. Neither I_IN nor the feed
-and copy may rise above the drawn core's. The search prints its candidates,
-then runs the best three and the drawn core on the schematic at all six
-combinations, each trimmed at 3.6 V and 27 C. The run behind the table below
-ended with three candidates, and the figures are those of its schematic runs
-(worst output, box error against 5.00 uA over the rail at -40, 27 and 125 C
-and over temperature at 2.7, 3.6 and 5.5 V).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Core
-     - Box error (%)
-     - Supply spread at -40 / 27 / 125 C (%)
-     - Drift at 2.7 / 3.6 / 5.5 V (ppm/C)
-     - Supply current at 5.5 V and 125 C, ss and low R (uA)
-   * - before the refit
-     - 3.17 to 10.19 (ff, low R)
-     - up to 5.13 / 3.82 / 9.21
-     - up to 156 / 225 / 621
-     - 129.5
-   * - candidate 1 (kept)
-     - 1.85 to 3.22
-     - up to 2.43 / 2.35 / 2.46
-     - up to 165 / 196 / 177
-     - 108.0
-   * - candidate 2
-     - 1.86 to 3.33
-     - up to 2.88 / 2.68 / 2.92
-     - up to 171 / 187 / 184
-     - 113.9
-   * - candidate 3
-     - 2.16 to 4.68
-     - up to 2.60 / 2.94 / 3.05
-     - up to 151 / 205 / 154
-     - 122.0
-
-Candidate 1 was kept. It holds the whole box to 3.2% and the spread at
-every temperature under the 3% of the budget, and it has the lowest supply
-current, because R_IN rises by 39% (units of 67.945 um against 48.945 um),
-so I_IN falls from about 25 to 18 uA at 3.6 V, and the feed and copy fall
-from 32 to 29 units. Its taps sit at 8, 11, 24 and 31 units below refa with
-counts 1, 1, 4 and 5, R_c is 15 units, and the R_V unit is 42.41 um long.
-Candidate 3 keeps more I_IN and misses the 3% spread at 125 C.
-
-The core was redrawn with it. B1 now takes the centre slot of the nagata
-row, with B2 and one unit of B4 beside it; M1 and B3 mirror about the
-centre. Chain groups of odd count take their extra unit in the lower and
-upper rows by turns, so their centroids sit within 1.2 units of the centre.
-The core grew from 111.7 by 297.6 um to 138.5 by 389.1 um (53,890 um²),
-mostly from the longer R_IN units, the row of Rb and the decoupling in the
-n-well.
