@@ -15,6 +15,11 @@ XKsw knee bg knee_h vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=
 * outputs at 5.5 V settle 8% above their 2.7 V value, so bg waits for 90% of the latter
 XHp room hdrm vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 m=5 mult=5 ad=0.5 as=0.5 pd=3 ps=3
 XHs room refa vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=5 ad=0.5 as=0.5 pd=3 ps=3
+* hdrm is the replica's PMOS gate and carries the replica's NMOS diode on its vss side, so a fall
+* of the rail in 0.1 us left it behind and room fell with it for 0.14 us (step, slow_cold).
+* Four units of W=10 L=10 to vdd (about 0.9 pF) hold it on the rail; eight held it so hard that
+* room fell on the step up instead
+XCroom vdd hdrm vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=10 m=4 mult=4 ad=5 as=5 pd=11 ps=11
 
 * Presence part
 * The sense leg against the trim mirror's reference sink meets at sense, a node of a few tens of

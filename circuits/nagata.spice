@@ -2,10 +2,10 @@
 .subckt nagata vdd vss pd sum refa
 
 * Head switch
-* pd cuts I_IN here. Three fingers of W=20 keep its on-resistance near 0.2% of R_IN (0.213% at ss
-* with low R and 125 C, the largest that the review of the modes found), so the output moves by
-* about 0.04%. One finger, with little overdrive on a
-* rail ramp, delayed I_IN enough to raise the output share at bias-good's assertion by 0.007
+* pd cuts I_IN here. Three fingers of W=20 keep its on-resistance under 0.2% of R_IN (0.213% of
+* the shorter R_IN of the first cut at ss with low R and 125 C), so the output moves by about
+* 0.04%. One finger, with little overdrive on a rail ramp, delayed I_IN enough to raise the
+* output share at bias-good's assertion by 0.007
 XSin in_0 pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 m=3 mult=3 ad=10 as=10 pd=21 ps=21
 
 * Input path
@@ -83,9 +83,9 @@ XB3 drain tap3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 m=4 mult=4 ad=0.5 as
 XB4 drain bottom vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 m=5 mult=5 ad=0.5 as=0.5 pd=3 ps=3
 
 * Branch cascode
-* Wide and short, so its gate-source voltage (0.79 to 1.07 V) stays well below its gate, refa lifted
-* by R_c*I_IN (1.15 to 1.61 V): the branches' shared drain sits at 0.27 V or more, above their
-* weak-inversion saturation voltage of about 0.1 V. The lift itself is 0.11 to 0.28 V (operating
+* Wide and short, so its gate-source voltage (0.78 to 1.06 V) stays well below its gate, refa lifted
+* by R_c*I_IN (1.10 to 1.57 V): the branches' shared drain sits at 0.25 V or more, above their
+* weak-inversion saturation voltage of about 0.1 V. The lift itself is 0.12 to 0.31 V (operating
 * points of the whole circuit with the extracted core, 2.7 and 5.5 V, tt, slow_cold and fast_hot)
 XMcas sum casc drain vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=5 as=5 pd=11 ps=11
 

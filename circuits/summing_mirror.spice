@@ -2,8 +2,8 @@
 .subckt summing_mirror vdd vss pdb sum feed copy is knee
 
 * Cascode bias
-* S*Rb is the mains' margin over saturation: 0.189 V at the least sum, 0.686 uA at slow and cold
-* (as the review of the modes measured), and more at every larger sum
+* S*Rb is the mains' margin over saturation: 0.21 V at the least sum (slow_cold, 5.5 V) and up to
+* 0.55 V (fast_hot), from operating points of the whole circuit with the extracted core
 * Twelve units of the R_V unit, drawn in the n-well beside the decoupling
 XRb1 gate b_1 vdd sky130_fd_pr__res_high_po_0p69 l=43.41
 XRb2 b_1 b_2 vdd sky130_fd_pr__res_high_po_0p69 l=43.41
