@@ -372,7 +372,7 @@ def chain_rows():
     """Two rows of chain units, each group split in halves that mirror about the centre.
 
     A group of odd count puts its extra unit in the lower row or the upper one by turns, so that
-    the centroids of the groups stay within half a unit of the centre.
+    the centroids of the groups stay within about a unit of the centre.
     """
     groups = [("casc", "rc_mid", "refa", 15), ("refa", "a_mid", "tap1", 8),
               ("tap1", "b_mid", "tap2", 3), ("tap2", "d_mid", "tap3", 13),
