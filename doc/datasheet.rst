@@ -25,9 +25,15 @@ Features
   and low in power-down, below the rail that the core needs, while a pin
   changes, and soon after the legs lose their current (rows pd_pulse_bg and
   step_bg_level below).
+- One trim at 3.6 V and 27 C holds every output within 3.3% of 5.00 uA over
+  the whole box, 2.7 to 5.5 V and -40 to 125 C (row box_error, extracted
+  core, at the three corners).
+- Every mirror gate decoupled to its own rail, so a 2.8 V step of the rail in
+  0.1 us moves the outputs by under 20% and 100 mV of ripple at 1 MHz by
+  under 0.5% peak to peak.
 - g5v0d10v5 MOS devices and res_high_po resistors only. The core is drawn
-  in 111.7 by 297.6 um (``make layout``; 33,240 um² in ``signoff run
-  signoff/core.toml`` in ``.ci/run``, 2026-12-25, drawn layout).
+  in 138.5 by 389.1 um (``make layout``; 53,892 um² in ``signoff run
+  signoff/core.toml``, 2026-12-26, drawn layout).
 
 Block diagram
 -------------

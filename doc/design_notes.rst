@@ -1726,3 +1726,16 @@ Channel tracks beside the PMOS gates
    there. That cut the summing gate's capacitance to the vss side to 8 fF
    and sum's to 41 fF, and rail_step to 0.122.
 
+
+Bias-good on the refitted core
+   The first whole run of the refitted core (signoff run, extracted core)
+   met every row of the whole box but failed two rows that the first cut
+   met. step_bg read 0.135 us at slow_cold: on the 0.1 us fall from 5.5 to
+   2.7 V the headroom part's node room fell for 0.14 us, because the
+   replica's gate hdrm, a PMOS gate with the replica's NMOS diode on its vss
+   side and no capacitor, lagged the rail like the mirror gates before it.
+   node_swing_pins read 0.306 V at fast_hot, 5.5 V, on pd's ramp, at hdrm
+   as well, which pd's release kicked above the rail. Four W=10 L=10 units
+   from hdrm to vdd in bias-good (about 0.9 pF) brought step_bg to 0 at
+   every corner and node_swing_pins to 0.275 V there; eight units held hdrm
+   so hard that room fell on the step up instead (0.22 us at slow_cold).

@@ -191,41 +191,38 @@ blocks) five of the cases read a least share of
 
 ### Rail steps and ripple
 
-The rail of a power-management chip moves fast, so the outputs are judged
-through steps and ripple of the rail. Two benches step the rail from 5.5 V
-down to 2.7 V, up to 3.6 V, down to 2.7 V and up to 5.5 V, 30 us apart:
-benches/rail_step.sp with 1 us edges and benches/step.sp with 0.1 us edges.
-Each output is compared with the value it settles to on the plateau after a
-step, at every instant from that step to the next. The ripple bench
-(benches/ripple.sp) adds 100 mV peak to peak at 100 kHz or 1 MHz to a 2.8 V
-rail from 50 us, after the 10 us ramp and 40 us of settling, and takes each
-output's peak to peak over the whole periods from 60 to 110 us.
+The rail of a power-management chip moves fast, so every mirror gate follows
+the rail that its sources sit on. The PMOS gates (the summing mirror's gate
+and cascode gate sum, the legs' gate and cascode gate itrim, and the
+replica's gate hdrm) have MOS capacitors to vdd, the trim mirror's gate and
+is have MOS capacitors to vss, and the bodies of the two cascode-bias
+resistors Rb sit in the n-well. Each capacitor is sized against the
+capacitance that its node has to the other side, and its reason is beside it
+in the netlist. The capacitors must be charged by their mirrors' own
+currents after a start-up, a wake-up or a dip, so bias-good's presence delay
+is about 1.4 us. The design notes record the attempts and what each cost.
 
-| Row | Limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| Greatest distance of an output from its plateau's value, 1 us edges (share) | at most 0.1 | 0.343 | 0.812 | 0.159 |
-| Greatest distance of an output from its plateau's value, 0.1 us edges (share) | at most 0.2 | 0.708 | 0.897 | 0.299 |
-| Time bg is high with an output outside 20% of its plateau's value, 0.1 us edges (us) | at most 0 | 1.08 | 2.59 | 0.47 |
-| Output peak to peak for 100 mV at 100 kHz on 2.8 V (% of its mean) | at most 1 | 0.543 | 0.892 | 0.445 |
-| Output peak to peak for 100 mV at 1 MHz on 2.8 V (% of its mean) | at most 1 | 2.003 | 3.568 | 1.449 |
-| Time bg is low under that ripple (us) | at most 0 | 0 | 0 | 0 |
-
-The figures are from `signoff sim signoff/toprailbias.toml BENCH --corner
-CORNER` for the benches rail_step, step and ripple, on the schematic blocks
-with the extracted core (rows rail_step, rail_step_fast, rail_step_fast_bg,
-ripple and ripple_bg). Every row but ripple_bg is listed in signoff/pending
-until the mirror gates are decoupled to their rails. At fast_hot the outputs
-settle 8.4% lower at 2.7 V than at 5.5 V, so the value before a step already
-takes most of the 1 us row's band.
+Two benches step the rail from 5.5 V down to 2.7 V, up to 3.6 V, down to
+2.7 V and up to 5.5 V, 30 us apart: benches/rail_step.sp with 1 us edges
+and benches/step.sp with 0.1 us edges. Each output is compared with the
+value it settles to on the plateau after a step, at every instant from that
+step to the next. The ripple bench (benches/ripple.sp) adds 100 mV peak to
+peak at 100 kHz or 1 MHz to a 2.8 V rail from 50 us, after the 10 us ramp
+and 40 us of settling, and takes each output's peak to peak over the whole
+periods from 60 to 110 us. Their rows (rail_step, rail_step_fast,
+rail_step_fast_bg, ripple and ripple_bg) are in the results table below.
+rail_step is met at tt and fast_hot and missed at slow_cold, where the
+outputs sag while the rail falls at 2.8 V/us, and it is listed in
+signoff/pending.
 
 The rail rejection of out0 comes from an AC source of 1 V on the rail about
 each rail's operating point, on the schematic (`python scripts/crossings.py
-rejection`, which writes build/crossings/rejection/rail_rejection.csv). From
-2.7 to 5.5 V over the sign-off corners' processes, sheets and temperatures
-and the sheet extremes, it is 0.06 to 14.7 %/V at 1 kHz, 1.8 to 14.6 %/V at
-100 kHz and 7.6 to 27.7 %/V at 1 MHz. Note that the extracted core about
-doubles the ripple of the schematic at 100 kHz (0.54% against 0.27% at tt,
-2.8 V), so the schematic curves read low there.
+rejection`, 2026-12-26, which writes build/crossings/rejection/rail_rejection.csv).
+From 2.7 to 5.5 V over the sign-off corners' processes, sheets and
+temperatures and the sheet extremes, it is 0.10 to 4.9 %/V at 1 kHz, 1.0 to
+4.5 %/V at 100 kHz and 1.8 to 2.7 %/V at 1 MHz, against 7.6 to 27.7 %/V at
+1 MHz before the gates were decoupled. Above 1 MHz it rises by about a
+decade a decade, to 115 to 276 %/V at 100 MHz.
 
 ![Rail rejection of out0](doc/plots/rail_rejection.png)
 
@@ -373,7 +370,7 @@ model/toprailbias.py is the circuit's equations. I_IN flows through R_IN
 from the rail into M1, each nagata branch is its count of W=1 L=4 units at
 V_refa less its tap drop, and the branches share one cascode. The ctat share
 is the summing mirror's feed less the diode's law through R_V, the summing
-mirror gives 0.8 and 6.4 of the sum, the trim mirror (28 + c)/43 and the
+mirror gives 0.8 and 5.8 of the sum, the trim mirror (28 + c)/43 and the
 legs one to one, each times its stage's own simulated error and output
 conductance. The unit law is an EKV fit, weak to strong inversion, with its
 residual kept on the sweep grid. The core's sizes (taps, branch counts, M1, R_c, the unit
@@ -429,19 +426,24 @@ by -9.0%, and the rest of the library by +2.6%.
 ## The drawn core
 
 The core (nagata, ctat, summing_mirror, the headroom replica, and the
-power-down switch at the head of R_IN with its gate clamps) is drawn by
-layout/core.py, which `make layout` runs to write build/layout/core.gds. It
-measures 111.7 by 297.6 um (33,240 um², the figure core.area_um2 of
-`signoff run signoff/core.toml` on the drawn layout). The resistors form one array of
+power-down switch at the head of R_IN with its gate clamps, and the
+summing mirror's rail decoupling) is drawn by layout/core.py, which `make
+layout` runs to write build/layout/core.gds. It measures 138.5 by 389.1 um
+(53,892 um², the figure core.area_um2 of `signoff run signoff/core.toml` on
+the drawn layout, 2026-12-26). The resistors form one array of
 unit rows with a dummy at each end, in which every group is split into
-halves that are point-symmetric about the array's centre. M1 and the four
-branches share one row of the W=1 L=4 unit, symmetric about its centre. The
-ctat diode and its mirror are interdigitated in two mirrored rows, and the
-summing mirror's 74 units and the replica's 5 form a common-centroid array
-in one n-well with its tap ring. A substrate ring encloses the cell.
+halves about the array's centre (a group of odd count puts its extra unit in
+the lower or upper row by turns). M1 and the four branches share one row of
+the W=1 L=4 unit, B1 in the centre slot. The ctat diode and its mirror are
+interdigitated in two mirrored rows, and the summing mirror's 68 units and
+the replica's 5 form a common-centroid array in one n-well with its tap
+ring. Rb and the decoupling of gate and sum sit in the same n-well, and the
+channel tracks keep the PMOS gates' nets apart from the vss side with a vdd
+track between them. A substrate ring encloses the cell.
 
 signoff/core.toml judges the cell alone: zero DRC errors in the kit's
-KLayout deck and in Magic, an LVS match in netgen (97 devices, 8 ports), the
+KLayout deck and in Magic, an LVS match in netgen (43 devices after its
+merging of parallel and series units, 8 ports), the
 core's current into a copy of the trim mirror's input from 2.7 to 5.5 V at
 27 C, at most 4.5% spread, and the row headroom_share. That row sweeps the
 rail from 0.8 to 2.7 V into the same copy and bias-good's headroom copy, and
@@ -449,9 +451,9 @@ reads the core current, as a share of its value at 2.7 V, at the rail where
 the headroom copy trips, and must be at least 0.8. It holds the replica on
 the core alone, because on the whole circuit the rail detector now trips
 above the replica and would mask a fault in it. `signoff run
-signoff/core.toml` (2026-12-25, extracted layout) ends SIGNOFF PASS, with
-the spread 1.92% at tt, 1.72% at slow_cold and 2.87% at fast_hot, the
-headroom share 1.000, 1.008 and 0.904, and 2,436 fF of extracted wiring.
+signoff/core.toml` (2026-12-26, extracted layout) ends SIGNOFF PASS, with
+the spread 2.07% at tt, 2.27% at slow_cold and 1.81% at fast_hot, the
+headroom share 0.998, 1.013 and 0.867, and 3,751 fF of extracted wiring.
 Both planted faults of that configuration are caught: a strap moved along
 the tap chain by one unit fails LVS, and the replica's gate moved onto refa
 fails headroom_share.
