@@ -24,7 +24,7 @@ Features
 - A bias-good output that is high once every output has passed its knee,
   and low in power-down, below the rail that the core needs, while a pin
   changes, and soon after the legs lose their current (rows pd_pulse_bg and
-  step_bg_level below).
+  step_bg_level).
 - One trim at 3.6 V and 27 C holds every output within 3.3% of 5.00 uA over
   the whole box, 2.7 to 5.5 V and -40 to 125 C (row box_error, extracted
   core, at the three corners).
@@ -156,10 +156,9 @@ below is this one). bg is asserted when three comparators agree: a replica of th
 stack conducts, the nagata sum has passed its knee, and the sense leg has
 carried current for about a microsecond. bg stays low while the outputs
 carry no current, and falls after them when they lose it: through pd pulses
-of 5 to 200 ns the least output while bg is high is 0.954 (row pd_pulse_bg),
-but on 0.1 us rail steps the outputs fall to 0.11 of their value before bg
-does (row step_bg_level, listed in signoff/pending), both from the same
-run, extracted core.
+of 5 to 200 ns the least output while bg is high is at least 0.95 (row
+pd_pulse_bg), and on 0.1 us rail steps at least 0.85 (row step_bg_level),
+both from ``make results`` (2026-12-26), extracted core.
 
 The pins may be left open while whatever drives them comes up. Each has a
 weak pull to its default that needs no current of the core: pd low (on),
@@ -233,18 +232,246 @@ Electrical characteristics
 
 The sign-off corners are tt (3.6 V, 27 C), slow_cold (ss, high sheet
 resistance, 2.7 V, -40 C) and fast_hot (ff, low sheet resistance, 5.5 V,
-125 C). A row's own rail or temperature is stated. Least and greatest run
-over the three corners and every recorded crossing of ``make crossings``,
-which adds ss with low R and ff with high R at -40, 27 and 125 C, the
-trimmed part at 2.7 V hot and 5.5 V cold, and rail ramps, sweeps, ripple and
-dips, and runs the dip, step and power-down benches at ss with low R and ff
-with high R, -40 and 125 C, at every range. Extracted figures are from
-``signoff run signoff/toprailbias.toml`` in ``.ci/run`` on a clean clone
-(2026-12-25), which simulates the drawn core from its extraction and the
-other blocks from their schematics. Crossing figures are from ``make
-crossings`` on the schematic (2026-12-25) of the circuits before the pin
-input blocks were added, and were not run again since, except the pin, pulse
-and range-change cases, which the section Pins and modes at the crossings
+125 C). A row's own rail or temperature is stated, and a limit marked
+(project) is one of the project's own rows beyond the specification.
+Extracted figures are from ``make results`` (``signoff run
+signoff/toprailbias.toml --only lock,spec``, 2026-12-26), which simulates
+the drawn core from its extraction and the other blocks from their
+schematics. Crossing figures are from ``make crossings`` on the schematic
+(2026-12-26), in its sections sheet, trimmed, tracking, time, rejection and
+dip, which add ss with low R and ff with high R at -40, 27 and 125 C and
+the trimmed part at 2.7 V hot and 5.5 V cold. Figures marked make fit are
+from the schematic runs of ``make fit`` at tt, ss and ff with both sheet
+extremes. The crossings' start-up ramps, rail sweep, 50 mV ripple and modes
+sections were run on the first cut only, and their figures are left out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 14 14 14 18
+
+   * - Parameter
+     - Limit
+     - Least
+     - Typical (tt)
+     - Greatest
+     - Source of least and greatest
+   * - Output after trim, 3.6 V, 27 C (uA)
+     - 4.8 to 5.2
+     - 4.951
+     - 4.966
+     - 5.046
+     - slow_cold (extracted); crossing ss, low R (schematic)
+   * - Output at the corner's own rail and temperature, trimmed at 3.6 V, 27 C (uA)
+     - 4.17 to 5.83
+     - 4.953
+     - 4.966
+     - 5.075
+     - crossings ss, high R and ss, low R, 5.5 V, -40 C (schematic)
+   * - Every output over 2.7 to 5.5 V and -40 to 125 C, trimmed at 3.6 V, 27 C (% from 5.00 uA)
+     - 8 (project)
+     -
+     - 2.01
+     - 3.22
+     - slow_cold (extracted, row box_error); the six combinations of make fit reach 3.22 (schematic)
+   * - Untrimmed output, code 14, 3.6 V (uA)
+     - 3.5 to 6.5
+     - 3.933
+     - 4.966
+     - 6.496
+     - crossings ff, high R, 125 C and ss, low R, 125 C (schematic)
+   * - Supply spread, 2.7 to 5.5 V, 27 C (%)
+     - 6
+     - 1.43
+     - 1.98
+     - 2.34
+     - crossings ss, low R and ff, high R (schematic)
+   * - Supply spread, 2.7 to 5.5 V, -40 C (%)
+     - 6 (project)
+     - 1.63
+     - 1.66
+     - 2.34
+     - slow_cold and fast_hot (extracted, row supply_spread_cold); crossings 2.06 to 2.18 (schematic)
+   * - Supply spread, 2.7 to 5.5 V, 125 C (%)
+     - 6 (project)
+     - 1.29
+     - 1.42
+     - 2.43
+     - fast_hot (extracted, row supply_spread_hot); crossing ff, high R (schematic)
+   * - Drift, -40 to 125 C, 3.6 V, box method (ppm/C)
+     - 400
+     - 54
+     - 54
+     - 115
+     - tt and fast_hot (extracted)
+   * - Drift, -40 to 125 C, 2.7 V, trimmed at 3.6 V, 27 C (ppm/C)
+     - 400 (project)
+     - 86
+     - 106
+     - 165
+     - fast_hot (extracted, row drift_low_rail); make fit, ff, high R (schematic)
+   * - Drift, -40 to 125 C, 5.5 V, trimmed at 3.6 V, 27 C (ppm/C)
+     - 400 (project)
+     - 31
+     - 110
+     - 177
+     - fast_hot (extracted, row drift_high_rail); make fit, ff, high R (schematic)
+   * - Mismatch of out0, code 14, one sigma over the mean
+     - 0.04
+     -
+     - 0.021
+     -
+     - 40 seeded samples at tt (extracted)
+   * - Drift over 20 samples, each trimmed (ppm/C)
+     - 400
+     -
+     - 207
+     -
+     - worst of 20 samples at tt (extracted)
+   * - Start-up, 90% of final, 10 us ramp to 2.7 V (us)
+     - 20
+     - 8.91
+     - 10.09
+     - 12.18
+     - fast_hot and slow_cold (extracted)
+   * - bg asserted, same ramp (us)
+     - 20
+     - 9.55
+     - 11.72
+     - 14.76
+     - fast_hot and slow_cold (extracted)
+   * - Least output at bg's assertion, same ramp (share of final)
+     - 0.8
+     - 0.961
+     - 0.998
+     - 0.999
+     - fast_hot and slow_cold (extracted)
+   * - From a forced zero state at 2.7 V, 90% of final (us)
+     - 20
+     - 4.34
+     - 5.62
+     - 7.75
+     - fast_hot and slow_cold (extracted)
+   * - Supply current, 3.6 V, 27 C, all outputs delivering (uA)
+     - 120
+     -
+     - 65.9
+     -
+     - tt (extracted), mean of the last 5 us of a ramp
+   * - Supply current, 5.5 V, -40 and 125 C, all outputs delivering (uA)
+     - 120 (project)
+     - 69.1
+     - 88.8
+     - 105.8
+     - slow_cold and fast_hot processes (extracted, row idd_box)
+   * - Supply current at range 11, 3.6 V, 27 C (uA)
+     - 120
+     -
+     - 85.8
+     -
+     - tt (extracted), from a transient
+   * - Every output at every range after the range-01 trim, 3.6 V, 27 C (% from nominal)
+     - 4
+     -
+     - 0.69
+     - 0.98
+     - tt and slow_cold (extracted)
+   * - Mismatch of out0 at range 00, code 14, one sigma over the mean
+     - 0.04
+     -
+     - 0.022
+     -
+     - 40 seeded samples at tt (extracted)
+   * - Current into a digital pin driven against its pull (uA)
+     - 2
+     - 1.08
+     - 1.24
+     - 1.43
+     - fast_hot and slow_cold (extracted), greatest 1 us mean through a 100 us ramp
+   * - Supply current with pd high (nA)
+     - 100 (1000 hot)
+     - 15.2
+     - 76.4
+     - 279
+     - slow_cold and fast_hot (extracted), from the rail and every pin driver together, pd held high included
+   * - Every output with pd high (nA)
+     - 1
+     - 0.096
+     - 0.47
+     - 0.47
+     - slow_cold and tt (extracted)
+   * - After pd falls, 90% of final, at 2.7 and 5.5 V (us)
+     - 20
+     - 4.35
+     - 5.82
+     - 8.02
+     - fast_hot and slow_cold (extracted)
+   * - After pd falls, bg asserted (us)
+     - 20
+     - 5.35
+     - 7.73
+     - 10.60
+     - fast_hot and slow_cold (extracted)
+   * - bg low after pd rises (ns)
+     - 200
+     - 12.9
+     - 32.1
+     - 34.0
+     - slow_cold and fast_hot (extracted), through the pd input block
+   * - Least output while bg is high, rail dips to 1.6 and 1.2 V, 0.1 us edges
+     - 0.8
+     - 0.926
+     - 0.944
+     - 0.992
+     - fast_hot (extracted); crossing ss, high R, -40 C, 2 us edges (schematic)
+   * - bg back after the rail returns from a dip (us)
+     - 20
+     - 1.97
+     - 3.04
+     - 4.23
+     - fast_hot and slow_cold (extracted)
+   * - Every output through rail steps between 2.7 and 5.5 V, 1 us edges (greatest share from its value)
+     - 0.1 (project)
+     - 0.027
+     - 0.076
+     - 0.125
+     - crossing ss, low R, 125 C (schematic); slow_cold (extracted), listed in signoff/pending
+   * - Every output through the same steps, 0.1 us edges (greatest share from its value)
+     - 0.2 (project)
+     - 0.082
+     - 0.123
+     - 0.155
+     - crossings ss, low R, 125 C and ff, high R, -40 C (schematic)
+   * - Output peak to peak for 100 mV of ripple on 2.8 V, 100 kHz and 1 MHz (% of its mean)
+     - 1 (project)
+     - 0.18
+     - 0.31
+     - 0.48
+     - fast_hot and slow_cold (extracted)
+   * - Rail rejection of out0 at 1 MHz, 2.7 to 5.5 V (%/V)
+     - none
+     - 1.77
+     - 2.17
+     - 2.74
+     - crossings ss, low R, 125 C and ff, high R, -40 C (schematic, make crossings rejection)
+
+Note that the specification holds the supply spread at 27 C and the drift
+at 3.6 V only. The project holds the whole box as well: every output within
+8% of 5.00 uA after one trim, the spread at most 6% at -40 and 125 C, the
+trimmed drift at most 400 ppm/C at 2.7 and 5.5 V and the supply current at
+most 120 uA at 5.5 V. The first cut climbed by up to 10.2% at 5.5 V and
+125 C; the refitted core holds the box to 3.2% (the design notes give the
+refit). Records of the model and their spot checks in doc/records.rst are
+from the first cut.
+
+On rail dips below the specified 2.7 V with 0.1 us edges, the rail detector
+pulls bg low and bias-good qualifies again when the rail returns. On steps
+of the rail within 2.7 to 5.5 V every mirror gate follows its rail through
+its decoupling, so the outputs move by at most 15.5% with 0.1 us edges and
+bg is never high with an output outside 20% of its value. With 1 us edges
+the outputs sag by up to 12.5% at slow_cold while the rail falls, which the
+project's 10% row misses (listed in signoff/pending).
+
+Pins and modes at the crossings
 gives; a crossing figure of a row whose definition has changed since
 (the power-down current, now with the pin drivers, and bg's fall after pd)
 is left out.
@@ -567,14 +794,12 @@ Error budget
 ------------
 
 The shares below are printed by the model bench at each corner
-(``signoff run signoff/toprailbias.toml`` in ``.ci/run`` on a clean clone,
-2026-12-25, model fitted on the extracted
-core's devices at their drawn sizes). The supply share is the spread from
-2.7 to 5.5 V at 27 C, the temperature share is the
-box drift at 3.6 V over the 165 C range, the process share is the untrimmed
-output's offset from 5.00 uA, the mismatch share is one sigma from the kit's
-matching coefficients and the trim share is the offset left after the trim
-at 3.6 V and 27 C.
+(``make results``, 2026-12-26, model fitted on the extracted core's devices
+at their drawn sizes). The supply share is the spread from 2.7 to 5.5 V at
+27 C, the temperature share is the box drift at 3.6 V over the 165 C range,
+the process share is the untrimmed output's offset from 5.00 uA, the
+mismatch share is one sigma from the kit's matching coefficients and the
+trim share is the offset left after the trim at 3.6 V and 27 C.
 
 .. list-table::
    :header-rows: 1
@@ -584,78 +809,80 @@ at 3.6 V and 27 C.
      - slow_cold
      - fast_hot
    * - Supply, 27 C
-     - 2.78
-     - 1.93
-     - 3.61
-   * - Supply at the corner's own temperature (no row)
-     - 2.78
-     - 3.37
-     - 8.23
+     - 2.00
+     - 2.20
+     - 1.76
+   * - Supply at the corner's own temperature (rows supply_spread_cold and supply_spread_hot hold it on transistors)
+     - 2.00
+     - 1.64
+     - 1.07
    * - Temperature
-     - 1.23
-     - 1.04
-     - 2.62
+     - 0.88
+     - 1.07
+     - 1.79
    * - Process, untrimmed
-     - -1.62
-     - -13.32
-     - +16.28
+     - -0.69
+     - -12.32
+     - +16.45
    * - Mismatch, one sigma
-     - 2.09
-     - 2.29
-     - 2.10
+     - 2.00
+     - 2.32
+     - 1.99
    * - Trim residual
-     - 0.72
-     - 0.10
-     - 1.20
+     - 0.69
+     - 0.85
+     - 0.88
 
 Each share has a row that holds it to the limit of the specification's row
 it stands for: 6% of supply spread, 6.6% of temperature (400 ppm/C over
 165 C), 30% of process, 4% of mismatch and 4% of trim. The model's one-sigma
-mismatch at tt is 0.0209, against 0.022 over the 40 seeded samples.
+mismatch at tt is 0.0200, against 0.0207 over the 40 seeded samples.
 
 Output noise
 ------------
 
-.. list-table:: ``signoff run`` noise bench in ``.ci/run`` (2026-12-25), tt, 3.6 V, 27 C, code 14, extracted core
+.. list-table:: noise bench of ``make results`` (2026-12-26), tt, 3.6 V, 27 C, code 14, extracted core
    :header-rows: 1
 
    * - Figure
      - Transistors
      - Model
    * - out0 density at 1 Hz (pA/sqrt(Hz))
-     - 176.6
+     - 168.1
      - not printed
    * - at 10 Hz
-     - 63.5
+     - 60.4
      - not printed
    * - at 1 kHz
-     - 8.62
+     - 8.22
      - not printed
    * - at 100 kHz
-     - 2.90
+     - 2.66
      - not printed
    * - out0 rms, 0.1 Hz to 10 kHz (pA)
-     - 797.4
-     - 812.2 (1.86% above)
+     - 761.0
+     - 773.7 (1.68% above)
 
 The bench prints the model's rms alone; its composition of the blocks'
-densities is drawn in the noise plot below (``make plots``). The rms splits
-into 649.1 pA from the core's current into the trim mirror, 481.4 pA from
-the trim mirror and 127.0 pA from the legs.
+densities is drawn in the noise plot below (``make plots``, first cut). The
+rms splits into 595.9 pA from the core's current into the trim mirror,
+485.3 pA from the trim mirror and 127.6 pA from the legs.
 
 Flicker noise of the ctat pair and the trim mirror dominates below 10 kHz.
 The trim mirror's fully-on switches get negative thermal noise from the
-kit's model, so their terms (-1.16 pA together in that run) are left out of
-the total and bounded at 0.92 pA from each switch's channel resistance under
+kit's model, so their terms (-1.13 pA together in that run) are left out of
+the total and bounded at 0.91 pA from each switch's channel resistance under
 its cascode.
 
 Curves
 ------
 
 The curves are drawn by ``make plots`` from the schematic with the kit's
-combined continuous models. They are from its last run (2026-12-25), before
-the pin input blocks were added, and were not redrawn since; the pins touch
-neither the output against the rail and temperature nor the trim.
+combined continuous models. They are from its last run (2026-12-25) on the
+first cut, before the pin input blocks were added and before the core was
+refitted, and were not redrawn since, so they show the first cut's climb at
+5.5 V when hot; the figures above give the refitted core. The layout picture
+and the rail rejection are redrawn (2026-12-26).
 
 .. image:: plots/output_rail.png
 

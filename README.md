@@ -174,20 +174,19 @@ the schematic blocks with the extracted core (the run under Results):
   band (rows pin_edge_bg, pin_edge_bg_range);
 - through rail dips to 1.6 and 1.2 V with 0.1 us edges (row dip_bg_level)
   and on rail steps within 2.7 to 5.5 V, where bg never falls with every
-  output within 10% (row step_bg).
+  output within 10% (row step_bg);
+- through steps of the rail between 2.7, 3.6 and 5.5 V with 0.1 us edges:
+  the outputs stay within 0.85 and 1.12 of their value while bg is high
+  (rows step_bg_level and step_bg_over) and bg is never high with an output
+  outside 20% of it (row rail_step_fast_bg).
 
-It does not yet hold through fast rail steps. On steps of the rail between
-2.7, 3.6 and 5.5 V with 0.1 us edges the mirror gates lag the rail, and
-within the edge the outputs collapse to 0.11 (slow_cold) to 0.70 (fast_hot)
-of their value or overshoot to 1.54 (slow_cold) of it (the CI run under Results, schematic blocks with the extracted core),
-faster than the sense node and the presence reset pull bg low (about 0.1 us
-and 40 ns, read from the step bench's waveforms with ``signoff sim`` at
-slow_cold, schematic blocks with the extracted core). These are
-rows step_bg_level and step_bg_over, listed in signoff/pending until the
-gates are decoupled to their rails. For the same reason, on dips from 2.7 V
-at ff with high R (`make crossings`, schematic, before the pin input
-blocks) five of the cases read a least share of
-0.705 to 0.800 while bg is high (biasgood_dip in signoff/pending).
+Before the mirror gates were decoupled, the outputs collapsed to 0.11 of
+their value on those steps with bg high. On dips from 2.7 V at ff with high
+R the first cut read a least share of 0.705 to 0.800 while bg was high in
+five cases of `make crossings`; its modes section does not run against the
+present benches, so those cases have not been run on the refitted core
+(biasgood_dip in signoff/pending), and its dip section at tt, ff with low R
+and ss with high R reads 0.931 or more (schematic, 2026-12-26).
 
 ### Rail steps and ripple
 
@@ -228,137 +227,154 @@ decade a decade, to 115 to 276 %/V at 100 MHz.
 
 ## Results
 
-Every figure below is from `signoff run signoff/toprailbias.toml` in
-`.ci/run` on a clean clone with an empty HOME (2026-12-25, the run of
-`make test`), over the corners tt (3.6 V, 27 C), slow_cold (ss, high sheet
+Every figure below is from `signoff run signoff/toprailbias.toml --only
+lock,spec` (the run of `make results`) on the commit handed in
+(2026-12-26), over the corners tt (3.6 V, 27 C), slow_cold (ss, high sheet
 resistance, 2.7 V, -40 C) and fast_hot (ff, low sheet resistance, 5.5 V,
-125 C). The core is simulated from its extracted layout (capacitance only),
-and the trim mirror, the output legs, bias-good and the pin cells from their
-schematics, which are not drawn yet, so signoff's own table reads "met on the
-schematic" for every row. A row with its own supply or temperature states it.
-Every bench drives the pins through 1 kohm (pd low and range 01 unless its
-row says otherwise). The table is what `make results` prints from that run
-(`python scripts/results.py`): each row's worst value at each corner, blank
-where the row does not run at that corner. Mismatch rows run over seeded
-samples at tt.
+125 C); `.ci/run` runs the same rows. The core is simulated from its
+extracted layout (capacitance only), and the trim mirror, the output legs,
+bias-good and the pin cells from their schematics, which are not drawn yet,
+so signoff's own table reads "met on the schematic" for every row. A row
+with its own supply or temperature states it. Every bench drives the pins
+through 1 kohm (pd low and range 01 unless its row says otherwise). The
+table is what `make results` prints from that run (`python
+scripts/results.py`): each row's worst value at each corner, blank where the
+row does not run at that corner. Mismatch rows run over seeded samples at
+tt.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Whole circuit at typical, trimmed, every output into its load (uA) | 4.8 to 5.2 | 5.035 |  |  |
-| Whole circuit at each corner's own supply and temperature, trimmed at 3.6 V and 27 C, every output (uA) | 4.17 to 5.83 | 5.035 | 5.027 | 5.509 |
-| Output current after trim at 3.6 V and 27 C, every output (uA) | 4.8 to 5.2 | 5.035 | 4.997 | 5.066 |
-| Output current at the reset trim code and 3.6 V, every output (uA) | 3.5 to 6.5 | 4.919 | 4.334 | 5.814 |
-| Mismatch at typical and the reset trim code, one sigma over the mean, output 0 (sigma/mean of 40 samples) | at most 0.04 | 0.02239 |  |  |
-| Output spread from 2.7 to 5.5 V at 27 C, as a share of its mean, every output (%) | at most 6 | 2.74 | 1.982 | 3.628 |
-| Drift from -40 to 125 C at 3.6 V after trim, box method, every output (ppm/C) | at most 400 | 74.38 | 61.1 | 163.3 |
-| Time for every output to reach 90% of its final value, 10 us rail ramp to 2.7 V (us) | at most 20 | 7.055 | 8.189 | 6.851 |
-| Time for bias-good to assert, 10 us rail ramp to 2.7 V (us) | at most 20 | 9.75 | 10.78 | 8.45 |
-| Least output at the first assertion of bias-good, as a share of its final value | at least 0.8 | 1 | 1 | 0.9911 |
-| Time for every output to reach 90% of its final value from a forced zero-current state at 2.7 V (us) | at most 20 | 2.788 | 4.106 | 2.014 |
-| Total supply current at 3.6 V and 27 C with all outputs delivering (uA) | at most 120 | 74.15 |  |  |
-| Model against transistors, output current from 2.7 to 5.5 V, worst point (%) | at most 2 | 0.4903 | 0.1313 | 0.0345 |
-| Output spread from 2.7 to 5.5 V at 27 C, typical (%) | at most 3 (stretch) | 2.74 |  |  |
-| Drift from -40 to 125 C at 3.6 V after trim, typical (ppm/C) | at most 150 (stretch) | 74.38 |  |  |
-| Settled output with every digital pin open against code 14 at range 01 with the pins driven, every output (%) | at most 0.1 | 0.0008042 | 0.000757 | 0.001091 |
-| Time for every output to reach 90% of its final value with every digital pin open, 10 us ramp to 2.7 V (us) | at most 20 | 6.921 | 8.081 | 6.115 |
-| Time for bias-good to assert with every digital pin open, same ramp (us) | at most 20 | 9.739 | 10.77 | 8.463 |
-| Least output while bias-good is high with every digital pin open, as a share of its final value | at least 0.8 | 1 | 1 | 1 |
+| Whole circuit at typical, trimmed, every output into its load (uA) | 4.8 to 5.2 | 4.966 |  |  |
+| Whole circuit at each corner's own supply and temperature, trimmed at 3.6 V and 27 C, every output (uA) | 4.17 to 5.83 | 4.966 | 4.98 | 5.029 |
+| Output current after trim at 3.6 V and 27 C, every output (uA) | 4.8 to 5.2 | 4.966 | 4.951 | 4.963 |
+| Output current at the reset trim code and 3.6 V, every output (uA) | 3.5 to 6.5 | 4.966 | 4.384 | 5.823 |
+| Mismatch at typical and the reset trim code, one sigma over the mean, output 0 (sigma/mean of 40 samples) | at most 0.04 | 0.0207 |  |  |
+| Output spread from 2.7 to 5.5 V at 27 C, as a share of its mean, every output (%) | at most 6 | 1.982 | 2.176 | 1.76 |
+| Drift from -40 to 125 C at 3.6 V after trim, box method, every output (ppm/C) | at most 400 | 53.72 | 66.88 | 114.6 |
+| Time for every output to reach 90% of its final value, 10 us rail ramp to 2.7 V (us) | at most 20 | 10.09 | 12.18 | 8.907 |
+| Time for bias-good to assert, 10 us rail ramp to 2.7 V (us) | at most 20 | 11.72 | 14.76 | 9.548 |
+| Least output at the first assertion of bias-good, as a share of its final value | at least 0.8 | 0.9976 | 0.9991 | 0.9606 |
+| Time for every output to reach 90% of its final value from a forced zero-current state at 2.7 V (us) | at most 20 | 5.616 | 7.75 | 4.344 |
+| Total supply current at 3.6 V and 27 C with all outputs delivering (uA) | at most 120 | 65.91 |  |  |
+| Model against transistors, output current from 2.7 to 5.5 V, worst point (%) | at most 2 | 0.06659 | 0.1319 | 0.02727 |
+| Output spread from 2.7 to 5.5 V at 27 C, typical (%) | at most 3 (stretch) | 1.982 |  |  |
+| Drift from -40 to 125 C at 3.6 V after trim, typical (ppm/C) | at most 150 (stretch) | 53.72 |  |  |
+| Settled output with every digital pin open against code 14 at range 01 with the pins driven, every output (%) | at most 0.1 | 0.0006864 | 2.846e-05 | 0.001011 |
+| Time for every output to reach 90% of its final value with every digital pin open, 10 us ramp to 2.7 V (us) | at most 20 | 9.081 | 11.51 | 7.775 |
+| Time for bias-good to assert with every digital pin open, same ramp (us) | at most 20 | 11.12 | 14.22 | 9.201 |
+| Least output while bias-good is high with every digital pin open, as a share of its final value | at least 0.8 | 1 | 0.9993 | 1 |
 | Greatest 1 us mean of the current from a pin's driver while the pin is ramped over 100 us from its default to the other rail and back, every digital pin (uA) | at most 2 | 1.238 | 1.431 | 1.075 |
-| Greatest 1 us mean of the supply current through those pin ramps (uA) | at most 120 | 127.9 | 105.8 | 168.8 |
-| Rising less falling threshold of pd and of each range pin (V) | at least 0.2 | 0.5041 | 0.6365 | 0.3582 |
+| Greatest 1 us mean of the supply current through those pin ramps (uA) | at most 120 | 113.1 | 96.55 | 140.2 |
+| Rising less falling threshold of pd and of each range pin (V) | at least 0.2 | 0.504 | 0.6364 | 0.3582 |
 | Time bias-good is high while an output lies outside 0.8 of the lesser and 1.2 of the greater of its values at the codes before and after, through those pin ramps (for pd, its running value) (us) | at most 0 | 0 | 0 | 0 |
-| Current drawn with pd high after a shut-down from running, from the rail and from every pin driver together (pd held high included), from a transient (nA) | at most 100 | 76.27 | 15.1 |  |
-| Current drawn with pd high after a shut-down from running, from the rail and from every pin driver together, from a transient, hot and fast (nA) | at most 1000 |  |  | 279.3 |
-| Every output in power-down (nA) | at most 1 | 0.4889 | 0.108 | 0.5196 |
-| Time for every output to reach 90% of its final value after pd falls, rail held, after a long power-down and after a 1 us pd pulse (us) | at most 20 | 3.052 | 4.724 | 2.225 |
-| Time for bias-good to assert after pd falls, rail held, after a long power-down and after a 1 us pd pulse (us) | at most 20 | 4.297 | 6.129 | 3.132 |
-| Least output while bias-good is high through both wake-ups, as a share of its final value | at least 0.8 | 0.9999 | 0.9998 | 0.9985 |
-| Greatest output while bias-good is high through both wake-ups, as a share of its final value | at most 1.2 | 1.001 | 1.001 | 1.001 |
-| Time for bias-good to fall after pd rises, at the 1 us pulse and at the final shut-down (us) | at most 0.2 | 0.03208 | 0.03034 | 0.03403 |
-| Time from the fall of bias-good after pd rises to the first output below 80% of its value (us) | at least 0 | 0.0626 | 0.06211 | 0.06253 |
-| Time for every output to reach 90% of its final value with pd open, 10 us ramp to 2.7 V (us) | at most 20 | 7.054 | 8.187 | 6.851 |
-| Time for bias-good to assert with pd open, same ramp (us) | at most 20 | 9.758 | 10.78 | 8.465 |
-| Time for every output to reach 90% of its start-up value after a driver that held pd high lets it float (us) | at most 20 | 7.605 | 12.84 | 5.253 |
-| Time for bias-good to assert after a driver that held pd high lets it float (us) | at most 20 | 8.852 | 14.47 | 6.151 |
-| Least output while bias-good is high with pd open, as a share of its final value | at least 0.8 | 1 | 1 | 0.9913 |
-| Least output while bias-good is high from the first of pd pulses of 5, 10, 20, 50, 100 and 200 ns to 20 us after the last, as a share of its value before them | at least 0.8 | 0.968 | 0.9542 | 0.9806 |
-| Time for every output to reach 90% of its running value after pd falls, 1 ms after it rose from running (us) | at most 20 | 3.142 | 4.954 | 2.281 |
-| Time for bias-good to assert after pd falls, 1 ms after it rose from running (us) | at most 20 | 4.376 | 6.168 | 3.132 |
-| Least output while bias-good is high after that wake-up, as a share of its running value | at least 0.8 | 1 | 1 | 1 |
-| Every output at every range after the trim at range 01, 3.6 V and 27 C, against its nominal, worst range (%) | at most 4 | 0.6961 | 0.05794 | 1.324 |
-| Output spread from 2.7 to 5.5 V at 27 C and code 14, every output, worst range (%) | at most 6 | 2.774 | 2.021 | 3.657 |
-| Drift from -40 to 125 C at 3.6 V after the trim at range 01, box method, every output, worst range (ppm/C) | at most 400 | 74.24 | 61.12 | 163.5 |
-| Time for every output to reach 90% of its final value at range 00, 10 us ramp to 2.7 and to 5.5 V (us) | at most 20 | 7.082 | 8.214 | 6.853 |
-| Time for bias-good to assert at range 00, same ramp (us) | at most 20 | 9.8 | 10.85 | 8.506 |
-| Least output while bias-good is high at range 00, as a share of its final value | at least 0.8 | 1 | 1 | 0.95 |
-| Mismatch at range 00 and the reset trim code, one sigma over the mean, output 0 (sigma/mean of 40 samples) | at most 0.04 | 0.02168 |  |  |
-| Total supply current at range 11, 3.6 V and 27 C with all outputs delivering, from a transient (uA) | at most 120 | 93.82 |  |  |
-| Every output at range 11 with its node held at 2.2 V against its value into the diode load, 2.7 V (%) | at most 1 |  | 0.0595 |  |
-| Least output while bias-good is high through rail dips from 2.7 V to 1.6 V and to 1.2 V, 0.1 us edges, held 10 us | at least 0.8 | 0.8815 | 0.8466 | 0.8799 |
-| Time for bias-good to assert again after the rail returns from each dip (us) | at most 20 | 1.557 | 2.017 | 1.04 |
-| Greatest output while bias-good is high through the start-up ramp and both dips, as a share of its value at 2.7 V | at most 1.2 | 1.025 | 1.005 | 1.014 |
+| Current drawn with pd high after a shut-down from running, from the rail and from every pin driver together (pd held high included), from a transient (nA) | at most 100 | 76.36 | 15.17 |  |
+| Current drawn with pd high after a shut-down from running, from the rail and from every pin driver together, from a transient, hot and fast (nA) | at most 1000 |  |  | 278.9 |
+| Every output in power-down (nA) | at most 1 | 0.4729 | 0.09546 | 0.4257 |
+| Time for every output to reach 90% of its final value after pd falls, rail held, after a long power-down and after a 1 us pd pulse (us) | at most 20 | 5.815 | 8.024 | 4.517 |
+| Time for bias-good to assert after pd falls, rail held, after a long power-down and after a 1 us pd pulse (us) | at most 20 | 7.733 | 10.6 | 5.815 |
+| Least output while bias-good is high through both wake-ups, as a share of its final value | at least 0.8 | 0.9942 | 0.9973 | 0.9857 |
+| Greatest output while bias-good is high through both wake-ups, as a share of its final value | at most 1.2 | 1 | 1 | 1 |
+| Time for bias-good to fall after pd rises, at the 1 us pulse and at the final shut-down (us) | at most 0.2 | 0.03208 | 0.0301 | 0.03404 |
+| Time from the fall of bias-good after pd rises to the first output below 80% of its value (us) | at least 0 | 0.06362 | 0.06319 | 0.06404 |
+| Time for every output to reach 90% of its final value with pd open, 10 us ramp to 2.7 V (us) | at most 20 | 10.09 | 12.17 | 8.907 |
+| Time for bias-good to assert with pd open, same ramp (us) | at most 20 | 11.71 | 14.76 | 9.554 |
+| Time for every output to reach 90% of its start-up value after a driver that held pd high lets it float (us) | at most 20 | 10.38 | 16.38 | 7.57 |
+| Time for bias-good to assert after a driver that held pd high lets it float (us) | at most 20 | 12.3 | 18.95 | 8.861 |
+| Least output while bias-good is high with pd open, as a share of its final value | at least 0.8 | 0.9976 | 0.9991 | 0.9607 |
+| Least output while bias-good is high from the first of pd pulses of 5, 10, 20, 50, 100 and 200 ns to 20 us after the last, as a share of its value before them | at least 0.8 | 0.9696 | 0.9553 | 0.9787 |
+| Time for every output to reach 90% of its running value after pd falls, 1 ms after it rose from running (us) | at most 20 | 5.901 | 8.139 | 4.57 |
+| Time for bias-good to assert after pd falls, 1 ms after it rose from running (us) | at most 20 | 7.817 | 10.6 | 5.714 |
+| Least output while bias-good is high after that wake-up, as a share of its running value | at least 0.8 | 0.9986 | 1 | 0.9902 |
+| Every output at every range after the trim at range 01, 3.6 V and 27 C, against its nominal, worst range (%) | at most 4 | 0.6863 | 0.9844 | 0.7506 |
+| Output spread from 2.7 to 5.5 V at 27 C and code 14, every output, worst range (%) | at most 6 | 1.983 | 2.177 | 1.789 |
+| Drift from -40 to 125 C at 3.6 V after the trim at range 01, box method, every output, worst range (ppm/C) | at most 400 | 53.68 | 66.74 | 114.7 |
+| Time for every output to reach 90% of its final value at range 00, 10 us ramp to 2.7 and to 5.5 V (us) | at most 20 | 10.12 | 12.2 | 8.929 |
+| Time for bias-good to assert at range 00, same ramp (us) | at most 20 | 12.25 | 15.16 | 9.942 |
+| Least output while bias-good is high at range 00, as a share of its final value | at least 0.8 | 0.9996 | 0.9993 | 0.9788 |
+| Mismatch at range 00 and the reset trim code, one sigma over the mean, output 0 (sigma/mean of 40 samples) | at most 0.04 | 0.02188 |  |  |
+| Total supply current at range 11, 3.6 V and 27 C with all outputs delivering, from a transient (uA) | at most 120 | 85.77 |  |  |
+| Every output at range 11 with its node held at 2.2 V against its value into the diode load, 2.7 V (%) | at most 1 |  | 0.0618 |  |
+| Least output while bias-good is high through rail dips from 2.7 V to 1.6 V and to 1.2 V, 0.1 us edges, held 10 us | at least 0.8 | 0.9439 | 0.9413 | 0.9265 |
+| Time for bias-good to assert again after the rail returns from each dip (us) | at most 20 | 3.041 | 4.233 | 1.975 |
+| Greatest output while bias-good is high through the start-up ramp and both dips, as a share of its value at 2.7 V | at most 1.2 | 1 | 1.001 | 1 |
 | Rail at which the rail detector releases bias-good, DC sweep from 0 to 2.7 V (V) | at most 2.65 | 2.246 | 2.451 | 1.954 |
-| Least output at the rail where the rail detector releases, as a share of its value at 2.7 V | at least 0.8 | 1.001 | 1.007 | 0.9437 |
-| Greatest output while bias-good is high through the 10 us ramp to 2.7 V, as a share of its final value | at most 1.2 | 1.025 | 1.005 | 1.014 |
+| Least output at the rail where the rail detector releases, as a share of its value at 2.7 V | at least 0.8 | 1.002 | 1.009 | 0.9423 |
+| Greatest output while bias-good is high through the 10 us ramp to 2.7 V, as a share of its final value | at most 1.2 | 1 | 1 | 1 |
 | Time bias-good is low while every output is within 10% of its value, rail steps from 5.5 V and from 3.6 V to 2.7 V with 0.1 us edges (us) | at most 0 | 0 | 0 | 0 |
 | Time bias-good is high while an output lies outside 0.8 of the lesser and 1.2 of the greater of its values at the codes before and after, every change between two range codes with 0.1 us pin edges (us) | at most 0 | 0 | 0 | 0 |
-| Time for every output to settle within 1% of its new value after every change between two range codes (us) | at most 2 | 0.7347 | 0.6995 | 0.7779 |
-| Least output while bias-good is high through every rail step of the step bench, down and up, 0.1 us edges, and on its plateaus, as a share of each plateau's value | at least 0.8 | 0.3199 | 0.1111 | 0.7013 |
-| Greatest output while bias-good is high through every rail step of the step bench, down and up, and on its plateaus, as a share of each plateau's value | at most 1.2 | 1.372 | 1.538 | 1.224 |
-| Greatest excursion of a node of bias-good or of a pin block beyond vdd or below vss, through the power-down bench (V) | at most 0.3 | 0.314 | 0.2744 | 0.3344 |
-| Greatest excursion of a node of bias-good or of a pin block beyond vdd or below vss, through the dip bench (V) | at most 0.3 | 0.8904 | 0.9907 | 0.6864 |
-| Greatest excursion of a node of bias-good or of a pin block beyond vdd or below vss, through the step bench (V) | at most 0.3 | 0.9111 | 1.027 | 0.7156 |
-| Greatest excursion of a node of bias-good or of a pin block beyond vdd or below vss, through the pin ramps (V) | at most 0.3 | 0.2456 | 0.2534 | 0.2746 |
-| Greatest excursion of a node of bias-good or of a pin block beyond vdd or below vss, through the range changes (V) | at most 0.3 | 0.1134 | 0.113 | 0.1376 |
-| Greatest excursion of a node of bias-good or of a pin block beyond vdd or below vss, through the pd pulses (V) | at most 0.3 | 0.5928 | 0.6218 | 0.485 |
-| Deviation of out0 from the mean of the four outputs, one sigma over mismatch samples, code 14 (sigma of 40 samples) | at most 0.01 | 0.005172 |  |  |
-| Deviation of out1 from the mean of the four outputs, one sigma over mismatch samples, code 14 (sigma of 40 samples) | at most 0.01 | 0.004696 |  |  |
-| Deviation of out2 from the mean of the four outputs, one sigma over mismatch samples, code 14 (sigma of 40 samples) | at most 0.01 | 0.004088 |  |  |
-| Deviation of out3 from the mean of the four outputs, one sigma over mismatch samples, code 14 (sigma of 40 samples) | at most 0.01 | 0.004216 |  |  |
-| Whole circuit at 5.5 V and -40 C, trimmed at 3.6 V and 27 C, every output (uA) | 4.17 to 5.83 | 4.979 | 4.873 | 5.066 |
-| Least output while bias-good is high, 2.7 V ramp at fast_hot, over mismatch samples (worst of 20 samples) | at least 0.8 |  |  | 0.9872 |
-| Time for bias-good to assert, 2.7 V ramp at fast_hot, over mismatch samples (us, worst of 20 samples) | at most 20 |  |  | 8.634 |
-| Least output while bias-good is high, 2.7 V ramp at slow_cold, over mismatch samples (worst of 20 samples) | at least 0.8 |  | 1 |  |
-| Time for bias-good to assert, 2.7 V ramp at slow_cold, over mismatch samples (us, worst of 20 samples) | at most 20 |  | 10.98 |  |
-| Drift from -40 to 125 C at 3.6 V after each sample's own trim, box method, every output, over mismatch samples (ppm/C, worst of 20 samples) | at most 400 | 163.2 |  |  |
-| Mismatch at 125 C and the reset trim code, one sigma over the mean, output 0 (sigma/mean of 20 samples) | at most 0.04 | 0.0265 |  |  |
-| Model's output at the reset trim code and 3.6 V, at the corner's temperature (uA) | 3.5 to 6.5 | 4.919 | 4.334 | 5.814 |
-| Model's output spread from 2.7 to 5.5 V at 27 C and the reset trim code, as a share of its mean (%) | at most 6 | 2.785 | 1.932 | 3.607 |
-| Model's drift from -40 to 125 C at 3.6 V after its own trim at 27 C, box method, 15 C grid (ppm/C) | at most 400 | 74.82 | 63.22 | 158.6 |
-| Model's one-sigma output error at the reset trim code and 3.6 V from the kit's matching coefficients | at most 0.04 | 0.02091 |  |  |
-| Model's temperature share, box drift at 3.6 V after trim times the 165 C range (%) | at most 6.6 | 1.235 | 1.043 | 2.616 |
-| Model's process share, untrimmed output at 3.6 V against 5.00 uA (%) | -30 to 30 | -1.624 | -13.32 | 16.28 |
-| Model's trim share, output after its own trim at 3.6 V and 27 C against 5.00 uA (%) | at most 4 | 0.7176 | 0.1024 | 1.204 |
-| Model's output at the corner's own rail and temperature, trimmed at 3.6 V and 27 C (uA) | 4.17 to 5.83 | 5.036 | 5.034 | 5.504 |
-| Noise model from the block runs against whole-circuit .noise, out0 rms from 0.1 Hz to 10 kHz, code 14, fully-on trim switch terms left out (%) | at most 20 | 1.856 |  |  |
+| Time for every output to settle within 1% of its new value after every change between two range codes (us) | at most 2 | 0.937 | 0.8403 | 1.046 |
+| Least output while bias-good is high through every rail step of the step bench, down and up, 0.1 us edges, and on its plateaus, as a share of each plateau's value | at least 0.8 | 0.8769 | 0.8518 | 0.908 |
+| Greatest output while bias-good is high through every rail step of the step bench, down and up, and on its plateaus, as a share of each plateau's value | at most 1.2 | 1.1 | 1.118 | 1.072 |
+| Greatest distance of an output from its plateau's value, as a share of it, from each rail step to the next, steps from 5.5 V and from 3.6 V to 2.7 V and from 2.7 V to 3.6 and 5.5 V with 1 us edges | at most 0.1 | 0.07632 | 0.1252 | 0.05352 |
+| Greatest distance of an output from its plateau's value, as a share of it, from each rail step of the step bench to the next, 0.1 us edges | at most 0.2 | 0.1231 | 0.1482 | 0.092 |
+| Time bias-good is high while an output lies outside 20% of its plateau's value, through every rail step of the step bench and on its plateaus (us) | at most 0 | 0 | 0 | 0 |
+| Peak to peak of every output as a share of its mean, 100 mV peak to peak at 100 kHz and at 1 MHz on a 2.8 V rail, whole periods once the outputs have settled (%) | at most 1 | 0.3085 | 0.4766 | 0.2079 |
+| Time bias-good is low under that ripple, from its start to the end of the run (us) | at most 0 | 0 | 0 | 0 |
+| Greatest excursion of a node of bias-good or of a pin block beyond vdd or below vss, through the power-down bench (V) | at most 0.3 | 0.307 | 0.2743 | 0.3441 |
+| Greatest excursion of a node of bias-good or of a pin block beyond vdd or below vss, through the dip bench (V) | at most 0.3 | 0.8906 | 0.9924 | 0.6863 |
+| Greatest excursion of a node of bias-good or of a pin block beyond vdd or below vss, through the step bench (V) | at most 0.3 | 0.9113 | 1.028 | 0.7156 |
+| Greatest excursion of a node of bias-good or of a pin block beyond vdd or below vss, through the pin ramps (V) | at most 0.3 | 0.239 | 0.2157 | 0.2746 |
+| Greatest excursion of a node of bias-good or of a pin block beyond vdd or below vss, through the range changes (V) | at most 0.3 | 0.09887 | 0.09802 | 0.1433 |
+| Greatest excursion of a node of bias-good or of a pin block beyond vdd or below vss, through the pd pulses (V) | at most 0.3 | 0.5906 | 0.6218 | 0.4855 |
+| Deviation of out0 from the mean of the four outputs, one sigma over mismatch samples, code 14 (sigma of 40 samples) | at most 0.01 | 0.004593 |  |  |
+| Deviation of out1 from the mean of the four outputs, one sigma over mismatch samples, code 14 (sigma of 40 samples) | at most 0.01 | 0.005041 |  |  |
+| Deviation of out2 from the mean of the four outputs, one sigma over mismatch samples, code 14 (sigma of 40 samples) | at most 0.01 | 0.00508 |  |  |
+| Deviation of out3 from the mean of the four outputs, one sigma over mismatch samples, code 14 (sigma of 40 samples) | at most 0.01 | 0.004869 |  |  |
+| Whole circuit at 5.5 V and -40 C, trimmed at 3.6 V and 27 C, every output (uA) | 4.17 to 5.83 | 5.004 | 4.953 | 5.023 |
+| Least output while bias-good is high, 2.7 V ramp at fast_hot, over mismatch samples (worst of 20 samples) | at least 0.8 |  |  | 0.9575 |
+| Time for bias-good to assert, 2.7 V ramp at fast_hot, over mismatch samples (us, worst of 20 samples) | at most 20 |  |  | 9.66 |
+| Least output while bias-good is high, 2.7 V ramp at slow_cold, over mismatch samples (worst of 20 samples) | at least 0.8 |  | 0.9988 |  |
+| Time for bias-good to assert, 2.7 V ramp at slow_cold, over mismatch samples (us, worst of 20 samples) | at most 20 |  | 15.12 |  |
+| Drift from -40 to 125 C at 3.6 V after each sample's own trim, box method, every output, over mismatch samples (ppm/C, worst of 20 samples) | at most 400 | 207.3 |  |  |
+| Mismatch at 125 C and the reset trim code, one sigma over the mean, output 0 (sigma/mean of 20 samples) | at most 0.04 | 0.0181 |  |  |
+| Greatest deviation of any output from 5.00 uA over the rail from 2.7 to 5.5 V and -40 to 125 C, trimmed at 3.6 V and 27 C (%) | at most 8 | 2.008 | 3.224 | 1.85 |
+| Output spread from 2.7 to 5.5 V at -40 C, trimmed at 3.6 V and 27 C, as a share of its mean, every output (%) | at most 6 | 1.656 | 1.627 | 2.34 |
+| Output spread from 2.7 to 5.5 V at 125 C, trimmed at 3.6 V and 27 C, as a share of its mean, every output (%) | at most 6 | 1.421 | 1.817 | 1.292 |
+| Drift from -40 to 125 C at 2.7 V after trim at 3.6 V and 27 C, box method, 15 C grid, every output (ppm/C) | at most 400 | 105.6 | 142.8 | 86.38 |
+| Drift from -40 to 125 C at 5.5 V after trim at 3.6 V and 27 C, box method, 15 C grid, every output (ppm/C) | at most 400 | 109.9 | 161.8 | 31.29 |
+| Total supply current at 5.5 V, at -40 and at 125 C, with all outputs delivering, from a transient (uA) | at most 120 | 88.76 | 77.47 | 105.8 |
+| Model's output at the reset trim code and 3.6 V, at the corner's temperature (uA) | 3.5 to 6.5 | 4.966 | 4.384 | 5.823 |
+| Model's output spread from 2.7 to 5.5 V at 27 C and the reset trim code, as a share of its mean (%) | at most 6 | 2.001 | 2.197 | 1.757 |
+| Model's drift from -40 to 125 C at 3.6 V after its own trim at 27 C, box method, 15 C grid (ppm/C) | at most 400 | 53.44 | 65 | 108.2 |
+| Model's one-sigma output error at the reset trim code and 3.6 V from the kit's matching coefficients | at most 0.04 | 0.01996 |  |  |
+| Model's temperature share, box drift at 3.6 V after trim times the 165 C range (%) | at most 6.6 | 0.8818 | 1.073 | 1.785 |
+| Model's process share, untrimmed output at 3.6 V against 5.00 uA (%) | -30 to 30 | -0.6863 | -12.32 | 16.45 |
+| Model's trim share, output after its own trim at 3.6 V and 27 C against 5.00 uA (%) | at most 4 | 0.6863 | 0.8533 | 0.8825 |
+| Model's output at the corner's own rail and temperature, trimmed at 3.6 V and 27 C (uA) | 4.17 to 5.83 | 4.966 | 4.986 | 5.018 |
+| Noise model from the block runs against whole-circuit .noise, out0 rms from 0.1 Hz to 10 kHz, code 14, fully-on trim switch terms left out (%) | at most 20 | 1.681 |  |  |
 
-The run ends SIGNOFF OPEN: 78 of 85 spec items pass, and every item that
-fails is on signoff/pending, which CI prints: pin_edge_idd, step_bg_level, step_bg_over, node_swing_powerdown, node_swing_dip, node_swing_step and node_swing_pulse. All
-three planted faults of that configuration are caught (a trim switch fixed
-on, pd's pull-down released in power-down, and the presence reset on a
-falling sense node removed, which fails pd_pulse_bg). `signoff run
-signoff/core.toml` in the same CI run ends SIGNOFF PASS. The supply spread at
-tt (2.74%) meets its 3% stretch goal and the drift at tt (74 ppm/C)
-its 150 ppm/C stretch goal.
+The run ends SIGNOFF OPEN: 90 of 96 spec items pass, and every item that
+fails is on signoff/pending, which CI prints: pin_edge_idd, rail_step,
+node_swing_powerdown, node_swing_dip, node_swing_step and node_swing_pulse.
+The planted faults run in `.ci/run`, not in `make results`. `signoff run
+signoff/core.toml` (2026-12-26) ends SIGNOFF PASS with both of its faults
+caught. The supply spread at tt (1.98%) meets its 3% stretch goal and the
+drift at tt (54 ppm/C) its 150 ppm/C stretch goal.
+
+Over the whole box (rows box_error to idd_box) one trim at 3.6 V and 27 C
+holds every output within 2.01% (tt), 3.22% (slow_cold) and 1.85%
+(fast_hot) of 5.00 uA from 2.7 to 5.5 V and -40 to 125 C, the supply spread
+stays under 2.4% at -40 and 125 C, the trimmed drift under 162 ppm/C at 2.7
+and 5.5 V, and the supply current at 5.5 V under 106 uA. Before the refit of
+the core the same rows read up to 10.19%, 8.37%, 508 ppm/C and 130.6 uA, all
+at fast_hot.
 
 The misses are these. pin_edge_idd: the greatest 1 us mean of the supply
-current through the pin ramps is the part's own current at 5.5 V (over
-120 uA at 125 C at every range, and at range 11 at tt) with a few
-microamperes of the input's crowbar; the supply current over the whole box
-is the whole-box work's. step_bg_level and step_bg_over: on rail steps with
-0.1 us edges the legs collapse or overshoot within the edge, before bg can
-fall (What bg promises, above). node_swing_powerdown, node_swing_dip,
-node_swing_step and node_swing_pulse: nodes of the pin inputs go 0.33 to
-1.03 V beyond the rails (the delay node of rng0's input on rail steps and
-dips, and y of pd's input on pd's own edges), while every node of bias-good
-stays within 0.28 V; the attempts are in doc/design_notes.rst (Nodes beyond
-the rails, and Attempts on the delay node and the kicks of the pin
-block).
+current through the pin ramps is 140 uA at fast_hot with rng1 ramped to
+range 11, where the part's own settled current at 5.5 V and 125 C is
+129 uA, because the outputs double; every other pin ramp stays under
+118 uA. rail_step: on the 1 us fall from 5.5 to 2.7 V the outputs sag 12.5%
+below their value at slow_cold (Rail steps and ripple, above).
+node_swing_powerdown, node_swing_dip, node_swing_step and node_swing_pulse:
+nodes of the pin inputs go 0.31 to 1.03 V beyond the rails (the delay node
+of rng0's input on rail steps and dips, and y of pd's input on pd's own
+edges); the attempts are in doc/design_notes.rst (Nodes beyond the rails,
+and Attempts on the delay node and the kicks of the pin block).
 
-The model follows the whole circuit within 0.49% at tt, 0.13% at slow_cold and 0.035% at fast_hot from 2.7 to 5.5 V at
-the corner's own temperature (row model_agreement), and its own rows hold
-the same limits as the transistors' rows. The noise model meets `.noise`
-within 1.9% at tt.
+The model follows the whole circuit within 0.067% at tt, 0.13% at slow_cold
+and 0.027% at fast_hot from 2.7 to 5.5 V at the corner's own temperature
+(row model_agreement), and its own rows hold the same limits as the
+transistors' rows. The noise model meets `.noise` within 1.7% at tt.
 
 The datasheet (doc/datasheet.rst) gives the electrical table over the
 corners and the crossings, the pins, the error budget, the noise and the
@@ -399,8 +415,11 @@ The IP has no logic. The trim pins are static and bg is a comparator
 output, so no Verilog model, Icarus reset test or OpenROAD flow applies.
 
 The plots in doc/plots come from `make plots` on the schematic with the
-combined continuous models, from its last run (2026-12-25), before the pin
-input blocks were added; they were not redrawn since. The core is plotted against the rail and
+combined continuous models, from its last run (2026-12-25), on the first
+cut: before the pin input blocks were added and before the core was refitted
+over the whole box, so they show the first cut's climb at 5.5 V when hot.
+They were not redrawn since, except the drawn core and the rail rejection
+(2026-12-26). The core is plotted against the rail and
 temperature at tt. At the processes of the three corners the outputs are
 plotted against the rail at code 14, against temperature at 3.6 V once
 trimmed at 3.6 V and 27 C, and through a 10 us ramp to 2.7 V at code 14 and
