@@ -514,9 +514,12 @@ and gives the full verdict.
 
 `make test` is what CI (`.ci/run`) calls. A whole CI run on 8 cores from a
 clean clone with an empty HOME (2026-12-25), the Python environment and the
-layout included, on the same circuits and benches as the figures above, took
-30 minutes 12 s: the whole-circuit rows took 1360 s and the planted faults
-322 s. That is over the 20 minutes that CI should stay under. The time goes
+layout included, on the first cut's circuits and benches, took 30 minutes
+12 s: the whole-circuit rows took 1360 s and the planted faults 322 s. The
+whole-box benches added since (box, 75 to 92 s a corner, rail_step, 20 to
+32 s, ripple, 47 to 60 s, with `signoff sim`, and two more start-up runs a
+corner for idd_box) add to that, and `make results` alone took 2084 s on
+the refitted core (2026-12-26) while `make crossings` ran beside it. That is over the 20 minutes that CI should stay under. The time goes
 into operating points: signoff runs ngspice in its HSPICE compatibility
 mode, in which a `.dc` sweep runs the whole operating-point search at every
 point, and the drift bench sweeps the temperature of the whole circuit, with
