@@ -30,7 +30,8 @@ Features
   core, at the three corners).
 - Every mirror gate decoupled to its own rail, so a 2.8 V step of the rail in
   0.1 us moves the outputs by under 20% and 100 mV of ripple at 1 MHz by
-  under 0.5% peak to peak.
+  under 0.5% peak to peak (rows rail_step_fast and ripple, ``make results``,
+  2026-12-26, extracted core, at the three corners).
 - g5v0d10v5 MOS devices and res_high_po resistors only. The core is drawn
   in 138.5 by 389.1 um (``make layout``; 53,892 um² in ``signoff run
   signoff/core.toml``, 2026-12-26, drawn layout).
@@ -459,17 +460,20 @@ at 3.6 V only. The project holds the whole box as well: every output within
 8% of 5.00 uA after one trim, the spread at most 6% at -40 and 125 C, the
 trimmed drift at most 400 ppm/C at 2.7 and 5.5 V and the supply current at
 most 120 uA at 5.5 V. The first cut climbed by up to 10.2% at 5.5 V and
-125 C; the refitted core holds the box to 3.2% (the design notes give the
-refit). Records of the model and their spot checks in doc/records.rst are
+125 C (``signoff sim`` of the bench box at fast_hot, schematic blocks with
+the extracted core, 2026-12-26); the refitted core holds the box to 3.2%
+(row box_error in the table above; the design notes give the refit). Records of the model and their spot checks in doc/records.rst are
 from the first cut.
 
 On rail dips below the specified 2.7 V with 0.1 us edges, the rail detector
 pulls bg low and bias-good qualifies again when the rail returns. On steps
 of the rail within 2.7 to 5.5 V every mirror gate follows its rail through
-its decoupling, so the outputs move by at most 15.5% with 0.1 us edges and
-bg is never high with an output outside 20% of its value. With 1 us edges
-the outputs sag by up to 12.5% at slow_cold while the rail falls, which the
-project's 10% row misses (listed in signoff/pending).
+its decoupling, so the outputs move by at most 15.5% with 0.1 us edges
+(crossing ff, high R, -40 C, schematic) and bg is never high with an output
+outside 20% of its value (``make results``, extracted core). With 1 us edges
+the outputs sag by up to 12.5% at slow_cold while the rail falls
+(``make results``, extracted core), which the project's 10% row misses
+(listed in signoff/pending).
 
 Pins and modes at the crossings
 gives; a crossing figure of a row whose definition has changed since

@@ -21,6 +21,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import core_sweep  # noqa: E402
+import crossings  # noqa: E402
 from model import blocks  # noqa: E402
 from model import toprailbias as model  # noqa: E402
 from toprailbias import fixture, measure, ngspice  # noqa: E402
@@ -31,15 +32,9 @@ CIRCUITS = ROOT / "circuits"
 BLOCK_NETLIST = [CIRCUITS / "trim_mirror.spice", CIRCUITS / "output_legs.spice"]
 WORKERS = 2
 
-# Process, resistor and capacitor corner of each combination
-COMBINATIONS = {
-    "tt_high": ("tt", "high", "high"),
-    "tt_low": ("tt", "low", "low"),
-    "ss_high": ("ss", "high", "high"),
-    "ss_low": ("ss", "low", "low"),
-    "ff_high": ("ff", "high", "high"),
-    "ff_low": ("ff", "low", "low"),
-}
+# The six process and sheet combinations of the crossings, in the order the fit reports them
+COMBINATIONS = {name: crossings.COMBINATIONS[name]
+                for name in ("tt_high", "tt_low", "ss_high", "ss_low", "ff_high", "ff_low")}
 
 ROOM = 27.0
 TRIM_RAIL = 3.6

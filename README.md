@@ -181,9 +181,10 @@ the schematic blocks with the extracted core (the run under Results):
   outside 20% of it (row rail_step_fast_bg).
 
 Before the mirror gates were decoupled, the outputs collapsed to 0.11 of
-their value on those steps with bg high. On dips from 2.7 V at ff with high
+their value on those steps with bg high (`.ci/run` of 2026-12-25 on the first
+cut, schematic blocks with the extracted core). On dips from 2.7 V at ff with high
 R the first cut read a least share of 0.705 to 0.800 while bg was high in
-five cases of `make crossings`; its modes section does not run against the
+five cases of `make crossings` (schematic, 2026-12-25); its modes section does not run against the
 present benches, so those cases have not been run on the refitted core
 (biasgood_dip in signoff/pending), and its dip section at tt, ff with low R
 and ss with high R reads 0.931 or more (schematic, 2026-12-26).
@@ -220,7 +221,8 @@ rejection`, 2026-12-26, which writes build/crossings/rejection/rail_rejection.cs
 From 2.7 to 5.5 V over the sign-off corners' processes, sheets and
 temperatures and the sheet extremes, it is 0.10 to 4.9 %/V at 1 kHz, 1.0 to
 4.5 %/V at 100 kHz and 1.8 to 2.7 %/V at 1 MHz, against 7.6 to 27.7 %/V at
-1 MHz before the gates were decoupled. Above 1 MHz it rises by about a
+1 MHz before the gates were decoupled (the same section run on the first
+cut, schematic, 2026-12-26). Above 1 MHz it rises by about a
 decade a decade, to 115 to 276 %/V at 100 MHz.
 
 ![Rail rejection of out0](doc/plots/rail_rejection.png)
@@ -357,12 +359,14 @@ holds every output within 2.01% (tt), 3.22% (slow_cold) and 1.85%
 stays under 2.4% at -40 and 125 C, the trimmed drift under 162 ppm/C at 2.7
 and 5.5 V, and the supply current at 5.5 V under 106 uA. Before the refit of
 the core the same rows read up to 10.19%, 8.37%, 508 ppm/C and 130.6 uA, all
-at fast_hot.
+at fast_hot (`signoff sim` of the benches box and startup on the first cut,
+schematic blocks with the extracted core, 2026-12-26).
 
 The misses are these. pin_edge_idd: the greatest 1 us mean of the supply
 current through the pin ramps is 140 uA at fast_hot with rng1 ramped to
 range 11, where the part's own settled current at 5.5 V and 125 C is
-129 uA, because the outputs double; every other pin ramp stays under
+129 uA (`signoff sim` of the bench range_idd at fast_hot, schematic blocks
+with the extracted core), because the outputs double; every other pin ramp stays under
 118 uA. rail_step: on the 1 us fall from 5.5 to 2.7 V the outputs sag 12.5%
 below their value at slow_cold (Rail steps and ripple, above).
 node_swing_powerdown, node_swing_dip, node_swing_step and node_swing_pulse:
