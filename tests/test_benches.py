@@ -1054,6 +1054,96 @@ def test_range_change_rejects_a_missing_record_or_column(tmp_path):
         load("range_change").figures(tmp_path)
 
 
+# Bias-good through range changes
+
+def range_bg_record(tmp_path, excursions=(), pulses=(), stuck_low=None, stop=156.0):
+    """Outputs follow the codes of benches/range_bg.sp with a 0.1 us time constant, 0.1 us after
+    each fast change and 6 us after the start of each pair of ramps. bg falls 0.05 us after each
+    fast change and 5.7 us into the ramps, and rises 3 us after each fast change and 9 us after
+    the start of the ramps. Each excursion is (output, start, stop, factor), each pulse a (start,
+    stop) span of bg high, and stuck_low a change after which bg stays low through the next."""
+    module = load("range_bg")
+    time = grid(stop, 0.01)
+    since = time / US
+    rail = waveform(time, [(0, 0), (10, 2.7), (stop, 2.7)])
+    outputs = []
+    for scale in (1.0, 1.02, 0.98, 1.01):
+        value = np.full_like(time, 2.5 * (module.CHANGES[0][1] + 1))
+        for start, old, new, ramp in module.CHANGES:
+            moves = start + (6.0 if ramp else 0.1)
+            old, new = 2.5 * (old + 1), 2.5 * (new + 1)
+            decay = np.exp(-np.clip(since - moves, 0, None) / 0.1)
+            value = np.where(since >= moves, new + (old - new) * decay, value)
+        outputs.append(value * scale * 1e-6)
+    for index, begin, end, factor in excursions:
+        dip = [(0, 1), (begin - 0.01, 1), (begin, factor), (end, factor), (end + 0.01, 1), (stop, 1)]
+        outputs[index] = outputs[index] * waveform(time, dip)
+    high = np.where(since >= 9.0, 1.0, 0.0)
+    for number, (start, _, _, ramp) in enumerate(module.CHANGES):
+        falls, rises = (start + 5.7, start + 9.0) if ramp else (start + 0.05, start + 3.0)
+        back = module.CHANGES[number + 1][0] + 0.05 if number == stuck_low else rises
+        high = np.where((since >= falls) & (since < back), 0.0, high)
+    for begin, end in pulses:
+        high = np.where((since >= begin) & (since < end), 1.0, high)
+    write_pairs(tmp_path / "range_bg.txt", time, *outputs, rail * high, rail)
+
+
+def range_bg_figures(folder):
+    figures = load("range_bg").figures(folder)
+    return ({name: value for name, value in figures if "level" in name},
+            [value for name, value in figures if name == "rises"],
+            [value for name, value in figures if name == "ramp_rises"])
+
+
+def test_range_bg_one_rise_each_change_with_the_outputs_in_band(tmp_path):
+    range_bg_record(tmp_path)
+    levels, rises, ramp_rises = range_bg_figures(tmp_path)
+    assert levels["bg_level"] == pytest.approx(1.0, abs=1e-6)
+    assert levels["ramp_bg_level"] == pytest.approx(1.0, abs=1e-6)
+    assert rises == [1] * 12
+    assert ramp_rises == [1, 1]
+
+
+@pytest.mark.parametrize("dipped", [0, 3])
+@pytest.mark.parametrize("fast, ramp", [(0.6, 0.45), (0.45, 0.6)])
+def test_range_bg_counts_an_early_pulse_and_the_outputs_under_it(tmp_path, dipped, fast, ramp):
+    # After 01 to 00 at 24 us the outputs have settled at their lesser value when bg pulses at
+    # 25 us; on the ramps from 01 to 10 the outputs are at their lesser value when bg pulses at
+    # 126 us, 0.3 us after the first pin crossed
+    excursions = ((dipped, 24.9, 25.2, fast), (3 - dipped, 125.9, 126.2, ramp))
+    range_bg_record(tmp_path, excursions, pulses=((25.0, 25.03), (126.0, 126.03)))
+    levels, rises, ramp_rises = range_bg_figures(tmp_path)
+    assert levels["bg_level"] == pytest.approx(fast, abs=1e-3)
+    assert levels["ramp_bg_level"] == pytest.approx(ramp, abs=1e-3)
+    assert rises == [2] + [1] * 11
+    assert ramp_rises == [2, 1]
+
+
+def test_range_bg_counts_a_change_without_a_rise(tmp_path):
+    # bg stays low from the change at 64 us through the next, and rises once after that one
+    range_bg_record(tmp_path, stuck_low=5)
+    levels, rises, ramp_rises = range_bg_figures(tmp_path)
+    assert rises == [1] * 5 + [0] + [1] * 6
+    assert ramp_rises == [1, 1]
+    assert levels["bg_level"] == pytest.approx(1.0, abs=1e-6)
+
+
+def test_range_bg_rejects_a_missing_short_or_garbled_record(tmp_path):
+    with pytest.raises(OSError):
+        load("range_bg").figures(tmp_path)
+    range_bg_record(tmp_path, stop=150.0)
+    with pytest.raises(MeasureError, match="before"):
+        load("range_bg").figures(tmp_path)
+    time = grid(156.0, 0.1)
+    write_pairs(tmp_path / "range_bg.txt", time, *[np.full_like(time, 5e-6)] * 5)
+    with pytest.raises(MeasureError):
+        load("range_bg").figures(tmp_path)
+    write_pairs(tmp_path / "range_bg.txt", time, *[np.full_like(time, 5e-6)] * 4,
+                np.full_like(time, np.nan), np.full_like(time, 2.7))
+    with pytest.raises((MeasureError, ReadError)):
+        load("range_bg").figures(tmp_path)
+
+
 # Long power-down
 
 def wake_long_record(tmp_path, slow=3, wakes=True, vectors=6):

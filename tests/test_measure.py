@@ -948,3 +948,44 @@ def test_peak_to_peak_reads_the_window_ends_between_samples():
 def test_peak_to_peak_bad_input(signal, start, stop):
     with pytest.raises(MeasureError):
         peak_to_peak_pct(ripple_signal()[0], signal, start, stop)
+
+
+# Rises through a level
+
+from toprailbias.measure import rise_times  # noqa: E402
+
+# bg rises at 1.5, falls at 3.5, rises for a sample at 5.5, and rises for good at 8.5
+RISES_TIME = np.arange(0.0, 11.0)
+RISES_BG = np.array([0, 0, 3, 3, 0, 0, 3, 0, 0, 3, 3], dtype=float)
+
+
+def test_rise_times_of_each_rising_crossing():
+    assert rise_times(RISES_TIME, RISES_BG, 1.5, 0.0) == pytest.approx([1.5, 5.5, 8.5])
+    assert rise_times(RISES_TIME, RISES_BG, 1.5, 4.0, 10.0) == pytest.approx([5.5, 8.5])
+    assert rise_times(RISES_TIME, RISES_BG, 1.5, 6.0, 10.0) == pytest.approx([8.5])
+
+
+def test_rise_times_ignore_falls_and_a_signal_high_from_the_start():
+    # Inverted, the signal rises where bg fell, and starts high at 2
+    assert rise_times(RISES_TIME, 3.0 - RISES_BG, 1.5, 0.0) == pytest.approx([3.5, 6.5])
+    assert rise_times(RISES_TIME, RISES_BG, 1.5, 2.0, 4.0) == []
+
+
+def test_rise_times_take_the_level_given():
+    # A pulse to 1 crosses 0.5 and not 1.5, and the step to 3 crosses 1.5 a sixth of the way
+    signal = np.array([0, 1, 0, 0, 3, 3, 3, 3, 3, 3, 3], dtype=float)
+    assert rise_times(RISES_TIME, signal, 0.5, 0.0) == pytest.approx([0.5, 3.0 + 1 / 6])
+    assert rise_times(RISES_TIME, signal, 1.5, 0.0) == pytest.approx([3.5])
+
+
+@pytest.mark.parametrize("time, signal, start, stop", [
+    pytest.param(RISES_TIME, RISES_BG[:-1], 0.0, None, id="length"),
+    pytest.param(RISES_TIME, np.where(RISES_TIME == 5, NAN, RISES_BG), 0.0, None, id="nan"),
+    pytest.param(RISES_TIME, None, 0.0, None, id="missing"),
+    pytest.param(RISES_TIME[::-1], RISES_BG, 0.0, None, id="time-backwards"),
+    pytest.param(RISES_TIME, RISES_BG, 5.0, 20.0, id="window-off-record"),
+    pytest.param(RISES_TIME, RISES_BG, 6.0, 6.0, id="empty-window"),
+])
+def test_rise_times_bad_input(time, signal, start, stop):
+    with pytest.raises(MeasureError):
+        rise_times(time, signal, 1.5, start, stop)

@@ -507,3 +507,16 @@ def peak_to_peak_pct(time, signal, start, stop):
     if mean <= 0:
         raise MeasureError(f"mean {mean:.4g} from {start:.4g} s to {stop:.4g} s must be positive")
     return float((values.max() - values.min()) / mean * 100)
+
+
+def rise_times(time, signal, level, start, stop=None):
+    """Times of the rising crossings of the signal through level from start to stop.
+
+    A signal already at or above level at start has not risen there.
+    """
+    time, signal = _waveform(time, signal)
+    level = _number(level, "level")
+    inside = _window(time, start, stop)
+    part_time, part = time[inside], signal[inside]
+    return [float(_crossing(part_time, part, index, level)[1])
+            for index in _rising_edges(part, level)]
