@@ -26,9 +26,10 @@ XCroom vdd hdrm vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=10 m=4 mult=4 ad=5 a
 * femtofarads, so sense falls within about 0.1 us of the legs losing their current
 
 * Presence delay
-* delay is reset to vdd within about 40 ns when sense falls, while steady is low, in power-down and
-* on a low rail, and an I_IN/64 sink discharges its 0.29 pF, so bg waits about 1.4 us of steady
-* presence, time for the decoupled mirror gates to settle after a dip. The resets are L=2.5,
+* delay is pulled to vdd when sense falls, while steady is low, in power-down and on a low rail, and
+* an I_IN/64 sink discharges its 0.29 pF, so bg waits for steady presence, time for the decoupled
+* mirror gates to settle after a dip. One reset takes delay to 90% of the rail in about 90 ns at tt
+* and 0.15 us at slow_cold, within the change pulse of either pin edge. The resets are L=2.5,
 * because a faster edge kicks present beyond the rail through the long inverter's gate capacitance
 XTs delay sense vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XTc delay steady vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2.5 ad=0.21 as=0.21 pd=1.84 ps=1.84

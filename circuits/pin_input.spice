@@ -33,7 +33,12 @@ XFn fastb fast vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21
 XLpl late_u vss vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XLps late fastb late_u vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XLns late fastb late_d vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
-XLnl late_d vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+* Three L=20 devices in series make the NMOS limiter as weak as the one PMOS, so a falling pin holds
+* steady low as long as a rising one (about 0.1 us at tt and 0.18 us at slow_cold), long enough for
+* bias-good's presence to fall before steady returns
+XLnl1 late_d vdd late_d1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XLnl2 late_d1 vdd late_d2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XLnl3 late_d2 vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XLc late vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * Outputs

@@ -1739,3 +1739,58 @@ Bias-good on the refitted core
    from hdrm to vdd in bias-good (about 0.9 pF) brought step_bg to 0 at
    every corner and node_swing_pins to 0.275 V there; eight units held hdrm
    so hard that room fell on the step up instead (0.22 us at slow_cold).
+
+bg after a falling range pin
+----------------------------
+
+After a range change that lowered a range pin, bg rose 0.14 to 0.19 us after
+the edge for about 30 ns, fell, and rose for good 1.1 to 1.4 us after the
+edge, while the outputs were still settling. At slow_cold the change from
+11 to 00 gave a least output share of 0.760 while bg was high, against the
+lesser of the settled values before and after, and with both pins moved
+together on 10 us edges, where one pin crosses its threshold about 0.3 us
+before the other, the early rise caught the legs at the code between (0.500
+at tt, 0.419 at slow_cold). The range_bg bench shows it (``signoff sim``,
+schematic blocks with the extracted core): two rises of bg in every change
+that lowers a range pin at tt and slow_cold, and one at fast_hot.
+
+The cause is the pin input's delay. A rising pin charges late through one
+L=20 PMOS, a falling pin discharges it through one L=20 NMOS about twice as
+strong, so a falling pin held steady low for 51 ns at tt and 77 to 80 ns at
+slow_cold, against 93 to 101 ns and 181 to 183 ns for a rising pin. One
+presence reset (XTc, W=0.42 L=2.5) takes the delay node to half the rail in
+about 40 ns at tt and 68 ns at slow_cold, and the L=8 presence inverter then
+takes present down about 51 and 95 ns after steady falls. On a falling pin
+steady returned first, with the delay node at 2.31 to 2.33 of 3.6 V (tt) and
+1.52 to 1.62 of 2.7 V (slow_cold), so bg rose until present fell, and the partly reset delay
+qualified again early.
+
+Each attempt below is a scratch deck of four single-pin changes and the
+pair of ramps, on signoff's headers with the netlists of the run
+(schematic blocks, extracted core), at tt and slow_cold, and at fs, 2.7 V,
+-40 C with high R, where the NMOS is strongest against the PMOS.
+
+- XTc 2 um wide: the delay node reached the rail within each pulse and bg
+  rose once, but present was kicked 0.20 V above the rail at tt, against
+  0.08 V, the kick for which the resets are L=2.5.
+- Two L=20 NMOS limiters in series: the falling pin's pulse became 86 to
+  88 ns at tt and 135 to 137 ns at slow_cold, the delay node reached 88 to
+  91% of the rail, and bg rose once with the outputs at 0.999 or more.
+- Three in series (kept): the falling pin's pulse is 118 to 120 ns at tt,
+  184 to 189 ns at slow_cold and 159 to 160 ns at fs against 149 ns for a
+  rising pin there, and the delay node reaches 97 to 98% of the rail,
+  against 93 to 97% on a rising pin. present, steady and the delay node
+  stay where they were against the rails.
+- Four in series gave 140 and 228 ns, longer than a rising pin, and a later
+  wake-up for no further gain. Three with XTc 0.84 um wide reset the delay
+  node to the rail on every edge, but kicked present 0.13 V above the rail
+  at tt.
+
+With three limiters in series, pd_release_tbg at slow_cold moves from 18.95
+to 19.05 us, because pd's falling edge is delayed as long as a range pin's,
+and range_settle from 0.94 to 1.01 us at tt, because the switches of a
+falling pin move later. node_swing_range reads 0.129 V at tt against
+0.099 V, and the power-down and pd pulse benches give the node swings they
+gave before (``signoff sim`` of pd_open, range_change, powerdown and
+pd_pulse, schematic blocks with the extracted core). The range_bg bench
+meets its four rows at every corner.
