@@ -17,13 +17,6 @@ FAST = tuple((24.0 + 8.0 * index, CODES[index], CODES[index + 1], False)
 RAMPS = ((120.0, 1, 2, True), (138.0, 2, 1, True))
 CHANGES = FAST + RAMPS
 STOP = 156.0
-SETTLED_US = 1.0
-
-
-def settled(time, outputs, stop):
-    part = time <= stop * US
-    return [measure.window_mean(time[part], output[part], (stop - SETTLED_US) * US)
-            for output in outputs]
 
 
 def figures(folder):
@@ -34,7 +27,7 @@ def figures(folder):
     # Take each code's settled outputs at the end of its segment
     starts = [start for start, *_ in CHANGES]
     stops = starts[1:] + [STOP]
-    values = [settled(time, outputs, starts[0])] + [settled(time, outputs, stop) for stop in stops]
+    values = [post.settled(time, outputs, stop) for stop in [starts[0]] + stops]
 
     # Judge each change from its first edge to the next change
     result = {False: ([], []), True: ([], [])}

@@ -13,17 +13,10 @@ US = 1e-6
 CODES = (1, 0, 2, 0, 3, 1, 2, 3, 0, 1, 3, 2, 1)
 FIRST_US = 20.0
 SEGMENT_US = 6.0
-SETTLED_US = 1.0
 STOP = FIRST_US + SEGMENT_US * (len(CODES) - 1)
 SETTLE_BAND = 0.01
 BAND = (0.8, 1.2)
 SWING_FROM_US = 12.0
-
-
-def settled(time, outputs, stop):
-    part = time <= stop * US
-    return [measure.window_mean(time[part], output[part], (stop - SETTLED_US) * US)
-            for output in outputs]
 
 
 def figures(folder):
@@ -33,8 +26,8 @@ def figures(folder):
 
     # Take each code's settled outputs at the end of its segment
     starts = [FIRST_US + SEGMENT_US * index for index in range(len(CODES) - 1)]
-    values = [settled(time, outputs, FIRST_US)] + [settled(time, outputs, start + SEGMENT_US)
-                                                  for start in starts]
+    ends = [FIRST_US] + [start + SEGMENT_US for start in starts]
+    values = [post.settled(time, outputs, end) for end in ends]
 
     # Judge every change
     settle, high_outside = 0.0, 0.0

@@ -1289,3 +1289,20 @@ def test_box_rejects_a_missing_or_garbled_record(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(ReadError):
         box.read_grids(tmp_path)
+
+
+# Settled values
+
+def test_settled_takes_the_mean_of_the_window_before_its_end_for_each_output():
+    time = grid(10.0, 0.01)
+    ramp = time / US
+    step = np.where(time >= 6.2 * US, 2.0, 1.0)
+    assert post.settled(time, [ramp, step], 6.0) == pytest.approx([5.5, 1.0], abs=1e-6)
+    assert post.settled(time, [step, ramp], 10.0, 2.0) == pytest.approx([2.0, 9.0], abs=1e-6)
+
+
+@pytest.mark.parametrize("stop, window", [(0.5, 1.0), (10.5, 1.0), (5.0, 0.0)])
+def test_settled_rejects_a_window_off_the_record(stop, window):
+    time = grid(10.0, 0.01)
+    with pytest.raises(MeasureError):
+        post.settled(time, [time], stop, window_us=window)

@@ -35,6 +35,16 @@ def transient(path, count, stop_us):
     return time, columns
 
 
+def settled(time, outputs, stop_us, window_us=1.0):
+    """Mean of each output over the window_us before stop_us."""
+    start, stop = (stop_us - window_us) * 1e-6, stop_us * 1e-6
+    if start < time[0] or stop > time[-1] * (1 + 1e-9) or start >= stop:
+        raise measure.MeasureError(f"window from {start * 1e6:.4g} to {stop_us:.4g} us leaves the "
+                                   f"record ({time[0] * 1e6:.4g} to {time[-1] * 1e6:.4g} us)")
+    part = time <= stop
+    return [measure.window_mean(time[part], output[part], start) for output in outputs]
+
+
 def main(name, figures):
     """Print the figures that figures(folder) returns, or exit non-zero with the reason."""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
