@@ -74,11 +74,14 @@ XOr bg rail_low vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25
 XOx bg change vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 
 * Change line
-* Every pin block pulls steady low while its level moves to its outputs. The load is weak, so a
-* pin block wins, and it draws current only during that pulse
-XWl steady vss vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
+* Every pin block pulls steady low while its level moves to its outputs. The load is L=20, so a
+* pin block wins and the line draws under 10 uA at 5.5 V during that pulse and nothing else.
+* steady then rises over some tens of nanoseconds, which lengthens the presence reset. The
+* inverter's NMOS is L=2 to bound its crowbar current while steady rises through its threshold,
+* and its PMOS stays short, so that change, and bg with it, follows the fall of steady at once
+XWl steady vss vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XWp change steady vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
-XWn change steady vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XWn change steady vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.21 as=0.21 pd=1.84 ps=1.84
 
 * Power-down clamps
 * Each decision node is held at "not good" (room and sense at vss, knee at vdd), so that every

@@ -1789,8 +1789,26 @@ pair of ramps, on signoff's headers with the netlists of the run
 With three limiters in series, pd_release_tbg at slow_cold moves from 18.95
 to 19.05 us, because pd's falling edge is delayed as long as a range pin's,
 and range_settle from 0.94 to 1.01 us at tt, because the switches of a
-falling pin move later. node_swing_range reads 0.129 V at tt against
-0.099 V, and the power-down and pd pulse benches give the node swings they
-gave before (``signoff sim`` of pd_open, range_change, powerdown and
-pd_pulse, schematic blocks with the extracted core). The range_bg bench
-meets its four rows at every corner.
+falling pin move later (``signoff sim`` of pd_open and range_change,
+schematic blocks with the extracted core).
+
+The supply current through a pin ramp
+   The limiters alone took pin_edge_idd at fast_hot (rng1 ramped back from
+   range 11 at 5.5 V, 125 C) from 140.2 to 143.1 uA (``make results``). A
+   scratch copy of the pin bench with each block on its own supply source
+   shows where the extra charge goes while rng1 falls through its
+   threshold: 1.2 pC in the legs, which stay at range 11 for 60 ns longer,
+   0.55 pC in the pin block, and 1.6 pC in bias-good, where the change
+   line's load (W=0.42 L=2.5, gate on vss) drew about 70 uA against the
+   pin block for the whole of the longer pulse. With the load at L=20 the
+   figure read 140.54 uA, because steady then rises slowly and the change
+   inverter (L=0.5) drew a crowbar current while steady passed its
+   threshold. Inverters of L=2 gave 139.92 uA but kicked change 0.23 V
+   below vss at slow_cold when steady fell, and a PMOS of L=2 alone
+   (140.01 uA) delayed bg's fall, so that bg was still high while the
+   outputs dipped to 0.963 at the pin edge (range_bg, 01 to 10, tt). The
+   kept change line has the load at L=20 and the inverter's NMOS at L=2
+   with its PMOS at L=0.5: 140.03 uA in the scratch deck, change within
+   0.08 V of the rails, and range_bg as with the limiters alone. The slow
+   recovery of steady also lengthens each reset, so the delay node now
+   reaches 97 to 99% of the rail on every pin edge at tt and slow_cold.
