@@ -22,9 +22,10 @@ Features
 - Weak pulls on every digital pin, so an open pin gives the default code,
   range and "on", and an input with hysteresis on pd and the range pins.
 - A bias-good output that is high once every output has passed its knee,
-  and low in power-down, below the rail that the core needs, while a pin
-  changes, and soon after the legs lose their current (rows pd_pulse_bg and
-  step_bg_level).
+  and low in power-down, below the rail that the core needs, while pd or a
+  range pin changes, and soon after the legs lose their current (rows
+  pd_pulse_bg and step_bg_level). The trim pins are static, and bg does not
+  flag a change of their code.
 - One trim at 3.6 V and 27 C holds every output within 3.3% of 5.00 uA over
   the whole box, 2.7 to 5.5 V and -40 to 125 C (row box_error, extracted
   core, at the three corners).
@@ -77,7 +78,7 @@ Pins
      - ground
    * - pd
      - input with hysteresis, pulled low
-     - power-down at rail levels, high turns the reference off, open leaves it on
+     - power-down at rail levels, high turns the reference off, open leaves it on once the rail has settled
    * - rng1 rng0
      - static inputs with hysteresis, pulled to 01
      - output range at rail levels, (r + 1) x 2.5 uA a leg
@@ -150,10 +151,9 @@ Operation
 ---------
 
 Apply the rail and the trim code together. The outputs reach 90% of their
-final value within 8.2 us of the start of a 10 us ramp to 2.7 V, and bg is
-asserted within 10.8 us (``signoff run signoff/toprailbias.toml`` in
-``.ci/run`` on a clean clone, 2026-12-25, extracted core; "the same run"
-below is this one). bg is asserted when three comparators agree: a replica of the summing
+final value within 12.18 us of the start of a 10 us ramp to 2.7 V, and bg
+is asserted within 14.76 us (slow_cold, ``make results``, 2026-12-26,
+extracted core; "the same run" below is this one). bg is asserted when three comparators agree: a replica of the summing
 stack conducts, the nagata sum has passed its knee, and the sense leg has
 carried current for about a microsecond. bg stays low while the outputs
 carry no current, and falls after them when they lose it: through pd pulses
@@ -164,7 +164,13 @@ both from ``make results`` (2026-12-26), extracted core.
 The pins may be left open while whatever drives them comes up. Each has a
 weak pull to its default that needs no current of the core: pd low (on),
 the trim pins to 01110 and the range pins to 01. With every pin open the
-part starts as with those codes driven (row pins_open below).
+part settles as with the default codes driven (row pins_open below). On a
+fast ramp of the rail, the pins pulled to vss (trim4, trim0, pd and rng1)
+first float up with the rail, coupled through the gate capacitance of their
+pull-downs, whose gates are on vdd. The outputs can then exceed 1.2 times
+their settled value for some microseconds while bg is high, and an open pd
+can turn the part off briefly on a fast ramp to 5.5 V. Drive the pins where
+that matters.
 
 Power-down. pd high opens a switch at the head of R_IN, clamps every mirror
 gate to its off rail and holds bias-good at "not good". bg is the NOR of
@@ -177,14 +183,25 @@ low until the outputs are back. In power-down the part draws 76 nA at tt,
 15 nA at slow_cold and 279 nA at fast_hot from the rail and the pin drivers
 together (rows pd_idd and pd_idd_hot of the same run, extracted core), most of it into pd's pull-down; the
 trim and range pulls are released, so drive those pins or accept that they
-float.
+float. A driver that lets go of pd high wakes the part within 16.5 us, and
+bg within 19.0 us (slow_cold, rows pd_release and pd_release_tbg of the
+same run), with no capacitance on pd beyond its own wiring. The pull-down
+draws tens of nanoamperes at most, so the wake-up grows in proportion to
+any further capacitance that the driver leaves on pd. Driving pd low gives
+the wake-up figures of the table below.
 
 Output range. The range code r sets every output to (r + 1) x 2.5 uA. The
 range is switched in the output legs after the trim, so trim once at range
 01 and the trim holds at every range. The switches join each group's main
 and cascode, so no mirror gate moves: bg falls before the switches move, and
-the outputs settle within 1% of their new value within 0.78 us (row
-range_settle of the same run, extracted core). At range 11, with the rail at 2.7 V,
+the outputs settle within 1% of their new value within 1.11 us at 3.6 V
+(row range_settle of the same run, extracted core). bg rises once after
+each change, when bias-good's presence has qualified again from a full
+reset, 1.86 to 3.75 us after the pin edge at the corners' own rails. If
+both range pins move together, one crosses its threshold before the other
+and the legs pass through the code between for a moment, but each crossing
+resets the presence, so bg still rises once, after the later one (bench
+range_bg of the same run). At range 11, with the rail at 2.7 V,
 an output held at 2.2 V stays within 0.059% of its value into the
 diode load (row range_compliance, slow_cold).
 
@@ -204,11 +221,10 @@ MSB first, keeping a bit when the mean output is at or below 5.00 uA, then
 compare the codes either side and keep the one whose worst output is nearer
 5.00 uA. Code c gives (28 + c)/43 of the core current, one step of 1/43 of
 nominal. The untrimmed code is 01110b (14, gain 0.977), which centres the
-untrimmed spread. The trim search of ``signoff run
-signoff/toprailbias.toml`` in ``.ci/run`` (2026-12-25) finds codes 15
-(tt), 20 (slow_cold) and 9 (fast_hot) on the extracted core, and ``make
-crossings`` finds 5 to 25 at the crossings on the schematic (before the pin
-input blocks, which do not touch the trim path).
+untrimmed spread. The trim search of ``make results`` (2026-12-26) finds
+codes 14 (tt), 19 (slow_cold) and 8 (fast_hot) on the extracted core. On
+the first cut, before the core was refitted, ``make crossings`` found codes
+5 to 25 at the crossings on the schematic.
 
 Load and compliance
 -------------------
@@ -319,13 +335,13 @@ sections were run on the first cut only, and their figures are left out.
    * - Mismatch of out0, code 14, one sigma over the mean
      - 0.04
      -
-     - 0.021
+     - 0.016
      -
      - 40 seeded samples at tt (extracted)
    * - Drift over 20 samples, each trimmed (ppm/C)
      - 400
      -
-     - 207
+     - 203
      -
      - worst of 20 samples at tt (extracted)
    * - Start-up, 90% of final, 10 us ramp to 2.7 V (us)
@@ -336,7 +352,7 @@ sections were run on the first cut only, and their figures are left out.
      - fast_hot and slow_cold (extracted)
    * - bg asserted, same ramp (us)
      - 20
-     - 9.55
+     - 9.56
      - 11.72
      - 14.76
      - fast_hot and slow_cold (extracted)
@@ -379,9 +395,27 @@ sections were run on the first cut only, and their figures are left out.
    * - Mismatch of out0 at range 00, code 14, one sigma over the mean
      - 0.04
      -
-     - 0.022
+     - 0.017
      -
      - 40 seeded samples at tt (extracted)
+   * - Settling within 1% after a range change, 3.6 V (us)
+     - 2 (project)
+     - 0.907
+     - 1.007
+     - 1.114
+     - slow_cold and fast_hot processes (extracted)
+   * - bg asserted after a range change, at the corner's own rail (us)
+     - none
+     - 1.86
+     - 2.71
+     - 3.75
+     - fast_hot and slow_cold (extracted), bench range_bg
+   * - Least output while bg is high through range changes, 0.1 us edges and 10 us ramps of both pins (share of the lesser settled value)
+     - 0.8 (project)
+     - 0.966
+     - 0.996
+     - 1.000
+     - fast_hot and slow_cold (extracted)
    * - Current into a digital pin driven against its pull (uA)
      - 2
      - 1.08
@@ -402,33 +436,45 @@ sections were run on the first cut only, and their figures are left out.
      - slow_cold and tt (extracted)
    * - After pd falls, 90% of final, at 2.7 and 5.5 V (us)
      - 20
-     - 4.35
-     - 5.82
-     - 8.02
+     - 4.40
+     - 5.92
+     - 8.13
      - fast_hot and slow_cold (extracted)
    * - After pd falls, bg asserted (us)
      - 20
-     - 5.35
-     - 7.73
-     - 10.60
+     - 5.41
+     - 7.84
+     - 10.71
      - fast_hot and slow_cold (extracted)
    * - bg low after pd rises (ns)
      - 200
      - 12.9
-     - 32.1
-     - 34.0
+     - 32.2
+     - 34.1
      - slow_cold and fast_hot (extracted), through the pd input block
+   * - After a driver that held pd high lets it float, 90% of final, 2.7 V, pd loaded by its wiring alone (us)
+     - 20 (project)
+     - 7.67
+     - 10.47
+     - 16.47
+     - fast_hot and slow_cold (extracted)
+   * - The same, bg asserted (us)
+     - 20 (project)
+     - 8.97
+     - 12.37
+     - 19.04
+     - fast_hot and slow_cold (extracted)
    * - Least output while bg is high, rail dips to 1.6 and 1.2 V, 0.1 us edges
      - 0.8
      - 0.926
-     - 0.944
+     - 0.940
      - 0.992
      - fast_hot (extracted); crossing ss, high R, -40 C, 2 us edges (schematic)
    * - bg back after the rail returns from a dip (us)
      - 20
      - 1.97
      - 3.04
-     - 4.23
+     - 4.24
      - fast_hot and slow_cold (extracted)
    * - Every output through rail steps between 2.7 and 5.5 V, 1 us edges (greatest share from its value)
      - 0.1 (project)
@@ -473,244 +519,11 @@ its decoupling, so the outputs move by at most 15.5% with 0.1 us edges
 outside 20% of its value (``make results``, extracted core). With 1 us edges
 the outputs sag by up to 12.5% at slow_cold while the rail falls
 (``make results``, extracted core), which the project's 10% row misses
-(listed in signoff/pending).
-
-Pins and modes at the crossings
-gives; a crossing figure of a row whose definition has changed since
-(the power-down current, now with the pin drivers, and bg's fall after pd)
-is left out.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 10 14 14 14 18
-
-   * - Parameter
-     - Limit
-     - Least
-     - Typical (tt)
-     - Greatest
-     - Source of least and greatest
-   * - Output after trim, 3.6 V, 27 C (uA)
-     - 4.8 to 5.2
-     - 4.966
-     - 5.035
-     - 5.066
-     - crossing ff, high R (schematic); fast_hot (extracted)
-   * - Output at the corner's own rail and temperature, trimmed at 3.6 V, 27 C (uA)
-     - 4.17 to 5.83
-     - 4.825
-     - 5.035
-     - 5.509
-     - crossing ff, high R, 5.5 V, -40 C (schematic); fast_hot (extracted)
-   * - Output at 5.5 V and -40 C, trimmed (uA)
-     - 4.17 to 5.83
-     - 4.825
-     - 4.979
-     - 5.066
-     - crossing ff, high R (schematic); fast_hot (extracted)
-   * - Untrimmed output, code 14, 3.6 V (uA)
-     - 3.5 to 6.5
-     - 3.898
-     - 4.919
-     - 6.484
-     - crossings ff, high R, 125 C and ss, low R, 125 C (schematic)
-   * - Supply spread, 2.7 to 5.5 V, 27 C (%)
-     - 6
-     - 1.81
-     - 2.74
-     - 4.10
-     - crossings ss, low R and ff, high R (schematic)
-   * - Supply spread, 2.7 to 5.5 V, -40 C (%)
-     - none
-     - 1.08
-     - 2.08
-     - 5.03
-     - crossings ss, low R and ff, high R (schematic); tt from make records (model)
-   * - Supply spread, 2.7 to 5.5 V, 125 C (%)
-     - none
-     - 4.28
-     - 6.01
-     - 9.50
-     - slow_cold process from make records (model); crossing ff, high R (schematic)
-   * - Drift, -40 to 125 C, 3.6 V, box method (ppm/C)
-     - 400
-     - 61
-     - 74
-     - 163
-     - slow_cold and fast_hot (extracted)
-   * - Drift, -40 to 125 C, 2.7 V, trimmed at 3.6 V, 27 C (ppm/C)
-     - none
-     - 78.5
-     - 85.2
-     - 128.6
-     - fast_hot and slow_cold processes, make records (model)
-   * - Drift, -40 to 125 C, 5.5 V, trimmed at 3.6 V, 27 C (ppm/C)
-     - none
-     - 350
-     - 408
-     - 515
-     - slow_cold and fast_hot processes, make records (model)
-   * - Output at code 0 and code 31, 3.6 V, 27 C (uA)
-     - none (gain 28/43 = 0.651 and 59/43 = 1.372 of the core current)
-     - 2.931 and 6.127
-     - 3.292 and 6.883
-     - 3.843 and 8.039
-     - slow_cold and fast_hot processes, make records (model)
-   * - Trim step, 3.6 V, 27 C (nA)
-     - none
-     - 102.5
-     - 115.2 to 116.5
-     - 136.1
-     - slow_cold and fast_hot processes, make records (model)
-   * - Mismatch of out0, code 14, one sigma over the mean
-     - 0.04
-     -
-     - 0.022
-     -
-     - 40 seeded samples at tt (extracted)
-   * - Drift over 20 samples, each trimmed (ppm/C)
-     - 400
-     -
-     - 163
-     -
-     - worst of 20 samples at tt (extracted)
-   * - Start-up, 90% of final, 10 us ramp to 2.7 V (us)
-     - 20
-     - 6.85
-     - 7.05
-     - 8.19
-     - fast_hot and slow_cold (extracted)
-   * - bg asserted, same ramp (us)
-     - 20
-     - 8.45
-     - 9.75
-     - 10.78
-     - fast_hot and slow_cold (extracted)
-   * - Least output while bg is high (share of final)
-     - 0.8
-     - 0.889
-     - 1.000
-     - 1.00
-     - crossing 1 ms ramp to 5.5 V, ff, high R, 125 C (schematic)
-   * - From a forced zero state at 2.7 V, 90% of final (us)
-     - 20
-     - 2.0
-     - 2.8
-     - 4.1
-     - fast_hot and slow_cold (extracted)
-   * - Rail at which bg first rises, DC sweep (V)
-     - none
-     - 1.834
-     - 2.244
-     - 2.544
-     - crossings ff, high R, 125 C and ss, low R, -40 C (schematic)
-   * - Output ripple for 50 mV on the rail, 1 MHz (% peak to peak)
-     - none
-     - 0.50
-     - 0.75
-     - 1.23
-     - crossings ff, low R, 125 C and ss, high R, -40 C (schematic)
-   * - Supply current, 3.6 V, 27 C, all outputs delivering (uA)
-     - 120
-     -
-     - 74.2
-     -
-     - tt (extracted), mean of the last 5 us of a ramp
-   * - Supply current at range 11, 3.6 V, 27 C (uA)
-     - 120
-     -
-     - 93.8
-     -
-     - tt (extracted), from a transient
-   * - Every output at every range after the range-01 trim, 3.6 V, 27 C (% from nominal)
-     - 4
-     - 0.06
-     - 0.70
-     - 1.32
-     - slow_cold and fast_hot (extracted)
-   * - Mismatch of out0 at range 00, code 14, one sigma over the mean
-     - 0.04
-     -
-     - 0.022
-     -
-     - 40 seeded samples at tt (extracted)
-   * - Current into a digital pin driven against its pull, 5.5 V (uA)
-     - 2
-     - 1.07
-     - 1.24
-     - 1.43
-     - fast_hot and slow_cold (extracted), greatest 1 us mean through a 100 us ramp
-   * - Supply current with pd high (nA)
-     - 100 (1000 hot)
-     - 15.1
-     - 76.3
-     - 279
-     - slow_cold and fast_hot (extracted), from the rail and every pin driver together, pd held high included
-   * - Every output with pd high (nA)
-     - 1
-     - 0.089
-     - 0.44
-     - 0.594
-     - crossings ff, high R at -40 and 125 C (schematic)
-   * - After pd falls, 90% of final, at 2.7 and 5.5 V (us)
-     - 20
-     - 1.54
-     - 3.05
-     - 4.72
-     - crossing ss, low R, 125 C (schematic); slow_cold (extracted)
-   * - After pd falls, bg asserted (us)
-     - 20
-     - 1.82
-     - 4.30
-     - 11.0
-     - crossings ss, low R, 125 C and ff, high R, -40 C, range 00, 5.5 V (schematic)
-   * - bg low after pd rises (ns)
-     - 200
-     - 30.3
-     - 32.1
-     - 34.0
-     - slow_cold and fast_hot (extracted), through the pd input block
-   * - Least output while bg is high, rail dips to 1.6 and 1.2 V, 0.1 us edges
-     - 0.8
-     - 0.705
-     - 0.882
-     - 0.926
-     - crossings ff, high R, 125 C, range 00 and ss, low R, -40 C, range 11 (schematic)
-   * - bg back after the rail returns from a dip (us)
-     - 20
-     - 0.47
-     - 1.56
-     - 3.48
-     - crossings ss, low R, 125 C and ff, high R, -40 C (schematic)
-   * - Least output through rail steps to 2.7 V, 0.1 us edges (share of its value)
-     - none
-     - 0.050
-     - 0.227
-     - 0.753
-     - crossings ff, high R, -40 C and ss, low R, 125 C (schematic)
-
-The crossings also ramp the rail from zero in 1 us and 1 ms to 2.7 and
-5.5 V. On a 1 us ramp the outputs reach 90% 1.7 to 3.4 us from the start and
-bg is asserted 2.6 to 5.9 us from the start. On a 1 ms ramp the outputs
-follow the rail.
-
-Note that the specification holds the supply spread at 27 C and the drift
-at 3.6 V only. At 125 C the spread reaches 9.50% at ff with high R, and the
-trimmed drift at 5.5 V reaches 515 ppm/C at the fast_hot process. Both come
-from the outputs' climb from about 4 V up when hot, because the first nagata
-branch is still short of its peak there. Records of the model and their
-spot checks are in doc/records.rst.
-
-On rail dips below the specified 2.7 V with 0.1 us edges, the rail detector
-pulls bg low and bias-good qualifies again when the rail returns. At ff
-with high R the outputs fall below 80% within 7 to 60 ns of the edge, while
-the rail is still above the detector's trip, so in five of the 16 dip cases
-of the crossings bg is still high while the least output is 0.705 to 0.800
-of its value (listed as biasgood_dip in signoff/pending). On steps of the
-rail within the specified range (5.5 or 3.6 V to 2.7 V with 0.1 us edges)
-the outputs fall to as little as 0.050 of their value while bg stays high,
-because the mirror gates lag the rail. Do
-not rely on bg to flag a fast step of the rail.
+(listed in signoff/pending). The dips at ss with low R and ff with high R
+at every range have not been run on the present core. On the first cut,
+five of them at ff with high R gave a least output share of 0.705 to 0.800
+while bg was high (``make crossings``, schematic, 2026-12-25), and they are
+listed as biasgood_dip in signoff/pending.
 
 Pins and modes at the crossings
 -------------------------------
@@ -788,10 +601,9 @@ Model
 -----
 
 model/toprailbias.py is the circuit's equations with parameters fitted from
-block runs that ``signoff run`` makes at every corner. In ``signoff run
-signoff/toprailbias.toml`` in ``.ci/run`` (2026-12-25) it follows the whole
-circuit (extracted core) within 0.49% at tt, 0.13% at slow_cold and
-0.035% at fast_hot from 2.7 to 5.5 V at the corner's own temperature, where
+block runs that ``signoff run`` makes at every corner. In the run of
+``make results`` (2026-12-26) it follows the whole circuit (extracted core) within 0.067% at tt, 0.13% at slow_cold and
+0.027% at fast_hot from 2.7 to 5.5 V at the corner's own temperature, where
 the specification allows 2%.
 
 Error budget
@@ -840,7 +652,7 @@ trim share is the offset left after the trim at 3.6 V and 27 C.
 Each share has a row that holds it to the limit of the specification's row
 it stands for: 6% of supply spread, 6.6% of temperature (400 ppm/C over
 165 C), 30% of process, 4% of mismatch and 4% of trim. The model's one-sigma
-mismatch at tt is 0.0200, against 0.0207 over the 40 seeded samples.
+mismatch at tt is 0.0200, against 0.0164 over the 40 seeded samples.
 
 Output noise
 ------------

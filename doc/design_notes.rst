@@ -1812,3 +1812,12 @@ The supply current through a pin ramp
    0.08 V of the rails, and range_bg as with the limiters alone. The slow
    recovery of steady also lengthens each reset, so the delay node now
    reaches 97 to 99% of the rail on every pin edge at tt and slow_cold.
+
+In ``make results`` (2026-12-26, schematic blocks with the extracted core)
+the four range_bg rows are met at every corner, with one rise of bg in
+every change and a least output share of 0.966 (fast_hot) to 0.996 (tt)
+while bg is high. pin_edge_idd reads 140.0 uA at fast_hot, range_settle at
+most 1.11 us and pd_release_tbg 19.04 us at slow_cold. Of the listed node
+swings, node_swing_pulse at fast_hot reads 0.491 V against 0.486 V before,
+under its worst of 0.622 V at slow_cold, and the others are as they were
+or lower.

@@ -534,9 +534,9 @@ signoff/toprailbias.toml`` in ``.ci/run`` on a clean clone (2026-12-25) (schemat
      - pd pulses of 8 to 16 ns collapsed the outputs while bg came back 0.3 us
        later, 1.1 us before them.
      - bg asserts on dead outputs
-     - A presence that is reset within about 40 ns when the sense current
-       goes, a pin changes or pd is high; the planted fault
-       presence_drop_removed removes that reset.
+     - A presence that is reset when the sense current goes, pd or a range
+       pin changes or pd is high; the planted fault presence_drop_removed
+       removes the reset on the sense current.
      - pd_pulse_bg (5 to 200 ns at 2.7 and 5.5 V), the fault
      - met: least share while bg is high 0.954 or more; the fault is caught
    * - U5
@@ -583,4 +583,11 @@ signoff/toprailbias.toml`` in ``.ci/run`` on a clean clone (2026-12-25) (schemat
      - minor: an offset over temperature gradients
      - B1 takes the centre slot when the core is redrawn for the refit.
      - the redraw's LVS and every extracted row
-     - open: the core is not redrawn yet; it lands with the whole-box refit
+     - met: B1 sits in the centre slot of the redrawn core
+   * - U9
+     - A falling range pin held steady low half as long; bg rose again with
+       outputs at 0.76.
+     - bg asserts below 80%
+     - Three L=20 NMOS limiters in series; a weaker change-line load.
+     - range_bg's four rows
+     - met at every corner, 2026-12-26

@@ -67,13 +67,19 @@ Code c sets the output to (28 + c)/43 of the core current, from 0.65 (code
 0) to 1.37 (code 31) of nominal. The untrimmed code is 14. bg is asserted
 when three comparators agree: the summing stack has headroom (a replica of it
 conducts), the nagata sum has passed its knee, and the sense leg has carried
-current for about a microsecond (an I_IN/64 sink discharges the 0.2 pF
+current for some microseconds (an I_IN/64 sink discharges the 0.29 pF
 presence delay), so that bg waits for the legs on a fast rail ramp. The
-presence delay is reset whenever the sense current goes, a pin changes, pd
-is high or the rail is low, so bg falls with the legs and qualifies again
-from their current. The reset takes about 40 ns (the sizing comment in
-circuits/biasgood.spice, from the schematic); the start-up rows under
-Results give the microsecond of qualification as it is run.
+presence delay is reset whenever the sense current goes, pd or a range pin
+changes, pd is high or the rail is low, so bg falls with the legs and
+qualifies again from their current. One reset takes the delay to 90% of
+the rail in about 90 ns at tt and 0.15 us at slow_cold, and a change of pd
+or a range pin holds the change line low for longer than that on either
+edge, 0.12 to 0.14 us at tt and 0.21 to 0.22 us at slow_cold. Every such
+change therefore resets the delay to 97 to 99% of the rail before bg can
+rise (scratch decks of the range changes on signoff's headers, schematic
+blocks with the extracted core, recorded in doc/design_notes.rst). The
+trim pins are static and have no input block, so bg does not flag a change
+of the trim code.
 
 ### Pins
 
@@ -103,8 +109,16 @@ over 100 us from its default to the other rail and back at 2.7 and 5.5 V
 (the CI run under Results, schematic blocks with the extracted core). The pull current is the greatest
 1 us mean from the pin's driver through that ramp. The trim and range pulls
 are released in power-down, where the pins are driven, and the pull-down of
-pd is always on, so an open pd leaves the reference running. Drive the pins
-through up to 1 kohm from rail to rail.
+pd is always on, so an open pd leaves the reference running once the rail
+has settled. Drive the pins through up to 1 kohm from rail to rail.
+
+With every pin open the part settles as with the default codes driven (row
+pins_open). On a fast ramp of the rail, the pins pulled to vss (trim4,
+trim0, pd and rng1) first float up with the rail, coupled through the gate
+capacitance of their pull-downs, whose gates are on vdd. The outputs can
+then exceed 1.2 times their settled value for some microseconds while bg is
+high, and an open pd can turn the part off briefly on a fast ramp to 5.5 V.
+Drive the pins where that matters.
 
 ### Output range
 
@@ -118,7 +132,16 @@ process and temperature alike. Each switched group is joined by PMOS
 switches between its main and its cascode, so no mirror gate moves when the
 range changes and itrim keeps its level. A change of range pulls bg low
 before any switch moves, and the outputs settle within 1% of their new value
-within 0.78 us (row range_settle, the CI run under Results, schematic blocks with the extracted core).
+within 1.11 us at 3.6 V (row range_settle). bg then rises once, when the
+presence delay has qualified again from its reset: 2.63 to 2.71 us after
+the pin edge at tt, 3.72 to 3.75 us at slow_cold and 1.86 to 1.95 us at
+fast_hot, each at its corner's own rail (bench range_bg). When both range
+pins move together, one crosses its threshold before the other and the legs
+pass through the code between for a moment. Each crossing resets the
+presence delay, so bg rises once, after the later one: with both pins
+ramped over 10 us between 01 and 10, 8.7 us (tt), 10.2 us (slow_cold) and
+7.6 us (fast_hot) after the ramps start. These figures are from the run
+under Results, schematic blocks with the extracted core.
 
 ### Power-down
 
@@ -127,18 +150,23 @@ its off rail (NMOS gates to vss, PMOS gates to vdd), and clamps bias-good's
 decision nodes to "not good". bg is the NOR of bias-good's comparators, pd's
 input and the change line, so it falls within 35 ns of pd (row
 shutdown_tbg), at least 62 ns ahead of the first output below 80% (row
-shutdown_lead; both the CI run under Results, schematic blocks with the extracted core). When pd falls the circuit leaves the all-off state as it does on a
+shutdown_lead; both the run under Results, schematic blocks with the extracted core). When pd falls the circuit leaves the all-off state as it does on a
 rail ramp, and every part of bias-good must qualify again from its own
 current before bg rises.
 
 The power-down current as the chip sees it is the rail's current plus what
 every pin driver pays, pd's driver holding pd high included: 76 nA at tt,
 15 nA at slow_cold and 279 nA at fast_hot (rows pd_idd and pd_idd_hot, from
-a transient, the CI run under Results, schematic blocks with the extracted core). At tt most of it flows into pd's own pull-down, 24 long
+a transient, the run under Results, schematic blocks with the extracted core). At tt most of it flows into pd's own pull-down, 24 long
 devices over a diode, which is as weak as a released pd allows: a driver
-that lets go of pd high wakes the part within 12.8 us, bg within 14.5 us
-(rows pd_release and pd_release_tbg). After 1 ms in power-down the part
-wakes as after a short one (rows wake_long).
+that lets go of pd high wakes the part within 16.5 us, bg within 19.0 us
+(rows pd_release and pd_release_tbg, slow_cold). Those figures hold with
+no capacitance on pd beyond its own wiring, because the bench lets go of pd
+through an ideal switch. The pull-down draws tens of nanoamperes at most,
+so the wake-up grows in proportion to any further capacitance that the
+driver leaves on pd. A driver that drives pd low gives the figures of a
+wake-up after pd falls (rows wake_t90 and wake_tbg). After 1 ms in
+power-down the part wakes as after a short one (rows wake_long).
 
 ### Rail detector
 
@@ -164,14 +192,20 @@ bg high means that every output is within its band: at least 0.8 of its
 settled value and at most 1.2 times it. The rows below hold that promise on
 the schematic blocks with the extracted core (the run under Results):
 
-- on a 10 us rail ramp, after a forced zero state, after pd falls, after a
-  long power-down and with every pin open (the start-up, wake and pins_open
-  rows);
+- on a 10 us rail ramp, after a forced zero state, after pd falls and after
+  a long power-down (the start-up and wake rows);
 - through pd pulses of 5 to 200 ns at 2.7 and 5.5 V: the least output share
-  while bg is high is 0.954 or more (row pd_pulse_bg);
+  while bg is high is 0.955 or more (row pd_pulse_bg);
 - through every change between two range codes with 0.1 us pin edges, and
   through pin ramps of 100 us: bg is never high with an output outside its
   band (rows pin_edge_bg, pin_edge_bg_range);
+- through every change between two range codes with 0.1 us pin edges at
+  each corner's own rail, and through the changes 01 to 10 and 10 to 01 with
+  both pins ramped together over 10 us: bg rises exactly once in each
+  change, and the least output share while it is high, against the lesser
+  of the settled values before and after, is 0.966 or more (rows
+  range_bg_level, range_bg_rises, range_ramp_bg_level and
+  range_ramp_bg_rises);
 - through rail dips to 1.6 and 1.2 V with 0.1 us edges (row dip_bg_level)
   and on rail steps within 2.7 to 5.5 V, where bg never falls with every
   output within 10% (row step_bg);
@@ -200,7 +234,9 @@ resistors Rb sit in the n-well. Each capacitor is sized against the
 capacitance that its node has to the other side, and its reason is beside it
 in the netlist. The capacitors must be charged by their mirrors' own
 currents after a start-up, a wake-up or a dip, so bias-good's presence delay
-is about 1.4 us. The design notes record the attempts and what each cost.
+runs 1.9 to 3.7 us from a full reset (bench range_bg at the three corners'
+rails, the run under Results). The design notes record the attempts and
+what each cost.
 
 Two benches step the rail from 5.5 V down to 2.7 V, up to 3.6 V, down to
 2.7 V and up to 5.5 V, 30 us apart: benches/rail_step.sp with 1 us edges
@@ -230,8 +266,8 @@ decade a decade, to 115 to 276 %/V at 100 MHz.
 ## Results
 
 Every figure below is from `signoff run signoff/toprailbias.toml --only
-lock,spec` (the run of `make results`) on the commit handed in
-(2026-12-26), over the corners tt (3.6 V, 27 C), slow_cold (ss, high sheet
+lock,spec` (the run of `make results`) on the circuits and benches handed
+in (2026-12-26), over the corners tt (3.6 V, 27 C), slow_cold (ss, high sheet
 resistance, 2.7 V, -40 C) and fast_hot (ff, low sheet resistance, 5.5 V,
 125 C); `.ci/run` runs the same rows. The core is simulated from its
 extracted layout (capacitance only), and the trim mirror, the output legs,
@@ -250,85 +286,89 @@ tt.
 | Whole circuit at each corner's own supply and temperature, trimmed at 3.6 V and 27 C, every output (uA) | 4.17 to 5.83 | 4.966 | 4.98 | 5.029 |
 | Output current after trim at 3.6 V and 27 C, every output (uA) | 4.8 to 5.2 | 4.966 | 4.951 | 4.963 |
 | Output current at the reset trim code and 3.6 V, every output (uA) | 3.5 to 6.5 | 4.966 | 4.384 | 5.823 |
-| Mismatch at typical and the reset trim code, one sigma over the mean, output 0 (sigma/mean of 40 samples) | at most 0.04 | 0.0207 |  |  |
+| Mismatch at typical and the reset trim code, one sigma over the mean, output 0 (sigma/mean of 40 samples) | at most 0.04 | 0.01645 |  |  |
 | Output spread from 2.7 to 5.5 V at 27 C, as a share of its mean, every output (%) | at most 6 | 1.982 | 2.176 | 1.76 |
 | Drift from -40 to 125 C at 3.6 V after trim, box method, every output (ppm/C) | at most 400 | 53.72 | 66.88 | 114.6 |
-| Time for every output to reach 90% of its final value, 10 us rail ramp to 2.7 V (us) | at most 20 | 10.09 | 12.18 | 8.907 |
-| Time for bias-good to assert, 10 us rail ramp to 2.7 V (us) | at most 20 | 11.72 | 14.76 | 9.548 |
-| Least output at the first assertion of bias-good, as a share of its final value | at least 0.8 | 0.9976 | 0.9991 | 0.9606 |
+| Time for every output to reach 90% of its final value, 10 us rail ramp to 2.7 V (us) | at most 20 | 10.09 | 12.18 | 8.91 |
+| Time for bias-good to assert, 10 us rail ramp to 2.7 V (us) | at most 20 | 11.72 | 14.76 | 9.556 |
+| Least output at the first assertion of bias-good, as a share of its final value | at least 0.8 | 0.9977 | 0.9993 | 0.9609 |
 | Time for every output to reach 90% of its final value from a forced zero-current state at 2.7 V (us) | at most 20 | 5.616 | 7.75 | 4.344 |
 | Total supply current at 3.6 V and 27 C with all outputs delivering (uA) | at most 120 | 65.91 |  |  |
 | Model against transistors, output current from 2.7 to 5.5 V, worst point (%) | at most 2 | 0.06659 | 0.1319 | 0.02727 |
 | Output spread from 2.7 to 5.5 V at 27 C, typical (%) | at most 3 (stretch) | 1.982 |  |  |
 | Drift from -40 to 125 C at 3.6 V after trim, typical (ppm/C) | at most 150 (stretch) | 53.72 |  |  |
-| Settled output with every digital pin open against code 14 at range 01 with the pins driven, every output (%) | at most 0.1 | 0.0006864 | 2.846e-05 | 0.001011 |
-| Time for every output to reach 90% of its final value with every digital pin open, 10 us ramp to 2.7 V (us) | at most 20 | 9.081 | 11.51 | 7.775 |
-| Time for bias-good to assert with every digital pin open, same ramp (us) | at most 20 | 11.12 | 14.22 | 9.201 |
-| Least output while bias-good is high with every digital pin open, as a share of its final value | at least 0.8 | 1 | 0.9993 | 1 |
+| Settled output with every digital pin open against code 14 at range 01 with the pins driven, every output (%) | at most 0.1 | 0.0006864 | 2.846e-05 | 0.00101 |
+| Time for every output to reach 90% of its final value with every digital pin open, 10 us ramp to 2.7 V (us) | at most 20 | 9.081 | 11.51 | 7.779 |
+| Time for bias-good to assert with every digital pin open, same ramp (us) | at most 20 | 11.12 | 14.22 | 9.194 |
+| Least output while bias-good is high with every digital pin open, as a share of its final value | at least 0.8 | 1 | 0.9991 | 1 |
 | Greatest 1 us mean of the current from a pin's driver while the pin is ramped over 100 us from its default to the other rail and back, every digital pin (uA) | at most 2 | 1.238 | 1.431 | 1.075 |
-| Greatest 1 us mean of the supply current through those pin ramps (uA) | at most 120 | 113.1 | 96.55 | 140.2 |
-| Rising less falling threshold of pd and of each range pin (V) | at least 0.2 | 0.504 | 0.6364 | 0.3582 |
+| Greatest 1 us mean of the supply current through those pin ramps (uA) | at most 120 | 112.9 | 96.24 | 140 |
+| Rising less falling threshold of pd and of each range pin (V) | at least 0.2 | 0.5069 | 0.6395 | 0.3612 |
 | Time bias-good is high while an output lies outside 0.8 of the lesser and 1.2 of the greater of its values at the codes before and after, through those pin ramps (for pd, its running value) (us) | at most 0 | 0 | 0 | 0 |
-| Current drawn with pd high after a shut-down from running, from the rail and from every pin driver together (pd held high included), from a transient (nA) | at most 100 | 76.36 | 15.17 |  |
+| Current drawn with pd high after a shut-down from running, from the rail and from every pin driver together (pd held high included), from a transient (nA) | at most 100 | 76.35 | 15.15 |  |
 | Current drawn with pd high after a shut-down from running, from the rail and from every pin driver together, from a transient, hot and fast (nA) | at most 1000 |  |  | 278.9 |
-| Every output in power-down (nA) | at most 1 | 0.4729 | 0.09546 | 0.4257 |
-| Time for every output to reach 90% of its final value after pd falls, rail held, after a long power-down and after a 1 us pd pulse (us) | at most 20 | 5.815 | 8.024 | 4.517 |
-| Time for bias-good to assert after pd falls, rail held, after a long power-down and after a 1 us pd pulse (us) | at most 20 | 7.733 | 10.6 | 5.815 |
-| Least output while bias-good is high through both wake-ups, as a share of its final value | at least 0.8 | 0.9942 | 0.9973 | 0.9857 |
+| Every output in power-down (nA) | at most 1 | 0.4728 | 0.09549 | 0.4259 |
+| Time for every output to reach 90% of its final value after pd falls, rail held, after a long power-down and after a 1 us pd pulse (us) | at most 20 | 5.92 | 8.131 | 4.624 |
+| Time for bias-good to assert after pd falls, rail held, after a long power-down and after a 1 us pd pulse (us) | at most 20 | 7.835 | 10.71 | 5.918 |
+| Least output while bias-good is high through both wake-ups, as a share of its final value | at least 0.8 | 0.9942 | 0.9973 | 0.9858 |
 | Greatest output while bias-good is high through both wake-ups, as a share of its final value | at most 1.2 | 1 | 1 | 1 |
-| Time for bias-good to fall after pd rises, at the 1 us pulse and at the final shut-down (us) | at most 0.2 | 0.03208 | 0.0301 | 0.03404 |
-| Time from the fall of bias-good after pd rises to the first output below 80% of its value (us) | at least 0 | 0.06362 | 0.06319 | 0.06404 |
-| Time for every output to reach 90% of its final value with pd open, 10 us ramp to 2.7 V (us) | at most 20 | 10.09 | 12.17 | 8.907 |
-| Time for bias-good to assert with pd open, same ramp (us) | at most 20 | 11.71 | 14.76 | 9.554 |
-| Time for every output to reach 90% of its start-up value after a driver that held pd high lets it float (us) | at most 20 | 10.38 | 16.38 | 7.57 |
-| Time for bias-good to assert after a driver that held pd high lets it float (us) | at most 20 | 12.3 | 18.95 | 8.861 |
-| Least output while bias-good is high with pd open, as a share of its final value | at least 0.8 | 0.9976 | 0.9991 | 0.9607 |
-| Least output while bias-good is high from the first of pd pulses of 5, 10, 20, 50, 100 and 200 ns to 20 us after the last, as a share of its value before them | at least 0.8 | 0.9696 | 0.9553 | 0.9787 |
-| Time for every output to reach 90% of its running value after pd falls, 1 ms after it rose from running (us) | at most 20 | 5.901 | 8.139 | 4.57 |
-| Time for bias-good to assert after pd falls, 1 ms after it rose from running (us) | at most 20 | 7.817 | 10.6 | 5.714 |
-| Least output while bias-good is high after that wake-up, as a share of its running value | at least 0.8 | 0.9986 | 1 | 0.9902 |
+| Time for bias-good to fall after pd rises, at the 1 us pulse and at the final shut-down (us) | at most 0.2 | 0.03222 | 0.03 | 0.03407 |
+| Time from the fall of bias-good after pd rises to the first output below 80% of its value (us) | at least 0 | 0.06347 | 0.06253 | 0.06426 |
+| Time for every output to reach 90% of its final value with pd open, 10 us ramp to 2.7 V (us) | at most 20 | 10.09 | 12.18 | 8.911 |
+| Time for bias-good to assert with pd open, same ramp (us) | at most 20 | 11.71 | 14.76 | 9.551 |
+| Time for every output to reach 90% of its start-up value after a driver that held pd high lets it float (us) | at most 20 | 10.47 | 16.47 | 7.67 |
+| Time for bias-good to assert after a driver that held pd high lets it float (us) | at most 20 | 12.37 | 19.04 | 8.971 |
+| Least output while bias-good is high with pd open, as a share of its final value | at least 0.8 | 0.9976 | 0.9991 | 0.9606 |
+| Least output while bias-good is high from the first of pd pulses of 5, 10, 20, 50, 100 and 200 ns to 20 us after the last, as a share of its value before them | at least 0.8 | 0.965 | 0.9556 | 0.9799 |
+| Time for every output to reach 90% of its running value after pd falls, 1 ms after it rose from running (us) | at most 20 | 6.014 | 8.255 | 4.676 |
+| Time for bias-good to assert after pd falls, 1 ms after it rose from running (us) | at most 20 | 7.79 | 10.76 | 5.967 |
+| Least output while bias-good is high after that wake-up, as a share of its running value | at least 0.8 | 0.9988 | 1 | 0.9906 |
 | Every output at every range after the trim at range 01, 3.6 V and 27 C, against its nominal, worst range (%) | at most 4 | 0.6863 | 0.9844 | 0.7506 |
 | Output spread from 2.7 to 5.5 V at 27 C and code 14, every output, worst range (%) | at most 6 | 1.983 | 2.177 | 1.789 |
 | Drift from -40 to 125 C at 3.6 V after the trim at range 01, box method, every output, worst range (ppm/C) | at most 400 | 53.68 | 66.74 | 114.7 |
-| Time for every output to reach 90% of its final value at range 00, 10 us ramp to 2.7 and to 5.5 V (us) | at most 20 | 10.12 | 12.2 | 8.929 |
-| Time for bias-good to assert at range 00, same ramp (us) | at most 20 | 12.25 | 15.16 | 9.942 |
-| Least output while bias-good is high at range 00, as a share of its final value | at least 0.8 | 0.9996 | 0.9993 | 0.9788 |
-| Mismatch at range 00 and the reset trim code, one sigma over the mean, output 0 (sigma/mean of 40 samples) | at most 0.04 | 0.02188 |  |  |
+| Time for every output to reach 90% of its final value at range 00, 10 us ramp to 2.7 and to 5.5 V (us) | at most 20 | 10.12 | 12.2 | 8.932 |
+| Time for bias-good to assert at range 00, same ramp (us) | at most 20 | 12.25 | 15.16 | 9.943 |
+| Least output while bias-good is high at range 00, as a share of its final value | at least 0.8 | 0.9996 | 0.9995 | 0.9788 |
+| Mismatch at range 00 and the reset trim code, one sigma over the mean, output 0 (sigma/mean of 40 samples) | at most 0.04 | 0.01746 |  |  |
 | Total supply current at range 11, 3.6 V and 27 C with all outputs delivering, from a transient (uA) | at most 120 | 85.77 |  |  |
 | Every output at range 11 with its node held at 2.2 V against its value into the diode load, 2.7 V (%) | at most 1 |  | 0.0618 |  |
-| Least output while bias-good is high through rail dips from 2.7 V to 1.6 V and to 1.2 V, 0.1 us edges, held 10 us | at least 0.8 | 0.9439 | 0.9413 | 0.9265 |
-| Time for bias-good to assert again after the rail returns from each dip (us) | at most 20 | 3.041 | 4.233 | 1.975 |
+| Least output while bias-good is high through rail dips from 2.7 V to 1.6 V and to 1.2 V, 0.1 us edges, held 10 us | at least 0.8 | 0.9396 | 0.9408 | 0.9258 |
+| Time for bias-good to assert again after the rail returns from each dip (us) | at most 20 | 3.04 | 4.241 | 1.97 |
 | Greatest output while bias-good is high through the start-up ramp and both dips, as a share of its value at 2.7 V | at most 1.2 | 1 | 1.001 | 1 |
 | Rail at which the rail detector releases bias-good, DC sweep from 0 to 2.7 V (V) | at most 2.65 | 2.246 | 2.451 | 1.954 |
 | Least output at the rail where the rail detector releases, as a share of its value at 2.7 V | at least 0.8 | 1.002 | 1.009 | 0.9423 |
 | Greatest output while bias-good is high through the 10 us ramp to 2.7 V, as a share of its final value | at most 1.2 | 1 | 1 | 1 |
 | Time bias-good is low while every output is within 10% of its value, rail steps from 5.5 V and from 3.6 V to 2.7 V with 0.1 us edges (us) | at most 0 | 0 | 0 | 0 |
 | Time bias-good is high while an output lies outside 0.8 of the lesser and 1.2 of the greater of its values at the codes before and after, every change between two range codes with 0.1 us pin edges (us) | at most 0 | 0 | 0 | 0 |
-| Time for every output to settle within 1% of its new value after every change between two range codes (us) | at most 2 | 0.937 | 0.8403 | 1.046 |
-| Least output while bias-good is high through every rail step of the step bench, down and up, 0.1 us edges, and on its plateaus, as a share of each plateau's value | at least 0.8 | 0.8769 | 0.8518 | 0.908 |
-| Greatest output while bias-good is high through every rail step of the step bench, down and up, and on its plateaus, as a share of each plateau's value | at most 1.2 | 1.1 | 1.118 | 1.072 |
-| Greatest distance of an output from its plateau's value, as a share of it, from each rail step to the next, steps from 5.5 V and from 3.6 V to 2.7 V and from 2.7 V to 3.6 and 5.5 V with 1 us edges | at most 0.1 | 0.07632 | 0.1252 | 0.05352 |
-| Greatest distance of an output from its plateau's value, as a share of it, from each rail step of the step bench to the next, 0.1 us edges | at most 0.2 | 0.1231 | 0.1482 | 0.092 |
+| Time for every output to settle within 1% of its new value after every change between two range codes (us) | at most 2 | 1.007 | 0.9072 | 1.114 |
+| Least output while bias-good is high, as a share of the lesser of its settled values at the codes before and after, every change between two range codes with 0.1 us pin edges, 10 ns time step | at least 0.8 | 0.9964 | 0.9913 | 0.9662 |
+| Rises of bias-good in each change between two range codes with 0.1 us pin edges, from the change to the next, 10 ns time step | 1 to 1 | 1 | 1 | 1 |
+| Least output while bias-good is high, as a share of the lesser of its settled values at the codes before and after, range 01 to 10 and 10 to 01 with both pins ramped together over 10 us | at least 0.8 | 0.9999 | 1 | 0.9989 |
+| Rises of bias-good in each of those two changes, from the start of the ramps to the next change | 1 to 1 | 1 | 1 | 1 |
+| Least output while bias-good is high through every rail step of the step bench, down and up, 0.1 us edges, and on its plateaus, as a share of each plateau's value | at least 0.8 | 0.8766 | 0.8521 | 0.9084 |
+| Greatest output while bias-good is high through every rail step of the step bench, down and up, and on its plateaus, as a share of each plateau's value | at most 1.2 | 1.1 | 1.118 | 1.071 |
+| Greatest distance of an output from its plateau's value, as a share of it, from each rail step to the next, steps from 5.5 V and from 3.6 V to 2.7 V and from 2.7 V to 3.6 and 5.5 V with 1 us edges | at most 0.1 | 0.07633 | 0.1252 | 0.05353 |
+| Greatest distance of an output from its plateau's value, as a share of it, from each rail step of the step bench to the next, 0.1 us edges | at most 0.2 | 0.1234 | 0.1479 | 0.09156 |
 | Time bias-good is high while an output lies outside 20% of its plateau's value, through every rail step of the step bench and on its plateaus (us) | at most 0 | 0 | 0 | 0 |
 | Peak to peak of every output as a share of its mean, 100 mV peak to peak at 100 kHz and at 1 MHz on a 2.8 V rail, whole periods once the outputs have settled (%) | at most 1 | 0.3085 | 0.4766 | 0.2079 |
 | Time bias-good is low under that ripple, from its start to the end of the run (us) | at most 0 | 0 | 0 | 0 |
-| Greatest excursion of a node of bias-good or of a pin block beyond vdd or below vss, through the power-down bench (V) | at most 0.3 | 0.307 | 0.2743 | 0.3441 |
-| Greatest excursion of a node of bias-good or of a pin block beyond vdd or below vss, through the dip bench (V) | at most 0.3 | 0.8906 | 0.9924 | 0.6863 |
-| Greatest excursion of a node of bias-good or of a pin block beyond vdd or below vss, through the step bench (V) | at most 0.3 | 0.9113 | 1.028 | 0.7156 |
-| Greatest excursion of a node of bias-good or of a pin block beyond vdd or below vss, through the pin ramps (V) | at most 0.3 | 0.239 | 0.2157 | 0.2746 |
-| Greatest excursion of a node of bias-good or of a pin block beyond vdd or below vss, through the range changes (V) | at most 0.3 | 0.09887 | 0.09802 | 0.1433 |
-| Greatest excursion of a node of bias-good or of a pin block beyond vdd or below vss, through the pd pulses (V) | at most 0.3 | 0.5906 | 0.6218 | 0.4855 |
-| Deviation of out0 from the mean of the four outputs, one sigma over mismatch samples, code 14 (sigma of 40 samples) | at most 0.01 | 0.004593 |  |  |
-| Deviation of out1 from the mean of the four outputs, one sigma over mismatch samples, code 14 (sigma of 40 samples) | at most 0.01 | 0.005041 |  |  |
-| Deviation of out2 from the mean of the four outputs, one sigma over mismatch samples, code 14 (sigma of 40 samples) | at most 0.01 | 0.00508 |  |  |
-| Deviation of out3 from the mean of the four outputs, one sigma over mismatch samples, code 14 (sigma of 40 samples) | at most 0.01 | 0.004869 |  |  |
+| Greatest excursion of a node of bias-good or of a pin block beyond vdd or below vss, through the power-down bench (V) | at most 0.3 | 0.307 | 0.2743 | 0.3344 |
+| Greatest excursion of a node of bias-good or of a pin block beyond vdd or below vss, through the dip bench (V) | at most 0.3 | 0.8858 | 0.9918 | 0.68 |
+| Greatest excursion of a node of bias-good or of a pin block beyond vdd or below vss, through the step bench (V) | at most 0.3 | 0.9074 | 1.028 | 0.7081 |
+| Greatest excursion of a node of bias-good or of a pin block beyond vdd or below vss, through the pin ramps (V) | at most 0.3 | 0.2316 | 0.2006 | 0.2738 |
+| Greatest excursion of a node of bias-good or of a pin block beyond vdd or below vss, through the range changes (V) | at most 0.3 | 0.09578 | 0.1125 | 0.1553 |
+| Greatest excursion of a node of bias-good or of a pin block beyond vdd or below vss, through the pd pulses (V) | at most 0.3 | 0.5908 | 0.6218 | 0.4906 |
+| Deviation of out0 from the mean of the four outputs, one sigma over mismatch samples, code 14 (sigma of 40 samples) | at most 0.01 | 0.005122 |  |  |
+| Deviation of out1 from the mean of the four outputs, one sigma over mismatch samples, code 14 (sigma of 40 samples) | at most 0.01 | 0.00461 |  |  |
+| Deviation of out2 from the mean of the four outputs, one sigma over mismatch samples, code 14 (sigma of 40 samples) | at most 0.01 | 0.005109 |  |  |
+| Deviation of out3 from the mean of the four outputs, one sigma over mismatch samples, code 14 (sigma of 40 samples) | at most 0.01 | 0.005302 |  |  |
 | Whole circuit at 5.5 V and -40 C, trimmed at 3.6 V and 27 C, every output (uA) | 4.17 to 5.83 | 5.004 | 4.953 | 5.023 |
-| Least output while bias-good is high, 2.7 V ramp at fast_hot, over mismatch samples (worst of 20 samples) | at least 0.8 |  |  | 0.9575 |
-| Time for bias-good to assert, 2.7 V ramp at fast_hot, over mismatch samples (us, worst of 20 samples) | at most 20 |  |  | 9.66 |
-| Least output while bias-good is high, 2.7 V ramp at slow_cold, over mismatch samples (worst of 20 samples) | at least 0.8 |  | 0.9988 |  |
-| Time for bias-good to assert, 2.7 V ramp at slow_cold, over mismatch samples (us, worst of 20 samples) | at most 20 |  | 15.12 |  |
-| Drift from -40 to 125 C at 3.6 V after each sample's own trim, box method, every output, over mismatch samples (ppm/C, worst of 20 samples) | at most 400 | 207.3 |  |  |
-| Mismatch at 125 C and the reset trim code, one sigma over the mean, output 0 (sigma/mean of 20 samples) | at most 0.04 | 0.0181 |  |  |
+| Least output while bias-good is high, 2.7 V ramp at fast_hot, over mismatch samples (worst of 20 samples) | at least 0.8 |  |  | 0.9563 |
+| Time for bias-good to assert, 2.7 V ramp at fast_hot, over mismatch samples (us, worst of 20 samples) | at most 20 |  |  | 9.597 |
+| Least output while bias-good is high, 2.7 V ramp at slow_cold, over mismatch samples (worst of 20 samples) | at least 0.8 |  | 0.9986 |  |
+| Time for bias-good to assert, 2.7 V ramp at slow_cold, over mismatch samples (us, worst of 20 samples) | at most 20 |  | 14.95 |  |
+| Drift from -40 to 125 C at 3.6 V after each sample's own trim, box method, every output, over mismatch samples (ppm/C, worst of 20 samples) | at most 400 | 202.6 |  |  |
+| Mismatch at 125 C and the reset trim code, one sigma over the mean, output 0 (sigma/mean of 20 samples) | at most 0.04 | 0.0138 |  |  |
 | Greatest deviation of any output from 5.00 uA over the rail from 2.7 to 5.5 V and -40 to 125 C, trimmed at 3.6 V and 27 C (%) | at most 8 | 2.008 | 3.224 | 1.85 |
 | Output spread from 2.7 to 5.5 V at -40 C, trimmed at 3.6 V and 27 C, as a share of its mean, every output (%) | at most 6 | 1.656 | 1.627 | 2.34 |
 | Output spread from 2.7 to 5.5 V at 125 C, trimmed at 3.6 V and 27 C, as a share of its mean, every output (%) | at most 6 | 1.421 | 1.817 | 1.292 |
@@ -345,7 +385,7 @@ tt.
 | Model's output at the corner's own rail and temperature, trimmed at 3.6 V and 27 C (uA) | 4.17 to 5.83 | 4.966 | 4.986 | 5.018 |
 | Noise model from the block runs against whole-circuit .noise, out0 rms from 0.1 Hz to 10 kHz, code 14, fully-on trim switch terms left out (%) | at most 20 | 1.681 |  |  |
 
-The run ends SIGNOFF OPEN: 90 of 96 spec items pass, and every item that
+The run ends SIGNOFF OPEN: 94 of 100 spec items pass, and every item that
 fails is on signoff/pending, which CI prints: pin_edge_idd, rail_step,
 node_swing_powerdown, node_swing_dip, node_swing_step and node_swing_pulse.
 The planted faults run in `.ci/run`, not in `make results`. `signoff run
@@ -517,14 +557,13 @@ listed ends SIGNOFF FAIL and the target fails). `make test` runs every check
 and gives the full verdict.
 
 `make test` is what CI (`.ci/run`) calls. A whole CI run on 8 cores from a
-clean clone with an empty HOME (2026-12-25), the Python environment and the
-layout included, on the first cut's circuits and benches, took 30 minutes
-12 s: the whole-circuit rows took 1360 s and the planted faults 322 s. The
-whole-box benches added since (box, 75 to 92 s a corner, rail_step, 20 to
-32 s, ripple, 47 to 60 s, with `signoff sim`, and two more start-up runs a
-corner for idd_box) add to that, and `make results` alone took 2084 s on
-the refitted core (2026-12-26) while `make crossings` ran beside it. That is over the 20 minutes that CI should stay under. The time goes
-into operating points: signoff runs ngspice in its HSPICE compatibility
+clean clone with an empty HOME, the Python environment, the layout and the
+planted faults included, took about 33 minutes before the range_bg bench
+was added (2026-12-26). `make results` alone, with range_bg, took 16 min
+12 s on 8 cores with nothing else running (2026-12-26), 954 s of it in the
+spec rows, and range_bg takes 2 min 23 s at tt with `signoff sim`. The
+whole CI run is therefore over the 20 minutes that it should stay under.
+The time goes into operating points: signoff runs ngspice in its HSPICE compatibility
 mode, in which a `.dc` sweep runs the whole operating-point search at every
 point, and the drift bench sweeps the temperature of the whole circuit, with
 its three pin inputs, at every corner and over 20 seeded samples. The
