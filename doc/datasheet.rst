@@ -139,8 +139,7 @@ Pins
      -
 
 The thresholds, the hysteresis and the pull currents are from the pin bench
-of ``signoff run signoff/toprailbias.toml`` in ``.ci/run`` on a clean clone (2026-12-25) (schematic blocks,
-extracted core): each pin is ramped over 100 us from its default to the
+of ``make results`` (2026-12-26, schematic blocks, extracted core): each pin is ramped over 100 us from its default to the
 other rail and back at 2.7 and 5.5 V, and the pull current is the greatest
 1 us mean from its driver. Drive the pins rail to rail through up to
 1 kohm; a level between the thresholds switches every device that the pin
@@ -155,7 +154,7 @@ final value within 12.18 us of the start of a 10 us ramp to 2.7 V, and bg
 is asserted within 14.76 us (slow_cold, ``make results``, 2026-12-26,
 extracted core; "the same run" below is this one). bg is asserted when three comparators agree: a replica of the summing
 stack conducts, the nagata sum has passed its knee, and the sense leg has
-carried current for about a microsecond. bg stays low while the outputs
+carried current for some microseconds. bg stays low while the outputs
 carry no current, and falls after them when they lose it: through pd pulses
 of 5 to 200 ns the least output while bg is high is at least 0.95 (row
 pd_pulse_bg), and on 0.1 us rail steps at least 0.85 (row step_bg_level),
@@ -202,8 +201,8 @@ both range pins move together, one crosses its threshold before the other
 and the legs pass through the code between for a moment, but each crossing
 resets the presence, so bg still rises once, after the later one (bench
 range_bg of the same run). At range 11, with the rail at 2.7 V,
-an output held at 2.2 V stays within 0.059% of its value into the
-diode load (row range_compliance, slow_cold).
+an output held at 2.2 V stays within 0.062% of its value into the
+diode load (row range_compliance of the same run, slow_cold).
 
 Rail detector. A detector keyed to the rail's level holds bias-good at "not
 good" while the rail is below the need of the headroom replica, so bg falls
@@ -235,9 +234,8 @@ Each output is specified into the 1.8 V NMOS diode of the stage fed
 2026-12-25).
 An output leg is a cascoded PMOS mirror. At slow_cold and the least rail of
 2.7 V, at range 11 (10 uA, the least headroom in the legs), an output held
-at 2.2 V stays within 0.059% of its value into the diode load (row
-range_compliance of ``signoff run signoff/toprailbias.toml`` in ``.ci/run``,
-2026-12-25, extracted core). You can
+at 2.2 V stays within 0.062% of its value into the diode load (row
+range_compliance of ``make results``, 2026-12-26, extracted core). You can
 therefore load an output with any node from ground to 2.2 V at 2.7 V. A
 digital pin driven against its pull draws at most 1.43 uA at 5.5 V (row
 pin_pull, slow_cold, greatest 1 us mean through a 100 us ramp) and nothing
