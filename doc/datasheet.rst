@@ -182,12 +182,16 @@ low until the outputs are back. In power-down the part draws 76 nA at tt,
 15 nA at slow_cold and 279 nA at fast_hot from the rail and the pin drivers
 together (rows pd_idd and pd_idd_hot of the same run, extracted core), most of it into pd's pull-down; the
 trim and range pulls are released, so drive those pins or accept that they
-float. A driver that lets go of pd high wakes the part within 16.5 us, and
-bg within 19.0 us (slow_cold, rows pd_release and pd_release_tbg of the
-same run), with no capacitance on pd beyond its own wiring. The pull-down
-draws tens of nanoamperes at most, so the wake-up grows in proportion to
-any further capacitance that the driver leaves on pd. Driving pd low gives
-the wake-up figures of the table below.
+float. A driver that lets go of pd after holding it high for 10 us wakes
+the part within 16.5 us, and bg within 19.0 us (slow_cold, rows pd_release
+and pd_release_tbg of the same run), with no capacitance on pd beyond its
+own wiring. A longer power-down lengthens the release, and bg can then take
+more than 20 us at slow_cold (the same bench's deck with pd held high for
+100 us and 1 ms, schematic blocks with the extracted core; the design notes
+give the figures under "pd released after a long power-down"). The pull-down draws tens of nanoamperes at most, so the
+wake-up also grows in proportion to any further capacitance that the driver
+leaves on pd. Drive pd low where the wake-up time matters: driving pd low
+gives the wake-up figures of the table below.
 
 Output range. The range code r sets every output to (r + 1) x 2.5 uA. The
 range is switched in the output legs after the trim, so trim once at range
@@ -450,13 +454,13 @@ sections were run on the first cut only, and their figures are left out.
      - 32.2
      - 34.1
      - slow_cold and fast_hot (extracted), through the pd input block
-   * - After a driver that held pd high lets it float, 90% of final, 2.7 V, pd loaded by its wiring alone (us)
+   * - After a driver that held pd high for 10 us lets it float, 90% of final, 2.7 V, pd loaded by its wiring alone; a longer power-down takes longer (us)
      - 20 (project)
      - 7.67
      - 10.47
      - 16.47
      - fast_hot and slow_cold (extracted)
-   * - The same, bg asserted (us)
+   * - The same, bg asserted; after a longer power-down it can exceed 20 at slow_cold (us)
      - 20 (project)
      - 8.97
      - 12.37
@@ -506,8 +510,9 @@ trimmed drift at most 400 ppm/C at 2.7 and 5.5 V and the supply current at
 most 120 uA at 5.5 V. The first cut climbed by up to 10.2% at 5.5 V and
 125 C (``signoff sim`` of the bench box at fast_hot, schematic blocks with
 the extracted core, 2026-12-26); the refitted core holds the box to 3.2%
-(row box_error in the table above; the design notes give the refit). Records of the model and their spot checks in doc/records.rst are
-from the first cut.
+(row box_error in the table above; the design notes give the refit). The
+long records of the model, with their spot checks on the schematic, are of
+the refitted core (``make records``, 2026-12-26).
 
 On rail dips below the specified 2.7 V with 0.1 us edges, the rail detector
 pulls bg low and bias-good qualifies again when the rail returns. On steps

@@ -412,8 +412,10 @@ Supply spread when hot
    The output climbs from about 4 V up. In the core sweep at tt and 125 C
    the nagata share rises by 12% from 3.6 to 5.5 V while the ctat share
    rises by 2%, which points at the first branch, still short of its peak
-   there. The fit allowed the whole rail and temperature box 12%. This is
-   listed in signoff/pending.
+   there. The fit allowed the whole rail and temperature box 12%. This was
+   listed in signoff/pending until the core was refitted over the whole
+   box; on the refitted core ``make records`` (2026-12-26, model) gives
+   1.44% at tt and 1.08% at fast_hot at 125 C and code 14.
 
 Untrimmed output at ss with low R and 125 C
    6.48 uA against the 6.5 uA limit of the untrimmed row. Trim codes at the
@@ -1821,3 +1823,47 @@ most 1.11 us and pd_release_tbg 19.04 us at slow_cold. Of the listed node
 swings, node_swing_pulse at fast_hot reads 0.491 V against 0.486 V before,
 under its worst of 0.622 V at slow_cold, and the others are as they were
 or lower.
+
+pd released after a long power-down
+-----------------------------------
+
+The rows pd_release and pd_release_tbg let go of pd after holding it high
+for 10 us (benches/pd_open.sp), and the README and the datasheet gave their
+figures for any power-down. Scratch copies of that deck held pd high for
+10 us, 100 us and 1 ms before the switch opened (2.7 V, schematic blocks
+with the extracted core, measured as pd_open.py measures, not committed):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Outputs at 90% after release, 10 / 100 / 1000 us held (us)
+     - bg high after release (us)
+     - pd below 1.0 V after release (us)
+   * - tt
+     - 10.47 / 11.32 / 11.38
+     - 12.38 / 13.24 / 13.28
+     - 5.99 / 6.87 / 6.86
+   * - slow_cold
+     - 16.57 / 19.03 / 19.12
+     - 19.12 / 21.58 / 21.67
+     - 9.59 / 12.02 / 12.02
+   * - fast_hot
+     - 7.65 / 8.06 / 8.08
+     - 8.96 / 9.36 / 9.38
+     - 4.71 / 5.17 / 5.18
+
+The hold, not the load on pd, sets the difference: pd falls more slowly
+after a long hold (at slow_cold it reads 1.51 V 2 us after a 10 us hold and
+1.91 V after a 100 us one). The pull-down's stack of 24 long devices is
+still charging when a 10 us hold ends (at slow_cold its node d12 reads
+1.032 V and the node above the diode 0.950 V, against 1.095 V and 0.989 V
+after 100 us), so just after a short hold the stack takes more charge from
+pd than from a settled power-down. After 100 us the figures no longer move.
+bg at slow_cold then comes at 21.7 us, over the 20 us that pd_release_tbg
+allows, so the README and the datasheet now give the release figures for a
+10 us hold alone, say that a longer power-down takes longer, and advise
+driving pd low where the wake-up time matters. The rows and the bench are
+unchanged. A wake with pd driven low does not rest on the pull-down, and
+its rows (wake_t90, wake_tbg, and wake_long after 1 ms in power-down) are
+met in the run under Results of the README.

@@ -387,8 +387,10 @@ schematics, unless another run is named.
      - fails the whole-box figure as planned
      - An 8% whole-box budget and a refit against the humps' shape at each
        temperature.
-     - the whole-box work, not built yet
-     - open: supply_spread_hot in signoff/pending
+     - rows box_error to idd_box
+     - met on the refitted core: every output within 3.22% of 5.00 uA over
+       the box, supply_spread_hot 1.29 to 1.82% (the run under Results of
+       the README)
    * - S4
      - The macro's LVS against a top netlist that holds ideal wire-load
        capacitors.

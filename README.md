@@ -159,14 +159,20 @@ every pin driver pays, pd's driver holding pd high included: 76 nA at tt,
 15 nA at slow_cold and 279 nA at fast_hot (rows pd_idd and pd_idd_hot, from
 a transient, the run under Results, schematic blocks with the extracted core). At tt most of it flows into pd's own pull-down, 24 long
 devices over a diode, which is as weak as a released pd allows: a driver
-that lets go of pd high wakes the part within 16.5 us, bg within 19.0 us
-(rows pd_release and pd_release_tbg, slow_cold). Those figures hold with
-no capacitance on pd beyond its own wiring, because the bench lets go of pd
-through an ideal switch. The pull-down draws tens of nanoamperes at most,
-so the wake-up grows in proportion to any further capacitance that the
-driver leaves on pd. A driver that drives pd low gives the figures of a
-wake-up after pd falls (rows wake_t90 and wake_tbg). After 1 ms in
-power-down the part wakes as after a short one (rows wake_long).
+that lets go of pd after holding it high for 10 us wakes the part within
+16.5 us, bg within 19.0 us (rows pd_release and pd_release_tbg, slow_cold).
+Those figures are for that hold alone, and for no capacitance on pd
+beyond its own wiring, because the bench lets go of pd through an ideal
+switch. A longer power-down lengthens the release, because the pull-down's
+stack is still charging at 10 us, and bg can then take more than 20 us at
+slow_cold (the bench's deck with pd held high for 100 us and 1 ms,
+schematic blocks with the extracted core; the design notes give the
+figures under "pd released after a long power-down"). The pull-down draws tens of nanoamperes at most, so the wake-up
+also grows in proportion to any further capacitance that the driver leaves
+on pd. Drive pd low where the wake-up time matters: a driver that drives
+pd low gives the figures of a wake-up after pd falls (rows wake_t90 and
+wake_tbg), and with pd driven low the part wakes after 1 ms in power-down
+as after a short one (rows wake_long).
 
 ### Rail detector
 
@@ -316,8 +322,8 @@ tt.
 | Time from the fall of bias-good after pd rises to the first output below 80% of its value (us) | at least 0 | 0.06347 | 0.06253 | 0.06426 |
 | Time for every output to reach 90% of its final value with pd open, 10 us ramp to 2.7 V (us) | at most 20 | 10.09 | 12.18 | 8.911 |
 | Time for bias-good to assert with pd open, same ramp (us) | at most 20 | 11.71 | 14.76 | 9.551 |
-| Time for every output to reach 90% of its start-up value after a driver that held pd high lets it float (us) | at most 20 | 10.47 | 16.47 | 7.67 |
-| Time for bias-good to assert after a driver that held pd high lets it float (us) | at most 20 | 12.37 | 19.04 | 8.971 |
+| Time for every output to reach 90% of its start-up value after a driver that held pd high for 10 us lets it float (us) | at most 20 | 10.47 | 16.47 | 7.67 |
+| Time for bias-good to assert after a driver that held pd high for 10 us lets it float (us) | at most 20 | 12.37 | 19.04 | 8.971 |
 | Least output while bias-good is high with pd open, as a share of its final value | at least 0.8 | 0.9976 | 0.9991 | 0.9606 |
 | Least output while bias-good is high from the first of pd pulses of 5, 10, 20, 50, 100 and 200 ns to 20 us after the last, as a share of its value before them | at least 0.8 | 0.965 | 0.9556 | 0.9799 |
 | Time for every output to reach 90% of its running value after pd falls, 1 ms after it rose from running (us) | at most 20 | 6.014 | 8.255 | 4.676 |
