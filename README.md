@@ -564,11 +564,11 @@ and gives the full verdict.
 
 `make test` is what CI (`.ci/run`) calls. A whole CI run on 8 cores from a
 clean clone with an empty HOME, the Python environment, the layout and the
-planted faults included, took about 33 minutes before the range_bg bench
-was added (2026-12-26). `make results` alone, with range_bg, took 16 min
-12 s on 8 cores with nothing else running (2026-12-26), 954 s of it in the
-spec rows, and range_bg takes 2 min 23 s at tt with `signoff sim`. The
-whole CI run is therefore over the 20 minutes that it should stay under.
+planted faults included, took 32 min 16 s (2026-12-26), 1442 s of it in
+the spec rows and 348 s in the planted faults. `make results` alone took
+16 min 12 s on 8 cores with nothing else running (2026-12-26), 954 s of it
+in the spec rows, and range_bg takes 2 min 23 s at tt with `signoff sim`.
+The whole CI run is over the 20 minutes that it should stay under.
 The time goes into operating points: signoff runs ngspice in its HSPICE compatibility
 mode, in which a `.dc` sweep runs the whole operating-point search at every
 point, and the drift bench sweeps the temperature of the whole circuit, with
