@@ -160,7 +160,8 @@ every pin driver pays, pd's driver holding pd high included: 76 nA at tt,
 a transient, the run under Results, schematic blocks with the extracted core). At tt most of it flows into pd's own pull-down, 24 long
 devices over a diode, which is as weak as a released pd allows: a driver
 that lets go of pd after holding it high for 10 us wakes the part within
-16.5 us, bg within 19.0 us (rows pd_release and pd_release_tbg, slow_cold).
+16.5 us, bg within 19.0 us (rows pd_release and pd_release_tbg, slow_cold,
+the run under Results, schematic blocks with the extracted core).
 Those figures are for that hold alone, and for no capacitance on pd
 beyond its own wiring, because the bench lets go of pd through an ideal
 switch. A longer power-down lengthens the release, because the pull-down's
